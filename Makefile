@@ -1,0 +1,45 @@
+# vilscale flow: the CI sample at the nominal corner.
+
+PYTHON ?= python3.11
+VENV := build/venv
+BIN := $(VENV)/bin
+CORNER := tt_025C_1v80
+RUN ?= sample
+JOBS ?= $(shell nproc)
+SAMPLE_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__dfrtp_1
+SAMPLE_LIB := build/lib/$(CORNER)/vilscale_sky130_fd_sc_hd__$(CORNER).lib
+STAGE := scripts/stage
+
+.PHONY: setup netlists sample-lib sample tests pending signoff-sample check clean
+
+setup: $(BIN)/vilscale
+
+$(BIN)/vilscale: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+netlists: setup
+	$(STAGE) netlists $(BIN)/vilscale netlist $(SAMPLE_CELLS)
+
+sample-lib: netlists
+	$(STAGE) characterise $(BIN)/vilscale char --corner $(CORNER) --run $(RUN) --jobs $(JOBS) $(SAMPLE_CELLS)
+
+pending: setup
+	$(BIN)/vilscale pending
+
+signoff-sample:
+	$(STAGE) signoff signoff run signoff/sample.toml
+
+# the main job: the sample library and its sign-off
+sample: sample-lib pending signoff-sample
+
+tests: setup
+	$(STAGE) pytest $(BIN)/python -m pytest -q
+
+# the test command: unit tests, then the main job
+check: tests sample
+
+clean:
+	rm -rf build

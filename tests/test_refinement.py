@@ -1,0 +1,78 @@
+import pytest
+
+from vilscale.char.arcs import TABLES, characterise_arc, off_linear
+from vilscale.char.cells import cell
+
+SLEWS = [0.01e-9, 0.5e-9, 1.5e-9]
+LOADS = [0.5e-15, 20e-15, 175e-15]
+
+
+def synthetic(function):
+    """A simulator stand-in that evaluates function(slew, load) for every table."""
+    calls = []
+
+    def simulate(points, name):
+        calls.append((name, list(points)))
+        values = {}
+        for slew, load in points:
+            value = function(slew, load)
+            values[(slew, load)] = {table: value * (1 + 0.1 * number) for number, table in enumerate(TABLES)}
+        return values, {}
+    return simulate, calls
+
+
+def run(function, **options):
+    inverter = cell("sky130_fd_sc_hd__inv_8")
+    simulate, calls = synthetic(function)
+    result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
+                              simulate=simulate, **options)
+    return result, calls
+
+
+def bilinear(slew, load):
+    return 20e-12 + 0.3 * slew + 2000 * load + 1e6 * slew * load
+
+
+def test_bilinear_table_needs_no_midpoint():
+    result, calls = run(bilinear)
+    assert result.slews == SLEWS and result.loads == LOADS
+    assert [name for name, _ in calls] == ["start", "slew1", "load1"]
+
+
+def test_written_table_interpolates_off_grid_and_in_last_interval():
+    from vilscale.liberty.table import Table
+    result, _ = run(bilinear)
+    table = Table(result.slews, result.loads, result.table("cell_rise"))
+    corners = {table.lookup(slew, load) for slew in (SLEWS[0], SLEWS[-1]) for load in (LOADS[0], LOADS[-1])}
+    assert len(corners) == 4
+    for slew, load in ((0.2e-9, 7e-15), (1.2e-9, 100e-15), (0.7e-9, 160e-15)):
+        assert table.lookup(slew, load) == pytest.approx(bilinear(slew, load), rel=1e-9)
+
+
+def test_curved_axis_gains_midpoints_up_to_three_rounds():
+    result, calls = run(lambda slew, load: 20e-12 + 2e8 * slew ** 2 + 2000 * load)
+    assert len(result.slews) > len(SLEWS)
+    assert result.loads == LOADS
+    assert result.rounds["slew"] <= 3
+    assert len(result.slews) <= 2 ** 3 * (len(SLEWS) - 1) + 1
+
+
+def test_midpoint_rule_limits():
+    low, high = {name: 100e-12 for name in TABLES}, {name: 200e-12 for name in TABLES}
+    # 2.5% of 150 ps is 3.75 ps: just inside and just outside
+    assert not off_linear(low, {name: 153.7e-12 for name in TABLES}, high)[1]
+    assert off_linear(low, {name: 153.9e-12 for name in TABLES}, high)[1]
+    # where 2.5% is below 1 ps the absolute bound applies
+    small_low, small_high = {name: 10e-12 for name in TABLES}, {name: 20e-12 for name in TABLES}
+    assert not off_linear(small_low, {name: 15.9e-12 for name in TABLES}, small_high)[1]
+    assert off_linear(small_low, {name: 16.1e-12 for name in TABLES}, small_high)[1]
+
+
+def test_error_point_stops_the_arc():
+    inverter = cell("sky130_fd_sc_hd__inv_8")
+
+    def simulate(points, name):
+        return {}, {points[0]: "measure cell_rise failed"}
+    result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
+                              simulate=simulate)
+    assert result.errors and "failed" in result.errors[0][1]

@@ -1,0 +1,499 @@
+"""Setup and hold of a flop's data pin against its clock by bisection.
+
+Each point of a table is found by bisecting the skew (data edge minus clock
+edge, both at the input threshold) between a passing and a failing end, with a
+pass meaning that Q ends the window within 10% of the rail of the value it must
+hold. The bisection runs in the ngspice control script, one process per table,
+so the models are loaded once for nine points. A second deck with a plain skew
+sweep over the same stimulus checks the bisection from outside.
+"""
+
+import math
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from vilscale.char.cells import netlist_ports
+from vilscale.spice.deck import models_path, render
+from vilscale.spice.measure import MeasurementError, parse_measurements
+from vilscale.spice.run import NgspiceError, run_deck
+
+DEFAULT_LOAD = 0.0093508e-12
+SETTLE = 0.1
+START = 50e-12
+STEPS_PER_EDGE = 50
+KINDS = ("setup_rising", "hold_rising")
+EDGES = ("rise", "fall")
+FIGURES = ("skew", "width", "steps", "simulations", "doublings", "status")
+
+STATUS = {
+    0: "",
+    1: "the passing end still fails after the last doubling",
+    2: "the failing end still passes after the last doubling",
+    3: "Q was not at its prepared level before the clock edge",
+    4: "Q at the end of the window is not a number or the transient stopped early",
+}
+
+
+class ConstraintError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    kind: str
+    edge: str
+    row: int
+    column: int
+    related_slew: float
+    constrained_slew: float
+
+    @property
+    def name(self):
+        return f"{self.kind}.{self.edge}.{self.row}.{self.column}"
+
+
+class Stimulus:
+    """Times and levels of one point's transient, shared by the bisection and the sweep."""
+
+    def __init__(self, point, corner, thresholds):
+        if point.kind not in KINDS:
+            raise ConstraintError(f"{point.kind}: not one of {', '.join(KINDS)}")
+        if point.edge not in EDGES:
+            raise ConstraintError(f"{point.edge}: not one of {', '.join(EDGES)}")
+        for slew in (point.related_slew, point.constrained_slew):
+            if not slew > 0:
+                raise ConstraintError(f"{point.name}: slew {slew!r} must be positive")
+        self.point = point
+        self.corner = corner
+        self.vdd = corner.vdd
+
+        self.clock_ramp = thresholds.ramp(point.related_slew, "rise")
+        self.data_ramp = thresholds.ramp(point.constrained_slew, point.edge)
+        self.clock_fraction = thresholds.input_rise / 100.0
+        if point.edge == "rise":
+            self.data_fraction = thresholds.input_rise / 100.0
+        else:
+            self.data_fraction = 1.0 - thresholds.input_fall / 100.0
+
+        # levels in units of vdd
+        rising = 1 if point.edge == "rise" else 0
+        self.data_before = 1 - rising
+        self.data_after = rising
+        self.target = self.data_after if point.kind == "setup_rising" else self.data_before
+        self.prepared = 1 - self.target
+
+        # Q must make its own transition in the passing case, so the earlier
+        # clock edge captures the opposite of the value Q has to end at.
+        self.prep_ramp = min(self.clock_ramp, self.data_ramp)
+        margin = corner.tail / 8
+        self.release = START
+        self.capture = self.release + self.prep_ramp + margin
+        self.drop = self.capture + self.prep_ramp + margin
+        self.move = self.drop
+        self.ready = self.drop + self.prep_ramp + margin
+        # Q near the boundary resolves late, so the window leaves half the
+        # tail after the whole clock ramp.
+        self.window = corner.tail / 2 + self.clock_ramp
+        self.step = self.prep_ramp / STEPS_PER_EDGE
+
+        # passing side of the skew axis
+        self.direction = 1.0 if point.kind == "setup_rising" else -1.0
+
+    @property
+    def clock_lead(self):
+        return self.ready + self.clock_fraction * self.clock_ramp
+
+    @property
+    def data_lead(self):
+        return self.ready + self.data_fraction * self.data_ramp
+
+    def clock_time(self, skew):
+        """Clock threshold crossing that lets both the clock and the data ramp start after the preparation."""
+        return max(self.clock_lead, self.data_lead - skew)
+
+    def params(self):
+        return {
+            "rclk": self.clock_ramp,
+            "rdata": self.data_ramp,
+            "rprep": self.prep_ramp,
+            "cfrac": self.clock_fraction,
+            "dfrac": self.data_fraction,
+            "dprep": self.prepared,
+            "dbefore": self.data_before,
+            "dafter": self.data_after,
+            "release": self.release,
+            "capture": self.capture,
+            "drop": self.drop,
+            "move": self.move,
+        }
+
+    def passes(self, q_end):
+        return abs(q_end - self.target * self.vdd) <= SETTLE * self.vdd
+
+    def is_prepared(self, q_before):
+        return abs(q_before - self.prepared * self.vdd) <= SETTLE * self.vdd
+
+    def bracket(self, allowance):
+        """(passing end, failing end) on both sides of the clock edge."""
+        half = 3 * max(self.point.related_slew, self.point.constrained_slew) + allowance
+        return -self.direction * half, self.direction * half
+
+
+def number(value):
+    return f"{value:.9e}"
+
+
+def neighbour(row, column):
+    if column > 0:
+        return row, column - 1
+    if row > 0:
+        return row - 1, column
+    return None
+
+
+def neighbour_half_width(point, related_index, constrained_index, corner):
+    """Half-width of a bracket centred on the neighbouring point's result."""
+    other = neighbour(point.row, point.column)
+    change = (abs(related_index[point.row] - related_index[other[0]])
+              + abs(constrained_index[point.column] - constrained_index[other[1]]))
+    return 0.5 * change + 50e-12 * corner.delay_scale
+
+
+def alter_lines(stimulus):
+    return "".join(f"alterparam {name} = {number(value)}\n" for name, value in stimulus.params().items())
+
+
+def transient_lines(stimulus, indent):
+    """One transient at the skew in vector `skew`, leaving its verdict in `verdict`.
+
+    verdict is 1 for a pass, 0 for a fail, -1 for an unprepared Q and -2 for a
+    result that cannot be judged.
+    """
+    vdd = stimulus.vdd
+    settle = SETTLE * vdd
+    lines = [
+        f"let tclk = {number(stimulus.data_lead)} - skew",
+        f"if tclk lt {number(stimulus.clock_lead)}",
+        f"  let tclk = {number(stimulus.clock_lead)}",
+        "end",
+        f"let tstop = tclk + {number(stimulus.window)}",
+        f"let tpre = tclk - {number(stimulus.clock_fraction * stimulus.clock_ramp)}",
+        "alterparam skew = $&skew",
+        "alterparam tclk = $&tclk",
+        "reset",
+        f"tran {number(stimulus.step)} $&tstop 0 {number(stimulus.step)}",
+        "let simulations = simulations + 1",
+        "meas tran qpre find v(q) at=$&tpre",
+        "let qend = v(q)[length(v(q)) - 1]",
+        "let tend = time[length(time) - 1]",
+        "let verdict = -2",
+        f"if tend ge tstop * 0.9999 and qend gt {-vdd:g} and qend lt {2 * vdd:g}",
+        "  let verdict = 0",
+        f"  if abs(qend - {stimulus.target * vdd:g}) le {settle:g}",
+        "    let verdict = 1",
+        "  end",
+        f"  if abs(qpre - {stimulus.prepared * vdd:g}) gt {settle:g}",
+        "    let verdict = -1",
+        "  end",
+        "end",
+        "destroy all",
+    ]
+    return "".join(indent + line + "\n" for line in lines)
+
+
+def tag(row, column):
+    return f"{row}_{column}"
+
+
+def point_script(point, stimulus, start, max_doublings, max_steps, resolution, centre=None):
+    """Control lines of one point: find a straddling bracket, then bisect it.
+
+    start is the (passing end, failing end) pair. centre, if given, is the
+    (row, column) of a neighbour and a half-width, and a bracket of that
+    half-width around the neighbour's result replaces start once it exists.
+    """
+    direction = stimulus.direction
+    lines = [f"* {point.name}\n", alter_lines(stimulus)]
+    lines.append(f"let passing = {number(start[0])}\nlet failing = {number(start[1])}\n")
+    if centre is not None:
+        (row, column), half = centre
+        other = tag(row, column)
+        lines.append(
+            f"if found_{other} eq 1\n"
+            f"  let passing = bound_{other} - {number(direction * half)}\n"
+            f"  let failing = bound_{other} + {number(direction * half)}\n"
+            "end\n"
+        )
+
+    # Phase 0 checks the passing end, phase 1 the failing end, phase 2
+    # bisects and phase 3 is done. An end on the wrong side moves outward by
+    # the bracket's width, which doubles the bracket.
+    lines.append(
+        "let phase = 0\n"
+        "let steps = 0\n"
+        "let simulations = 0\n"
+        "let doublings = 0\n"
+        "let status = 0\n"
+        "while phase lt 3\n"
+        "  if phase eq 0\n    let skew = passing\n  end\n"
+        "  if phase eq 1\n    let skew = failing\n  end\n"
+        "  if phase eq 2\n    let skew = (passing + failing) / 2\n  end\n"
+    )
+    lines.append(transient_lines(stimulus, "  "))
+    lines.append(
+        "  let width = abs(failing - passing)\n"
+        "  if verdict lt 0\n"
+        "    let status = 4\n"
+        "    if verdict eq -1\n      let status = 3\n    end\n"
+        "    let phase = 3\n"
+        "  end\n"
+        "  if phase eq 2\n"
+        "    if verdict eq 1\n      let passing = skew\n    else\n      let failing = skew\n    end\n"
+        "    let steps = steps + 1\n"
+        "  end\n"
+        "  if phase eq 1\n"
+        "    if verdict eq 0\n      let phase = 2\n"
+        f"    else\n"
+        f"      if doublings ge {max_doublings}\n        let status = 2\n        let phase = 3\n"
+        f"      else\n        let failing = failing + {number(direction)} * width\n"
+        "        let doublings = doublings + 1\n      end\n"
+        "    end\n"
+        "  end\n"
+        "  if phase eq 0\n"
+        "    if verdict eq 1\n      let phase = 1\n"
+        f"    else\n"
+        f"      if doublings ge {max_doublings}\n        let status = 1\n        let phase = 3\n"
+        f"      else\n        let passing = passing - {number(direction)} * width\n"
+        "        let doublings = doublings + 1\n      end\n"
+        "    end\n"
+        "  end\n"
+        "  let width = abs(failing - passing)\n"
+        "  if phase eq 2\n"
+        f"    if width le {number(resolution)} or steps ge {max_steps}\n      let phase = 3\n    end\n"
+        "  end\n"
+        "end\n"
+        "if status eq 0\n"
+        f"  let bound_{tag(point.row, point.column)} = passing\n"
+        f"  let found_{tag(point.row, point.column)} = 1\n"
+        "end\n"
+    )
+    for figure, vector in zip(FIGURES, ("passing", "width", "steps", "simulations", "doublings", "status")):
+        lines.append(f'echo "vs.{point.name}.{figure} = $&{vector}"\n')
+    return "".join(lines)
+
+
+def script_header(points):
+    """Vectors made before the first analysis live in the const plot and survive `destroy all`."""
+    names = ["passing", "failing", "skew", "tclk", "tstop", "tpre", "qend", "tend", "verdict",
+             "width", "phase", "steps", "simulations", "doublings", "status"]
+    lines = [f"let {name} = 0\n" for name in names]
+    for point in points:
+        name = tag(point.row, point.column)
+        lines.append(f"let bound_{name} = 0\nlet found_{name} = 0\n")
+    return "".join(lines)
+
+
+def deck_values(cell, corner, netlist, load, script):
+    flop = cell.flop
+    if flop is None:
+        raise ConstraintError(f"{cell.name}: not a flop")
+    if not cell.constraints:
+        raise ConstraintError(f"{cell.name}: no constraint pairs")
+    constraint = cell.constraints[0]
+    clock, data = constraint.related, constraint.pin
+    if not flop.clear.startswith("!"):
+        raise ConstraintError(f"{cell.name}: the deck needs an active-low clear, not {flop.clear!r}")
+    reset = flop.clear[1:]
+    output = next(iter(cell.outputs))
+
+    subckt, ports = netlist_ports(netlist)
+    if subckt != cell.name:
+        raise ConstraintError(f"{netlist}: holds {subckt}, not {cell.name}")
+    driven = {clock, data, reset, output, "VPWR", "VGND", "VPB", "VNB"} | set(cell.idle)
+    missing = sorted(driven - set(ports))
+    unknown = sorted(set(ports) - driven)
+    if missing or unknown:
+        raise ConstraintError(f"{netlist}: ports {ports} do not match the cell "
+                              f"(missing {missing}, undriven {unknown})")
+
+    idle = "\n".join(f"V{pin} {pin} 0 {{{'vdd' if level else 0}}}"
+                     for pin, level in sorted(cell.idle.items()) if pin != reset)
+    return {
+        "cell": cell.name,
+        "corner": corner.name,
+        "models": models_path(),
+        "section": corner.section,
+        "netlist": netlist,
+        "temp": corner.temp,
+        "vdd": corner.vdd,
+        "idle": idle,
+        "reset": reset,
+        "reset_on": 0,
+        "reset_off": "{vdd}",
+        "clock": clock,
+        "data": data,
+        "ports": " ".join(ports),
+        "output": output,
+        "load": number(load),
+        "script": script,
+    }
+
+
+def read_results(figures, points, max_steps):
+    """Turn the echoed figures of one table into {point: (skew, steps, simulations, message)}."""
+    results = {}
+    for point in points:
+        values = {}
+        for figure in FIGURES:
+            key = f"{point.name}.{figure}"
+            if key not in figures:
+                raise ConstraintError(f"{key}: no such result line")
+            values[figure] = figures[key]
+        for figure in ("steps", "simulations", "doublings", "status"):
+            value = values[figure]
+            if not math.isfinite(value) or value != int(value) or value < 0:
+                raise ConstraintError(f"{point.name}.{figure}: {value!r} is not a count")
+        status = int(values["status"])
+        if status not in STATUS:
+            raise ConstraintError(f"{point.name}.status: unknown status {status}")
+        if values["steps"] > max_steps:
+            raise ConstraintError(f"{point.name}.steps: {values['steps']:g} is past the limit of {max_steps}")
+        if not (math.isfinite(values["skew"]) and math.isfinite(values["width"])) or values["width"] < 0:
+            raise ConstraintError(f"{point.name}: skew {values['skew']!r} or width {values['width']!r} is garbled")
+        results[point] = (values["skew"], int(values["steps"]), int(values["simulations"]), STATUS[status])
+    return results
+
+
+def parse_log(text, points, max_steps):
+    """Read the results of one table from an ngspice log."""
+    try:
+        figures = parse_measurements(text, prefix="vs.")
+    except MeasurementError as error:
+        raise ConstraintError(str(error)) from None
+    return read_results({key[3:]: value for key, value in figures.items()}, points, max_steps)
+
+
+@dataclass
+class ConstraintResult:
+    cell: str
+    corner: str
+    related_index: list
+    constrained_index: list
+    tables: dict = field(default_factory=dict)
+    errors: list = field(default_factory=list)
+    steps: dict = field(default_factory=dict)
+    simulations: dict = field(default_factory=dict)
+    seconds: dict = field(default_factory=dict)
+
+
+def table_points(kind, edge, related_index, constrained_index):
+    return [Point(kind, edge, row, column, related, constrained)
+            for row, related in enumerate(related_index)
+            for column, constrained in enumerate(constrained_index)]
+
+
+def characterise_constraints(cell, corner, thresholds, netlist, related_index, constrained_index, folder,
+                             load=DEFAULT_LOAD, max_doublings=3, max_steps=24, resolution=0.1e-12,
+                             allowance=None, bracket=None, kinds=KINDS, edges=EDGES, workers=2):
+    """Setup and hold tables of the cell's first constraint pair, in seconds as Liberty signs them.
+
+    bracket, if given, is a fixed (passing end, failing end) skew pair that
+    replaces the computed starting bracket of every point.
+    """
+    if allowance is None:
+        allowance = 0.5e-9 * corner.delay_scale
+    related_index = [float(value) for value in related_index]
+    constrained_index = [float(value) for value in constrained_index]
+    constraint = cell.constraints[0] if cell.constraints else None
+    result = ConstraintResult(cell.name, corner.name, related_index, constrained_index)
+    jobs = []
+    for kind in kinds:
+        if constraint is not None and kind not in constraint.kinds:
+            raise ConstraintError(f"{cell.name}: {kind} is not a constraint of {constraint.pin}")
+        for edge in edges:
+            points = table_points(kind, edge, related_index, constrained_index)
+            script = [script_header(points)]
+            for point in points:
+                stimulus = Stimulus(point, corner, thresholds)
+                centre = None
+                other = neighbour(point.row, point.column)
+                if bracket is None and other is not None:
+                    centre = (other, neighbour_half_width(point, related_index, constrained_index, corner))
+                start = bracket if bracket is not None else stimulus.bracket(allowance)
+                script.append(point_script(point, stimulus, start, max_doublings, max_steps, resolution, centre))
+            deck = render("constraint.sp", deck_values(cell, corner, netlist, load, "".join(script)))
+            jobs.append((kind, edge, points, deck))
+
+    def run(job):
+        kind, edge, points, deck = job
+        expected = [f"{point.name}.{figure}" for point in points for figure in FIGURES]
+        began = time.monotonic()
+        try:
+            figures = run_deck(deck, f"{folder}/{kind}_{edge}", expected=expected, name="constraint")
+            outcome = read_results(figures, points, max_steps)
+        except (NgspiceError, ConstraintError) as error:
+            outcome = {point: (math.nan, 0, 0, str(error)) for point in points}
+        return kind, edge, outcome, time.monotonic() - began
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        finished = list(pool.map(run, jobs))
+
+    shape = (len(related_index), len(constrained_index))
+    for kind, edge, outcome, seconds in finished:
+        key = (constraint.pin, constraint.related, kind, edge)
+        table = np.full(shape, math.nan)
+        steps = np.zeros(shape, dtype=int)
+        simulations = np.zeros(shape, dtype=int)
+        for point, (skew, point_steps, point_simulations, message) in outcome.items():
+            steps[point.row, point.column] = point_steps
+            simulations[point.row, point.column] = point_simulations
+            if message:
+                result.errors.append((key, (point.row, point.column), message))
+                continue
+            table[point.row, point.column] = -skew if kind == "setup_rising" else skew
+        result.tables[key] = table
+        result.steps[key] = steps
+        result.simulations[key] = simulations
+        result.seconds[key] = seconds
+    return result
+
+
+def sweep_script(stimulus, skews):
+    lines = [alter_lines(stimulus)]
+    for index, skew in enumerate(skews):
+        clock = stimulus.clock_time(skew)
+        lines.append(
+            f"alterparam skew = {number(skew)}\n"
+            f"alterparam tclk = {number(clock)}\n"
+            "reset\n"
+            f"tran {number(stimulus.step)} {number(clock + stimulus.window)} 0 {number(stimulus.step)}\n"
+            f"meas tran qpre find v(q) at={number(clock - stimulus.clock_fraction * stimulus.clock_ramp)}\n"
+            "let qend = v(q)[length(v(q)) - 1]\n"
+            "let tend = time[length(time) - 1]\n"
+            f'echo "vs.{index}.q_before = $&qpre"\n'
+            f'echo "vs.{index}.q_end = $&qend"\n'
+            f'echo "vs.{index}.end = $&tend"\n'
+            "destroy all\n"
+        )
+    return "".join(lines)
+
+
+def sweep_point(cell, corner, thresholds, netlist, point, skews, folder, load=DEFAULT_LOAD, name="sweep"):
+    """Pass (True) or fail (False) at each skew by one plain transient each, without bisection."""
+    stimulus = Stimulus(point, corner, thresholds)
+    skews = [float(skew) for skew in skews]
+    deck = render("constraint.sp", deck_values(cell, corner, netlist, load, sweep_script(stimulus, skews)))
+    expected = [f"{index}.{figure}" for index in range(len(skews)) for figure in ("q_before", "q_end", "end")]
+    figures = run_deck(deck, folder, expected=expected, name=name)
+    verdicts = []
+    for index, skew in enumerate(skews):
+        stop = stimulus.clock_time(skew) + stimulus.window
+        if figures[f"{index}.end"] < stop * 0.9999:
+            raise ConstraintError(f"{point.name}: the transient at skew {skew:.4e} stopped early")
+        if not stimulus.is_prepared(figures[f"{index}.q_before"]):
+            raise ConstraintError(f"{point.name}: {STATUS[3]} at skew {skew:.4e}")
+        verdicts.append(stimulus.passes(figures[f"{index}.q_end"]))
+    return verdicts

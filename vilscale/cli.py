@@ -1,0 +1,82 @@
+"""The vilscale command."""
+
+import argparse
+import datetime
+import sys
+
+from vilscale import __version__
+
+ERRORS = ()
+
+
+def command_netlist(arguments):
+    from vilscale.netlist import extract
+    paths = extract(arguments.cells, arguments.config, arguments.out)
+    for cell, path in paths.items():
+        print(f"{cell}: {path}")
+
+
+def command_char(arguments):
+    from vilscale.char.flow import characterise
+    run = arguments.run or f"{datetime.date.today():%Y%m%d}-char"
+    out = arguments.out or f"build/lib/{arguments.corner}"
+    path, report = characterise(arguments.cells, arguments.corner, run, out, jobs=arguments.jobs,
+                                build=arguments.build)
+    print(f"wrote {path}")
+    if report["left_out"]:
+        return 1 if arguments.strict else 0
+    return 0
+
+
+def command_pending(arguments):
+    from vilscale.pending import check_pending
+    rows = check_pending(arguments.file)
+    print(f"== {arguments.file}: {len(rows)} open rows")
+    for row in rows:
+        print(f"{row.key}  {row.reason}")
+
+
+def parser():
+    top = argparse.ArgumentParser(
+        prog="vilscale",
+        description="Characterise sky130 cells in ngspice and write Liberty for them.")
+    top.add_argument("--version", action="version", version=f"vilscale {__version__}")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    netlist = commands.add_parser("netlist", help="extract kit cells with `signoff extract` (parasitics c)")
+    netlist.add_argument("cells", nargs="+", metavar="CELL")
+    netlist.add_argument("--config", default="signoff/sample.toml", help="signoff configuration to extract with")
+    netlist.add_argument("--out", default="build/extracted", help="folder of the netlists")
+    netlist.set_defaults(handler=command_netlist)
+
+    char = commands.add_parser("char", help="characterise cells at one corner and write their library")
+    char.add_argument("cells", nargs="+", metavar="CELL")
+    char.add_argument("--corner", default="tt_025C_1v80")
+    char.add_argument("--run", help="run id (default: today's date and 'char')")
+    char.add_argument("--out", help="output folder (default: build/lib/CORNER)")
+    char.add_argument("--build", default="build", help="build folder holding extracted/ and runs/")
+    char.add_argument("--jobs", type=int, help="parallel ngspice processes (default: all cores)")
+    char.add_argument("--strict", action="store_true", help="exit 1 when a cell is left out")
+    char.set_defaults(handler=command_char)
+
+    pending = commands.add_parser("pending", help="print the pending list; fail on a row that waives an accuracy gate")
+    pending.add_argument("--file", default="signoff/pending")
+    pending.set_defaults(handler=command_pending)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        status = arguments.handler(arguments)
+    except Exception as error:
+        known = error.__class__.__module__.startswith("vilscale")
+        if not known:
+            raise
+        print(f"vilscale {arguments.command}: error: {error}", file=sys.stderr)
+        return 2
+    return status or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

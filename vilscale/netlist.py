@@ -1,0 +1,40 @@
+"""Extracted netlists of kit cells through `signoff extract`."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+
+class NetlistError(Exception):
+    pass
+
+
+def extract(cells, config, out="build/extracted"):
+    """Run `signoff extract` with parasitics = "c" and return {cell: path}."""
+    if shutil.which("signoff") is None:
+        raise NetlistError("signoff is not on PATH; it is needed to extract the kit layouts")
+    if not Path(config).is_file():
+        raise NetlistError(f"signoff configuration not found: {config}")
+    out = Path(out)
+    completed = subprocess.run(["signoff", "extract", str(config), *cells, "--to", str(out)],
+                               capture_output=True, text=True)
+    output = completed.stdout + completed.stderr
+
+    refused = {}
+    for line in output.splitlines():
+        words = line.split(None, 2)
+        if len(words) >= 2 and words[0] == "FAIL":
+            refused[words[1].rstrip(":")] = words[2] if len(words) > 2 else line
+    if refused:
+        raise NetlistError("; ".join(f"{cell}: layout refused by signoff extract: {message}"
+                                     for cell, message in refused.items()))
+    if completed.returncode != 0:
+        raise NetlistError(f"signoff extract exited with {completed.returncode}: {output.strip()}")
+
+    paths = {}
+    for cell in cells:
+        path = out / f"{cell}.spice"
+        if not path.is_file():
+            raise NetlistError(f"{cell}: signoff extract wrote no {path}")
+        paths[cell] = path
+    return paths

@@ -1,0 +1,43 @@
+# vilscale
+
+vilscale characterises sky130 standard cells in ngspice and writes Liberty for them. The goal is per-die libraries for parts under adaptive voltage scaling: ring-oscillator readings of a die give a MAP estimate of its global process parameters, and the scale command writes late and early libraries for that die at a near-threshold supply. This release holds the first slice of that method: hd `inv_8` and hd `dfrtp_1` characterised at `tt_025C_1v80` and signed off in CI. What is not built yet is listed, a row each, in `signoff/pending`.
+
+## Set up and run
+
+On a fresh machine with the kits, ngspice, OpenSTA, Yosys and `signoff` installed (PDK_ROOT defaults to /opt/pdk in CI):
+
+    make sample     # the main job: extract, characterise the sample, print the pending list, run signoff
+    make check      # the tests: pytest, then the main job
+
+Both make a Python 3.11 virtual environment in build/venv and install the package with its test extras into it. `.ci/run` installs any missing Debian packages and calls `make check`.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation |
+| `signoff` | extraction of the kit layouts (`signoff extract`) and the sign-off of our libraries (`signoff run`) |
+| OpenSTA (`sta`) and Yosys | read our libraries inside `signoff run` |
+| Python 3.11 with numpy and scipy | the package; pytest for the tests |
+
+`signoff run signoff/sample.toml` judges the sample library: logic, Liberty, arcs against fresh ngspice runs, and the median against the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `vilscale netlist CELL...` | runs `signoff extract` with `parasitics = "c"` and keeps build/extracted/CELL.spice |
+| `vilscale char CELL... --corner tt_025C_1v80` | characterises the cells and writes build/lib/CORNER/vilscale_LIB__CORNER.lib with a JSON report beside it |
+| `vilscale pending` | prints `signoff/pending` and fails if a row would waive an accuracy gate |
+
+## What is characterised
+
+Every cell is simulated on the netlist that `signoff extract` writes from the kit's layout, with the device models of libs.tech/combined/sky130.lib.spice. The method is described in doc/method.rst.
+
+| figure | how |
+|---|---|
+| delay, transition | straight input ramps on the kit's index values, 7 x 7 to start, refined by axis midpoints |
+| input capacitance | charge over swing during a full-swing ramp, rise and fall apart |
+| setup, hold | bisection on signed skew inside the deck's control script, pass-fail criterion |
+
+Leakage and internal power are not characterised in this release. The flip-flops contain `sky130_fd_pr__special_nfet_01v8` devices, a legacy model that does not read the continuous model's global parameters, so they stay at their typical values on every die.
