@@ -17,7 +17,7 @@ VVNB VNB 0 0
 @idle@
 
 * reset pulse, capture of the prepared state, edge under test
-V@reset@ @reset@ 0 pwl(0 @reset_on@ {release} @reset_on@ {release+rprep} @reset_off@)
+V@reset@ @reset@ 0 pwl(0 0 {release} 0 {release+rprep} {vdd})
 V@clock@ @clock@ 0 pwl(0 0 {capture} 0 {capture+rprep} {vdd} {drop} {vdd} {drop+rprep} 0
 + {tclk-cfrac*rclk} 0 {tclk+(1-cfrac)*rclk} {vdd})
 V@data@ @data@ 0 pwl(0 {dprep*vdd} {move} {dprep*vdd} {move+rprep} {dbefore*vdd}

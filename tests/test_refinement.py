@@ -76,3 +76,14 @@ def test_error_point_stops_the_arc():
     result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
                               simulate=simulate)
     assert result.errors and "failed" in result.errors[0][1]
+
+
+def test_remaining_deviation_of_the_final_grid():
+    from vilscale.char.arcs import remaining
+    result, _ = run(bilinear)
+    worst, untested = remaining(result)
+    assert worst == pytest.approx(0.0, abs=1e-9) and untested == 0
+    curved, _ = run(lambda slew, load: 20e-12 + 2e8 * slew ** 2 + 2000 * load, max_rounds=1)
+    worst, untested = remaining(curved)
+    # one round splits the slew intervals whose midpoints missed, and their halves are still untested
+    assert untested == 2 * (len(curved.slews) - len(SLEWS)) and worst <= 1.0

@@ -32,7 +32,7 @@ class ArcResult:
     points: dict = field(default_factory=dict)
     errors: list = field(default_factory=list)
     rounds: dict = field(default_factory=dict)
-    worst_midpoint: dict = field(default_factory=dict)
+    midpoints: dict = field(default_factory=dict)
 
     def table(self, name):
         values = np.empty((len(self.slews), len(self.loads)))
@@ -255,17 +255,27 @@ def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folde
 
 
 def off_linear(low, middle, high):
-    """How far each table's simulated midpoint lies from the linear interpolation, and whether that is too far."""
-    worst = {}
-    exceeded = False
+    """Each table's midpoint deviation from the linear interpolation as a share of its bound, and whether one is over."""
+    ratios = {}
     for name in TABLES:
         expected = 0.5 * (low[name] + high[name])
-        deviation = abs(middle[name] - expected)
         bound = max(RELATIVE_TOLERANCE * abs(middle[name]), ABSOLUTE_TOLERANCE)
-        worst[name] = deviation
-        if deviation > bound:
-            exceeded = True
-    return worst, exceeded
+        ratios[name] = abs(middle[name] - expected) / bound
+    return ratios, any(ratio > 1.0 for ratio in ratios.values())
+
+
+def remaining(result):
+    """Largest midpoint ratio over the intervals of the final grid, and how many of its intervals were never tested."""
+    worst = 0.0
+    untested = 0
+    for axis, values in (("slew", result.slews), ("load", result.loads)):
+        for low, high in zip(values, values[1:]):
+            ratio = result.midpoints.get((axis, low, high))
+            if ratio is None:
+                untested += 1
+            else:
+                worst = max(worst, ratio)
+    return worst, untested
 
 
 def characterise_arc(cell, arc, corner, thresholds, netlist, ports, slews, loads, folder,
@@ -314,13 +324,14 @@ def characterise_arc(cell, arc, corner, thresholds, netlist, ports, slews, loads
                 tested[axis].add((low, high))
                 middle = 0.5 * (low + high)
                 exceeded = False
+                worst = 0.0
                 for other in others:
                     key = (lambda value: (value, other)) if axis == "slew" else (lambda value: (other, value))
-                    worst, over = off_linear(result.points[key(low)], result.points[key(middle)], result.points[key(high)])
-                    for name, deviation in worst.items():
-                        result.worst_midpoint[name] = max(result.worst_midpoint.get(name, 0.0), deviation)
+                    ratios, over = off_linear(result.points[key(low)], result.points[key(middle)], result.points[key(high)])
+                    worst = max(worst, *ratios.values())
                     exceeded = exceeded or over
-                if exceeded and round_number < max_rounds + 1:
+                result.midpoints[(axis, low, high)] = worst
+                if exceeded:
                     added.append(middle)
             if added:
                 inserted = True

@@ -1,11 +1,11 @@
 """Setup and hold of a flop's data pin against its clock by bisection.
 
-Each point of a table is found by bisecting the skew (data edge minus clock
-edge, both at the input threshold) between a passing and a failing end, with a
-pass meaning that Q ends the window within 10% of the rail of the value it must
-hold. The bisection runs in the ngspice control script, one process per table,
-so the models are loaded once for nine points. A second deck with a plain skew
-sweep over the same stimulus checks the bisection from outside.
+Every point of a table bisects the skew (data edge minus clock edge, both at
+the input threshold) between a passing and a failing end. A transient passes
+when Q ends its window within 10% of the rail of the value it must hold. The
+bisection runs inside the ngspice control script with one process per table,
+so the models are loaded once for all points of a table. A second deck sweeps
+the skew without any bisection logic, which lets the tests check the first.
 """
 
 import math
@@ -27,6 +27,7 @@ STEPS_PER_EDGE = 50
 KINDS = ("setup_rising", "hold_rising")
 EDGES = ("rise", "fall")
 FIGURES = ("skew", "width", "steps", "simulations", "doublings", "status")
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 STATUS = {
     0: "",
@@ -54,6 +55,28 @@ class Point:
     def name(self):
         return f"{self.kind}.{self.edge}.{self.row}.{self.column}"
 
+    @property
+    def tag(self):
+        return f"{self.row}_{self.column}"
+
+
+@dataclass(frozen=True)
+class FlopPins:
+    clock: str
+    data: str
+    reset: str
+    output: str
+
+    @classmethod
+    def of(cls, cell):
+        if cell.flop is None or not cell.constraints:
+            raise ConstraintError(f"{cell.name}: not a flop with a constraint pair")
+        constraint = cell.constraints[0]
+        clear = cell.flop.clear
+        if not clear.startswith("!"):
+            raise ConstraintError(f"{cell.name}: the deck needs an active-low clear, not {clear!r}")
+        return cls(constraint.related, constraint.pin, clear[1:], next(iter(cell.outputs)))
+
 
 class Stimulus:
     """Times and levels of one point's transient, shared by the bisection and the sweep."""
@@ -65,11 +88,11 @@ class Stimulus:
             raise ConstraintError(f"{point.edge}: not one of {', '.join(EDGES)}")
         for slew in (point.related_slew, point.constrained_slew):
             if not slew > 0:
-                raise ConstraintError(f"{point.name}: slew {slew!r} must be positive")
+                raise ConstraintError(f"{point.name}: slew {slew!r} is not positive")
         self.point = point
-        self.corner = corner
         self.vdd = corner.vdd
 
+        # ramps and threshold crossings
         self.clock_ramp = thresholds.ramp(point.related_slew, "rise")
         self.data_ramp = thresholds.ramp(point.constrained_slew, point.edge)
         self.clock_fraction = thresholds.input_rise / 100.0
@@ -79,14 +102,15 @@ class Stimulus:
             self.data_fraction = 1.0 - thresholds.input_fall / 100.0
 
         # levels in units of vdd
-        rising = 1 if point.edge == "rise" else 0
-        self.data_before = 1 - rising
-        self.data_after = rising
+        self.data_after = 1 if point.edge == "rise" else 0
+        self.data_before = 1 - self.data_after
         self.target = self.data_after if point.kind == "setup_rising" else self.data_before
         self.prepared = 1 - self.target
 
-        # Q must make its own transition in the passing case, so the earlier
-        # clock edge captures the opposite of the value Q has to end at.
+        # The earlier clock edge captures the opposite of the value Q must end
+        # at, so that Q makes a transition in every passing case. Preparation
+        # edges are no faster than the point's own, which keeps the step limit
+        # set by the edges under test.
         self.prep_ramp = min(self.clock_ramp, self.data_ramp)
         margin = corner.tail / 8
         self.release = START
@@ -94,12 +118,13 @@ class Stimulus:
         self.drop = self.capture + self.prep_ramp + margin
         self.move = self.drop
         self.ready = self.drop + self.prep_ramp + margin
-        # Q near the boundary resolves late, so the window leaves half the
-        # tail after the whole clock ramp.
-        self.window = corner.tail / 2 + self.clock_ramp
         self.step = self.prep_ramp / STEPS_PER_EDGE
 
-        # passing side of the skew axis
+        # Q resolves late near the boundary, so the window leaves half the
+        # tail after the whole clock ramp.
+        self.window = corner.tail / 2 + self.clock_ramp
+
+        # setup passes below the boundary, hold above it
         self.direction = 1.0 if point.kind == "setup_rising" else -1.0
 
     @property
@@ -111,7 +136,7 @@ class Stimulus:
         return self.ready + self.data_fraction * self.data_ramp
 
     def clock_time(self, skew):
-        """Clock threshold crossing that lets both the clock and the data ramp start after the preparation."""
+        """Clock crossing at which both the clock ramp and the data ramp start after the preparation."""
         return max(self.clock_lead, self.data_lead - skew)
 
     def params(self):
@@ -137,7 +162,7 @@ class Stimulus:
         return abs(q_before - self.prepared * self.vdd) <= SETTLE * self.vdd
 
     def bracket(self, allowance):
-        """(passing end, failing end) on both sides of the clock edge."""
+        """(passing end, failing end), each three times the larger slew plus the allowance from the clock."""
         half = 3 * max(self.point.related_slew, self.point.constrained_slew) + allowance
         return -self.direction * half, self.direction * half
 
@@ -155,10 +180,10 @@ def neighbour(row, column):
 
 
 def neighbour_half_width(point, related_index, constrained_index, corner):
-    """Half-width of a bracket centred on the neighbouring point's result."""
-    other = neighbour(point.row, point.column)
-    change = (abs(related_index[point.row] - related_index[other[0]])
-              + abs(constrained_index[point.column] - constrained_index[other[1]]))
+    """Half-width of the bracket centred on the result of the point's neighbour."""
+    row, column = neighbour(point.row, point.column)
+    change = (abs(related_index[point.row] - related_index[row])
+              + abs(constrained_index[point.column] - constrained_index[column]))
     return 0.5 * change + 50e-12 * corner.delay_scale
 
 
@@ -166,11 +191,11 @@ def alter_lines(stimulus):
     return "".join(f"alterparam {name} = {number(value)}\n" for name, value in stimulus.params().items())
 
 
-def transient_lines(stimulus, indent):
-    """One transient at the skew in vector `skew`, leaving its verdict in `verdict`.
+def transient_lines(stimulus, output, indent):
+    """One transient at the skew held in vector `skew`.
 
-    verdict is 1 for a pass, 0 for a fail, -1 for an unprepared Q and -2 for a
-    result that cannot be judged.
+    It leaves `verdict` at 1 for a pass, 0 for a fail, -1 for a Q that was not
+    prepared and -2 for a result that cannot be judged.
     """
     vdd = stimulus.vdd
     settle = SETTLE * vdd
@@ -186,10 +211,11 @@ def transient_lines(stimulus, indent):
         "reset",
         f"tran {number(stimulus.step)} $&tstop 0 {number(stimulus.step)}",
         "let simulations = simulations + 1",
-        "meas tran qpre find v(q) at=$&tpre",
-        "let qend = v(q)[length(v(q)) - 1]",
+        f"meas tran qpre find v({output}) at=$&tpre",
+        f"let qend = v({output})[length(v({output})) - 1]",
         "let tend = time[length(time) - 1]",
         "let verdict = -2",
+        # a nan fails every comparison and keeps the verdict at -2
         f"if tend ge tstop * 0.9999 and qend gt {-vdd:g} and qend lt {2 * vdd:g}",
         "  let verdict = 0",
         f"  if abs(qend - {stimulus.target * vdd:g}) le {settle:g}",
@@ -204,33 +230,32 @@ def transient_lines(stimulus, indent):
     return "".join(indent + line + "\n" for line in lines)
 
 
-def tag(row, column):
-    return f"{row}_{column}"
+def point_script(point, stimulus, output, start, limits, centre=None):
+    """Control lines of one point: find a bracket that straddles the boundary, then bisect it.
 
-
-def point_script(point, stimulus, start, max_doublings, max_steps, resolution, centre=None):
-    """Control lines of one point: find a straddling bracket, then bisect it.
-
-    start is the (passing end, failing end) pair. centre, if given, is the
-    (row, column) of a neighbour and a half-width, and a bracket of that
-    half-width around the neighbour's result replaces start once it exists.
+    start is the (passing end, failing end) pair and limits is (max_doublings,
+    max_steps, resolution). centre, if given, is a neighbour's (row, column)
+    and a half-width, and a bracket of that half-width around the neighbour's
+    result replaces start when that result exists.
     """
-    direction = stimulus.direction
+    max_doublings, max_steps, resolution = limits
+    direction = number(stimulus.direction)
     lines = [f"* {point.name}\n", alter_lines(stimulus)]
     lines.append(f"let passing = {number(start[0])}\nlet failing = {number(start[1])}\n")
     if centre is not None:
         (row, column), half = centre
-        other = tag(row, column)
+        other = f"{row}_{column}"
         lines.append(
             f"if found_{other} eq 1\n"
-            f"  let passing = bound_{other} - {number(direction * half)}\n"
-            f"  let failing = bound_{other} + {number(direction * half)}\n"
+            f"  let passing = bound_{other} - {direction} * {number(half)}\n"
+            f"  let failing = bound_{other} + {direction} * {number(half)}\n"
             "end\n"
         )
 
     # Phase 0 checks the passing end, phase 1 the failing end, phase 2
-    # bisects and phase 3 is done. An end on the wrong side moves outward by
-    # the bracket's width, which doubles the bracket.
+    # bisects and phase 3 ends the loop. The phases are handled in reverse
+    # order so that a phase entered in this pass waits for the next transient.
+    # An end on the wrong side moves outward by the bracket's width.
     lines.append(
         "let phase = 0\n"
         "let steps = 0\n"
@@ -242,7 +267,7 @@ def point_script(point, stimulus, start, max_doublings, max_steps, resolution, c
         "  if phase eq 1\n    let skew = failing\n  end\n"
         "  if phase eq 2\n    let skew = (passing + failing) / 2\n  end\n"
     )
-    lines.append(transient_lines(stimulus, "  "))
+    lines.append(transient_lines(stimulus, output, "  "))
     lines.append(
         "  let width = abs(failing - passing)\n"
         "  if verdict lt 0\n"
@@ -256,17 +281,17 @@ def point_script(point, stimulus, start, max_doublings, max_steps, resolution, c
         "  end\n"
         "  if phase eq 1\n"
         "    if verdict eq 0\n      let phase = 2\n"
-        f"    else\n"
+        "    else\n"
         f"      if doublings ge {max_doublings}\n        let status = 2\n        let phase = 3\n"
-        f"      else\n        let failing = failing + {number(direction)} * width\n"
+        f"      else\n        let failing = failing + {direction} * width\n"
         "        let doublings = doublings + 1\n      end\n"
         "    end\n"
         "  end\n"
         "  if phase eq 0\n"
         "    if verdict eq 1\n      let phase = 1\n"
-        f"    else\n"
+        "    else\n"
         f"      if doublings ge {max_doublings}\n        let status = 1\n        let phase = 3\n"
-        f"      else\n        let passing = passing - {number(direction)} * width\n"
+        f"      else\n        let passing = passing - {direction} * width\n"
         "        let doublings = doublings + 1\n      end\n"
         "    end\n"
         "  end\n"
@@ -276,11 +301,12 @@ def point_script(point, stimulus, start, max_doublings, max_steps, resolution, c
         "  end\n"
         "end\n"
         "if status eq 0\n"
-        f"  let bound_{tag(point.row, point.column)} = passing\n"
-        f"  let found_{tag(point.row, point.column)} = 1\n"
+        f"  let bound_{point.tag} = passing\n"
+        f"  let found_{point.tag} = 1\n"
         "end\n"
     )
-    for figure, vector in zip(FIGURES, ("passing", "width", "steps", "simulations", "doublings", "status")):
+    vectors = ("passing", "width", "steps", "simulations", "doublings", "status")
+    for figure, vector in zip(FIGURES, vectors):
         lines.append(f'echo "vs.{point.name}.{figure} = $&{vector}"\n')
     return "".join(lines)
 
@@ -291,36 +317,20 @@ def script_header(points):
              "width", "phase", "steps", "simulations", "doublings", "status"]
     lines = [f"let {name} = 0\n" for name in names]
     for point in points:
-        name = tag(point.row, point.column)
-        lines.append(f"let bound_{name} = 0\nlet found_{name} = 0\n")
+        lines.append(f"let bound_{point.tag} = 0\nlet found_{point.tag} = 0\n")
     return "".join(lines)
 
 
-def deck_values(cell, corner, netlist, load, script):
-    flop = cell.flop
-    if flop is None:
-        raise ConstraintError(f"{cell.name}: not a flop")
-    if not cell.constraints:
-        raise ConstraintError(f"{cell.name}: no constraint pairs")
-    constraint = cell.constraints[0]
-    clock, data = constraint.related, constraint.pin
-    if not flop.clear.startswith("!"):
-        raise ConstraintError(f"{cell.name}: the deck needs an active-low clear, not {flop.clear!r}")
-    reset = flop.clear[1:]
-    output = next(iter(cell.outputs))
-
+def deck_values(cell, pins, corner, netlist, load, script):
     subckt, ports = netlist_ports(netlist)
     if subckt != cell.name:
         raise ConstraintError(f"{netlist}: holds {subckt}, not {cell.name}")
-    driven = {clock, data, reset, output, "VPWR", "VGND", "VPB", "VNB"} | set(cell.idle)
-    missing = sorted(driven - set(ports))
-    unknown = sorted(set(ports) - driven)
-    if missing or unknown:
-        raise ConstraintError(f"{netlist}: ports {ports} do not match the cell "
-                              f"(missing {missing}, undriven {unknown})")
+    driven = {pins.clock, pins.data, pins.reset, pins.output, *SUPPLIES} | set(cell.idle)
+    if driven != set(ports):
+        raise ConstraintError(f"{netlist}: ports {' '.join(ports)} do not match {' '.join(sorted(driven))}")
 
     idle = "\n".join(f"V{pin} {pin} 0 {{{'vdd' if level else 0}}}"
-                     for pin, level in sorted(cell.idle.items()) if pin != reset)
+                     for pin, level in sorted(cell.idle.items()) if pin != pins.reset)
     return {
         "cell": cell.name,
         "corner": corner.name,
@@ -330,50 +340,47 @@ def deck_values(cell, corner, netlist, load, script):
         "temp": corner.temp,
         "vdd": corner.vdd,
         "idle": idle,
-        "reset": reset,
-        "reset_on": 0,
-        "reset_off": "{vdd}",
-        "clock": clock,
-        "data": data,
+        "reset": pins.reset,
+        "clock": pins.clock,
+        "data": pins.data,
         "ports": " ".join(ports),
-        "output": output,
+        "output": pins.output,
         "load": number(load),
         "script": script,
     }
 
 
 def read_results(figures, points, max_steps):
-    """Turn the echoed figures of one table into {point: (skew, steps, simulations, message)}."""
+    """{point: (skew, steps, simulations, message)} from the figures of one table; message is empty for a result."""
     results = {}
     for point in points:
         values = {}
         for figure in FIGURES:
             key = f"{point.name}.{figure}"
             if key not in figures:
-                raise ConstraintError(f"{key}: no such result line")
+                raise ConstraintError(f"{key}: no result line")
             values[figure] = figures[key]
-        for figure in ("steps", "simulations", "doublings", "status"):
+        for figure in FIGURES[2:]:
             value = values[figure]
             if not math.isfinite(value) or value != int(value) or value < 0:
                 raise ConstraintError(f"{point.name}.{figure}: {value!r} is not a count")
         status = int(values["status"])
         if status not in STATUS:
-            raise ConstraintError(f"{point.name}.status: unknown status {status}")
+            raise ConstraintError(f"{point.name}.status: no status {status}")
         if values["steps"] > max_steps:
             raise ConstraintError(f"{point.name}.steps: {values['steps']:g} is past the limit of {max_steps}")
-        if not (math.isfinite(values["skew"]) and math.isfinite(values["width"])) or values["width"] < 0:
+        if not math.isfinite(values["skew"]) or not values["width"] >= 0:
             raise ConstraintError(f"{point.name}: skew {values['skew']!r} or width {values['width']!r} is garbled")
         results[point] = (values["skew"], int(values["steps"]), int(values["simulations"]), STATUS[status])
     return results
 
 
 def parse_log(text, points, max_steps):
-    """Read the results of one table from an ngspice log."""
     try:
         figures = parse_measurements(text, prefix="vs.")
     except MeasurementError as error:
         raise ConstraintError(str(error)) from None
-    return read_results({key[3:]: value for key, value in figures.items()}, points, max_steps)
+    return read_results({key[len("vs."):]: value for key, value in figures.items()}, points, max_steps)
 
 
 @dataclass
@@ -398,33 +405,37 @@ def table_points(kind, edge, related_index, constrained_index):
 def characterise_constraints(cell, corner, thresholds, netlist, related_index, constrained_index, folder,
                              load=DEFAULT_LOAD, max_doublings=3, max_steps=24, resolution=0.1e-12,
                              allowance=None, bracket=None, kinds=KINDS, edges=EDGES, workers=2):
-    """Setup and hold tables of the cell's first constraint pair, in seconds as Liberty signs them.
+    """Setup and hold tables of the cell's constraint pair, in seconds and signed as Liberty wants.
 
-    bracket, if given, is a fixed (passing end, failing end) skew pair that
-    replaces the computed starting bracket of every point.
+    bracket, if given, is a (passing end, failing end) skew pair that every
+    point starts from instead of its own bracket or its neighbour's result.
     """
+    pins = FlopPins.of(cell)
     if allowance is None:
         allowance = 0.5e-9 * corner.delay_scale
     related_index = [float(value) for value in related_index]
     constrained_index = [float(value) for value in constrained_index]
-    constraint = cell.constraints[0] if cell.constraints else None
-    result = ConstraintResult(cell.name, corner.name, related_index, constrained_index)
+    limits = (max_doublings, max_steps, resolution)
+
     jobs = []
     for kind in kinds:
-        if constraint is not None and kind not in constraint.kinds:
-            raise ConstraintError(f"{cell.name}: {kind} is not a constraint of {constraint.pin}")
+        if kind not in cell.constraints[0].kinds:
+            raise ConstraintError(f"{cell.name}: {kind} is not a constraint of {pins.data}")
         for edge in edges:
             points = table_points(kind, edge, related_index, constrained_index)
             script = [script_header(points)]
             for point in points:
                 stimulus = Stimulus(point, corner, thresholds)
-                centre = None
                 other = neighbour(point.row, point.column)
-                if bracket is None and other is not None:
-                    centre = (other, neighbour_half_width(point, related_index, constrained_index, corner))
-                start = bracket if bracket is not None else stimulus.bracket(allowance)
-                script.append(point_script(point, stimulus, start, max_doublings, max_steps, resolution, centre))
-            deck = render("constraint.sp", deck_values(cell, corner, netlist, load, "".join(script)))
+                if bracket is not None:
+                    start, centre = bracket, None
+                elif other is None:
+                    start, centre = stimulus.bracket(allowance), None
+                else:
+                    half = neighbour_half_width(point, related_index, constrained_index, corner)
+                    start, centre = stimulus.bracket(allowance), (other, half)
+                script.append(point_script(point, stimulus, pins.output, start, limits, centre))
+            deck = render("constraint.sp", deck_values(cell, pins, corner, netlist, load, "".join(script)))
             jobs.append((kind, edge, points, deck))
 
     def run(job):
@@ -441,9 +452,10 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
     with ThreadPoolExecutor(max_workers=workers) as pool:
         finished = list(pool.map(run, jobs))
 
+    result = ConstraintResult(cell.name, corner.name, related_index, constrained_index)
     shape = (len(related_index), len(constrained_index))
     for kind, edge, outcome, seconds in finished:
-        key = (constraint.pin, constraint.related, kind, edge)
+        key = (pins.data, pins.clock, kind, edge)
         table = np.full(shape, math.nan)
         steps = np.zeros(shape, dtype=int)
         simulations = np.zeros(shape, dtype=int)
@@ -452,8 +464,8 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
             simulations[point.row, point.column] = point_simulations
             if message:
                 result.errors.append((key, (point.row, point.column), message))
-                continue
-            table[point.row, point.column] = -skew if kind == "setup_rising" else skew
+            else:
+                table[point.row, point.column] = -skew if kind == "setup_rising" else skew
         result.tables[key] = table
         result.steps[key] = steps
         result.simulations[key] = simulations
@@ -461,17 +473,18 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
     return result
 
 
-def sweep_script(stimulus, skews):
+def sweep_script(stimulus, output, skews):
     lines = [alter_lines(stimulus)]
     for index, skew in enumerate(skews):
         clock = stimulus.clock_time(skew)
+        before = clock - stimulus.clock_fraction * stimulus.clock_ramp
         lines.append(
             f"alterparam skew = {number(skew)}\n"
             f"alterparam tclk = {number(clock)}\n"
             "reset\n"
             f"tran {number(stimulus.step)} {number(clock + stimulus.window)} 0 {number(stimulus.step)}\n"
-            f"meas tran qpre find v(q) at={number(clock - stimulus.clock_fraction * stimulus.clock_ramp)}\n"
-            "let qend = v(q)[length(v(q)) - 1]\n"
+            f"meas tran qpre find v({output}) at={number(before)}\n"
+            f"let qend = v({output})[length(v({output})) - 1]\n"
             "let tend = time[length(time) - 1]\n"
             f'echo "vs.{index}.q_before = $&qpre"\n'
             f'echo "vs.{index}.q_end = $&qend"\n'
@@ -481,13 +494,16 @@ def sweep_script(stimulus, skews):
     return "".join(lines)
 
 
-def sweep_point(cell, corner, thresholds, netlist, point, skews, folder, load=DEFAULT_LOAD, name="sweep"):
-    """Pass (True) or fail (False) at each skew by one plain transient each, without bisection."""
+def sweep_point(cell, corner, thresholds, netlist, point, skews, folder, load=DEFAULT_LOAD):
+    """Pass (True) or fail (False) at each skew, one plain transient each and no bisection."""
+    pins = FlopPins.of(cell)
     stimulus = Stimulus(point, corner, thresholds)
     skews = [float(skew) for skew in skews]
-    deck = render("constraint.sp", deck_values(cell, corner, netlist, load, sweep_script(stimulus, skews)))
+    script = sweep_script(stimulus, pins.output, skews)
+    deck = render("constraint.sp", deck_values(cell, pins, corner, netlist, load, script))
     expected = [f"{index}.{figure}" for index in range(len(skews)) for figure in ("q_before", "q_end", "end")]
-    figures = run_deck(deck, folder, expected=expected, name=name)
+    figures = run_deck(deck, folder, expected=expected, name="sweep")
+
     verdicts = []
     for index, skew in enumerate(skews):
         stop = stimulus.clock_time(skew) + stimulus.window

@@ -22,6 +22,7 @@ from vilscale.char.library import Writer
 from vilscale.liberty.header import CellGrids, KitHeader
 from vilscale.liberty.parser import parse_file
 from vilscale.liberty.writer import write_file
+from vilscale.spice.run import USAGE, reset_usage
 
 
 class FlowError(Exception):
@@ -60,6 +61,18 @@ def kit_grid(kit_tree, units, cell):
     return Grid(arcs, related, constrained, max(slews), loads)
 
 
+def constraint_tables(result):
+    """Constraint tables by (pin, related pin, timing type), each with its rise and fall table."""
+    tables = {}
+    for (pin, related, timing_type, edge), values in result.tables.items():
+        tables.setdefault((pin, related, timing_type), {})[edge] = {
+            "index_1": list(result.related_index),
+            "index_2": list(result.constrained_index),
+            "values": [list(row) for row in values],
+        }
+    return tables
+
+
 def run_job(job):
     """One ngspice job; runs in a worker process."""
     kind, cell_name, index, context = job
@@ -70,7 +83,7 @@ def run_job(job):
     netlist = context["netlist"]
     _, ports = netlist_ports(netlist)
     folder = Path(context["folder"])
-    started = time.process_time()
+    reset_usage()
     wall = time.time()
     try:
         if kind == "arc":
@@ -96,17 +109,22 @@ def run_job(job):
             raise FlowError(f"unknown job {kind}")
     except Exception as error:
         result, errors = None, [f"{kind}: {type(error).__name__}: {error}"]
-    ngspice_cpu = _children_cpu()
     return kind, cell_name, index, result, errors, {
-        "cpu_s": time.process_time() - started + ngspice_cpu, "wall_s": time.time() - wall}
+        "cpu_s": USAGE["cpu_s"], "wall_s": time.time() - wall, "peak_mb": USAGE["peak_mb"], "runs": USAGE["runs"]}
 
 
-def _children_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
+@dataclass
+class Setup:
+    library: str
+    corner: Corner
+    header: KitHeader
+    thresholds: Thresholds
+    kit_path: Path
+    kit_tree: object
+    cells: list
 
 
-def characterise(cells, corner_name, run, out, jobs=None, build="build"):
+def prepare(cells, corner_name):
     corner = Corner.parse(corner_name)
     names = list(cells)
     libraries = {kit.library_of(name) for name in names}
@@ -115,18 +133,21 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build"):
     library = libraries.pop()
     kit_path = kit.kit_liberty(library, corner.name)
     header = KitHeader.read(kit_path)
-    thresholds = Thresholds.from_header(header)
-    kit_tree = parse_file(kit_path, cells=set(names))
-    descriptions = [describe(name) for name in names]
+    return Setup(library, corner, header, Thresholds.from_header(header), kit_path,
+                 parse_file(kit_path, cells=set(names)), [describe(name) for name in names])
 
+
+def characterise(cells, corner_name, run, out, jobs=None, build="build"):
+    setup = prepare(cells, corner_name)
     folder = Path(build) / "runs" / run
     work = []
-    for cell in descriptions:
+    for cell in setup.cells:
         netlist = Path(build) / "extracted" / f"{cell.name}.spice"
         if not netlist.is_file():
             raise FlowError(f"{cell.name}: no extracted netlist at {netlist}; run `vilscale netlist {cell.name}` first")
         context = {
-            "corner": corner, "thresholds": thresholds, "grid": kit_grid(kit_tree, header.units, cell),
+            "corner": setup.corner, "thresholds": setup.thresholds,
+            "grid": kit_grid(setup.kit_tree, setup.header.units, cell),
             "netlist": str(netlist.resolve()), "folder": str((folder / cell.name).resolve()),
         }
         if cell.constraints:
@@ -135,47 +156,60 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build"):
         work.append(("capacitance", cell.name, 0, context))
 
     outcomes = {}
-    workers = jobs or os.cpu_count() or 1
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
         for kind, name, index, result, errors, cost in pool.map(run_job, work):
             outcomes[(kind, name, index)] = (result, errors, cost)
-            state = "error" if errors else "done"
-            print(f"{name} {kind}{'' if kind != 'arc' else index}: {state}, "
-                  f"{cost['wall_s']:.0f} s wall", flush=True)
+            print(f"{name} {kind}{index if kind == 'arc' else ''}: {'error' if errors else 'done'}, "
+                  f"{cost['wall_s']:.0f} s wall, {cost['runs']} ngspice runs", flush=True)
+    return assemble(setup, outcomes, run, out)
 
-    library_name = f"vilscale_{library}__{corner.name}"
-    writer = Writer(library_name, corner, header.units, kit_tree, kit_path.name, run)
-    lef = kit.kit_lef(library)
+
+def assemble(setup, outcomes, run, out):
+    """Write the library of every cell whose jobs all ended without error, and the run's report."""
+    library_name = f"vilscale_{setup.library}__{setup.corner.name}"
+    writer = Writer(library_name, setup.corner, setup.header.units, setup.kit_tree, setup.kit_path.name, run)
+    lef = kit.kit_lef(setup.library)
     left_out = {}
-    report = {"run": run, "library": library_name, "corner": corner.name, "cells": {}}
-    for cell in descriptions:
-        errors = []
-        cost = {"cpu_s": 0.0, "wall_s": 0.0}
-        for key, (result, job_errors, job_cost) in outcomes.items():
-            if key[1] == cell.name:
-                errors += job_errors
-                cost["cpu_s"] += job_cost["cpu_s"]
-                cost["wall_s"] = max(cost["wall_s"], job_cost["wall_s"])
-        entry = {"cpu_s": round(cost["cpu_s"], 1), "wall_s": round(cost["wall_s"], 1), "errors": errors}
+    report = {"run": run, "library": library_name, "corner": setup.corner.name, "cells": {}}
+    for cell in setup.cells:
+        entry = {"cpu_s": 0.0, "peak_mb": 0.0, "ngspice_runs": 0, "jobs": {}, "errors": []}
         report["cells"][cell.name] = entry
-        if errors:
-            left_out[cell.name] = errors
+        expected = [("arc", cell.name, index) for index in range(len(cell.arcs))] + [("capacitance", cell.name, 0)]
+        if cell.constraints:
+            expected.append(("constraints", cell.name, 0))
+        for key in expected:
+            if key not in outcomes:
+                entry["errors"].append(f"{key[0]}: the job never ran")
+                continue
+            _, job_errors, job_cost = outcomes[key]
+            entry["errors"] += job_errors
+            entry["cpu_s"] = round(entry["cpu_s"] + job_cost["cpu_s"], 1)
+            entry["peak_mb"] = round(max(entry["peak_mb"], job_cost["peak_mb"]), 1)
+            entry["ngspice_runs"] += job_cost["runs"]
+            entry["jobs"][f"{key[0]}{key[2]}"] = {"cpu_s": round(job_cost["cpu_s"], 1),
+                                                  "wall_s": round(job_cost["wall_s"], 1)}
+        if entry["errors"]:
+            left_out[cell.name] = entry["errors"]
             continue
-        grid = kit_grid(kit_tree, header.units, cell)
+
+        grid = kit_grid(setup.kit_tree, setup.header.units, cell)
         arc_results = [(arc, outcomes[("arc", cell.name, index)][0]) for index, arc in enumerate(cell.arcs)]
         capacitance = outcomes[("capacitance", cell.name, 0)][0]
         constraints = {}
         if cell.constraints:
             constraint_result = outcomes[("constraints", cell.name, 0)][0]
-            constraints = constraint_result.liberty_tables()
-            entry["constraint_steps"] = constraint_result.steps_summary()
-        entry["tables"] = {
-            f"{arc.related}->{arc.output}": {
+            constraints = constraint_tables(constraint_result)
+            entry["constraint_steps"] = {f"{key[0]}/{key[2]}/{key[3]}": numpy_list(steps)
+                                         for key, steps in constraint_result.steps.items()}
+        entry["tables"] = {}
+        for arc, result in arc_results:
+            worst, untested = arc_module.remaining(result)
+            entry["tables"][f"{arc.related}->{arc.output}"] = {
                 "size": [len(result.slews), len(result.loads)],
                 "rounds": result.rounds,
-                "worst_midpoint_s": {name: value for name, value in result.worst_midpoint.items()},
-            } for arc, result in arc_results
-        }
+                "worst_midpoint_share_of_bound": round(worst, 3),
+                "untested_intervals": untested,
+            }
         writer.add_cell(cell, kit.lef_area(lef, cell.name), capacitance, arc_results, constraints,
                         grid.max_transition, grid.max_capacitance)
 
@@ -188,3 +222,7 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build"):
     for name, errors in left_out.items():
         print(f"LEFT OUT {name}: {errors[0]}" + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
     return path, report
+
+
+def numpy_list(value):
+    return value.tolist() if hasattr(value, "tolist") else value

@@ -38,6 +38,27 @@ class NgspiceError(Exception):
     pass
 
 
+# CPU time and peak memory of the ngspice runs of this process, for run reports
+USAGE = {"runs": 0, "cpu_s": 0.0, "peak_mb": 0.0}
+
+
+def reset_usage():
+    USAGE.update(runs=0, cpu_s=0.0, peak_mb=0.0)
+
+
+def _ngspice(deck_path, folder, log_path):
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        process = subprocess.Popen([ngspice_binary(), "-b", deck_path.name], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT, env=env)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    USAGE["runs"] += 1
+    USAGE["cpu_s"] += usage.ru_utime + usage.ru_stime
+    USAGE["peak_mb"] = max(USAGE["peak_mb"], usage.ru_maxrss / 1024)
+    return process.returncode
+
+
 def ngspice_binary():
     path = shutil.which("ngspice")
     if path is None:
@@ -53,15 +74,10 @@ def run_deck(deck, folder, expected=(), name="deck"):
     deck_path.write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        completed = subprocess.run(
-            [ngspice_binary(), "-b", deck_path.name],
-            cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env,
-        )
+    returncode = _ngspice(deck_path, folder, log_path)
     text = log_path.read_text(errors="replace")
-    if completed.returncode != 0:
-        raise NgspiceError(f"{deck_path}: ngspice exited with {completed.returncode}: {last_error(text)}")
+    if returncode != 0:
+        raise NgspiceError(f"{deck_path}: ngspice exited with {returncode}: {last_error(text)}")
 
     errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
     if errors:
@@ -89,15 +105,10 @@ def run_points(deck, folder, expected, name="deck"):
     deck_path.write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        completed = subprocess.run(
-            [ngspice_binary(), "-b", deck_path.name],
-            cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env,
-        )
+    returncode = _ngspice(deck_path, folder, log_path)
     text = log_path.read_text(errors="replace")
-    if completed.returncode != 0:
-        raise NgspiceError(f"{deck_path}: ngspice exited with {completed.returncode}: {last_error(text)}")
+    if returncode != 0:
+        raise NgspiceError(f"{deck_path}: ngspice exited with {returncode}: {last_error(text)}")
 
     segments = {}
     current = None

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before the first line of code, and each finding below
+changed the design. This table records, for each finding, what failed, how
+much it mattered, what the design does now, and the test or run that covers
+it. Where the part is not built yet, the row of ``signoff/pending`` that
+stands for it is named instead, and the finding is covered when that part is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - ``signoff extract`` refuses the hdll a21oi_2 layout (five nfet_01v8 in
+       the layout, three in the schematic), so the cell can't be
+       characterised, and the twin rule never fired.
+     - high
+     - A refused layout is an error that names the cell and the extractor's
+       message. The cell counts as missing and its twin replaces it.
+     - ``tests/test_kit.py`` (the refused hdll a21oi_2 layout gives an error
+       naming the cell and the device counts). The replacement stands in
+       ``vilscale:liberty:twins`` and ``vilscale:cell:sky130_fd_sc_hdll__a21oi_2``.
+   * - R2
+     - The time-unit fault changed nothing, because the writer echoed source
+       text and both kits say 1ns.
+     - high
+     - The characteriser measures in SI and converts with the units read
+       through our own reader, so the reader's unit table decides every
+       number written.
+     - ``tests/test_library.py`` (a picosecond and femtofarad header gives
+       values 1000 times the nanosecond ones). The planted fault stands in
+       ``vilscale:fault:time-unit``.
+   * - R3
+     - The hold search moved away from the clock from a passing skew and
+       never found a failure. With that fixed, the setup fault became a
+       crash, which is no catch.
+     - high
+     - Signed skew, both searches from the passing end toward the clock, a
+       bracket across the clock edge that may double three times, and an
+       error when it never straddles.
+     - ``tests/test_constraints.py`` (setup and hold points against a skew
+       sweep in a second deck, a bracket that does not straddle). The
+       planted fault stands in ``vilscale:fault:setup-direction``.
+   * - R4
+     - At CL = 3 the pessimism alone exceeds the 5 percent bound near
+       threshold, so no late library could pass.
+     - high
+     - The MAP library is judged both ways, late and early libraries on the
+       optimistic side only, with 31-stage rings and a predicted budget in
+       the supply choice.
+     - Not built yet: ``vilscale:study:sweep``, ``vilscale:study:scale``,
+       ``vilscale:study:holdout``.
+   * - R5
+     - admitted.csv was an input of the scale command that only the later
+       held-out check could write.
+     - high
+     - Candidate libraries, admission on their own dies, release libraries,
+       then the gate on separate check dies. A cell that loses an arc is left
+       out whole.
+     - Not built yet: ``vilscale:study:admission``, ``vilscale:study:holdout``.
+   * - R6
+     - Constraint entries are negative or cross zero, so a log fit gave nan
+       and nan passed every comparison.
+     - high
+     - Constraints and non-positive entries are fitted in the linear domain,
+       constraint errors are in ps, and a nan is a miss.
+     - Not built yet: ``vilscale:study:basis``. In this release a nan from
+       ngspice is already an error of its point (``tests/test_measure.py``).
+   * - R7
+     - CI mapped and timed cells that the sample did not have, and Yosys's
+       ``abc -liberty`` refuses a library with one cell class.
+     - high
+     - The sample is hd inv_8, a21oi_2 and dfrtp_1 plus hdll inv_8, and CI's
+       path uses only those.
+     - Not built yet: ``vilscale:map:counter``, ``vilscale:paths:short``,
+       ``vilscale:cell:sky130_fd_sc_hd__a21oi_2``.
+   * - R8
+     - At slow slews the kit's minimum pulse width equals the full-swing ramp
+       time, so no failing width exists, and the bracket error withheld the
+       whole library.
+     - high
+     - A ramp-limited width is written as that width and marked. An error
+       point drops its cell, not the library.
+     - The second half is built: a cell with an error point is left out and
+       the library is written for the others (``tests/test_flow.py``). The
+       pulse width stands in
+       ``vilscale:arc:sky130_fd_sc_hd__dfrtp_1/min_pulse_width``.
+   * - R9
+     - 3 x 3 constraint tables miss 2 ps between points by 22 to 27 ps at
+       1.8 V.
+     - high
+     - Constraint tables are refined with a 1 ps midpoint rule, up to three
+       rounds.
+     - Not built yet: ``vilscale:method:constraint-refinement``.
+   * - R10
+     - The budgets were measured at 1.8 V. At 0.9 V a dfrtp_1 transient is
+       21 times longer, and CI came to 350 CPU minutes.
+     - high
+     - The window and step scale with the corner's delay, CI's
+       near-threshold sample is hd inv_8 alone, and the first issue replaces
+       the budget table with measured figures.
+     - The measured CI stage times in ``doc/budgets.rst``. The
+       near-threshold parts stand in ``vilscale:corner:tt_025C_NTV``.
+   * - R11
+     - Without ``destroy all`` ngspice kept every plot, 8 MB per transient.
+     - medium
+     - ``destroy all`` after each point and ``save`` limited to the measured
+       nodes.
+     - Every deck in ``decks/`` and the control scripts written by
+       ``vilscale/char``. The peak memory of each job is in the run's JSON
+       report.
+   * - R12
+     - Hold timed with the early library alone is 18 ps optimistic when the
+       capture clock path is longer than the data path.
+     - medium
+     - OpenSTA reads the late library with ``-max`` and the early one with
+       ``-min`` under on-chip variation, on a path with a two-stage capture
+       clock.
+     - Not built yet: ``vilscale:paths:short``.
