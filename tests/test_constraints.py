@@ -8,7 +8,7 @@ import pytest
 
 from vilscale.char.cells import CellError, cell
 from vilscale.char.constraints import (
-    ConstraintError, Point, Stimulus, characterise_constraints, parse_log, sweep_point,
+    ConstraintError, Point, Stimulus, characterise_constraints, run_table, sweep_point,
 )
 from vilscale.char.corner import Corner, Thresholds
 
@@ -55,14 +55,12 @@ def boundary_by_sweep(netlist, folder, kind, edge):
     point = Point(kind, edge, 0, 0, SLEW, SLEW)
     stimulus = Stimulus(point, CORNER, THRESHOLDS)
     passing, failing = stimulus.bracket(0.5e-9)
-    crossing = None
     for level, count in (("coarse", 81), ("fine", 101)):
         skews = np.linspace(passing, failing, count)
         verdicts = sweep_point(cell(CELL), CORNER, THRESHOLDS, netlist, point, skews, folder / f"{kind}_{level}")
         turns = [index for index in range(1, count) if verdicts[index] != verdicts[index - 1]]
         assert verdicts[0] and not verdicts[-1] and len(turns) == 1, verdicts
-        crossing = turns[0]
-        passing, failing = skews[crossing - 1], skews[crossing]
+        passing, failing = skews[turns[0] - 1], skews[turns[0]]
     return passing, failing
 
 
@@ -93,14 +91,15 @@ def test_bisection_agrees_with_sweep(bisection, sweeps, kind, edge):
 
 
 def test_tables_are_signed_as_liberty_wants(bisection):
-    setup = bisection.tables[("D", "CLK", "setup_rising", "rise")][0, 0]
-    hold = bisection.tables[("D", "CLK", "hold_rising", "rise")][0, 0]
-    assert setup + hold > 0
-    assert np.isfinite(setup) and np.isfinite(hold)
+    for edge in ("rise", "fall"):
+        setup = bisection.tables[("D", "CLK", "setup_rising", edge)][0, 0]
+        hold = bisection.tables[("D", "CLK", "hold_rising", edge)][0, 0]
+        assert setup > 0 > hold
+        assert setup + hold >= 0
 
 
 def test_bracket_on_one_side_without_doubling_is_an_error(netlist, tmp_path):
-    # for setup every skew below -1 ns passes, for hold every one fails
+    # Every skew below -1 ns passes setup and fails hold.
     result = characterise(netlist, tmp_path, kinds=("setup_rising", "hold_rising"),
                           bracket=(-2e-9, -1e-9), max_doublings=0)
     messages = {key[2]: message for key, index, message in result.errors}
@@ -122,23 +121,31 @@ def test_doubling_limit(netlist, tmp_path):
     assert enough.steps[("D", "CLK", "setup_rising", "rise")][0, 0] == 5
     assert enough.simulations[("D", "CLK", "setup_rising", "rise")][0, 0] == 2 + 4 + 5
     value = enough.tables[("D", "CLK", "setup_rising", "rise")][0, 0]
-    assert -0.36e-9 <= -value <= 0.36e-9
+    assert -0.12e-9 <= -value < 0
 
 
 RESULT = """\
-vs.setup_rising.rise.0.0.skew = -8.48389E-11
-vs.setup_rising.rise.0.0.width = 6.10352E-14
-vs.setup_rising.rise.0.0.steps = 24
-vs.setup_rising.rise.0.0.simulations = 26
-vs.setup_rising.rise.0.0.doublings = 0
-vs.setup_rising.rise.0.0.status = 0
+vs.{index}.skew = -8.48389E-11
+vs.{index}.width = 6.10352E-14
+vs.{index}.steps = 24
+vs.{index}.simulations = 26
+vs.{index}.doublings = 0
+vs.{index}.status = 0
 """
-POINTS = [Point("setup_rising", "rise", 0, 0, SLEW, SLEW)]
+POINTS = [Point("setup_rising", "rise", 0, column, SLEW, SLEW) for column in range(2)]
 
 
-def test_parse_of_result_lines():
-    skew, steps, simulations, message = parse_log(RESULT, POINTS, max_steps=24)[POINTS[0]]
-    assert (skew, steps, simulations, message) == (-8.48389e-11, 24, 26, "")
+def read_echoed(folder, second):
+    """Run a deck that only echoes the result lines of two points, the second as given."""
+    lines = ["vs.point = 0", *RESULT.format(index=0).splitlines(), "vs.point = 1", *second.splitlines()]
+    echoes = "".join(f'echo "{line}"\n' for line in lines)
+    deck = f"* constraint result lines\nR1 a 0 1k\n.control\n{echoes}quit\n.endc\n.end\n"
+    return run_table(deck, folder, POINTS, max_steps=24)
+
+
+def test_result_lines_are_read(tmp_path):
+    results = read_echoed(tmp_path, RESULT.format(index=1))
+    assert results[POINTS[0]] == results[POINTS[1]] == (-8.48389e-11, 24, 26, "")
 
 
 @pytest.mark.parametrize("old, new", [
@@ -148,12 +155,15 @@ def test_parse_of_result_lines():
     ("skew = -8.48389E-11", "skew = -8.48389E-11ps"),
     ("skew = -8.48389E-11", "skew = nan"),
     ("width = 6.10352E-14", "width = -6.10352E-14"),
-    ("vs.setup_rising.rise.0.0.doublings = 0\n", ""),
+    ("vs.1.doublings = 0\n", ""),
 ])
-def test_parse_of_garbled_or_missing_line_fails(old, new):
-    assert old in RESULT
-    with pytest.raises(ConstraintError):
-        parse_log(RESULT.replace(old, new), POINTS, max_steps=24)
+def test_garbled_or_missing_result_line_is_an_error(tmp_path, old, new):
+    second = RESULT.format(index=1)
+    assert old in second
+    results = read_echoed(tmp_path, second.replace(old, new))
+    assert results[POINTS[0]] == (-8.48389e-11, 24, 26, "")
+    skew, steps, simulations, message = results[POINTS[1]]
+    assert math.isnan(skew) and message
 
 
 def test_time_step_resolves_fastest_edge():

@@ -1,24 +1,24 @@
-"""Setup and hold of a flop's data pin against its clock by bisection.
+"""Setup and hold of a flop's data pin against its clock, found by bisection.
 
-Every point of a table bisects the skew (data edge minus clock edge, both at
-the input threshold) between a passing and a failing end. A transient passes
-when Q ends its window within 10% of the rail of the value it must hold. The
+Every point bisects the skew (data edge minus clock edge, both at the input
+threshold) between a passing and a failing end, and a transient passes when Q
+ends its window within 10% of the rail of the value it must hold. The
 bisection runs inside the ngspice control script with one process per table,
-so the models are loaded once for all points of a table. A second deck sweeps
-the skew without any bisection logic, which lets the tests check the first.
+so the models load once for all points of a table. A second deck sweeps the
+skew without any bisection logic, which lets the tests check the first.
 """
 
 import math
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
 from vilscale.char.cells import netlist_ports
 from vilscale.spice.deck import models_path, render
-from vilscale.spice.measure import MeasurementError, parse_measurements
-from vilscale.spice.run import NgspiceError, run_deck
+from vilscale.spice.run import NgspiceError, run_deck, run_points
 
 DEFAULT_LOAD = 0.0093508e-12
 SETTLE = 0.1
@@ -215,7 +215,7 @@ def transient_lines(stimulus, output, indent):
         f"let qend = v({output})[length(v({output})) - 1]",
         "let tend = time[length(time) - 1]",
         "let verdict = -2",
-        # a nan fails every comparison and keeps the verdict at -2
+        # A nan fails every comparison, which leaves the verdict at -2.
         f"if tend ge tstop * 0.9999 and qend gt {-vdd:g} and qend lt {2 * vdd:g}",
         "  let verdict = 0",
         f"  if abs(qend - {stimulus.target * vdd:g}) le {settle:g}",
@@ -230,7 +230,7 @@ def transient_lines(stimulus, output, indent):
     return "".join(indent + line + "\n" for line in lines)
 
 
-def point_script(point, stimulus, output, start, limits, centre=None):
+def point_script(index, point, stimulus, output, start, limits, centre=None):
     """Control lines of one point: find a bracket that straddles the boundary, then bisect it.
 
     start is the (passing end, failing end) pair and limits is (max_doublings,
@@ -240,7 +240,7 @@ def point_script(point, stimulus, output, start, limits, centre=None):
     """
     max_doublings, max_steps, resolution = limits
     direction = number(stimulus.direction)
-    lines = [f"* {point.name}\n", alter_lines(stimulus)]
+    lines = [f"* {point.name}\n", f'echo "vs.point = {index}"\n', alter_lines(stimulus)]
     lines.append(f"let passing = {number(start[0])}\nlet failing = {number(start[1])}\n")
     if centre is not None:
         (row, column), half = centre
@@ -307,7 +307,7 @@ def point_script(point, stimulus, output, start, limits, centre=None):
     )
     vectors = ("passing", "width", "steps", "simulations", "doublings", "status")
     for figure, vector in zip(FIGURES, vectors):
-        lines.append(f'echo "vs.{point.name}.{figure} = $&{vector}"\n')
+        lines.append(f'echo "vs.{index}.{figure} = $&{vector}"\n')
     return "".join(lines)
 
 
@@ -350,37 +350,48 @@ def deck_values(cell, pins, corner, netlist, load, script):
     }
 
 
-def read_results(figures, points, max_steps):
-    """{point: (skew, steps, simulations, message)} from the figures of one table; message is empty for a result."""
-    results = {}
-    for point in points:
-        values = {}
-        for figure in FIGURES:
-            key = f"{point.name}.{figure}"
-            if key not in figures:
-                raise ConstraintError(f"{key}: no result line")
-            values[figure] = figures[key]
-        for figure in FIGURES[2:]:
-            value = values[figure]
-            if not math.isfinite(value) or value != int(value) or value < 0:
-                raise ConstraintError(f"{point.name}.{figure}: {value!r} is not a count")
-        status = int(values["status"])
-        if status not in STATUS:
-            raise ConstraintError(f"{point.name}.status: no status {status}")
-        if values["steps"] > max_steps:
-            raise ConstraintError(f"{point.name}.steps: {values['steps']:g} is past the limit of {max_steps}")
-        if not math.isfinite(values["skew"]) or not values["width"] >= 0:
-            raise ConstraintError(f"{point.name}: skew {values['skew']!r} or width {values['width']!r} is garbled")
-        results[point] = (values["skew"], int(values["steps"]), int(values["simulations"]), STATUS[status])
-    return results
+def read_point(figures, point, max_steps):
+    """(skew, steps, simulations, message) from the figures of one point; message is empty for a result."""
+    values = {}
+    for figure in FIGURES:
+        if figure not in figures:
+            raise ConstraintError(f"{point.name}: no {figure} line")
+        values[figure] = figures[figure]
+    for figure in FIGURES[2:]:
+        value = values[figure]
+        if not math.isfinite(value) or value != int(value) or value < 0:
+            raise ConstraintError(f"{point.name}: {figure} {value!r} is not a count")
+    status = int(values["status"])
+    if status not in STATUS:
+        raise ConstraintError(f"{point.name}: no status {status}")
+    if values["steps"] > max_steps:
+        raise ConstraintError(f"{point.name}: {values['steps']:g} steps is past the limit of {max_steps}")
+    if not math.isfinite(values["skew"]) or not values["width"] >= 0:
+        raise ConstraintError(f"{point.name}: skew {values['skew']!r} or width {values['width']!r} is garbled")
+    return values["skew"], int(values["steps"]), int(values["simulations"]), STATUS[status]
 
 
-def parse_log(text, points, max_steps):
+def run_table(deck, folder, points, max_steps, name="constraint"):
+    """{point: (skew, steps, simulations, message)} from one ngspice process.
+
+    An error inside one point's part of the log is that point's error alone.
+    A run that fails as a whole is an error of every point.
+    """
+    expected = {index: FIGURES for index in range(len(points))}
     try:
-        figures = parse_measurements(text, prefix="vs.")
-    except MeasurementError as error:
-        raise ConstraintError(str(error)) from None
-    return read_results({key[len("vs."):]: value for key, value in figures.items()}, points, max_steps)
+        outcome = run_points(deck, folder, expected, name=name)
+    except NgspiceError as error:
+        return {point: (math.nan, 0, 0, str(error)) for point in points}
+    results = {}
+    for index, point in enumerate(points):
+        figures, errors = outcome[index]
+        try:
+            if errors:
+                raise ConstraintError(f"{point.name}: {'; '.join(errors)}")
+            results[point] = read_point(figures, point, max_steps)
+        except ConstraintError as error:
+            results[point] = (math.nan, 0, 0, str(error))
+    return results
 
 
 @dataclass
@@ -424,7 +435,7 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
         for edge in edges:
             points = table_points(kind, edge, related_index, constrained_index)
             script = [script_header(points)]
-            for point in points:
+            for index, point in enumerate(points):
                 stimulus = Stimulus(point, corner, thresholds)
                 other = neighbour(point.row, point.column)
                 if bracket is not None:
@@ -434,19 +445,14 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
                 else:
                     half = neighbour_half_width(point, related_index, constrained_index, corner)
                     start, centre = stimulus.bracket(allowance), (other, half)
-                script.append(point_script(point, stimulus, pins.output, start, limits, centre))
+                script.append(point_script(index, point, stimulus, pins.output, start, limits, centre))
             deck = render("constraint.sp", deck_values(cell, pins, corner, netlist, load, "".join(script)))
             jobs.append((kind, edge, points, deck))
 
     def run(job):
         kind, edge, points, deck = job
-        expected = [f"{point.name}.{figure}" for point in points for figure in FIGURES]
         began = time.monotonic()
-        try:
-            figures = run_deck(deck, f"{folder}/{kind}_{edge}", expected=expected, name="constraint")
-            outcome = read_results(figures, points, max_steps)
-        except (NgspiceError, ConstraintError) as error:
-            outcome = {point: (math.nan, 0, 0, str(error)) for point in points}
+        outcome = run_table(deck, Path(folder) / f"{kind}_{edge}", points, max_steps)
         return kind, edge, outcome, time.monotonic() - began
 
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -102,8 +102,9 @@ def run_job(job):
             errors = [f"capacitance of {pin}: {message}" for pin, message in failed.items()]
         elif kind == "constraints":
             from vilscale.char.constraints import characterise_constraints
+            loads = grid.arcs[0][1]
             result = characterise_constraints(cell, corner, thresholds, netlist, grid.related, grid.constrained,
-                                              folder / "constraints")
+                                              folder / "constraints", load=loads[len(loads) // 2])
             errors = [f"{key}: at {point}: {message}" for key, point, message in result.errors]
         else:
             raise FlowError(f"unknown job {kind}")
@@ -218,7 +219,7 @@ def assemble(setup, outcomes, run, out):
     path = out / f"{library_name}.lib"
     write_file(writer.library, path)
     report["left_out"] = left_out
-    (out / f"{library_name}.report.json").write_text(json.dumps(report, indent=2) + "\n")
+    (out / f"{library_name}.report.json").write_text(json.dumps(report, indent=2, default=numpy_list) + "\n")
     for name, errors in left_out.items():
         print(f"LEFT OUT {name}: {errors[0]}" + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
     return path, report

@@ -10,6 +10,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from vilscale.spice.measure import MeasurementError, parse_measurements
@@ -40,6 +41,7 @@ class NgspiceError(Exception):
 
 # CPU time and peak memory of the ngspice runs of this process, for run reports
 USAGE = {"runs": 0, "cpu_s": 0.0, "peak_mb": 0.0}
+USAGE_LOCK = threading.Lock()
 
 
 def reset_usage():
@@ -53,9 +55,10 @@ def _ngspice(deck_path, folder, log_path):
                                    stdout=log, stderr=subprocess.STDOUT, env=env)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    USAGE["runs"] += 1
-    USAGE["cpu_s"] += usage.ru_utime + usage.ru_stime
-    USAGE["peak_mb"] = max(USAGE["peak_mb"], usage.ru_maxrss / 1024)
+    with USAGE_LOCK:
+        USAGE["runs"] += 1
+        USAGE["cpu_s"] += usage.ru_utime + usage.ru_stime
+        USAGE["peak_mb"] = max(USAGE["peak_mb"], usage.ru_maxrss / 1024)
     return process.returncode
 
 
