@@ -4,13 +4,13 @@ PYTHON ?= python3.11
 VENV := build/venv
 BIN := $(VENV)/bin
 CORNER := tt_025C_1v80
-RUN ?= sample
+RUN ?= $(shell date +%Y%m%d)-sample
 JOBS ?= $(shell nproc)
 SAMPLE_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__dfrtp_1
 SAMPLE_LIB := build/lib/$(CORNER)/vilscale_sky130_fd_sc_hd__$(CORNER).lib
 STAGE := scripts/stage
 
-.PHONY: setup netlists sample-lib sample tests pending signoff-sample check clean
+.PHONY: setup netlists sample-lib sample tests pending signoff-sample report check clean
 
 setup: $(BIN)/vilscale
 
@@ -32,8 +32,13 @@ pending: setup
 signoff-sample:
 	$(STAGE) signoff signoff run signoff/sample.toml
 
+report: setup
+	$(BIN)/vilscale report --run $(RUN) --library-report $(SAMPLE_LIB:.lib=.report.json) \
+	  --stages build/stages.tsv --signoff build/signoff/sample/report.json --out build/$(RUN).md
+	@cat build/$(RUN).md
+
 # the main job: the sample library and its sign-off
-sample: sample-lib pending signoff-sample
+sample: sample-lib pending signoff-sample report
 
 tests: setup
 	$(STAGE) pytest $(BIN)/python -m pytest -q

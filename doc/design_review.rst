@@ -124,3 +124,62 @@ built.
        ``-min`` under on-chip variation, on a path with a two-stage capture
        clock.
      - Not built yet: ``vilscale:paths:short``.
+
+Second review
+-------------
+
+A second reading of the plan and the specification brought five more cases.
+Each was checked with the shortest simulation that shows it where the part
+exists, and by reasoning where it does not. The rule each one adds is written
+into the ``signoff/pending`` row of the part it belongs to, and the case has a
+row of its own until that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 27 30
+
+   * - case
+     - failing case
+     - how it was checked
+     - rule and pending row
+   * - 1
+     - Late and early values are judged only on the optimistic side, with the
+       same 5 percent bound as MAP values, so a MAP library, one that ignores
+       CL, and one with the sign of p flipped all pass as late libraries.
+     - By reasoning. The held-out check is not built.
+     - Also gate the share of late and early values on the pessimistic side
+       of the truth at the coverage that CL implies.
+       ``vilscale:study:holdout``, ``vilscale:review2:late-early-coverage``.
+   * - 2
+     - The supply rule bounds only the inverter's predicted delay error, so a
+       flop's constraints can miss 2 ps on most dies and every flop is then
+       left out of the release libraries.
+     - By reasoning. The sweep is not built.
+     - The chosen supply must bring every flop constraint's predicted error
+       within 2 ps. ``vilscale:study:sweep``,
+       ``vilscale:review2:flop-constraint-budget``.
+   * - 3
+     - With the pass-fail criterion, data at the setup time has zero slack in
+       STA while the real clock-to-Q is pushed far out.
+     - Simulated at tt_025C_1v80 on hd dfrtp_1 (run 20261220-pushout-probe):
+       clock-to-Q is 968 ps at the pass-fail setup time and 507 ps at a
+       relaxed skew, 1.91 times. The case holds at the nominal supply already.
+     - Released libraries use push-out for setup, hold, recovery and removal,
+       and pass-fail serves diagnosis. ``vilscale:method:pushout-criterion``,
+       ``vilscale:review2:pass-fail-setup``.
+   * - 4
+     - The RO work of CI is about 950 transients of 31-stage rings, hours of
+       CPU where the plan has 25 minutes.
+     - Simulated (run 20261220-ring-probe): one 31-stage hd inv_1 ring for 9
+       periods costs about 8 CPU s at the project's step rule once the models
+       are loaded, so 950 transients need about 2 CPU hours.
+     - CI reuses a committed model.json and die readings of a named run and
+       simulates a small fixed set again. ``vilscale:study:ro-model``,
+       ``vilscale:review2:ring-budget``.
+   * - 5
+     - A refined point between a log-form and a linear-form neighbour takes a
+       mean coefficient that has no unit.
+     - By reasoning. The basis fit is not built.
+     - Convert the neighbours' responses to time units before interpolating,
+       and add such points to the admission and check points.
+       ``vilscale:study:basis``, ``vilscale:review2:refined-point-fit``.

@@ -87,3 +87,10 @@ def test_remaining_deviation_of_the_final_grid():
     worst, untested = remaining(curved)
     # one round splits the slew intervals whose midpoints missed, and their halves are still untested
     assert untested == 2 * (len(curved.slews) - len(SLEWS)) and worst <= 1.0
+
+
+def test_output_must_settle_within_ten_percent_of_each_rail():
+    from vilscale.char.arcs import settled
+    assert settled(1.621, 0.179, 1.8)
+    assert not settled(1.619, 0.0, 1.8)
+    assert not settled(1.8, 0.181, 1.8)

@@ -36,6 +36,13 @@ def command_pending(arguments):
         print(f"{row.key}  {row.reason}")
 
 
+def command_report(arguments):
+    from vilscale.report import write_report
+    out = arguments.out or f"runs/{arguments.run}.md"
+    write_report(arguments.run, arguments.library_report, arguments.stages, arguments.signoff, out)
+    print(f"wrote {out}")
+
+
 def parser():
     top = argparse.ArgumentParser(
         prog="vilscale",
@@ -62,6 +69,14 @@ def parser():
     pending = commands.add_parser("pending", help="print the pending list; fail on a row that waives an accuracy gate")
     pending.add_argument("--file", default="signoff/pending")
     pending.set_defaults(handler=command_pending)
+
+    report = commands.add_parser("report", help="write the short report runs/RUN.md of a flow run")
+    report.add_argument("--run", required=True)
+    report.add_argument("--library-report", required=True, help="the JSON report beside the written library")
+    report.add_argument("--stages", help="build/stages.tsv of the run")
+    report.add_argument("--signoff", help="report.json of the signoff run")
+    report.add_argument("--out", help="default: runs/RUN.md")
+    report.set_defaults(handler=command_report)
     return top
 
 

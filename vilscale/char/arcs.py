@@ -10,10 +10,10 @@ off the linear interpolation by more than half the sign-off bound.
 """
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
-from vilscale.char.corner import Thresholds
 from vilscale.spice.deck import models_path, render
 from vilscale.spice.run import run_points
 
@@ -51,7 +51,7 @@ class Schedule:
         self.corner = corner
         self.thresholds = thresholds
         self.start = 50e-12
-        self.prepare = corner.tail / 4 if corner else 1e-9
+        self.prepare = corner.tail / 4
 
     def edges(self):
         """Times of the clock or input edges, as expressions in ramp and tail."""
@@ -211,6 +211,11 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail):
 FIGURES = ("cell_rise", "cell_fall", "rise_slew", "fall_slew", "high_end", "low_end", "step")
 
 
+def settled(high_end, low_end, vdd):
+    """Whether the output ended each phase within 10% of its rail."""
+    return high_end >= (1 - SETTLE) * vdd and low_end <= SETTLE * vdd
+
+
 def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folder, name):
     """Simulate (slew, load) points; returns {point: figures} and {point: message}."""
     schedule = Schedule(cell, arc, corner, thresholds)
@@ -222,7 +227,7 @@ def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folde
         "corner": corner.name,
         "models": models_path(),
         "section": corner.section,
-        "netlist": netlist,
+        "netlist": Path(netlist).resolve(),
         "vdd": vdd,
         "temp": corner.temp,
         "sources": schedule.sources(),
@@ -240,8 +245,7 @@ def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folde
         if point_errors:
             errors[point] = "; ".join(point_errors)
             continue
-        settle = SETTLE * vdd
-        if figures["high_end"] < vdd - settle or figures["low_end"] > settle:
+        if not settled(figures["high_end"], figures["low_end"], vdd):
             errors[point] = (f"output did not settle within 10% of the rails "
                              f"(high {figures['high_end']:.3f} V, low {figures['low_end']:.3f} V)")
             continue

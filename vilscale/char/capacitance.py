@@ -7,6 +7,8 @@ table. The charge through the source over each edge, divided by the swing, is
 the rise or fall capacitance.
 """
 
+from pathlib import Path
+
 from vilscale.spice.deck import models_path, render
 from vilscale.spice.run import run_points
 
@@ -72,7 +74,7 @@ def measure_capacitance(cell, corner, thresholds, netlist, ports, output_loads, 
         "corner": corner.name,
         "models": models_path(),
         "section": corner.section,
-        "netlist": netlist,
+        "netlist": Path(netlist).resolve(),
         "vdd": vdd,
         "temp": corner.temp,
         "ramp": f"{ramp:.6e}",
@@ -117,7 +119,7 @@ def capacitance_by_rc_delay(cell, corner, netlist, ports, pin, output_loads, res
         "cell": cell.name,
         "models": models_path(),
         "section": corner.section,
-        "netlist": netlist,
+        "netlist": Path(netlist).resolve(),
         "vdd": vdd,
         "temp": corner.temp,
         "pin": pin,

@@ -336,7 +336,7 @@ def deck_values(cell, pins, corner, netlist, load, script):
         "corner": corner.name,
         "models": models_path(),
         "section": corner.section,
-        "netlist": netlist,
+        "netlist": Path(netlist).resolve(),
         "temp": corner.temp,
         "vdd": corner.vdd,
         "idle": idle,
@@ -519,3 +519,40 @@ def sweep_point(cell, corner, thresholds, netlist, point, skews, folder, load=DE
             raise ConstraintError(f"{point.name}: {STATUS[3]} at skew {skew:.4e}")
         verdicts.append(stimulus.passes(figures[f"{index}.q_end"]))
     return verdicts
+
+
+def clock_to_q(cell, corner, thresholds, netlist, point, skews, folder, load=DEFAULT_LOAD):
+    """Clock-to-Q delay of the edge under test at each skew, in seconds, from plain transients.
+
+    The delay runs from the clock's input threshold to Q's output threshold in
+    the direction Q must move. A skew at which Q does not make that move is an
+    error, because no delay exists there.
+    """
+    pins = FlopPins.of(cell)
+    stimulus = Stimulus(point, corner, thresholds)
+    if point.kind != "setup_rising":
+        raise ConstraintError(f"{point.name}: clock-to-Q is taken on setup points, where Q moves to the new value")
+    vdd = corner.vdd
+    clock_level = thresholds.input_rise / 100 * vdd
+    if stimulus.target:
+        direction, level = "rise", thresholds.output_rise / 100 * vdd
+    else:
+        direction, level = "fall", thresholds.output_fall / 100 * vdd
+    lines = [alter_lines(stimulus)]
+    for index, skew in enumerate(skews):
+        clock = stimulus.clock_time(skew)
+        start = clock - stimulus.clock_fraction * stimulus.clock_ramp
+        lines.append(
+            f"alterparam skew = {number(skew)}\n"
+            f"alterparam tclk = {number(clock)}\n"
+            "reset\n"
+            f"tran {number(stimulus.step)} {number(clock + stimulus.window)} 0 {number(stimulus.step)}\n"
+            f"meas tran delay trig v({pins.clock}) val={clock_level:g} rise=2 "
+            f"targ v({pins.output}) val={level:g} {direction}=1 td={number(start)}\n"
+            f'echo "vs.{index}.clock_to_q = $&delay"\n'
+            "destroy all\n"
+        )
+    deck = render("constraint.sp", deck_values(cell, pins, corner, netlist, load, "".join(lines)))
+    figures = run_deck(deck, folder, expected=[f"{index}.clock_to_q" for index in range(len(skews))],
+                       name="clock_to_q")
+    return [figures[f"{index}.clock_to_q"] for index in range(len(skews))]
