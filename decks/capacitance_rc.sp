@@ -1,4 +1,4 @@
-* vilscale second method for input capacitance: RC delay of a pin driven through a resistor
+* vilscale second method for the input capacitance of @cell@ at @corner@: RC delay behind a resistor
 .lib "@models@" @section@
 .include "@netlist@"
 .param vdd=@vdd@

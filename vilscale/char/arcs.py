@@ -10,11 +10,10 @@ off the linear interpolation by more than half the sign-off bound.
 """
 
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-from vilscale.spice.deck import models_path, render
+from vilscale.spice.deck import cell_values, render
 from vilscale.spice.run import run_points
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -223,13 +222,7 @@ def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folde
     script = "".join(point_script(index, slew, load, schedule, thresholds, vdd, corner.tail)
                      for index, (slew, load) in enumerate(points))
     deck = render("arc.sp", {
-        "cell": cell.name,
-        "corner": corner.name,
-        "models": models_path(),
-        "section": corner.section,
-        "netlist": Path(netlist).resolve(),
-        "vdd": vdd,
-        "temp": corner.temp,
+        **cell_values(cell, corner, netlist),
         "sources": schedule.sources(),
         "ports": " ".join(ports),
         "output": arc.output,

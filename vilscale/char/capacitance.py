@@ -7,9 +7,8 @@ table. The charge through the source over each edge, divided by the swing, is
 the rise or fall capacitance.
 """
 
-from pathlib import Path
 
-from vilscale.spice.deck import models_path, render
+from vilscale.spice.deck import cell_values, render
 from vilscale.spice.run import run_points
 
 START = 50e-12
@@ -70,13 +69,7 @@ def measure_capacitance(cell, corner, thresholds, netlist, ports, output_loads, 
         )
     parameters = " ".join(f"sel_{pin}=0" for pin in cell.inputs)
     deck = render("capacitance.sp", {
-        "cell": cell.name,
-        "corner": corner.name,
-        "models": models_path(),
-        "section": corner.section,
-        "netlist": Path(netlist).resolve(),
-        "vdd": vdd,
-        "temp": corner.temp,
+        **cell_values(cell, corner, netlist),
         "ramp": f"{ramp:.6e}",
         "parameters": f"settle={settle:.6e} {parameters}",
         "sources": sources(cell),
@@ -116,12 +109,7 @@ def capacitance_by_rc_delay(cell, corner, netlist, ports, pin, output_loads, res
     vdd = corner.vdd
     levels = quiet_levels(cell, pin)
     deck = render("capacitance_rc.sp", {
-        "cell": cell.name,
-        "models": models_path(),
-        "section": corner.section,
-        "netlist": Path(netlist).resolve(),
-        "vdd": vdd,
-        "temp": corner.temp,
+        **cell_values(cell, corner, netlist),
         "pin": pin,
         "resistance": f"{resistance:.6e}",
         "stop": f"{50e-12 + 20 * resistance * 50e-15:.6e}",

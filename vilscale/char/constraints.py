@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from vilscale.char.cells import netlist_ports
-from vilscale.spice.deck import models_path, render
+from vilscale.spice.deck import cell_values, render
 from vilscale.spice.run import NgspiceError, run_deck, run_points
 
 DEFAULT_LOAD = 0.0093508e-12
@@ -332,13 +332,7 @@ def deck_values(cell, pins, corner, netlist, load, script):
     idle = "\n".join(f"V{pin} {pin} 0 {{{'vdd' if level else 0}}}"
                      for pin, level in sorted(cell.idle.items()) if pin != pins.reset)
     return {
-        "cell": cell.name,
-        "corner": corner.name,
-        "models": models_path(),
-        "section": corner.section,
-        "netlist": Path(netlist).resolve(),
-        "temp": corner.temp,
-        "vdd": corner.vdd,
+        **cell_values(cell, corner, netlist),
         "idle": idle,
         "reset": pins.reset,
         "clock": pins.clock,
@@ -479,16 +473,23 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
     return result
 
 
+def fixed_skew_lines(stimulus, skew):
+    """One transient at a skew given in the script, with no bisection around it."""
+    clock = stimulus.clock_time(skew)
+    return (
+        f"alterparam skew = {number(skew)}\n"
+        f"alterparam tclk = {number(clock)}\n"
+        "reset\n"
+        f"tran {number(stimulus.step)} {number(clock + stimulus.window)} 0 {number(stimulus.step)}\n"
+    )
+
+
 def sweep_script(stimulus, output, skews):
     lines = [alter_lines(stimulus)]
     for index, skew in enumerate(skews):
-        clock = stimulus.clock_time(skew)
-        before = clock - stimulus.clock_fraction * stimulus.clock_ramp
+        before = stimulus.clock_time(skew) - stimulus.clock_fraction * stimulus.clock_ramp
         lines.append(
-            f"alterparam skew = {number(skew)}\n"
-            f"alterparam tclk = {number(clock)}\n"
-            "reset\n"
-            f"tran {number(stimulus.step)} {number(clock + stimulus.window)} 0 {number(stimulus.step)}\n"
+            fixed_skew_lines(stimulus, skew) +
             f"meas tran qpre find v({output}) at={number(before)}\n"
             f"let qend = v({output})[length(v({output})) - 1]\n"
             "let tend = time[length(time) - 1]\n"
@@ -540,13 +541,9 @@ def clock_to_q(cell, corner, thresholds, netlist, point, skews, folder, load=DEF
         direction, level = "fall", thresholds.output_fall / 100 * vdd
     lines = [alter_lines(stimulus)]
     for index, skew in enumerate(skews):
-        clock = stimulus.clock_time(skew)
-        start = clock - stimulus.clock_fraction * stimulus.clock_ramp
+        start = stimulus.clock_time(skew) - stimulus.clock_fraction * stimulus.clock_ramp
         lines.append(
-            f"alterparam skew = {number(skew)}\n"
-            f"alterparam tclk = {number(clock)}\n"
-            "reset\n"
-            f"tran {number(stimulus.step)} {number(clock + stimulus.window)} 0 {number(stimulus.step)}\n"
+            fixed_skew_lines(stimulus, skew) +
             f"meas tran delay trig v({pins.clock}) val={clock_level:g} rise=2 "
             f"targ v({pins.output}) val={level:g} {direction}=1 td={number(start)}\n"
             f'echo "vs.{index}.clock_to_q = $&delay"\n'

@@ -49,3 +49,16 @@ def deck_hash(text):
 
 def si(value):
     return f"{value:.6e}"
+
+
+def cell_values(cell, corner, netlist):
+    """Placeholders every cell deck shares: the cell, corner, models and netlist."""
+    return {
+        "cell": cell.name,
+        "corner": corner.name,
+        "models": models_path(),
+        "section": corner.section,
+        "netlist": Path(netlist).resolve(),
+        "vdd": corner.vdd,
+        "temp": corner.temp,
+    }

@@ -62,14 +62,8 @@ def _ngspice(deck_path, folder, log_path):
     return process.returncode
 
 
-def ngspice_binary():
-    path = shutil.which("ngspice")
-    if path is None:
-        raise NgspiceError("ngspice is not on PATH")
-    return path
-
-
-def run_deck(deck, folder, expected=(), name="deck"):
+def _run(deck, folder, name):
+    """Write the deck and .spiceinit into folder, run ngspice there and return the paths and the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
@@ -81,6 +75,18 @@ def run_deck(deck, folder, expected=(), name="deck"):
     text = log_path.read_text(errors="replace")
     if returncode != 0:
         raise NgspiceError(f"{deck_path}: ngspice exited with {returncode}: {last_error(text)}")
+    return deck_path, log_path, text
+
+
+def ngspice_binary():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise NgspiceError("ngspice is not on PATH")
+    return path
+
+
+def run_deck(deck, folder, expected=(), name="deck"):
+    deck_path, log_path, text = _run(deck, folder, name)
 
     errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
     if errors:
@@ -101,17 +107,7 @@ def run_points(deck, folder, expected, name="deck"):
     error before the first point fails the whole run. `expected` maps each
     point to the figures it must print.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.out"
-    deck_path.write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-
-    returncode = _ngspice(deck_path, folder, log_path)
-    text = log_path.read_text(errors="replace")
-    if returncode != 0:
-        raise NgspiceError(f"{deck_path}: ngspice exited with {returncode}: {last_error(text)}")
+    deck_path, log_path, text = _run(deck, folder, name)
 
     segments = {}
     current = None
