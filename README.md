@@ -41,3 +41,21 @@ Every cell is simulated on the netlist that `signoff extract` writes from the ki
 | setup, hold | bisection on signed skew inside the deck's control script, pass-fail criterion |
 
 Leakage and internal power are not characterised in this release. The flip-flops contain `sky130_fd_pr__special_nfet_01v8` devices, a legacy model that does not read the continuous model's global parameters, so they stay at their typical values on every die.
+
+## Measured time
+
+On 2 cores, `.ci/run` took 922 s in run 20261220-sample: 142 s of tests, 749 s of characterisation and 6 s of `signoff run`. The figures per stage and per job are in doc/budgets.rst, and the run's summary in runs/20261220-sample.md. The library that run wrote is in examples/.
+
+## Layout
+
+| path | what |
+|---|---|
+| vilscale/liberty | reader, tree, writer, units, kit header and grids, table lookup |
+| vilscale/char | cells, arcs, capacitance, constraints, library assembly, the char flow |
+| vilscale/spice | deck rendering, ngspice runs, measurement parsing |
+| decks | SPICE deck templates |
+| signoff | the sample configuration and the pending list |
+| studies | probes whose figures the design review quotes |
+| tests, tests/cases | short tests and their own inputs |
+| doc | method, budgets, design review |
+| runs | short reports of the runs that documents quote |
