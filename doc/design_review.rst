@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before the first line of code, and each finding below
-changed the design. This table records, for each finding, what failed, how
-much it mattered, what the design does now, and the test or run that covers
-it. Where the part is not built yet, the row of ``signoff/pending`` that
-stands for it is named instead, and the finding is covered when that part is
-built.
+The findings below come from the document Design review of the first plan,
+and each of them changed the design. This table records, for each finding,
+what failed, how much it mattered, what the design does now, and the test or
+run that covers it. Where the part is not built yet, the row of
+``signoff/pending`` that stands for it is named instead, and the finding is
+covered when that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +34,9 @@ built.
      - The characteriser measures in SI and converts with the units read
        through our own reader, so the reader's unit table decides every
        number written.
-     - ``tests/test_library.py`` (a picosecond and femtofarad header gives
-       values 1000 times the nanosecond ones). The planted fault stands in
+     - ``tests/test_library.py`` (under a header in ps and fF, 20 ps is
+       written as 20) and ``tests/test_flow.py`` (under the hd kit's header,
+       10 ps is written as 0.01). The planted fault stands in
        ``vilscale:fault:time-unit``.
    * - R3
      - The hold search moved away from the clock from a passing skew and
@@ -113,9 +114,9 @@ built.
      - medium
      - ``destroy all`` after each point and ``save`` limited to the measured
        nodes.
-     - Every deck in ``decks/`` and the control scripts written by
-       ``vilscale/char``. The peak memory of each job is in the run's JSON
-       report.
+     - The arc, capacitance and constraint decks, whose control scripts
+       run ``destroy all`` after each point. The peak memory of each job is in
+       the run's JSON report (110 MB at most in run 20261220-sample).
    * - R12
      - Hold timed with the early library alone is 18 ps optimistic when the
        capture clock path is longer than the data path.

@@ -74,7 +74,19 @@ edge, each at its 50 percent crossing. Setup passes at very negative skew and
 hold at very positive skew, and both searches move from the passing end
 toward the clock. The criterion in this release is pass-fail: Q must settle
 within 10 percent of a rail at the value it must hold, before the end of the
-window. Details of the bracket and its limits are in the constraint module.
+window, which ends half the corner's tail (2 ns at 1.8 V) after the clock
+ramp. Before the edge under test, a reset and an earlier clock edge bring Q
+to the opposite of the value it must end at, so every passing case shows a
+transition.
+
+The starting bracket spans both sides of the clock edge, three times the
+larger of the two slews plus 0.5 ns each way, and narrows around the
+neighbouring point's result once one exists. If an end lies on the wrong
+side, the bracket doubles at most three times, and after that the point is an
+error. The bisection stops when the bracket is 0.1 ps wide or after 24 steps
+and reports the passing end. Each table runs in its own ngspice process.
+A second deck sweeps the skew with no bisection logic, and the tests check
+one setup and one hold point against it within 1 ps.
 
 Not characterised in this release
 ---------------------------------
