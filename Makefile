@@ -16,7 +16,6 @@ setup: $(BIN)/vilscale
 
 $(BIN)/vilscale: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 

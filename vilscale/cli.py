@@ -6,8 +6,6 @@ import sys
 
 from vilscale import __version__
 
-ERRORS = ()
-
 
 def command_netlist(arguments):
     from vilscale.netlist import extract

@@ -27,7 +27,6 @@ class Constraint:
     pin: str
     related: str
     kinds: tuple = ("setup_rising", "hold_rising")
-    side: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -48,10 +47,6 @@ class Cell:
     flop: Flop | None = None
     constraints: tuple = ()
     idle: dict = field(default_factory=dict)
-
-    @property
-    def kit(self):
-        return self.name.split("__")[0]
 
 
 CELLS = {
