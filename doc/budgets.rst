@@ -12,15 +12,15 @@ to 2 cores of an 8-core machine, with nothing else running on those cores.
    * - stage
      - wall time (s)
    * - pytest (168 tests)
-     - 142
+     - 143
    * - extraction of the two netlists
-     - 1
+     - 2
    * - characterisation of hd inv_8 and hd dfrtp_1
-     - 749
+     - 788
    * - ``signoff run signoff/sample.toml``
      - 6
    * - total, with the virtual environment
-     - 922
+     - 964
 
 The characterisation's CPU time per job, from the run's report:
 
@@ -33,8 +33,8 @@ The characterisation's CPU time per job, from the run's report:
      - wall (s)
    * - hd inv_8
      - delay and transition, 11 x 15 after three rounds per axis
-     - 218
-     - 392
+     - 240
+     - 445
    * - hd inv_8
      - input capacitance
      - 6
@@ -42,15 +42,15 @@ The characterisation's CPU time per job, from the run's report:
    * - hd dfrtp_1
      - CLK to Q, 7 x 7, no midpoint kept
      - 255
-     - 356
+     - 342
    * - hd dfrtp_1
      - setup and hold, four 3 x 3 tables in four processes
-     - 909
-     - 634
+     - 933
+     - 643
    * - hd dfrtp_1
      - input capacitance
-     - 6 to 9
-     - 9
+     - 5
+     - 5
 
 Wall times exceed CPU times because three ngspice processes shared two
 cores while the constraint job ran its tables two at a time. The peak

@@ -44,7 +44,7 @@ Leakage and internal power are not characterised in this release. The flip-flops
 
 ## Measured time
 
-On 2 cores, `.ci/run` took 922 s in run 20261220-sample: 142 s of tests, 749 s of characterisation and 6 s of `signoff run`. The figures per stage and per job are in doc/budgets.rst, and the run's summary in runs/20261220-sample.md. The library that run wrote is in examples/.
+On 2 cores, `.ci/run` took 964 s in run 20261220-sample: 143 s of tests, 788 s of characterisation and 6 s of `signoff run`. The figures per stage and per job are in doc/budgets.rst, and the run's summary in runs/20261220-sample.md. The library that run wrote is in examples/.
 
 ## Layout
 
