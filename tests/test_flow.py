@@ -62,3 +62,14 @@ def test_written_tables_keep_the_kit_grid_and_our_values(tmp_path):
 def test_cells_of_two_libraries_are_refused():
     with pytest.raises(Exception, match="one library at a time"):
         prepare([INV, "sky130_fd_sc_hdll__inv_8"], "tt_025C_1v80")
+
+
+@pytest.mark.parametrize("peaks", [(30.0, 90.0), (90.0, 30.0)])
+def test_report_keeps_the_larger_peak_memory_in_either_order(tmp_path, peaks):
+    setup = prepare([INV], "tt_025C_1v80")
+    outcomes = inverter_outcomes(setup)
+    for key, peak in zip((("arc", INV, 0), ("capacitance", INV, 0)), peaks):
+        result, errors, _ = outcomes[key]
+        outcomes[key] = (result, errors, dict(COST, peak_mb=peak))
+    _, report = assemble(setup, outcomes, "test", tmp_path)
+    assert report["cells"][INV]["peak_mb"] == 90.0

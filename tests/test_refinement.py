@@ -94,3 +94,21 @@ def test_output_must_settle_within_ten_percent_of_each_rail():
     assert settled(1.621, 0.179, 1.8)
     assert not settled(1.619, 0.0, 1.8)
     assert not settled(1.8, 0.181, 1.8)
+
+
+@pytest.mark.parametrize("ratios", [(0.3, 0.8), (0.8, 0.3)])
+def test_remaining_takes_the_worse_interval_in_either_order(ratios):
+    from vilscale.char.arcs import ArcResult, remaining
+    inverter = cell("sky130_fd_sc_hd__inv_8")
+    result = ArcResult(inverter.arcs[0], SLEWS, LOADS[:2])
+    result.midpoints = {("slew", SLEWS[0], SLEWS[1]): ratios[0], ("slew", SLEWS[1], SLEWS[2]): ratios[1],
+                        ("load", LOADS[0], LOADS[1]): 0.1}
+    assert remaining(result) == (0.8, 0)
+
+
+@pytest.mark.parametrize("over", TABLES)
+def test_any_one_table_past_the_bound_adds_the_midpoint(over):
+    low, high = {name: 100e-12 for name in TABLES}, {name: 200e-12 for name in TABLES}
+    middle = {name: (153.9e-12 if name == over else 150e-12) for name in TABLES}
+    ratios, exceeded = off_linear(low, middle, high)
+    assert exceeded and max(ratios, key=ratios.get) == over

@@ -7,9 +7,10 @@ table. The charge through the source over each edge, divided by the swing, is
 the rise or fall capacitance.
 """
 
+import math
 
 from vilscale.spice.deck import cell_values, render
-from vilscale.spice.run import run_points
+from vilscale.spice.run import run_deck, run_points
 
 START = 50e-12
 FIGURES = ("charge_rise", "charge_fall")
@@ -103,9 +104,6 @@ def capacitance_by_rc_delay(cell, corner, netlist, ports, pin, output_loads, res
     The source steps in 1 ps, so with R C far above that the pin sees a step
     through R and the hand formula for a lumped RC holds.
     """
-    import math
-    from vilscale.spice.run import run_deck
-
     vdd = corner.vdd
     levels = quiet_levels(cell, pin)
     deck = render("capacitance_rc.sp", {
