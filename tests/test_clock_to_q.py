@@ -4,7 +4,6 @@ from vilscale.char.arcs import simulate_points
 from vilscale.char.cells import cell, netlist_ports
 from vilscale.char.constraints import ConstraintError, Point, clock_to_q
 from vilscale.char.corner import Corner, Thresholds
-from vilscale.spice.run import NgspiceError
 
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
 SLEW = 0.5e-9
@@ -30,7 +29,7 @@ def test_relaxed_clock_to_q_agrees_with_the_arc_deck(extracted, tmp_path):
 def test_skew_where_q_never_moves_fails(extracted, tmp_path):
     flop = cell(FLOP)
     point = Point("setup_rising", "rise", 0, 0, SLEW, SLEW)
-    with pytest.raises(NgspiceError):
+    with pytest.raises(ConstraintError, match="no clock-to-Q delay exists"):
         clock_to_q(flop, Corner.parse("tt_025C_1v80"), Thresholds(), extracted[FLOP], point, [1e-9],
                    tmp_path / "late", load=LOAD)
 
