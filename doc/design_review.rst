@@ -107,8 +107,17 @@ covered when that part is built.
      - The window and step scale with the corner's delay, CI's
        near-threshold sample is hd inv_8 alone, and the first issue replaces
        the budget table with measured figures.
-     - The measured CI stage times in ``doc/budgets.rst``. The
-       near-threshold parts stand in ``vilscale:corner:tt_025C_NTV``.
+     - Built for setup and hold: every point's scout measures clock-to-Q
+       and Q's edge, which set its gap, window and step, and the scout's gap
+       and window double while Q fails to move (``tests/test_constraints.py``,
+       a 0.1 ns scout window needs three doublings and a 0.05 ns one is an
+       error). Built for the delay scout, whose tail doubles up to three
+       times (``tests/test_arc_scout.py``). Not built for the flop clock
+       arc's fixed 1 ns preparation gap and the capacitance deck's fixed
+       settle time: ``vilscale:method:flop-arc-preparation`` and
+       ``vilscale:method:capacitance-settle``. The measured CI stage times
+       are in ``doc/budgets.rst``, and the near-threshold parts stand in
+       ``vilscale:corner:tt_025C_NTV``.
    * - R11
      - Without ``destroy all`` ngspice kept every plot, 8 MB per transient.
      - medium
@@ -184,3 +193,71 @@ row of its own until that part is built.
      - Convert the neighbours' responses to time units before interpolating,
        and add such points to the admission and check points.
        ``vilscale:study:basis``, ``vilscale:review2:refined-point-fit``.
+
+Review of the plan revised after the first landing
+--------------------------------------------------
+
+The first landing was measured (a second simulation of its constraints, a
+cost profile and probes of the Liberty reader), and the plan changed. The
+findings below come from the section of the same name in the document Design
+review of the first plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - The basis subset check used the held-out bound (5 percent), and a
+       three-point fit passes exactly through its points, so a basis 4.9
+       percent off everywhere passes and a die 3 sigma out extrapolates that
+       to 17 percent.
+     - high
+     - The subset entries are the four corners of one delay and one
+       transition table, held to 0.5 percent or 0.2 ps, and the committed
+       deck and model hashes must equal the ones rendered now.
+     - Not built yet: ``vilscale:review3:basis-subset``, beside
+       ``vilscale:study:basis``.
+   * - R14
+     - The budget did not hold the finer constraint step (Q's edge at
+       9.35 fF sets a step of about 2 ps at every point) nor the step and
+       history proofs.
+     - high
+     - The proofs re-run only the two bracket-end transients, 0.2 ps
+       outward, at half the step or with the earlier preparation, and the
+       constraint repair measures the new cost. Where CI would pass 45
+       minutes, the costliest afresh part moves to the committed column.
+     - Built: ``tests/test_constraints.py`` (step proof at a 0.25 ps limit
+       either way, two halvings, history proof, the proof's ends moved
+       inward). The cost per table is in ``doc/budgets.rst``.
+   * - R15
+     - The campaign line for dies held only the ring transients, and the
+       direct cell runs at the check points of 70 dies (about 9 CPU hours)
+       were in no line.
+     - medium
+     - A line of its own in the campaign budget, and the campaign issues
+       are sized with it.
+     - Not built yet: the campaign stands in ``vilscale:signoff:dies`` and
+       ``vilscale:study:holdout``, and the line in ``vilscale:review3:campaign-budget``.
+   * - R16
+     - The deck hash covered the rendered text, which names the models and
+       netlist by path, so a regenerated model copy or a kit update changes
+       no key and a resumed run mixes points from two models.
+     - medium
+     - Every result records the content hashes of the model copy and the
+       netlist, and resume keys and CI's subset checks compare them.
+     - Not built yet: ``vilscale:review3:content-hashes``, beside
+       ``vilscale:method:resume``.
+   * - R17
+     - A deferred midpoint skipped the finer rerun exactly when its run broke
+       the step rule, so a 2.6 percent deviation could read 1.9 percent.
+     - low
+     - A midpoint may skip its rerun only when its run already met the step
+       rule.
+     - Not built yet: the refinement defers no rerun today, every midpoint
+       gets its full runs. ``vilscale:review3:deferred-reruns`` stands for
+       the rule until deferred reruns are built.

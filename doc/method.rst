@@ -38,20 +38,38 @@ a clock edge that captures a one (Q rises) and a second that captures a zero
 push the clock-to-Q delay out.
 
 Each point is simulated twice. A scout run with a step of a tenth of the ramp
-and a 4 ns tail finds the delays and output edges. The measured run then uses
-a tail of 1.2 times the slower sum of delay and full output edge, and a step
-of a fiftieth of the fastest edge in the deck, input or output. It is repeated
-once with a finer step if its own output edges turn out faster. The output
-must be within 10 percent of its rail at the end of each phase, or the point
-is an error.
+and a 4 ns tail finds the delays and output edges. If the output has not
+settled within 10 percent of its rails at the end of either phase, the
+scout's tail doubles, at most three times, and then the point is an error, so
+the window follows the corner's delay. The measured run uses a tail of 1.2
+times the slower sum of delay and full output edge, and a step of a fiftieth
+of the fastest edge in the deck, input or output. It is repeated once with a
+finer step if its own output edges turn out faster. The output must be within
+10 percent of its rail at the end of each phase, or the point is an error.
+
+Every table proves its step before its grid is run. The point with the
+smallest slew and the smallest load, where the edges are fastest, is
+simulated with the divisor 50 and with 100. If any of the four tables differs
+by more than 0.5 percent between the two, the divisor doubles, at most twice
+(to 200), and after that the point is an error. The grid then runs at the
+proven divisor, and the report gives each arc's divisor and the largest
+difference of its proof.
 
 The table starts on the kit's index values for that cell (7 x 7). Each round
 simulates the midpoint of every untested interval of one axis at every value
 of the other axis, and keeps it where any of the four tables lies further
 from the linear interpolation than half the sign-off bound, which is 2.5
 percent or 1 ps, whichever is larger. The two axes take turns, for at most
-three rounds per axis. The run's report gives the final table sizes and the
-largest midpoint deviation that was seen.
+three rounds per axis. When the rounds run out, the report lists every
+interval still untested and every tested interval still past half the bound,
+with its deviation. A midpoint past the full bound (5 percent or 2 ps, a share
+above 2 of the half bound) after the last round makes the arc a miss. It is
+left out of the written library, its cell stays without that timing group,
+and ``vilscale char`` exits with status 1 unless the arc stands in
+``signoff/pending`` as ``vilscale:arc:CELL/RELATED-OUTPUT``. The report's
+figure "worst midpoint, share of bound" is the largest deviation seen over
+the final grid's intervals and those still past the bound, so it shows a
+value above 1 where an interval was left past the bound.
 
 Input capacitance
 -----------------
@@ -69,24 +87,70 @@ Setup and hold
 --------------
 
 Setup and hold of D against CLK are found by bisection inside one ngspice
-control script per cell and corner. Skew is the data edge minus the clock
-edge, each at its 50 percent crossing. Setup passes at very negative skew and
-hold at very positive skew, and both searches move from the passing end
-toward the clock. The criterion in this release is pass-fail: Q must settle
-within 10 percent of a rail at the value it must hold, before the end of the
-window, which ends half the corner's tail (2 ns at 1.8 V) after the clock
-ramp. Before the edge under test, a reset and an earlier clock edge bring Q
-to the opposite of the value it must end at, so every passing case shows a
-transition.
+control script per table (decks/constraint.sp), so the whole search can be
+read and run without the package. Python fills the deck's vectors (the ramps
+of each point, its neighbour and the limits), reads the printed results and
+decides the table's step. Skew is the data edge minus the clock edge, each at
+its 50 percent crossing. Setup passes at very negative skew and hold at very
+positive skew, and both searches move from the passing end toward the clock.
+The criterion in this release is pass-fail: Q must settle within 10 percent of
+the rail it must hold before the end of the window. Before the edge under
+test, a reset and an earlier clock edge bring Q to the opposite value, so
+every passing case shows a transition, and Q must be within 10 percent of
+that prepared rail when the clock ramp starts.
 
-The starting bracket spans both sides of the clock edge, three times the
-larger of the two slews plus 0.5 ns each way, and narrows around the
-neighbouring point's result once one exists. If an end lies on the wrong
-side, the bracket doubles at most three times, and after that the point is an
-error. The bisection stops when the bracket is 0.1 ps wide or after 24 steps
-and reports the passing end. Each table runs in its own ngspice process.
-A second deck sweeps the skew with no bisection logic, and the tests check
-one setup and one hold point against it within 1 ps.
+Each point begins with a scout transient at a relaxed skew, which measures
+the clock-to-Q delay d and Q's full edge e (its 20 to 80 percent time over
+0.6). These set the rest of the point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - rule
+   * - preparation
+     - each preparation edge (reset release, the capturing clock edge, the
+       clock's fall with the data's move) ends 3 d before the next one starts
+   * - window
+     - the clock ramp plus 4 (d + e) after the clock's threshold crossing
+   * - step
+     - the fastest of the clock ramp, the data ramp and Q's edge, over 50
+   * - first bracket
+     - three times the larger slew plus d on each side of the clock, or the
+       neighbouring point's result plus and minus half the change of the
+       slews and 0.1 d
+
+If Q does not make its move in the scout, the scout's gap and window double,
+at most three times, and then the point is an error. This is how the window
+and the step scale with the corner's delay. At tt_025C_1v80 the step is
+0.33 ps at 0.01 ns slews and 2.3 to 4.0 ps elsewhere, where Q's edge of 116 to
+199 ps sets it.
+
+The search runs in two stages where the point's own step is finer than 5 ps.
+The first bisects at a 5 ps step until the bracket is 0.4 ps wide. The bracket
+is then widened by 0.55 ps on each side, its ends are checked again, and a
+second stage at the point's own step bisects it to 0.1 ps and reports the
+passing end. If an end lies on the wrong side, it moves outward by the
+bracket's width, at most three times in each stage, and after that the point
+is an error. A stage that has not reached its width after 24 halvings is an
+error too.
+
+Two proofs are run on every table. At the point with the coarsest step (the
+slowest ramps), the two bracket ends moved 0.2 ps outward are simulated again
+at half the step and must keep their verdicts (pass and fail). Otherwise the
+table is simulated again with the step halved, at most twice, and after that
+the point is an error. At the point with the fastest ramps, where the
+preparation is shortest, the same two skews are simulated with the
+preparation 2 ns earlier and must keep their verdicts, or the point is an
+error. The run's report gives each table's step, its divisor and both
+proofs. Every transient's step is 0.3 percent below the nominal value,
+because ngspice stops with "timestep too small" where a source's breakpoint
+falls within rounding of a multiple of the step.
+
+A second simulation (vilscale/check/second.py, decks/second_constraint.sp)
+shares none of this: its own stimulus and preparation, a plain skew sweep
+down to 1 ps and a maximum time step of at most 1 ps. The tests compare it
+with the bisection at three points of hd dfrtp_1.
 
 Not characterised in this release
 ---------------------------------

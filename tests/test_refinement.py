@@ -1,6 +1,7 @@
 import pytest
 
-from vilscale.char.arcs import TABLES, characterise_arc, off_linear
+from vilscale.char.arcs import (TABLES, ArcResult, Interval, characterise_arc, miss_reason, misses, off_linear,
+                                open_intervals, remaining)
 from vilscale.char.cells import cell
 
 SLEWS = [0.01e-9, 0.5e-9, 1.5e-9]
@@ -11,12 +12,13 @@ def synthetic(function):
     """A simulator stand-in that evaluates function(slew, load) for every table."""
     calls = []
 
-    def simulate(points, name):
+    def simulate(points, name, divisor):
         calls.append((name, list(points)))
         values = {}
         for slew, load in points:
             value = function(slew, load)
             values[(slew, load)] = {table: value * (1 + 0.1 * number) for number, table in enumerate(TABLES)}
+            values[(slew, load)]["step"] = 5e-12 / divisor
         return values, {}
     return simulate, calls
 
@@ -36,7 +38,7 @@ def bilinear(slew, load):
 def test_bilinear_table_needs_no_midpoint():
     result, calls = run(bilinear)
     assert result.slews == SLEWS and result.loads == LOADS
-    assert [name for name, _ in calls] == ["start", "slew1", "load1"]
+    assert [name for name, _ in calls] == ["proof50", "proof100", "start", "slew1", "load1"]
 
 
 def test_written_table_interpolates_off_grid_and_in_last_interval():
@@ -71,7 +73,7 @@ def test_midpoint_rule_limits():
 def test_error_point_stops_the_arc():
     inverter = cell("sky130_fd_sc_hd__inv_8")
 
-    def simulate(points, name):
+    def simulate(points, name, divisor):
         return {}, {points[0]: "measure cell_rise failed"}
     result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
                               simulate=simulate)
@@ -79,14 +81,16 @@ def test_error_point_stops_the_arc():
 
 
 def test_remaining_deviation_of_the_final_grid():
-    from vilscale.char.arcs import remaining
     result, _ = run(bilinear)
     worst, untested = remaining(result)
-    assert worst == pytest.approx(0.0, abs=1e-9) and untested == 0
+    assert worst == pytest.approx(0.0, abs=1e-9) and untested == 0 and open_intervals(result) == []
     curved, _ = run(lambda slew, load: 20e-12 + 2e8 * slew ** 2 + 2000 * load, max_rounds=1)
     worst, untested = remaining(curved)
     # one round splits the slew intervals whose midpoints missed, and their halves are still untested
-    assert untested == 2 * (len(curved.slews) - len(SLEWS)) and worst <= 1.0
+    assert untested == 2 * (len(curved.slews) - len(SLEWS))
+    split = [interval for interval in open_intervals(curved) if interval.share is not None]
+    assert len(split) == len(curved.slews) - len(SLEWS)
+    assert worst == max(interval.share for interval in split) > 1.0
 
 
 def test_output_must_settle_within_ten_percent_of_each_rail():
@@ -98,7 +102,6 @@ def test_output_must_settle_within_ten_percent_of_each_rail():
 
 @pytest.mark.parametrize("ratios", [(0.3, 0.8), (0.8, 0.3)])
 def test_remaining_takes_the_worse_interval_in_either_order(ratios):
-    from vilscale.char.arcs import ArcResult, remaining
     inverter = cell("sky130_fd_sc_hd__inv_8")
     result = ArcResult(inverter.arcs[0], SLEWS, LOADS[:2])
     result.midpoints = {("slew", SLEWS[0], SLEWS[1]): ratios[0], ("slew", SLEWS[1], SLEWS[2]): ratios[1],
@@ -112,3 +115,53 @@ def test_any_one_table_past_the_bound_adds_the_midpoint(over):
     middle = {name: (153.9e-12 if name == over else 150e-12) for name in TABLES}
     ratios, exceeded = off_linear(low, middle, high)
     assert exceeded and max(ratios, key=ratios.get) == over
+
+
+def test_curve_still_bending_after_three_rounds_leaves_its_intervals_open():
+    result, _ = run(lambda slew, load: 20e-12 + 2e8 * slew ** 2 + 2000 * load)
+    assert result.rounds["slew"] == 3
+    opened = open_intervals(result)
+    parents = [interval for interval in opened if interval.share is not None]
+    untested = [interval for interval in opened if interval.share is None]
+    # each parent past half the bound has its midpoint in the grid and both halves untested
+    assert parents and all(1.0 < interval.share <= 2.0 for interval in parents)
+    for parent in parents:
+        middle = 0.5 * (parent.low + parent.high)
+        assert middle in result.slews
+        assert Interval("slew", parent.low, middle, None) in untested
+        assert Interval("slew", middle, parent.high, None) in untested
+    assert remaining(result) == (max(interval.share for interval in parents), len(untested))
+    assert misses(result) == [] and miss_reason(result) is None
+
+
+def test_midpoint_past_the_sign_off_bound_after_the_last_round_is_a_miss():
+    result, _ = run(lambda slew, load: 20e-12 + 3e-6 * slew ** 0.5 + 2000 * load)
+    found = misses(result)
+    assert found and all(interval.share > 2.0 for interval in found)
+    worst, _ = remaining(result)
+    assert worst > 2.0 and worst == max(interval.share for interval in found)
+    reason = miss_reason(result)
+    assert f"{found[0].share:.3f} times the refinement bound" in reason and "after 3 slew" in reason
+
+
+def split_result(shares):
+    """A grid whose two slew intervals were split in the last round with the given midpoint shares."""
+    inverter = cell("sky130_fd_sc_hd__inv_8")
+    middles = [0.5 * (low + high) for low, high in zip(SLEWS, SLEWS[1:])]
+    result = ArcResult(inverter.arcs[0], sorted(SLEWS + middles), LOADS[:2], rounds={"slew": 3, "load": 1})
+    result.midpoints = {("slew", SLEWS[0], SLEWS[1]): shares[0], ("slew", SLEWS[1], SLEWS[2]): shares[1],
+                        ("load", LOADS[0], LOADS[1]): 0.1}
+    return result
+
+
+@pytest.mark.parametrize("shares", [(2.4, 1.3), (1.3, 2.4)])
+def test_worst_open_interval_is_the_larger_in_either_order(shares):
+    result = split_result(shares)
+    assert remaining(result) == (2.4, 4)
+    assert [interval.share for interval in misses(result)] == [2.4]
+
+
+@pytest.mark.parametrize("share, miss", [(2.001, True), (2.0, False)])
+def test_miss_starts_just_past_twice_the_half_bound(share, miss):
+    result = split_result((share, 0.5))
+    assert bool(misses(result)) is miss

@@ -14,16 +14,33 @@ def command_netlist(arguments):
         print(f"{cell}: {path}")
 
 
+def left_out_items(report):
+    """Every cell and arc a char run left out, as {key, reason} items."""
+    cells = [{"key": f"vilscale:cell:{name}", "reason": errors[0]} for name, errors in report["left_out"].items()]
+    return cells + report["left_out_arcs"]
+
+
 def command_char(arguments):
-    from vilscale.char.flow import characterise
+    from vilscale.char.flow import characterise, unlisted
+    from vilscale.pending import read_pending
+
+    # the pending list is read first, so a broken list fails before the runs
+    rows = read_pending(arguments.pending)
     run = arguments.run or f"{datetime.date.today():%Y%m%d}-char"
     out = arguments.out or f"build/lib/{arguments.corner}"
     path, report = characterise(arguments.cells, arguments.corner, run, out, jobs=arguments.jobs,
                                 build=arguments.build)
     print(f"wrote {path}")
-    if report["left_out"]:
-        return 1 if arguments.strict else 0
-    return 0
+
+    items = left_out_items(report)
+    missing = unlisted(items, rows)
+    for item in items:
+        listed = "not on" if item in missing else "on"
+        print(f"left out {item['key']} ({listed} {arguments.pending}): {item['reason']}")
+    if missing:
+        print(f"vilscale char: {len(missing)} left out and not on {arguments.pending}", file=sys.stderr)
+        return 1
+    return 1 if items and arguments.strict else 0
 
 
 def command_pending(arguments):
@@ -61,7 +78,9 @@ def parser():
     char.add_argument("--out", help="output folder (default: build/lib/CORNER)")
     char.add_argument("--build", default="build", help="build folder holding extracted/ and runs/")
     char.add_argument("--jobs", type=int, help="parallel ngspice processes (default: all cores)")
-    char.add_argument("--strict", action="store_true", help="exit 1 when a cell is left out")
+    char.add_argument("--pending", default="signoff/pending",
+                      help="pending list; a left-out cell or arc without a row there makes the exit status 1")
+    char.add_argument("--strict", action="store_true", help="exit 1 when a cell or arc is left out, listed or not")
     char.set_defaults(handler=command_char)
 
     pending = commands.add_parser("pending", help="print the pending list; fail on a row that waives an accuracy gate")

@@ -1,8 +1,11 @@
 """Short run reports (runs/RUN.md) from what a flow run left in build/."""
 
 import json
+import math
 import os
 from pathlib import Path
+
+from vilscale.char.arcs import ABSOLUTE_TOLERANCE, MISS_SHARE, RELATIVE_TOLERANCE, Interval, describe_interval
 
 
 class ReportError(Exception):
@@ -32,6 +35,56 @@ def read_stages(path):
     return stages
 
 
+def share(value):
+    """Three decimals rounded up, so a share just past 1 or 2 never prints as 1 or 2."""
+    return f"{math.ceil(value * 1000 - 1e-9) / 1000:.3f}"
+
+
+def step_columns(cell, arc, table):
+    """The step divisor and the proof figure of one arc, from its report entry."""
+    divisor, proof = table.get("step_divisor"), table.get("step_proof")
+    try:
+        coarse, fine = proof["divisors"]
+        figure = f"{100 * proof['difference']:.2g}% ({proof['table']}, {coarse} against {fine})"
+    except (TypeError, KeyError, IndexError, ValueError):
+        raise ReportError(f"{cell} {arc}: no step proof in the report") from None
+    if divisor is None or coarse != divisor:
+        raise ReportError(f"{cell} {arc}: step divisor {divisor} does not match its proof ({coarse} against {fine})")
+    return str(divisor), figure
+
+
+def constraint_rows(cell, tables):
+    """One row per constraint table, from the report entries that the char stage wrote."""
+    rows = []
+    for name, table in tables.items():
+        try:
+            proof = table["proof"]
+            attempts = ", ".join(f"{attempt['divisor']}: {verdicts(attempt)}" for attempt in proof["step_attempts"])
+            history = verdicts(proof["history"]) if "history" in proof else "not run"
+            steps = [value for row in table["bisection_steps"] for value in row]
+            rows.append(
+                f"| {cell} | {name} | {table['size'][0]} x {table['size'][1]} | {span(table['step_ps'])} | "
+                f"{table['divisor']} | {proof['step_point']} ({attempts or 'not run'}) | "
+                f"{proof['history_point']} ({history}) | {span(table['clock_to_q_ps'])} | {span(table['gap_ps'])} | "
+                f"{span(table['window_ps'])} | {min(steps)} to {max(steps)} | {table['transients']} | "
+                f"{table['cpu_s']} |")
+        except (TypeError, KeyError, ValueError) as error:
+            raise ReportError(f"{cell} {name}: constraint table entry without {error}") from None
+    return rows
+
+
+def verdicts(pair):
+    names = {1: "pass", 0: "fail", -1: "not prepared", -2: "no judgement", -9: "not run"}
+    return f"{names[pair['passing']]}, {names[pair['failing']]}"
+
+
+def span(values):
+    if values is None:
+        return "none"
+    low, high = values
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+
+
 def render(run, characterisation, stages, signoff, cores):
     lines = [
         f"# Run {run}",
@@ -47,24 +100,58 @@ def render(run, characterisation, stages, signoff, cores):
     lines += [
         f"Library {characterisation['library']} at {characterisation['corner']}.",
         "",
-        "| cell | arc | table size | rounds (slew, load) | worst midpoint, share of bound | CPU (s) | peak memory (MB) | ngspice runs |",
-        "|---|---|---|---|---|---|---|---|",
+        "| cell | arc | table size | rounds (slew, load) | worst midpoint, share of bound | step divisor | "
+        "step proof, largest difference | CPU (s) | peak memory (MB) | ngspice runs |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
+    opened = []
+    constrained = []
     for cell, entry in characterisation["cells"].items():
         for arc, table in entry.get("tables", {}).items():
             rounds = table["rounds"]
+            divisor, proof = step_columns(cell, arc, table)
             lines.append(
                 f"| {cell} | {arc} | {table['size'][0]} x {table['size'][1]} | "
-                f"{rounds.get('slew', 0)}, {rounds.get('load', 0)} | {table['worst_midpoint_share_of_bound']} | "
-                f"{entry['cpu_s']} | {entry['peak_mb']} | {entry['ngspice_runs']} |")
-        steps = entry.get("constraint_steps")
-        if steps:
-            flat = [value for table in steps.values() for row in table for value in row]
-            lines.append(f"| {cell} | setup and hold, 3 x 3 each | bisection steps {min(flat)} to {max(flat)} | | | | | |")
-    lines.append("")
+                f"{rounds.get('slew', 0)}, {rounds.get('load', 0)} | {share(table['worst_midpoint_share_of_bound'])} | "
+                f"{divisor} | {proof} | {entry['cpu_s']} | {entry['peak_mb']} | {entry['ngspice_runs']} |")
+            for item in table.get("open_intervals", []):
+                interval = Interval(**item)
+                figure = "untested" if interval.share is None else f"{share(interval.share)} times the bound"
+                opened.append(f"- {cell} {arc}, {describe_interval(interval)}: {figure}")
+        constrained += constraint_rows(cell, entry.get("constraint_tables", {}))
+    lines += [
+        "",
+        "The worst midpoint is the largest deviation of a simulated midpoint from the linear interpolation "
+        "of its neighbours, over the four tables and every row, as a share of the refinement bound "
+        f"({100 * RELATIVE_TOLERANCE:g} percent or {ABSOLUTE_TOLERANCE * 1e12:g} ps, whichever is larger). "
+        "It is taken over the intervals of the final grid and the intervals still past the bound when the "
+        f"rounds ran out. Above {MISS_SHARE:g} a midpoint is past the sign-off bound and the arc is left out. "
+        "The step proof compares the four tables at the smallest slew and load with the step of the divisor "
+        "and with half of it.",
+        "",
+    ]
+    if constrained:
+        lines += [
+            "| cell | constraint table | size | step (ps) | step divisor | step proof | history proof | "
+            "clock-to-Q (ps) | gap (ps) | window (ps) | bisection steps | transients | CPU (s) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        ] + constrained + [
+            "",
+            "Each constraint point's step is the fastest of its clock ramp, data ramp and Q's edge over the "
+            "divisor. The step proof runs the two bracket ends, 0.2 ps outward, at half the step at the point "
+            "named, and the history proof runs them with the preparation 2 ns earlier; pass and fail is the "
+            "proof. The gap between preparation edges is three clock-to-Q delays.",
+            "",
+        ]
+    if opened:
+        lines += ["Intervals left open when the rounds ran out:", ""] + opened + [""]
     if characterisation.get("left_out"):
         lines += ["Cells left out:", ""]
         lines += [f"- {cell}: {errors[0]}" for cell, errors in characterisation["left_out"].items()]
+        lines.append("")
+    if characterisation.get("left_out_arcs"):
+        lines += ["Arcs left out:", ""]
+        lines += [f"- {item['key']}: {item['reason']}" for item in characterisation["left_out_arcs"]]
         lines.append("")
     if signoff is not None:
         lines += [f"`signoff run` verdict: {signoff['verdict']}.", ""]

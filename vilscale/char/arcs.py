@@ -4,12 +4,14 @@ Every point of a cell's table is one transient in which the related pin makes
 both edges, so one run gives the rise and the fall tables of an arc. A flop's
 clock arc runs a reset, a clock edge that captures a one and one that captures
 a zero. All points of one cell and corner go through one ngspice process whose
-control script walks them with alterparam and reset. The grid starts on the
-kit's index values and gains axis midpoints where the simulated midpoint is
-off the linear interpolation by more than half the sign-off bound.
+control script walks them with alterparam and reset. The step is first proven
+at the fastest point against half of it, then the grid starts on the kit's
+index values and gains axis midpoints where the simulated midpoint is off the
+linear interpolation by more than half the sign-off bound.
 """
 
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
 import numpy as np
 
@@ -22,6 +24,15 @@ ABSOLUTE_TOLERANCE = 1e-12
 MAX_ROUNDS = 3
 SETTLE = 0.1
 
+# a share of the half bound above 2 is past the sign-off bound (5% or 2 ps)
+MISS_SHARE = 2.0
+
+STEP_DIVISOR = 50
+STEP_AGREEMENT = 0.005
+MAX_HALVINGS = 2
+MAX_DOUBLINGS = 3
+SCOUT_ERROR = "Error: scout output"
+
 
 @dataclass
 class ArcResult:
@@ -32,6 +43,8 @@ class ArcResult:
     errors: list = field(default_factory=list)
     rounds: dict = field(default_factory=dict)
     midpoints: dict = field(default_factory=dict)
+    divisor: int = STEP_DIVISOR
+    proof: dict | None = None
 
     def table(self, name):
         values = np.empty((len(self.slews), len(self.loads)))
@@ -113,14 +126,48 @@ def _thresholds(thresholds, vdd):
     }
 
 
-def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail):
+def _at(expression, tail):
+    """Seconds of an edge time, whose ramp is already a number, at the given tail."""
+    return float(eval(expression.replace("tail", repr(tail))))
+
+
+def _scout(edges, output, ramp, tail, first_high, vdd):
+    """One scout run and its check, which leaves scout_settled at 1 only if the output ended each phase at its rail.
+
+    The check reads the output at the end of the first phase with `meas find`
+    and at the end of the run by indexing, because neither fails when the
+    output never crossed a threshold, where `meas trig targ` would.
+    """
+    step = f"{ramp / 10:.4e}"
+    high, low = f"{(1 - SETTLE) * vdd:.6g}", f"{SETTLE * vdd:.6g}"
+    first, last = (f">= {high}", f"<= {low}") if first_high else (f"<= {low}", f">= {high}")
+    return (
+        f"alterparam tail = {tail:.6e}\n"
+        "reset\n"
+        f"tran {step} {_at(edges['second_end'], tail):.6e} 0 {step}\n"
+        f"set scout_tail = \"{tail:.6e}\"\n"
+        f"meas tran scout_first find v({output}) at={_at(edges['first_end'], tail) - 1e-12:.6e}\n"
+        f"let scout_last = v({output})[length(v({output})) - 1]\n"
+        "let scout_settled = 0\n"
+        f"if scout_first {first}\n"
+        f"  if scout_last {last}\n"
+        "    let scout_settled = 1\n"
+        "  end\n"
+        "end\n"
+    )
+
+
+def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail, divisor=STEP_DIVISOR,
+                 doublings=MAX_DOUBLINGS, floor=None):
     """Control lines of one point.
 
-    A scout run with a coarse step and a long tail finds the output's delays
-    and edges. The measured run then uses a tail of 1.2 times the slower sum of delay
-    and full output edge and a step of a fiftieth of the fastest edge in the
-    deck, input or output, and is repeated once with a finer step if its own
-    output edges turn out faster than the scout's.
+    A scout run with a coarse step finds the output's delays and edges. Its
+    tail doubles, at most `doublings` times, until the output ends each phase
+    within 10% of its rail. The measured run then uses a tail of 1.2 times the
+    slower sum of delay and full output edge, never below `floor`, and a step
+    of the fastest edge in the deck, input or output, over the divisor. It is
+    repeated once with a finer step if its own output edges turn out faster
+    than the scout's.
     """
     arc = schedule.arc
     related, output = arc.related, arc.output
@@ -131,6 +178,7 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail):
     span_rise = (thresholds.slew_upper_rise - thresholds.slew_lower_rise) / 100
     span_fall = (thresholds.slew_upper_fall - thresholds.slew_lower_fall) / 100
     edges = {name: expression.replace("ramp", f"{ramp:.6e}") for name, expression in schedule.edges().items()}
+    floor = scout_tail / 20 if floor is None else floor
 
     if arc.sequence == "flop":
         trigger_rise = f"trig v({related}) val={level['in_rise']:.6g} rise=1"
@@ -144,6 +192,17 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail):
         trigger_rise = f"trig v({related}) val={level['in_rise']:.6g} rise=1"
         trigger_fall = f"trig v({related}) val={level['in_fall']:.6g} fall=1"
         high_at, low_at = edges["first_end"], edges["second_end"]
+
+    # scout runs, each one nested in the failure of the one before
+    tails = [scout_tail * 2 ** number for number in range(doublings + 1)]
+    first_high = high_at == edges["first_end"]
+    scouts = ""
+    for tail in reversed(tails[1:]):
+        scouts = ("if scout_settled eq 0\n"
+                  "destroy all\n"
+                  + _scout(edges, output, ramp, tail, first_high, vdd) + scouts +
+                  "end\n")
+    scouts = _scout(edges, output, ramp, tails[0], first_high, vdd) + scouts
 
     measures = (
         f"meas tran tr_rise trig v({output}) val={level['low_rise']:.6g} rise=1 "
@@ -159,7 +218,6 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail):
 
     # lets made while a transient plot is current die with `destroy all`, so
     # the figures that steer the next run are kept in shell variables
-    scout_stop = float(eval(edges["second_end"].replace("tail", repr(scout_tail))))
     final_stop = edges["second_end"].replace("tail", "final_tail")
     rerun = (
         "destroy all\n"
@@ -168,28 +226,24 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail):
         "tran $final_step $final_stop 0 $final_step\n"
         + measures
     )
-    return (
-        f"echo \"vs.point = {index}\"\n"
-        f"alterparam ramp = {ramp:.6e}\n"
-        f"alterparam cload = {load:.6e}\n"
-        f"alterparam tail = {scout_tail:.6e}\n"
-        "reset\n"
-        f"tran {ramp / 10:.4e} {scout_stop:.6e} 0 {ramp / 10:.4e}\n"
-        + measures +
+    measured = (
+        measures +
         f"let final_tail = 1.2 * (cell_rise + tr_rise / {span_rise:.6g})\n"
         f"if 1.2 * (cell_fall + tr_fall / {span_fall:.6g}) > final_tail\n"
         f"  let final_tail = 1.2 * (cell_fall + tr_fall / {span_fall:.6g})\n"
         "end\n"
-        f"if final_tail < {scout_tail / 20:.4e}\n  let final_tail = {scout_tail / 20:.4e}\nend\n"
-        "let final_step = edge / 50\n"
+        f"if final_tail < {floor:.4e}\n  let final_tail = {floor:.4e}\nend\n"
+        f"let final_step = edge / {divisor}\n"
+        "set step_edge = \"$&edge\"\n"
         f"let final_stop = {final_stop}\n"
         "set final_tail = \"$&final_tail\"\n"
         "set final_step = \"$&final_step\"\n"
         "set final_stop = \"$&final_stop\"\n"
         + rerun +
-        "if edge / 50 < $final_step\n"
-        "  let final_step = edge / 50\n"
+        f"if edge / {divisor} < $final_step\n"
+        f"  let final_step = edge / {divisor}\n"
         "  set final_step = \"$&final_step\"\n"
+        "  set step_edge = \"$&edge\"\n"
         + "".join("  " + line + "\n" for line in rerun.splitlines()) +
         "end\n"
         f"let high_at = {high_at.replace('tail', '$final_tail')} - 1e-12\n"
@@ -202,12 +256,26 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail):
         f"echo \"vs.{index}.fall_slew = $&tr_fall\"\n"
         f"echo \"vs.{index}.high_end = $&high_end\"\n"
         f"echo \"vs.{index}.low_end = $&low_end\"\n"
+        f"echo \"vs.{index}.edge = $step_edge\"\n"
         f"echo \"vs.{index}.step = $final_step\"\n"
+        f"echo \"vs.{index}.scout_tail = $scout_tail\"\n"
+    )
+    return (
+        f"echo \"vs.point = {index}\"\n"
+        f"alterparam ramp = {ramp:.6e}\n"
+        f"alterparam cload = {load:.6e}\n"
+        + scouts +
+        "if scout_settled\n"
+        + "".join("  " + line + "\n" for line in measured.splitlines()) +
+        "else\n"
+        f"  echo \"{SCOUT_ERROR} not within 10% of its rails at the end of each phase "
+        f"with a tail of {tails[-1]:.4g} s ({doublings} doublings)\"\n"
+        "end\n"
         "destroy all\n"
     )
 
 
-FIGURES = ("cell_rise", "cell_fall", "rise_slew", "fall_slew", "high_end", "low_end", "step")
+FIGURES = ("cell_rise", "cell_fall", "rise_slew", "fall_slew", "high_end", "low_end", "edge", "step", "scout_tail")
 
 
 def settled(high_end, low_end, vdd):
@@ -215,12 +283,30 @@ def settled(high_end, low_end, vdd):
     return high_end >= (1 - SETTLE) * vdd and low_end <= SETTLE * vdd
 
 
-def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folder, name):
+def step_error(figures, ramp, divisor):
+    """Why a point's printed step breaks the step rule, or None.
+
+    The edge is the fastest one the measured run's step was set from. Both
+    figures are printed with six digits, so each comparison allows 2e-5 for
+    their rounding.
+    """
+    step, edge = figures["step"], figures["edge"]
+    if not 0 < edge <= ramp * (1 + 2e-5):
+        return f"fastest edge {edge:.6g} s is not between zero and the input ramp {ramp:.6g} s"
+    if not 0 < step <= edge / divisor * (1 + 2e-5):
+        return f"step {step:.6g} s is not between zero and the fastest edge {edge:.6g} s over {divisor}"
+    return None
+
+
+def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folder, name,
+                    divisor=STEP_DIVISOR, scout_tail=None, doublings=MAX_DOUBLINGS):
     """Simulate (slew, load) points; returns {point: figures} and {point: message}."""
     schedule = Schedule(cell, arc, corner, thresholds)
     vdd = corner.vdd
-    script = "".join(point_script(index, slew, load, schedule, thresholds, vdd, corner.tail)
-                     for index, (slew, load) in enumerate(points))
+    script = "".join(
+        point_script(index, slew, load, schedule, thresholds, vdd,
+                     corner.tail if scout_tail is None else scout_tail, divisor, doublings, corner.tail / 20)
+        for index, (slew, load) in enumerate(points))
     deck = render("arc.sp", {
         **cell_values(cell, corner, netlist),
         "sources": schedule.sources(),
@@ -236,17 +322,28 @@ def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folde
     for index, point in enumerate(points):
         figures, point_errors = outcome[index]
         if point_errors:
+            # a scout that never settled skips the measured run, so its figures are missing by design
+            scout = [message for message in point_errors if message.startswith(SCOUT_ERROR)]
+            if scout:
+                point_errors = scout + [message for message in point_errors
+                                        if message not in scout and "measurement(s) missing" not in message]
             errors[point] = "; ".join(point_errors)
             continue
         if not settled(figures["high_end"], figures["low_end"], vdd):
             errors[point] = (f"output did not settle within 10% of the rails "
                              f"(high {figures['high_end']:.3f} V, low {figures['low_end']:.3f} V)")
             continue
+        message = step_error(figures, thresholds.ramp(point[0], "rise"), divisor)
+        if message:
+            errors[point] = message
+            continue
         values[point] = {
             "cell_rise": figures["cell_rise"],
             "cell_fall": figures["cell_fall"],
             "rise_transition": figures["rise_slew"] / thresholds.derate,
             "fall_transition": figures["fall_slew"] / thresholds.derate,
+            "step": figures["step"],
+            "scout_tail": figures["scout_tail"],
         }
     return values, errors
 
@@ -261,32 +358,142 @@ def off_linear(low, middle, high):
     return ratios, any(ratio > 1.0 for ratio in ratios.values())
 
 
-def remaining(result):
-    """Largest midpoint ratio over the intervals of the final grid, and how many of its intervals were never tested."""
-    worst = 0.0
-    untested = 0
+class Interval(NamedTuple):
+    axis: str
+    low: float
+    high: float
+    share: float | None
+
+
+def open_intervals(result):
+    """Intervals left open when the rounds ran out, slew axis first.
+
+    An interval of the final grid that was never tested has no share. A tested
+    interval past half the bound, whose midpoint joined the grid but whose
+    halves were not both tested, keeps the share of its own midpoint.
+    """
+    found = []
     for axis, values in (("slew", result.slews), ("load", result.loads)):
         for low, high in zip(values, values[1:]):
-            ratio = result.midpoints.get((axis, low, high))
-            if ratio is None:
-                untested += 1
-            else:
-                worst = max(worst, ratio)
-    return worst, untested
+            if (axis, low, high) not in result.midpoints:
+                found.append(Interval(axis, low, high, None))
+    for (axis, low, high), share in result.midpoints.items():
+        middle = 0.5 * (low + high)
+        halves = ((axis, low, middle), (axis, middle, high))
+        if share > 1.0 and any(half not in result.midpoints for half in halves):
+            found.append(Interval(axis, low, high, share))
+    return sorted(found, key=lambda interval: (interval.axis != "slew", interval.low, interval.high))
+
+
+def remaining(result):
+    """Largest midpoint share over the tested intervals of the final grid and the open ones, and the untested count."""
+    shares = [result.midpoints[(axis, low, high)]
+              for axis, values in (("slew", result.slews), ("load", result.loads))
+              for low, high in zip(values, values[1:]) if (axis, low, high) in result.midpoints]
+    opened = open_intervals(result)
+    shares += [interval.share for interval in opened if interval.share is not None]
+    return max(shares, default=0.0), sum(interval.share is None for interval in opened)
+
+
+def misses(result):
+    """Open intervals whose tested midpoint is past the sign-off bound."""
+    return [interval for interval in open_intervals(result)
+            if interval.share is not None and interval.share > MISS_SHARE]
+
+
+def describe_interval(interval):
+    if interval.axis == "slew":
+        return f"slew {interval.low * 1e9:.4g} to {interval.high * 1e9:.4g} ns"
+    return f"load {interval.low * 1e15:.4g} to {interval.high * 1e15:.4g} fF"
+
+
+def miss_reason(result):
+    """Why the arc is left out of the library, or None when no open midpoint is past the sign-off bound."""
+    found = misses(result)
+    if not found:
+        return None
+    parts = [f"{describe_interval(interval)} midpoint off the linear interpolation by {interval.share:.3f} "
+             f"times the refinement bound ({interval.share / MISS_SHARE:.3f} times the sign-off bound)"
+             for interval in found]
+    return (f"past the sign-off bound after {result.rounds.get('slew', 0)} slew and "
+            f"{result.rounds.get('load', 0)} load rounds: " + "; ".join(parts))
+
+
+def report_entry(result):
+    """The arc's entry in the run report."""
+    worst, untested = remaining(result)
+    return {
+        "size": [len(result.slews), len(result.loads)],
+        "rounds": result.rounds,
+        "worst_midpoint_share_of_bound": worst,
+        "untested_intervals": untested,
+        "open_intervals": [interval._asdict() for interval in open_intervals(result)],
+        "step_divisor": result.divisor,
+        "step_proof": result.proof,
+    }
+
+
+def difference(coarse, fine):
+    """Relative difference of a value at the coarse step from the value at the fine step."""
+    if fine == 0:
+        return 0.0 if coarse == 0 else float("inf")
+    return abs(coarse - fine) / abs(fine)
+
+
+def prove_step(result, simulate, divisor=STEP_DIVISOR, halvings=MAX_HALVINGS):
+    """Prove the step at the fastest point against half of it, halving it at most `halvings` times.
+
+    On success the proven divisor and the proof are stored in the result and
+    the point's values join its grid. Otherwise the point gets an error.
+    """
+    point = (result.slews[0], result.loads[0])
+    runs = {}
+    for _ in range(halvings + 1):
+        for step_divisor in (divisor, 2 * divisor):
+            if step_divisor in runs:
+                continue
+            values, errors = simulate([point], f"proof{step_divisor}", step_divisor)
+            if point in errors:
+                result.errors.append((point, f"step proof at divisor {step_divisor}: {errors[point]}"))
+                return
+            runs[step_divisor] = values[point]
+
+        coarse, fine = runs[divisor], runs[2 * divisor]
+        differences = {name: difference(coarse[name], fine[name]) for name in TABLES}
+        worst = max(differences, key=differences.get)
+        proof = {"point": list(point), "divisors": [divisor, 2 * divisor], "steps": [coarse["step"], fine["step"]],
+                 "difference": differences[worst], "table": worst}
+        if differences[worst] <= STEP_AGREEMENT:
+            result.divisor = divisor
+            result.proof = proof
+            result.points[point] = coarse
+            return
+        divisor *= 2
+    result.errors.append((point, (
+        f"step not proven after {halvings} halvings: {proof['table']} at divisor {proof['divisors'][0]} differs "
+        f"from divisor {proof['divisors'][1]} by {100 * proof['difference']:.3g}%, more than "
+        f"{100 * STEP_AGREEMENT:.3g}%")))
 
 
 def characterise_arc(cell, arc, corner, thresholds, netlist, ports, slews, loads, folder,
-                     max_rounds=MAX_ROUNDS, simulate=None):
-    """Start on the given grid, then add axis midpoints for up to max_rounds rounds per axis."""
-    simulate = simulate or (lambda points, name: simulate_points(
-        cell, arc, corner, thresholds, netlist, ports, points, folder, name))
+                     max_rounds=MAX_ROUNDS, simulate=None, scout_tail=None):
+    """Prove the step, start on the given grid, then add axis midpoints for up to max_rounds rounds per axis.
+
+    `simulate(points, name, divisor)` returns ({point: values}, {point: message}).
+    """
+    simulate = simulate or (lambda points, name, divisor: simulate_points(
+        cell, arc, corner, thresholds, netlist, ports, points, folder, name, divisor=divisor, scout_tail=scout_tail))
     result = ArcResult(arc, sorted(slews), sorted(loads))
+
+    prove_step(result, simulate)
+    if result.errors:
+        return result
 
     def run(points, name):
         todo = [point for point in points if point not in result.points]
         if not todo:
             return
-        values, errors = simulate(todo, name)
+        values, errors = simulate(todo, name, result.divisor)
         result.points.update(values)
         for point, message in errors.items():
             result.errors.append((point, message))

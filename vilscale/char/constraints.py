@@ -18,7 +18,7 @@ import numpy as np
 
 from vilscale.char.cells import netlist_ports
 from vilscale.spice.deck import cell_values, render
-from vilscale.spice.run import NgspiceError, run_points
+from vilscale.spice.run import NgspiceError, run_points, thread_cpu
 
 DEFAULT_LOAD = 0.0093508e-12
 KINDS = ("setup_rising", "hold_rising")
@@ -474,8 +474,9 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
                                                        points, divisor, limits, fixed=bracket))
             return run_table(deck, table_folder, points, limits, name=f"divisor{divisor}")
 
-        began = time.monotonic()
+        began, cpu = time.monotonic(), thread_cpu()
         results, _, record = prove_table(one, points, limits)
+        record["cpu_s"] = round(thread_cpu() - cpu, 1)
         return kind, edge, results, record, time.monotonic() - began
 
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -16,7 +16,6 @@ class Corner:
     process: str
     vdd: float
     temp: float
-    delay_scale: float = 1.0
 
     @classmethod
     def parse(cls, name):
@@ -34,7 +33,8 @@ class Corner:
 
     @property
     def tail(self):
-        return 4e-9 * self.delay_scale
+        """Starting tail of a scout run, which doubles while the output fails to settle."""
+        return 4e-9
 
 
 @dataclass(frozen=True)

@@ -73,6 +73,33 @@ def constraint_tables(result):
     return tables
 
 
+def constraint_report(result):
+    """Per constraint table: its size, step and proofs, and the ranges of what set them."""
+    tables = {}
+    for key, values in result.tables.items():
+        details = result.details[key]
+
+        def span(name, scale=1.0):
+            finite = [value * scale for value in details[name].ravel() if value == value]
+            return [round(min(finite), 4), round(max(finite), 4)] if finite else None
+
+        tables[f"{key[0]}/{key[2]}/{key[3]}"] = {
+            "size": list(values.shape),
+            "divisor": result.proofs[key]["divisor"],
+            "step_ps": span("step", 1e12),
+            "proof": result.proofs[key],
+            "clock_to_q_ps": span("clock_to_q", 1e12),
+            "q_edge_ps": span("q_edge", 1e12),
+            "gap_ps": span("gap", 1e12),
+            "window_ps": span("window", 1e12),
+            "bisection_steps": numpy_list(result.steps[key]),
+            "transients": int(result.simulations[key].sum()),
+            "cpu_s": result.proofs[key].get("cpu_s"),
+            "wall_s": round(result.seconds[key], 1),
+        }
+    return tables
+
+
 def run_job(job):
     """One ngspice job; runs in a worker process."""
     kind, cell_name, index, context = job
@@ -171,7 +198,7 @@ def assemble(setup, outcomes, run, out):
     writer = Writer(library_name, setup.corner, setup.header.units, setup.kit_tree, setup.kit_path.name, run)
     lef = kit.kit_lef(setup.library)
     left_out = {}
-    report = {"run": run, "library": library_name, "corner": setup.corner.name, "cells": {}}
+    report = {"run": run, "library": library_name, "corner": setup.corner.name, "cells": {}, "left_out_arcs": []}
     for cell in setup.cells:
         entry = {"cpu_s": 0.0, "peak_mb": 0.0, "ngspice_runs": 0, "jobs": {}, "errors": []}
         report["cells"][cell.name] = entry
@@ -200,17 +227,18 @@ def assemble(setup, outcomes, run, out):
         if cell.constraints:
             constraint_result = outcomes[("constraints", cell.name, 0)][0]
             constraints = constraint_tables(constraint_result)
-            entry["constraint_steps"] = {f"{key[0]}/{key[2]}/{key[3]}": numpy_list(steps)
-                                         for key, steps in constraint_result.steps.items()}
+            entry["constraint_tables"] = constraint_report(constraint_result)
         entry["tables"] = {}
+        kept = []
         for arc, result in arc_results:
-            worst, untested = arc_module.remaining(result)
-            entry["tables"][f"{arc.related}->{arc.output}"] = {
-                "size": [len(result.slews), len(result.loads)],
-                "rounds": result.rounds,
-                "worst_midpoint_share_of_bound": round(worst, 3),
-                "untested_intervals": untested,
-            }
+            entry["tables"][f"{arc.related}->{arc.output}"] = arc_module.report_entry(result)
+            reason = arc_module.miss_reason(result)
+            if reason is None:
+                kept.append((arc, result))
+            else:
+                report["left_out_arcs"].append(
+                    {"key": f"vilscale:arc:{cell.name}/{arc.related}-{arc.output}", "reason": reason})
+        arc_results = kept
         writer.add_cell(cell, kit.lef_area(lef, cell.name), capacitance, arc_results, constraints,
                         grid.max_transition, grid.max_capacitance)
 
@@ -223,6 +251,12 @@ def assemble(setup, outcomes, run, out):
     for name, errors in left_out.items():
         print(f"LEFT OUT {name}: {errors[0]}" + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
     return path, report
+
+
+def unlisted(left_out, rows):
+    """The left-out items ({key, reason}) whose key has no row on the pending list."""
+    keys = {row.key for row in rows}
+    return [item for item in left_out if item["key"] not in keys]
 
 
 def numpy_list(value):

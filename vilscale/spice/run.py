@@ -43,6 +43,13 @@ class NgspiceError(Exception):
 USAGE = {"runs": 0, "cpu_s": 0.0, "peak_mb": 0.0}
 USAGE_LOCK = threading.Lock()
 
+# CPU time of each thread's ngspice runs, for costs per table inside a job
+THREAD_USAGE = threading.local()
+
+
+def thread_cpu():
+    return getattr(THREAD_USAGE, "cpu_s", 0.0)
+
 
 def reset_usage():
     USAGE.update(runs=0, cpu_s=0.0, peak_mb=0.0)
@@ -55,6 +62,7 @@ def _ngspice(deck_path, folder, log_path):
                                    stdout=log, stderr=subprocess.STDOUT, env=env)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
+    THREAD_USAGE.cpu_s = thread_cpu() + usage.ru_utime + usage.ru_stime
     with USAGE_LOCK:
         USAGE["runs"] += 1
         USAGE["cpu_s"] += usage.ru_utime + usage.ru_stime

@@ -1,0 +1,155 @@
+import pytest
+
+from vilscale.char.arcs import TABLES, characterise_arc, simulate_points, step_error
+from vilscale.char.cells import cell
+from vilscale.char.corner import Corner, Thresholds
+from vilscale.spice import run as spice_run
+
+INV = "sky130_fd_sc_hd__inv_8"
+SLEWS = [0.5e-9, 0.01e-9, 1.5e-9]
+LOADS = [20e-15, 175e-15, 0.5e-15]
+FASTEST = (0.01e-9, 0.5e-15)
+
+
+def stepped(offsets):
+    """A stand-in whose tables move off a bilinear value by offsets[divisor][table] (a relative share)."""
+    calls = []
+
+    def simulate(points, name, divisor):
+        calls.append((name, divisor, list(points)))
+        values = {}
+        for slew, load in points:
+            base = 20e-12 + 0.3 * slew + 2000 * load
+            shifts = offsets.get(divisor, {})
+            values[(slew, load)] = {table: base * (1 + shifts.get(table, 0.0)) for table in TABLES}
+            values[(slew, load)]["step"] = 5e-12 / divisor
+        return values, {}
+    return simulate, calls
+
+
+def every(share):
+    return {table: share for table in TABLES}
+
+
+def characterise(offsets):
+    inverter = cell(INV)
+    simulate, calls = stepped(offsets)
+    result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
+                              simulate=simulate)
+    return result, calls
+
+
+@pytest.mark.parametrize("offsets, divisor", [
+    ({}, 50),
+    ({50: every(0.0049)}, 50),
+    ({50: every(0.0051)}, 100),
+    ({50: every(0.02), 100: every(0.0051)}, 200),
+])
+def test_step_halves_until_the_proof_point_agrees_with_half_the_step(offsets, divisor):
+    result, calls = characterise(offsets)
+    assert not result.errors
+    assert result.divisor == divisor
+    proofs = [call for call in calls if call[0].startswith("proof")]
+    assert [call[1] for call in proofs] == [50 * 2 ** number for number in range(len(proofs))]
+    assert all(call[2] == [FASTEST] for call in proofs)
+    assert result.proof["point"] == list(FASTEST)
+    assert result.proof["divisors"] == [divisor, 2 * divisor]
+    assert result.proof["steps"] == [5e-12 / divisor, 5e-12 / (2 * divisor)]
+    assert result.proof["difference"] <= 0.005
+    # the rest of the grid runs at the proven divisor and the proof point is not simulated again
+    rest = [call for call in calls if not call[0].startswith("proof")]
+    assert rest and all(call[1] == divisor for call in rest)
+    assert all(FASTEST not in call[2] for call in rest)
+
+
+def test_step_not_proven_after_two_halvings_is_an_error_of_the_proof_point():
+    result, calls = characterise({50: every(0.04), 100: every(0.02), 200: every(0.0051)})
+    assert [call[1] for call in calls] == [50, 100, 200, 400]
+    assert len(result.errors) == 1
+    point, message = result.errors[0]
+    assert point == FASTEST
+    assert "divisor 200" in message and "divisor 400" in message and "0.51%" in message
+    assert result.proof is None and not result.points
+
+
+@pytest.mark.parametrize("table", TABLES)
+def test_one_table_alone_past_the_limit_halves_the_step(table):
+    result, _ = characterise({50: {table: 0.0051}})
+    assert result.divisor == 100
+    first, _ = characterise({50: {table: 0.0049}})
+    assert first.divisor == 50 and first.proof["table"] == table
+
+
+@pytest.mark.parametrize("shares", [(0.004, 0.0045), (0.0045, 0.004)])
+def test_proof_keeps_the_larger_difference_in_either_order(shares):
+    result, _ = characterise({50: {"cell_rise": shares[0], "fall_transition": shares[1]}})
+    larger = "cell_rise" if shares[0] > shares[1] else "fall_transition"
+    assert result.proof["table"] == larger
+    assert result.proof["difference"] == pytest.approx(0.0045)
+
+
+def test_failed_proof_run_is_an_error_of_the_proof_point():
+    inverter = cell(INV)
+
+    def simulate(points, name, divisor):
+        if divisor == 100:
+            return {}, {points[0]: "measure tr_fall failed"}
+        return stepped({})[0](points, name, divisor)
+    result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
+                              simulate=simulate)
+    assert result.errors == [(FASTEST, "step proof at divisor 100: measure tr_fall failed")]
+
+
+FIGURES = {"edge": 1.0e-11, "step": 2.0e-13}
+
+
+@pytest.mark.parametrize("figures, error", [
+    (FIGURES, None),
+    (dict(FIGURES, step=2.00004e-13), "step"),
+    (dict(FIGURES, step=0.0), "step"),
+    (dict(FIGURES, edge=1.6668e-11), "input ramp"),
+    (dict(FIGURES, edge=-1e-11), "input ramp"),
+])
+def test_printed_step_must_keep_the_step_rule(figures, error):
+    message = step_error(figures, 1.6667e-11, 50)
+    assert (message is None) if error is None else (error in message)
+
+
+def fake_log(text):
+    """An ngspice stand-in that writes text as its log and exits 0."""
+    def ngspice(deck_path, folder, log_path):
+        log_path.write_text(text)
+        return 0
+    return ngspice
+
+
+GOOD = """vs.point = 0
+vs.0.cell_rise = 1.83813E-11
+vs.0.cell_fall = 1.09495E-11
+vs.0.rise_slew = 1.17435E-11
+vs.0.fall_slew = 4.66524E-12
+vs.0.high_end = 1.8
+vs.0.low_end = 4.62876E-09
+vs.0.edge = 7.7754E-12
+vs.0.step = 1.55501E-13
+vs.0.scout_tail = 4.000000e-09
+"""
+
+
+@pytest.mark.parametrize("step, error", [
+    ("vs.0.step = 1.55501E-13\n", None),
+    ("", "missing: vs.0.step"),
+    ("vs.0.step = 1.555.01E-13\n", "not a number"),
+    ("vs.0.step =\n", "unparsed"),
+    ("vs.0.step = nan\n", "nan"),
+])
+def test_missing_or_garbled_step_is_an_error_of_its_point(tmp_path, monkeypatch, step, error):
+    monkeypatch.setattr(spice_run, "_ngspice", fake_log(GOOD.replace("vs.0.step = 1.55501E-13\n", step)))
+    inverter = cell(INV)
+    values, errors = simulate_points(inverter, inverter.arcs[0], Corner.parse("tt_025C_1v80"), Thresholds(),
+                                     tmp_path / "absent.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                                     [FASTEST], tmp_path / "run", "fake")
+    if error is None:
+        assert not errors and values[FASTEST]["step"] == 1.55501e-13
+    else:
+        assert not values and error in errors[FASTEST]
