@@ -40,7 +40,7 @@ report: setup
 sample: sample-lib pending signoff-sample report
 
 tests: setup
-	$(STAGE) pytest $(BIN)/python -m pytest -q
+	$(STAGE) pytest $(BIN)/python -m pytest -q --durations=12
 
 # the test command: unit tests, then the main job
 check: tests sample

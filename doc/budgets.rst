@@ -2,25 +2,28 @@ Budgets
 =======
 
 These are the measured times of the CI flow, in place of the plan's
-estimates. They come from run 20261220-sample (runs/20261220-sample.md):
-``bash .ci/run`` on a fresh clone with an empty HOME, pinned with ``taskset``
-to 2 cores of an 8-core machine, with nothing else running on those cores.
+estimates. They come from run 20261220-repair (runs/20261220-repair.md):
+``bash .ci/run`` on a fresh clone of commit 596b4aa with an empty HOME, pinned
+with ``taskset`` to 2 cores of an 8-core machine, with nothing else running on
+those cores. CI on a real 2-core machine has not been run.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - wall time (s)
-   * - pytest (168 tests)
-     - 143
+   * - pytest (315 tests)
+     - 543
    * - extraction of the two netlists
-     - 2
+     - 1
    * - characterisation of hd inv_8 and hd dfrtp_1
-     - 788
+     - 692
    * - ``signoff run signoff/sample.toml``
-     - 6
+     - 5
+   * - the stages together
+     - 1241
    * - total, with the virtual environment
-     - 964
+     - 1262
 
 The characterisation's CPU time per job, from the run's report:
 
@@ -32,29 +35,82 @@ The characterisation's CPU time per job, from the run's report:
      - CPU (s)
      - wall (s)
    * - hd inv_8
-     - delay and transition, 11 x 15 after three rounds per axis
-     - 240
-     - 445
+     - delay and transition, step proof and 11 x 15 after three rounds per axis
+     - 213
+     - 425
    * - hd inv_8
      - input capacitance
-     - 6
-     - 6
+     - 4
+     - 4
    * - hd dfrtp_1
-     - CLK to Q, 7 x 7, no midpoint kept
-     - 255
-     - 342
+     - CLK to Q, step proof and 7 x 7, no midpoint kept
+     - 230
+     - 267
    * - hd dfrtp_1
-     - setup and hold, four 3 x 3 tables in four processes
-     - 933
-     - 643
+     - setup and hold, four 3 x 3 tables, two ngspice processes at a time
+     - 892
+     - 645
    * - hd dfrtp_1
      - input capacitance
-     - 5
-     - 5
+     - 6
+     - 6
 
 Wall times exceed CPU times because three ngspice processes shared two
 cores while the constraint job ran its tables two at a time. The peak
-memory of one ngspice process was 110 MB.
+memory of one ngspice process was 111 MB.
+
+Setup and hold
+--------------
+
+The constraint job's CPU was 933 s in run 20261220-sample, before the step
+rule took in Q's edge, and 892 s in run 20261220-repair. The finer step at
+slow slews (2.3 to 4.0 ps where it was 50 ps) would have multiplied the cost
+of those points, and the two-stage search pays for it: the first stage
+bisects at a 5 ps step, and only the last four halvings and the bracket's
+two ends run at the point's own step. Each table of run 20261220-repair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - step (ps)
+     - transients
+     - CPU (s)
+   * - setup, D rise
+     - 0.33 to 3.97
+     - 188
+     - 186
+   * - setup, D fall
+     - 0.33 to 2.33
+     - 189
+     - 247
+   * - hold, D rise
+     - 0.33 to 2.33
+     - 189
+     - 271
+   * - hold, D fall
+     - 0.33 to 3.97
+     - 188
+     - 188
+
+Each table's count holds one scout transient a point, the two stages, and
+the four proof transients (two at half the step, two with the preparation
+2 ns earlier). Every table's step was proven at the first divisor (50), so no
+table was simulated again.
+
+Tests
+-----
+
+pytest grew from 143 s to 543 s on 2 cores. Most of it is real ngspice runs
+of hd dfrtp_1: the second simulation of the three points in
+``tests/test_second_simulation.py`` (three sweeps at a 1 ps maximum step with
+the bisection of the same points, 74 to 192 CPU s a sweep when the tests were
+written on the 8-core machine, not in CI), and the limit cases of
+``tests/test_constraints.py``. From the next CI run on, pytest prints its
+twelve slowest tests.
+
+Not measured yet
+----------------
 
 The plan's CI table also holds the near-threshold sample, the basis, the RO
 model, the dies, the paths, the mapping and four faults. None of those is

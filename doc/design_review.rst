@@ -233,7 +233,11 @@ review of the first plan.
        minutes, the costliest afresh part moves to the committed column.
      - Built: ``tests/test_constraints.py`` (step proof at a 0.25 ps limit
        either way, two halvings, history proof, the proof's ends moved
-       inward). The cost per table is in ``doc/budgets.rst``.
+       inward). Run 20261220-repair gives each table's step, divisor, proofs
+       and CPU (892 s for the four tables, 933 s before the repair in run
+       20261220-sample), and ``doc/budgets.rst`` quotes it. CI took 1262 s
+       on 2 cores, below the 45 minutes at which a part would move to the
+       committed column.
    * - R15
      - The campaign line for dies held only the ring transients, and the
        direct cell runs at the check points of 70 dies (about 9 CPU hours)
@@ -261,3 +265,10 @@ review of the first plan.
      - Not built yet: the refinement defers no rerun today, every midpoint
        gets its full runs. ``vilscale:review3:deferred-reruns`` stands for
        the rule until deferred reruns are built.
+
+The repair of setup and hold that these findings led to is built as
+doc/method.rst describes. At the three points where the first landing's
+library missed an outside skew sweep by 3 to 5 ps, the bisection now lies
+within 1 ps of the project's own second simulation, which
+``tests/test_second_simulation.py`` checks in every CI run and run
+20261220-second-sim records with its figures.

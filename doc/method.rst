@@ -122,9 +122,10 @@ the clock-to-Q delay d and Q's full edge e (its 20 to 80 percent time over
 
 If Q does not make its move in the scout, the scout's gap and window double,
 at most three times, and then the point is an error. This is how the window
-and the step scale with the corner's delay. At tt_025C_1v80 the step is
-0.33 ps at 0.01 ns slews and 2.3 to 4.0 ps elsewhere, where Q's edge of 116 to
-199 ps sets it.
+and the step scale with the corner's delay. In run 20261220-repair (hd
+dfrtp_1 at tt_025C_1v80, Q loaded with 9.35 fF) the step was 0.33 ps at
+0.01 ns slews and 2.3 to 4.0 ps elsewhere, where Q's edge of 116 to 199 ps set
+it, and clock-to-Q ranged from 377 to 618 ps.
 
 The search runs in two stages where the point's own step is finer than 5 ps.
 The first bisects at a 5 ps step until the bracket is 0.4 ps wide. The bracket
@@ -148,9 +149,16 @@ because ngspice stops with "timestep too small" where a source's breakpoint
 falls within rounding of a multiple of the step.
 
 A second simulation (vilscale/check/second.py, decks/second_constraint.sp)
-shares none of this: its own stimulus and preparation, a plain skew sweep
-down to 1 ps and a maximum time step of at most 1 ps. The tests compare it
-with the bisection at three points of hd dfrtp_1.
+shares none of this: its own stimulus, a preparation that ends 5 ns before the
+clock ramp under test, plain skew sweeps at 100, 10 and then 1 ps, and a
+maximum time step of 1 ps. A test checks at one point (hold with D rising at
+0.01 ns) that its boundary does not move by more than 1 ps when the maximum
+step halves. The tests require the bisection to lie
+within 1 ps of the middle of the sweep's last pass and first fail at three
+points of hd dfrtp_1, the ones where the first landing's library missed by 3
+to 5 ps: hold with D falling at (1.5, 1.5) ns, hold with D rising at (0.01,
+0.01) ns and setup with D falling at (1.5, 1.5) ns. Run 20261220-second-sim
+gives the figures.
 
 Not characterised in this release
 ---------------------------------

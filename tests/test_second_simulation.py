@@ -284,12 +284,10 @@ def test_bisection_lies_within_a_picosecond_of_the_sweep(comparisons, point):
     assert abs(skew - swept.middle) <= PICO, figures
 
 
-def test_sweep_boundary_holds_when_the_step_halves(extracted, tmp_path):
-    netlist = extracted[CELL]
+def test_sweep_boundary_holds_when_the_step_halves(extracted, comparisons, tmp_path):
     point = POINTS[1]
-    with ProcessPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(boundary, netlist, *point, tmp_path / f"step{step}", max_step=step * PICO)
-                   for step in (1, 0.5)]
-        coarse, fine = (future.result() for future in futures)
+    coarse = comparisons[point].result()[0]
+    fine = boundary(extracted[CELL], *point, tmp_path / "step0.5", max_step=0.5 * PICO)
+    assert coarse.max_step == PICO and fine.max_step == 0.5 * PICO
     assert len(coarse.simulations) == len(fine.simulations)
     assert abs(coarse.middle - fine.middle) <= PICO

@@ -27,8 +27,9 @@ Both make a Python 3.11 virtual environment in build/venv and install the packag
 | command | what it does |
 |---|---|
 | `vilscale netlist CELL...` | runs `signoff extract` with `parasitics = "c"` and keeps build/extracted/CELL.spice |
-| `vilscale char CELL... --corner tt_025C_1v80` | characterises the cells and writes build/lib/CORNER/vilscale_LIB__CORNER.lib with a JSON report beside it |
+| `vilscale char CELL... --corner tt_025C_1v80` | characterises the cells and writes build/lib/CORNER/vilscale_LIB__CORNER.lib with a JSON report beside it; exits 1 when it leaves out a cell or arc that does not stand in `signoff/pending` |
 | `vilscale pending` | prints `signoff/pending` and fails if a row would waive an accuracy gate |
+| `vilscale report --run RUN --library-report JSON` | writes the short run report runs/RUN.md |
 
 ## What is characterised
 
@@ -36,15 +37,15 @@ Every cell is simulated on the netlist that `signoff extract` writes from the ki
 
 | figure | how |
 |---|---|
-| delay, transition | straight input ramps on the kit's index values, 7 x 7 to start, refined by axis midpoints |
+| delay, transition | straight input ramps on the kit's index values, 7 x 7 to start, refined by axis midpoints; a step of a fiftieth of the fastest edge, proven at one point per table against half of it |
 | input capacitance | charge over swing during a full-swing ramp, rise and fall apart |
-| setup, hold | bisection on signed skew inside the deck's control script, pass-fail criterion |
+| setup, hold | bisection on signed skew inside the deck's control script, pass-fail criterion; a step of a fiftieth of the fastest edge, Q's included, and a preparation three clock-to-Q delays before the edge under test, both proven at one point per table |
 
 Leakage and internal power are not characterised in this release. The flip-flops contain `sky130_fd_pr__special_nfet_01v8` devices, a legacy model that does not read the continuous model's global parameters, so they stay at their typical values on every die.
 
 ## Measured time
 
-On 2 cores, `.ci/run` took 964 s in run 20261220-sample: 143 s of tests, 788 s of characterisation and 6 s of `signoff run`. The figures per stage and per job are in doc/budgets.rst, and the run's summary in runs/20261220-sample.md. The library that run wrote is in examples/.
+On 2 cores, `.ci/run` took 1262 s in run 20261220-repair: 543 s of tests, 692 s of characterisation and 5 s of `signoff run`, 1241 s for the stages together. The figures per stage and per job are in doc/budgets.rst, and the run's summary in runs/20261220-repair.md. The library that run wrote is in examples/.
 
 ## Layout
 
@@ -53,6 +54,7 @@ On 2 cores, `.ci/run` took 964 s in run 20261220-sample: 143 s of tests, 788 s o
 | vilscale/liberty | reader, tree, writer, units, kit header and grids, table lookup |
 | vilscale/char | cells, arcs, capacitance, constraints, library assembly, the char flow |
 | vilscale/spice | deck rendering, ngspice runs, measurement parsing |
+| vilscale/check | the second simulation of setup and hold, a skew sweep that shares nothing with the bisection |
 | decks | SPICE deck templates |
 | signoff | the sample configuration and the pending list |
 | studies | probes whose figures the design review quotes |
