@@ -102,12 +102,16 @@ Tests
 -----
 
 pytest grew from 143 s to 543 s on 2 cores. Most of it is real ngspice runs
-of hd dfrtp_1: the second simulation of the three points in
-``tests/test_second_simulation.py`` (three sweeps at a 1 ps maximum step with
-the bisection of the same points, 74 to 192 CPU s a sweep when the tests were
-written on the 8-core machine, not in CI), and the limit cases of
-``tests/test_constraints.py``. From the next CI run on, pytest prints its
-twelve slowest tests.
+of hd dfrtp_1. In the second fresh-clone run of this change (run
+20261220-repair-check, commit 2b953db, 530 s of pytest) the slowest were the
+comparison of the bisection with the second simulation at three points
+(251 s, three sweeps at a 1 ps maximum step and three bisections, three
+processes at a time), the same sweep at a 0.5 ps maximum step (122 s), the
+limit cases of ``tests/test_constraints.py`` (58 s) and its four bisections
+at 0.5 ns slews (41 s). Every CI run prints its twelve slowest tests.
+
+Run 20261220-repair-check took 1343 s in all (530 s of tests, 787 s of
+characterisation) and wrote the same library values as run 20261220-repair.
 
 Not measured yet
 ----------------

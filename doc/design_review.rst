@@ -267,8 +267,8 @@ review of the first plan.
        the rule until deferred reruns are built.
 
 The repair of setup and hold that these findings led to is built as
-doc/method.rst describes. At the three points where the first landing's
-library missed an outside skew sweep by 3 to 5 ps, the bisection now lies
-within 1 ps of the project's own second simulation, which
+doc/method.rst describes. At the three points where the library of run
+20261220-sample missed an outside skew sweep by more than 2 ps, the bisection
+now lies within 1 ps of the project's own second simulation, which
 ``tests/test_second_simulation.py`` checks in every CI run and run
 20261220-second-sim records with its figures.

@@ -153,12 +153,12 @@ shares none of this: its own stimulus, a preparation that ends 5 ns before the
 clock ramp under test, plain skew sweeps at 100, 10 and then 1 ps, and a
 maximum time step of 1 ps. A test checks at one point (hold with D rising at
 0.01 ns) that its boundary does not move by more than 1 ps when the maximum
-step halves. The tests require the bisection to lie
-within 1 ps of the middle of the sweep's last pass and first fail at three
-points of hd dfrtp_1, the ones where the first landing's library missed by 3
-to 5 ps: hold with D falling at (1.5, 1.5) ns, hold with D rising at (0.01,
-0.01) ns and setup with D falling at (1.5, 1.5) ns. Run 20261220-second-sim
-gives the figures.
+step halves. The tests require the bisection to lie within 1 ps of the
+middle of the sweep's last pass and first fail at three points of hd dfrtp_1,
+the ones where the library of run 20261220-sample missed an outside skew
+sweep by more than 2 ps: hold with D falling at (1.5, 1.5) ns, hold with D
+rising at (0.01, 0.01) ns and setup with D falling at (1.5, 1.5) ns. Run
+20261220-second-sim gives the figures.
 
 Not characterised in this release
 ---------------------------------
