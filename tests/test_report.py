@@ -111,3 +111,11 @@ def test_constraint_table_without_a_field_fails(missing):
     del changed["cells"]["sky130_fd_sc_hd__inv_8"]["constraint_tables"]["D/hold_rising/fall"][missing]
     with pytest.raises(ReportError, match="constraint table entry without"):
         render("run", changed, [], None, 2)
+
+
+def test_constraint_table_with_a_garbled_verdict_fails():
+    changed = flop_library()
+    changed["cells"]["sky130_fd_sc_hd__inv_8"]["constraint_tables"]["D/hold_rising/fall"]["proof"]["history"] = {
+        "passing": 7, "failing": 0}
+    with pytest.raises(ReportError, match="constraint table entry without"):
+        render("run", changed, [], None, 2)

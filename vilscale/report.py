@@ -6,6 +6,7 @@ import os
 from pathlib import Path
 
 from vilscale.char.arcs import ABSOLUTE_TOLERANCE, MISS_SHARE, RELATIVE_TOLERANCE, Interval, describe_interval
+from vilscale.char.constraints import VERDICT_NAMES
 
 
 class ReportError(Exception):
@@ -74,8 +75,7 @@ def constraint_rows(cell, tables):
 
 
 def verdicts(pair):
-    names = {1: "pass", 0: "fail", -1: "not prepared", -2: "no judgement", -9: "not run"}
-    return f"{names[pair['passing']]}, {names[pair['failing']]}"
+    return f"{VERDICT_NAMES[pair['passing']]}, {VERDICT_NAMES[pair['failing']]}"
 
 
 def span(values):

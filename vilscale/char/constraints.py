@@ -340,13 +340,13 @@ def read_point(figures, point, limits):
     return result
 
 
-def proof_message(result, prefix):
+def proof_message(result, prefix, shift):
     """Empty when the two bracket ends kept their verdicts (pass, fail), else what happened."""
     passing, failing = result[f"{prefix}_passing"], result[f"{prefix}_failing"]
     if (passing, failing) == (1, 0):
         return ""
-    return (f"the bracket ends 0.2 ps outward gave {VERDICT_NAMES[passing]} and {VERDICT_NAMES[failing]} "
-            "where pass and fail were needed")
+    return (f"the bracket ends {shift * 1e12:g} ps outward gave {VERDICT_NAMES[passing]} and "
+            f"{VERDICT_NAMES[failing]} where pass and fail were needed")
 
 
 def run_table(deck, folder, points, limits, name="constraint"):
@@ -390,7 +390,7 @@ def prove_table(simulate, points, limits):
         proof = results[step_point]
         if proof.message:
             break
-        message = proof_message(proof, "step")
+        message = proof_message(proof, "step", limits.proof_shift)
         attempts.append({"divisor": divisor, "passing": proof["step_passing"], "failing": proof["step_failing"]})
         if not message:
             break
@@ -404,7 +404,7 @@ def prove_table(simulate, points, limits):
     history = results[history_point]
     if not history.message:
         record["history"] = {"passing": history["history_passing"], "failing": history["history_failing"]}
-        message = proof_message(history, "history")
+        message = proof_message(history, "history", limits.proof_shift)
         if message:
             history.message = f"{history_point.name}: preparation 2 ns earlier: {message}"
             history.skew = math.nan
