@@ -7,22 +7,25 @@ CORNER := tt_025C_1v80
 RUN ?= $(shell date +%Y%m%d)-sample
 JOBS ?= $(shell nproc)
 SAMPLE_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__dfrtp_1
-SAMPLE_LIB := build/lib/$(CORNER)/vilscale_sky130_fd_sc_hd__$(CORNER).lib
+SAMPLE_LIB := build/liberty/$(CORNER)/vilscale_sky130_fd_sc_hd__$(CORNER).lib
 STAGE := scripts/stage
 
-.PHONY: setup netlists sample-lib sample tests pending signoff-sample report check clean
+.PHONY: setup netlists models sample-lib sample tests pending signoff-sample report check clean
 
 setup: $(BIN)/vilscale
 
 $(BIN)/vilscale: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet -e '.[test]'
+	$(STAGE) setup sh -c "$(PYTHON) -m venv $(VENV) && $(BIN)/pip install --quiet -e '.[test]'"
 	touch $@
 
 netlists: setup
 	$(STAGE) netlists $(BIN)/vilscale netlist $(SAMPLE_CELLS)
 
-sample-lib: netlists
+# the cut-down model copy, written from the installed kit and never committed
+models: netlists
+	$(STAGE) models $(BIN)/vilscale models $(SAMPLE_CELLS:%=build/extracted/%.spice)
+
+sample-lib: models
 	$(STAGE) characterise $(BIN)/vilscale char --corner $(CORNER) --run $(RUN) --jobs $(JOBS) $(SAMPLE_CELLS)
 
 pending: setup

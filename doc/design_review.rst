@@ -254,17 +254,26 @@ review of the first plan.
      - medium
      - Every result records the content hashes of the model copy and the
        netlist, and resume keys and CI's subset checks compare them.
-     - Not built yet: ``vilscale:review3:content-hashes``, beside
-       ``vilscale:method:resume``.
+     - Built in part: every char run's JSON report and run report record
+       the content hashes of the model copy and of each netlist
+       (``tests/test_flow.py``, ``tests/test_report.py``). Resume and CI's
+       subset checks are not built yet, so nothing compares them yet.
+       ``vilscale:method:resume`` says its keys must hold them.
    * - R17
      - A deferred midpoint skipped the finer rerun exactly when its run broke
        the step rule, so a 2.6 percent deviation could read 1.9 percent.
      - low
      - A midpoint may skip its rerun only when its run already met the step
        rule.
-     - Not built yet: the refinement defers no rerun today, every midpoint
-       gets its full runs. ``vilscale:review3:deferred-reruns`` stands for
-       the rule until deferred reruns are built.
+     - Built: a tested midpoint first gets a trial run, whose step is set
+       from its own ramp and the faster output edge of the two grid points
+       beside it, so it meets the step rule without the finer rerun; the
+       deck still reruns a trial whose own output edges are faster
+       (``tests/test_arc_step.py``, a trial started three times too coarse).
+       A row whose trial reaches 0.4 of the half bound is run in full and
+       decided on that, and a kept midpoint gets full runs on every row
+       (``tests/test_refinement.py``, cases at 0.399 and 0.401 and a full
+       run either side of the bound).
 
 The repair of setup and hold that these findings led to is built as
 doc/method.rst describes. At the three points where the library of run

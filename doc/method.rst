@@ -5,7 +5,9 @@ Every cell is characterised on the netlist that ``signoff extract`` writes from
 the kit's layout with ``parasitics = "c"``, which is the netlist that
 ``signoff`` simulates when it judges our tables. The device models are
 ``libs.tech/combined/sky130.lib.spice``, section ``tt``. One ngspice process
-runs one job of one cell at one corner in its own run folder, on one thread.
+runs one job of one cell at one corner in its own run folder, on one thread,
+and ``--jobs`` bounds the number of ngspice processes at once, the two of the
+constraint job included.
 Its ``.control`` script walks the points with ``alterparam`` and ``reset``,
 saves only the measured nodes and runs ``destroy all`` after each point, so
 memory stays flat. Each figure is printed as a ``vs.POINT.NAME = VALUE`` line
@@ -13,6 +15,24 @@ and parsed in Python. A point whose figure is missing, is not a number, or
 comes with an ngspice error line is an error of that point. A cell with an
 error is left out of the library and listed with the message in the run's
 JSON report, and the library is written for the other cells.
+
+Device models
+-------------
+
+Loading the kit's section ``tt`` costs 5 to 10 s a process, because it reads
+every device of the kit. ``vilscale models`` therefore writes a cut-down copy,
+build/models/sky130.lib.spice, at set-up. It follows the section's
+``.include`` statements as ngspice does and keeps every ``.param`` and
+``.option`` statement in file order, and only the subcircuits and models that
+the extracted netlists' devices reach (``sky130_fd_pr__nfet_01v8``,
+``sky130_fd_pr__pfet_01v8_hvt`` and ``sky130_fd_pr__special_nfet_01v8`` for
+the sample). The copy is never committed. A statement it does not know how to
+keep is an error, and so is a netlist that names a device the copy lacks. A
+test runs one point of every deck kind with the kit's section and with the
+copy and requires the same measurement lines, digit for digit. The second
+simulation of setup and hold loads the kit's section, so it shares no copy
+with the method. Each run's JSON report and run report record the content
+hashes of the copy and of every netlist.
 
 Conventions
 -----------
@@ -60,7 +80,21 @@ simulates the midpoint of every untested interval of one axis at every value
 of the other axis, and keeps it where any of the four tables lies further
 from the linear interpolation than half the sign-off bound, which is 2.5
 percent or 1 ps, whichever is larger. The two axes take turns, for at most
-three rounds per axis. When the rounds run out, the report lists every
+three rounds per axis.
+
+A midpoint that is only being tested first gets a trial run. Its measured run
+takes its step from the fastest of its own input ramp, its scout's output
+edges and the output edges of the two grid points beside it, so it nearly
+always meets the step rule at once. The deck still reruns it at a finer step
+when its own output edges turn out faster, so no trial breaks the rule. A row
+whose trial lies at 0.4 of the half bound or further is run in full, exactly
+as a grid point, and decided on that run, and a midpoint that joins the grid
+gets full runs on every row. So only full runs decide a kept midpoint, every
+written point carries a full run, and the written grid and values are those
+of running every midpoint in full. A trial can decide alone only below 0.4 of
+the half bound, where its value would have to move by 1.5 percent for the
+full run to cross the bound, against at most 0.5 percent between a step and
+its half in the step proof. When the rounds run out, the report lists every
 interval still untested and every tested interval still past half the bound,
 with its deviation. A midpoint past the full bound (5 percent or 2 ps, a share
 above 2 of the half bound) after the last round makes the arc a miss. It is

@@ -18,3 +18,14 @@ def extracted(tmp_path_factory):
                                 "--to", str(folder)], capture_output=True, text=True, cwd=ROOT)
     assert completed.returncode == 0, completed.stdout + completed.stderr
     return {cell: folder / f"{cell}.spice" for cell in cells}
+
+
+@pytest.fixture(scope="session", autouse=True)
+def model_copy(extracted, tmp_path_factory):
+    """The cut-down model copy with the devices of the extracted cells, loaded by every cell deck."""
+    from vilscale.spice.deck import use_models
+    from vilscale.spice.models import generate, netlist_devices
+    devices = {device for path in extracted.values() for device in netlist_devices(path)}
+    path = generate(devices, tmp_path_factory.mktemp("models"))
+    use_models(path)
+    return path

@@ -37,7 +37,9 @@ def outcomes(setup, share):
 
 def test_arc_past_the_sign_off_bound_is_left_out_and_its_cell_kept(tmp_path):
     setup = prepare([INV], "tt_025C_1v80")
-    path, report = assemble(setup, outcomes(setup, 2.37), "test", tmp_path)
+    hashes = {"models": "sky130.lib.spice", "models_sha256": "0123456789abcdef",
+              "netlists_sha256": {INV: "fedcba9876543210"}}
+    path, report = assemble(setup, outcomes(setup, 2.37), "test", tmp_path, hashes)
 
     written = parse_file(path).find("cell", INV)
     assert written is not None and written.find("pin", "Y") is not None

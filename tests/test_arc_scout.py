@@ -39,14 +39,14 @@ SCOUT = "Error: scout output not within 10% of its rails at the end of each phas
 
 
 @pytest.mark.parametrize("extra", ["", "doAnalyses: TRAN:  Timestep too small\n"])
-def test_unsettled_scout_is_reported_by_its_own_message_and_other_errors_kept(tmp_path, monkeypatch, extra):
+def test_unsettled_scout_is_reported_by_its_own_message_and_other_errors_kept(tmp_path, monkeypatch, extracted, extra):
     def ngspice(deck_path, folder, log_path):
         log_path.write_text(f"vs.point = 0\n{extra}{SCOUT}\n")
         return 0
     monkeypatch.setattr(spice_run, "_ngspice", ngspice)
     inverter = cell(INV)
     values, errors = simulate_points(inverter, inverter.arcs[0], Corner.parse("tt_025C_1v80"), Thresholds(),
-                                     tmp_path / "absent.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                                     extracted[INV], ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
                                      [POINT], tmp_path / "run", "fake")
     assert not values
     assert errors[POINT].startswith(SCOUT) and "missing" not in errors[POINT]

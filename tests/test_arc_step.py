@@ -1,7 +1,7 @@
 import pytest
 
 from vilscale.char.arcs import TABLES, characterise_arc, simulate_points, step_error
-from vilscale.char.cells import cell
+from vilscale.char.cells import cell, netlist_ports
 from vilscale.char.corner import Corner, Thresholds
 from vilscale.spice import run as spice_run
 
@@ -15,7 +15,7 @@ def stepped(offsets):
     """A stand-in whose tables move off a bilinear value by offsets[divisor][table] (a relative share)."""
     calls = []
 
-    def simulate(points, name, divisor):
+    def simulate(points, name, divisor, mode="full", hints=None):
         calls.append((name, divisor, list(points)))
         values = {}
         for slew, load in points:
@@ -91,7 +91,7 @@ def test_proof_keeps_the_larger_difference_in_either_order(shares):
 def test_failed_proof_run_is_an_error_of_the_proof_point():
     inverter = cell(INV)
 
-    def simulate(points, name, divisor):
+    def simulate(points, name, divisor, mode="full", hints=None):
         if divisor == 100:
             return {}, {points[0]: "measure tr_fall failed"}
         return stepped({})[0](points, name, divisor)
@@ -133,6 +133,8 @@ vs.0.low_end = 4.62876E-09
 vs.0.edge = 7.7754E-12
 vs.0.step = 1.55501E-13
 vs.0.scout_tail = 4.000000e-09
+vs.0.scout_edge = 9.1E-12
+vs.0.reruns = 1
 """
 
 
@@ -143,13 +145,56 @@ vs.0.scout_tail = 4.000000e-09
     ("vs.0.step =\n", "unparsed"),
     ("vs.0.step = nan\n", "nan"),
 ])
-def test_missing_or_garbled_step_is_an_error_of_its_point(tmp_path, monkeypatch, step, error):
+def test_missing_or_garbled_step_is_an_error_of_its_point(tmp_path, monkeypatch, extracted, step, error):
     monkeypatch.setattr(spice_run, "_ngspice", fake_log(GOOD.replace("vs.0.step = 1.55501E-13\n", step)))
     inverter = cell(INV)
     values, errors = simulate_points(inverter, inverter.arcs[0], Corner.parse("tt_025C_1v80"), Thresholds(),
-                                     tmp_path / "absent.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                                     extracted[INV], ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
                                      [FASTEST], tmp_path / "run", "fake")
     if error is None:
         assert not errors and values[FASTEST]["step"] == 1.55501e-13
     else:
         assert not values and error in errors[FASTEST]
+
+
+def test_trial_run_that_breaks_the_step_rule_gets_its_finer_rerun(tmp_path, monkeypatch, extracted):
+    from vilscale.char import arcs
+    # a first step three times coarser than the rule allows, so the run must not stand alone
+    monkeypatch.setattr(arcs, "TRIAL_MARGIN", 3.0)
+    inverter = cell(INV)
+    _, ports = netlist_ports(extracted[INV])
+    point = (0.5e-9, 20e-15)
+    values, errors = simulate_points(inverter, inverter.arcs[0], Corner.parse("tt_025C_1v80"), Thresholds(),
+                                     extracted[INV], ports, [point], tmp_path / "trial", "trial", mode="trial")
+    assert not errors
+    assert values[point]["reruns"] == 1 and values[point]["mode"] == "trial"
+    assert values[point]["step"] <= values[point]["edge"] / arcs.STEP_DIVISOR * (1 + 2e-5)
+
+
+def test_unknown_run_mode_is_an_error(tmp_path, extracted):
+    inverter = cell(INV)
+    with pytest.raises(ValueError, match="unknown run mode"):
+        simulate_points(inverter, inverter.arcs[0], Corner.parse("tt_025C_1v80"), Thresholds(), extracted[INV],
+                        ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], [FASTEST], tmp_path / "run", "x", mode="guess")
+
+
+@pytest.mark.parametrize("name, point, tail, settles", [
+    ("sky130_fd_sc_hd__dfrtp_1", (0.01e-9, 175e-15), 2e-12, False),
+    (INV, (1.5e-9, 175e-15), 3e-9, True),
+])
+def test_trial_takes_its_tail_from_the_hint_and_must_settle(tmp_path, extracted, name, point, tail, settles):
+    chosen = cell(name)
+    _, ports = netlist_ports(extracted[name])
+    corner = Corner.parse("tt_025C_1v80")
+    # a 2 ps hint is raised to the floor of 0.2 ns, still shorter than the flop's clock-to-Q and Q edge
+    values, errors = simulate_points(chosen, chosen.arcs[0], corner, Thresholds(), extracted[name], ports,
+                                     [point], tmp_path / "trial", "trial", mode="trial",
+                                     hints={point: (300e-12, tail)})
+    if settles:
+        assert not errors and values[point]["scout_tail"] == 0
+        full, _ = simulate_points(chosen, chosen.arcs[0], corner, Thresholds(), extracted[name], ports, [point],
+                                  tmp_path / "full", "full")
+        for table in TABLES:
+            assert values[point][table] == pytest.approx(full[point][table], rel=0.005)
+    else:
+        assert point in errors and not values

@@ -3,7 +3,7 @@ import pytest
 from vilscale.char.capacitance import capacitance_by_rc_delay, measure_capacitance
 from vilscale.char.cells import cell, netlist_ports
 from vilscale.char.corner import Corner, Thresholds
-from vilscale.spice.run import NgspiceError
+from vilscale.spice.deck import DeckError
 
 INV = "sky130_fd_sc_hd__inv_8"
 
@@ -25,6 +25,6 @@ def test_charge_method_agrees_with_rc_delay(extracted, tmp_path):
 def test_missing_netlist_fails(tmp_path):
     inverter = cell(INV)
     corner = Corner.parse("tt_025C_1v80")
-    with pytest.raises(NgspiceError):
+    with pytest.raises(DeckError, match="absent.spice: can't read"):
         measure_capacitance(inverter, corner, Thresholds(), tmp_path / "absent.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
                             {"Y": 1e-15}, 0.1e-9, tmp_path / "charge")

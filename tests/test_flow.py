@@ -1,10 +1,18 @@
 import json
+import math
+import time
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
+from vilscale.char import flow
 from vilscale.char.arcs import TABLES, ArcResult
+from vilscale.char.cells import cell as describe
 from vilscale.char.flow import assemble, kit_grid, prepare
 from vilscale.liberty.parser import parse_file
+from vilscale.report import ReportError, progress_line, write_report
+from vilscale.spice.models import COPY_NAME
 
 INV = "sky130_fd_sc_hd__inv_8"
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
@@ -73,3 +81,113 @@ def test_report_keeps_the_larger_peak_memory_in_either_order(tmp_path, peaks):
         outcomes[key] = (result, errors, dict(COST, peak_mb=peak))
     _, report = assemble(setup, outcomes, "test", tmp_path)
     assert report["cells"][INV]["peak_mb"] == 90.0
+
+
+def test_job_figures_and_the_cell_total_are_written_per_job(tmp_path):
+    setup = prepare([INV], "tt_025C_1v80")
+    outcomes = inverter_outcomes(setup)
+    for key, peak in zip((("arc", INV, 0), ("capacitance", INV, 0)), (30.04, 90.06)):
+        result, errors, _ = outcomes[key]
+        outcomes[key] = (result, errors, {"cpu_s": 1.04, "wall_s": 2.0, "peak_mb": peak, "runs": 3})
+    _, report = assemble(setup, outcomes, "test", tmp_path)
+    entry = report["cells"][INV]
+    assert entry["jobs"]["arc0"] == {"cpu_s": 1.0, "wall_s": 2.0, "peak_mb": 30.0, "runs": 3}
+    assert entry["jobs"]["capacitance0"]["peak_mb"] == 90.1
+    # rounded once from 2.08 s, where rounding after each job would give 2.0 s
+    assert entry["cpu_s"] == 2.1 and entry["ngspice_runs"] == 6 and entry["peak_mb"] == 90.1
+    assert entry["tables"]["A->Y"]["job"] == "arc0"
+
+
+def test_report_reads_what_assemble_writes_and_needs_the_content_hashes(tmp_path):
+    setup = prepare([INV], "tt_025C_1v80")
+    hashes = {"models": "sky130.lib.spice", "models_sha256": "0123456789abcdef",
+              "netlists_sha256": {INV: "fedcba9876543210"}}
+    outcomes = inverter_outcomes(setup)
+    result = outcomes[("arc", INV, 0)][0]
+    result.rounds = {"slew": 1, "load": 1}
+    result.proof = {"point": [result.slews[0], result.loads[0]], "divisors": [result.divisor, 2 * result.divisor],
+                    "steps": [1.5e-13, 7.5e-14], "difference": 9e-5, "table": "fall_transition"}
+    path, _ = assemble(setup, outcomes, "test", tmp_path / "with", hashes)
+    text = write_report("test", path.with_suffix(".report.json"), None, None, tmp_path / "run.md")
+    assert f"| {INV} | A->Y | 7 x 7 |" in text and f"| {INV} | arc0 (A->Y) | 1.0 | 1.0 | 30.0 | 1 |" in text
+    assert f"- {INV}: 1.0 + 1.0 = 2.0 s, against the cell's total of 2.0 s." in text
+
+    path, _ = assemble(setup, inverter_outcomes(setup), "test", tmp_path / "without")
+    with pytest.raises(ReportError, match=r"\.report\.json: no field models_sha256"):
+        write_report("test", path.with_suffix(".report.json"), None, None, tmp_path / "run.md")
+
+
+def arc_result(cell, index, grid, failed=()):
+    arc = describe(cell).arcs[index]
+    slews, loads = grid
+    result = ArcResult(arc, slews, loads)
+    result.points = {(slew, load): {} for slew in slews for load in loads if (slew, load) not in failed}
+    result.errors = [(point, "no crossing") for point in failed]
+    return result
+
+
+def constraint_result(nan=False):
+    tables = {key: np.full((3, 3), 1e-10) for key in ("setup rise", "setup fall", "hold rise", "hold fall")}
+    if nan:
+        tables["hold fall"][2, 2] = math.nan
+    return SimpleNamespace(tables=tables)
+
+
+@pytest.mark.parametrize("outcome, inputs, line", [
+    (("arc", INV, 0, arc_result(INV, 0, ([1e-11, 2e-11, 3e-11], [1e-15, 2e-15])), [], COST), 1,
+     f"{INV} arc0: done, 6 of 6 points, 1.0 s CPU, 1 ngspice runs; job 2 of 7"),
+    (("arc", INV, 0, arc_result(INV, 0, ([1e-11, 2e-11], [1e-15]), failed=[(2e-11, 1e-15)]), ["no crossing"], COST),
+     1, f"{INV} arc0: error, 1 points finished, 1.0 s CPU, 1 ngspice runs; job 2 of 7"),
+    (("capacitance", FLOP, 0, {"CLK": (1e-15, 1e-15), "D": (2e-15, 2e-15), "RESET_B": (3e-15, 3e-15)}, [], COST), 3,
+     f"{FLOP} capacitance: done, 6 of 6 points, 1.0 s CPU, 1 ngspice runs; job 2 of 7"),
+    (("capacitance", FLOP, 0, {"CLK": (1e-15, 1e-15)}, ["capacitance of D: no charge"], COST), 3,
+     f"{FLOP} capacitance: error, 2 points finished, 1.0 s CPU, 1 ngspice runs; job 2 of 7"),
+    (("constraints", FLOP, 0, constraint_result(), [], dict(COST, cpu_s=891.94)), 3,
+     f"{FLOP} constraints: done, 36 of 36 points, 891.9 s CPU, 1 ngspice runs; job 2 of 7"),
+    (("constraints", FLOP, 0, constraint_result(nan=True), ["hold fall: at (2, 2): no pass"], COST), 3,
+     f"{FLOP} constraints: error, 35 points finished, 1.0 s CPU, 1 ngspice runs; job 2 of 7"),
+    (("constraints", FLOP, 0, None, ["constraints: ConstraintError: no bracket"], COST), 3,
+     f"{FLOP} constraints: error, 0 points finished, 1.0 s CPU, 1 ngspice runs; job 2 of 7"),
+])
+def test_progress_line_gives_points_cpu_and_jobs_done(outcome, inputs, line):
+    assert progress_line(outcome, inputs, 2, 7) == line
+
+
+def test_progress_line_of_an_unknown_job_fails():
+    with pytest.raises(ReportError, match="'nokit'"):
+        progress_line(("nokit", INV, 0, None, [], COST), 1, 1, 1)
+
+
+# the job submitted first ends last
+DELAYS = {"constraints": 1.0, "arc": 0.5, "capacitance": 0.0}
+
+
+def stand_in(job):
+    """A job without ngspice, as run_job returns it."""
+    kind, name, index, context = job
+    time.sleep(DELAYS[kind])
+    if kind == "arc":
+        result = arc_result(name, index, context["grid"].arcs[index])
+    elif kind == "capacitance":
+        result = {pin: (1e-15, 1e-15) for pin in describe(name).inputs}
+    else:
+        result = constraint_result()
+    return kind, name, index, result, [], dict(COST, cpu_s=DELAYS[kind] + 0.25)
+
+
+def test_progress_lines_come_in_the_order_the_jobs_end(tmp_path, monkeypatch, capsys):
+    (tmp_path / "models").mkdir()
+    (tmp_path / "models" / COPY_NAME).write_text("* stand-in model copy\n")
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / f"{FLOP}.spice").write_text("* stand-in netlist\n")
+    monkeypatch.setattr(flow, "run_job", stand_in)
+    monkeypatch.setattr(flow, "assemble", lambda setup, outcomes, run, out, hashes=None: outcomes)
+
+    outcomes = flow.characterise([FLOP], "tt_025C_1v80", "test", tmp_path / "lib", jobs=3, build=tmp_path)
+    assert sorted(outcomes) == [("arc", FLOP, 0), ("capacitance", FLOP, 0), ("constraints", FLOP, 0)]
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == [
+        f"{FLOP} capacitance: done, 6 of 6 points, 0.2 s CPU, 1 ngspice runs; job 1 of 3",
+        f"{FLOP} arc0: done, 49 of 49 points, 0.8 s CPU, 1 ngspice runs; job 2 of 3",
+        f"{FLOP} constraints: done, 36 of 36 points, 1.2 s CPU, 1 ngspice runs; job 3 of 3",
+    ]

@@ -12,7 +12,15 @@ SMALL = Path(__file__).parent / "cases" / "liberty" / "small.lib"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 HD_TT = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 HDLL_TT = PDK_ROOT / "sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"
-needs_kit = pytest.mark.skipif(not HD_TT.exists(), reason="sky130 kit not installed under PDK_ROOT")
+KIT_FILES = (HD_TT, HDLL_TT)
+
+
+@pytest.fixture
+def kit():
+    """The kit's Liberty files must be installed under PDK_ROOT, or the test fails."""
+    for path in KIT_FILES:
+        if not path.is_file():
+            pytest.fail(f"kit Liberty not found: {path}")
 
 
 def small_with(tmp_path, old, new):
@@ -55,7 +63,7 @@ def test_small_header():
     assert header.voltage_map == {"VPWR": 1.8, "VGND": 0.0}
 
 
-@needs_kit
+@pytest.mark.usefixtures("kit")
 def test_kit_header_hd():
     header = KitHeader.read(HD_TT)
     text = HD_TT.read_text()[:20000]
@@ -70,7 +78,7 @@ def test_kit_header_hd():
     assert header.voltage_map == {name: float(value) for name, value in maps}
 
 
-@needs_kit
+@pytest.mark.usefixtures("kit")
 def test_kit_header_hdll_gzipped():
     header = KitHeader.read(HDLL_TT)
     text = gzip.decompress(HDLL_TT.read_bytes()).decode()[:20000]
@@ -190,7 +198,7 @@ def test_cell_grid_errors(tmp_path):
         KitHeader.cell_grids(path, "small_inv")
 
 
-@needs_kit
+@pytest.mark.usefixtures("kit")
 def test_kit_inverter_grids():
     grids = KitHeader.cell_grids(HD_TT, "sky130_fd_sc_hd__inv_8")
     rise = grids.grid("Y", "A", "cell_rise")
@@ -208,7 +216,7 @@ def test_kit_inverter_grids():
     assert set(key.table for key in grids.tables) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
 
 
-@needs_kit
+@pytest.mark.usefixtures("kit")
 def test_kit_flop_constraint_grids():
     grids = KitHeader.cell_grids(HD_TT, "sky130_fd_sc_hd__dfxtp_1")
     setup = grids.grid("D", "CLK", "rise_constraint", "setup_rising")

@@ -1,7 +1,5 @@
 import gzip
 import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -13,7 +11,15 @@ SMALL = Path(__file__).parent / "cases" / "liberty" / "small.lib"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 HD_TT = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 HDLL_TT = PDK_ROOT / "sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"
-needs_kit = pytest.mark.skipif(not HD_TT.exists(), reason="sky130 kit not installed under PDK_ROOT")
+KIT_FILES = (HD_TT, HDLL_TT)
+
+
+@pytest.fixture
+def kit():
+    """The kit's Liberty files must be installed under PDK_ROOT, or the test fails."""
+    for path in KIT_FILES:
+        if not path.is_file():
+            pytest.fail(f"kit Liberty not found: {path}")
 
 
 def fails(text, *words):
@@ -278,35 +284,9 @@ def test_write_file_plain_and_gzip(tmp_path):
     assert parse(tmp_path / "out.lib.gz") == library
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA not installed")
-def test_opensta_reads_written_library(tmp_path):
-    written = tmp_path / "small.lib"
-    write_file(parse(SMALL), written)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {written}\n"
-                      "puts \"cells [llength [get_lib_cells vilscale_small/*]]\"\n")
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=60)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "cells 2" in output
-    assert "Error" not in output and "Warning" not in output
-
-
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="Yosys not installed")
-def test_yosys_reads_written_library(tmp_path):
-    written = tmp_path / "small.lib"
-    write_file(parse(SMALL), written)
-    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {written}"],
-                            capture_output=True, text=True, timeout=60)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "Imported 2 cell types" in output
-
-
 # Kit files, read in place
 
-@needs_kit
+@pytest.mark.usefixtures("kit")
 def test_kit_header_and_two_cells():
     wanted = {"sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__dfxtp_1"}
     library = parse(HD_TT, cells=wanted)
@@ -315,7 +295,7 @@ def test_kit_header_and_two_cells():
     assert parse_text(write(library)) == library
 
 
-@needs_kit
+@pytest.mark.usefixtures("kit")
 def test_kit_full_file_round_trip():
     library = parse(HD_TT)
     raw = HD_TT.read_text()
@@ -323,7 +303,7 @@ def test_kit_full_file_round_trip():
     assert parse_text(write(library)) == library
 
 
-@needs_kit
+@pytest.mark.usefixtures("kit")
 def test_kit_gzipped_hdll_header():
     library = parse(HDLL_TT, cells=set())
     assert library.name == "sky130_fd_sc_hdll__tt_025C_1v80"

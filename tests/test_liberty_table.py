@@ -164,8 +164,9 @@ def test_to_group_round_trip(table):
     assert again.index_1 == table.index_1
 
 
-@pytest.mark.skipif(not HD_TT.exists(), reason="sky130 kit not installed under PDK_ROOT")
 def test_kit_table_at_grid_points():
+    if not HD_TT.is_file():
+        pytest.fail(f"kit Liberty not found: {HD_TT}")
     cell = parse(HD_TT, cells={"sky130_fd_sc_hd__inv_8"}).find("cell", "sky130_fd_sc_hd__inv_8")
     group = cell.find("pin", "Y").find("timing").find("cell_rise")
     rise = Table.from_group(group)

@@ -12,7 +12,7 @@ def synthetic(function):
     """A simulator stand-in that evaluates function(slew, load) for every table."""
     calls = []
 
-    def simulate(points, name, divisor):
+    def simulate(points, name, divisor, mode="full", hints=None):
         calls.append((name, list(points)))
         values = {}
         for slew, load in points:
@@ -73,7 +73,7 @@ def test_midpoint_rule_limits():
 def test_error_point_stops_the_arc():
     inverter = cell("sky130_fd_sc_hd__inv_8")
 
-    def simulate(points, name, divisor):
+    def simulate(points, name, divisor, mode="full", hints=None):
         return {}, {points[0]: "measure cell_rise failed"}
     result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
                               simulate=simulate)
@@ -165,3 +165,143 @@ def test_worst_open_interval_is_the_larger_in_either_order(shares):
 def test_miss_starts_just_past_twice_the_half_bound(share, miss):
     result = split_result((share, 0.5))
     assert bool(misses(result)) is miss
+
+
+# trial runs of midpoints and the full runs that decide near the bound
+
+MIDDLE = 0.5 * (SLEWS[0] + SLEWS[1])
+
+
+def bump(share):
+    """Relative offset of the first slew midpoint that puts it `share` half bounds off the linear interpolation."""
+    relative = share * 0.025
+    return relative / (1 - relative)
+
+
+def two_modes(full_share, trial_share):
+    """A simulator stand-in whose trial and full runs put the first slew midpoint at different shares."""
+    calls = []
+
+    def simulate(points, name, divisor, mode="full", hints=None):
+        calls.append((name, mode, list(points)))
+        values = {}
+        for slew, load in points:
+            offset = (bump(trial_share if mode == "trial" else full_share)) if slew == MIDDLE else 0.0
+            value = bilinear(slew, load) * (1 + offset)
+            values[(slew, load)] = {table: value * (1 + 0.1 * number) for number, table in enumerate(TABLES)}
+            values[(slew, load)].update(step=5e-12 / divisor, mode=mode)
+        return values, {}
+    inverter = cell("sky130_fd_sc_hd__inv_8")
+    result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
+                              simulate=simulate, max_rounds=1)
+    return result, calls
+
+
+def test_trial_just_under_the_full_run_share_decides_alone():
+    result, calls = two_modes(full_share=1.5, trial_share=0.399)
+    assert [(name, mode) for name, mode, _ in calls] == [
+        ("proof50", "full"), ("proof100", "full"), ("start", "full"), ("slew1", "trial"), ("load1", "trial")]
+    assert MIDDLE not in result.slews
+    assert result.decided[("slew", SLEWS[0], SLEWS[1])] == "trial"
+    assert result.midpoints[("slew", SLEWS[0], SLEWS[1])] == pytest.approx(0.399, rel=1e-6)
+
+
+@pytest.mark.parametrize("full_share, kept", [(1.01, True), (0.99, False)])
+def test_trial_at_the_full_run_share_is_decided_by_full_runs(full_share, kept):
+    result, calls = two_modes(full_share=full_share, trial_share=0.401)
+    full = [points for name, mode, points in calls if name == "slew1full"]
+    assert full == [[(MIDDLE, load) for load in LOADS]]
+    assert result.decided[("slew", SLEWS[0], SLEWS[1])] == "full"
+    assert result.decided[("slew", SLEWS[1], SLEWS[2])] == "trial"
+    assert (MIDDLE in result.slews) == kept
+    assert result.midpoints[("slew", SLEWS[0], SLEWS[1])] == pytest.approx(full_share, rel=1e-6)
+
+
+@pytest.mark.parametrize("full_share, trial_share", [(1.5, 0.5), (1.5, 3.0), (0.2, 3.0)])
+def test_every_point_of_the_written_grid_carries_a_full_run(full_share, trial_share):
+    result, _ = two_modes(full_share, trial_share)
+    for slew in result.slews:
+        for load in result.loads:
+            assert result.points[(slew, load)]["mode"] == "full"
+    assert all(values["mode"] == "trial" for values in result.trials.values())
+    assert (MIDDLE in result.slews) == (full_share > 1.0)
+
+
+def test_only_the_rows_near_the_bound_get_full_runs_until_the_midpoint_joins():
+    # the bump grows with the load, so only the heaviest row's trial reaches the full-run share
+    calls = []
+    shares = {LOADS[0]: 0.1, LOADS[1]: 0.3, LOADS[2]: 0.5}
+
+    def simulate(points, name, divisor, mode="full", hints=None):
+        calls.append((name, list(points)))
+        values = {}
+        for slew, load in points:
+            share = shares.get(load, 0.0) * (1 if mode == "trial" else full_factor[0])
+            value = bilinear(slew, load) * (1 + (bump(share) if slew == MIDDLE else 0.0))
+            values[(slew, load)] = {table: value for table in TABLES}
+            values[(slew, load)].update(step=5e-12 / divisor, mode=mode)
+        return values, {}
+
+    inverter = cell("sky130_fd_sc_hd__inv_8")
+    for factor, kept in ((1.5, False), (2.5, True)):
+        full_factor = [factor]
+        calls.clear()
+        result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
+                                  simulate=simulate, max_rounds=1)
+        assert [points for name, points in calls if name == "slew1full"] == [[(MIDDLE, LOADS[2])]]
+        assert (MIDDLE in result.slews) == kept
+        fill = [points for name, points in calls if name == "slew1fill"]
+        assert fill == ([[(MIDDLE, LOADS[0]), (MIDDLE, LOADS[1])]] if kept else [])
+        assert all(result.points[(slew, load)]["mode"] == "full" for slew in result.slews for load in result.loads)
+
+
+@pytest.mark.parametrize("full_fails", [False, True])
+def test_failed_trial_is_run_in_full_and_only_a_full_error_counts(full_fails):
+    calls = []
+
+    def simulate(points, name, divisor, mode="full", hints=None):
+        calls.append((name, mode, list(points)))
+        values, errors = {}, {}
+        for slew, load in points:
+            if slew == MIDDLE and load == LOADS[1] and (mode == "trial" or full_fails):
+                errors[(slew, load)] = "output did not settle within 10% of the rails"
+                continue
+            values[(slew, load)] = {table: bilinear(slew, load) for table in TABLES}
+            values[(slew, load)].update(step=5e-12 / divisor, mode=mode)
+        return values, errors
+
+    inverter = cell("sky130_fd_sc_hd__inv_8")
+    result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
+                              simulate=simulate, max_rounds=1)
+    assert ("slew1again", "full", [(MIDDLE, LOADS[1])]) in calls
+    assert result.trial_failures == 1
+    if full_fails:
+        assert result.errors == [((MIDDLE, LOADS[1]), "output did not settle within 10% of the rails")]
+    else:
+        assert not result.errors and result.points[(MIDDLE, LOADS[1])]["mode"] == "full"
+        assert MIDDLE not in result.slews
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trial_hints_come_from_the_two_grid_points_beside_it(sign):
+    seen = {}
+
+    def simulate(points, name, divisor, mode="full", hints=None):
+        if name == "slew1":
+            seen.update(hints)
+        values = {}
+        for slew, load in points:
+            values[(slew, load)] = {table: bilinear(slew, load) for table in TABLES}
+            # unequal neighbours, so the faster edge and the slower settling must be picked
+            values[(slew, load)].update(step=5e-12 / divisor, mode=mode, output_edge=1e-12 * (2 + sign * slew * 1e9),
+                                        settle=1e-9 * (2 - sign * slew * 1e9))
+        return values, {}
+
+    inverter = cell("sky130_fd_sc_hd__inv_8")
+    characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None, simulate=simulate,
+                     max_rounds=1)
+    for low, high in zip(SLEWS, SLEWS[1:]):
+        edge, tail = seen[(0.5 * (low + high), LOADS[2])]
+        picked = low if sign > 0 else high
+        assert edge == pytest.approx(1e-12 * (2 + sign * picked * 1e9))
+        assert tail == pytest.approx(1.2e-9 * (2 - sign * picked * 1e9))

@@ -3,42 +3,77 @@ import json
 
 import pytest
 
-from vilscale.report import ReportError, read_stages, render, share, write_report
+from vilscale.report import Fields, ReportError, read_stages, render, share, write_report
 
+INV = "sky130_fd_sc_hd__inv_8"
+FLOP = "sky130_fd_sc_hd__dfrtp_1"
 PROOF = {"point": [1e-11, 5e-16], "divisors": [100, 200], "steps": [7.8e-14, 3.9e-14],
          "difference": 0.0031, "table": "cell_fall"}
 LIBRARY = {
     "library": "vilscale_sky130_fd_sc_hd__tt_025C_1v80", "corner": "tt_025C_1v80", "left_out": {},
-    "left_out_arcs": [],
-    "cells": {"sky130_fd_sc_hd__inv_8": {
-        "cpu_s": 246.6, "peak_mb": 85.7, "ngspice_runs": 8, "errors": [],
+    "left_out_arcs": [], "models": "/build/models/sky130.lib.spice", "models_sha256": "0123456789abcdef",
+    "netlists_sha256": {INV: "fedcba9876543210"},
+    "cells": {INV: {
+        "cpu_s": 217.4, "peak_mb": 86.5, "ngspice_runs": 10, "errors": [],
+        "jobs": {"arc0": {"cpu_s": 213.5, "wall_s": 424.5, "peak_mb": 86.5, "runs": 8},
+                 "capacitance0": {"cpu_s": 3.9, "wall_s": 3.9, "peak_mb": 30.2, "runs": 2}},
         "tables": {"A->Y": {"size": [11, 15], "rounds": {"slew": 3, "load": 3},
                             "worst_midpoint_share_of_bound": 0.978, "untested_intervals": 0,
-                            "open_intervals": [], "step_divisor": 100, "step_proof": PROOF}}}},
+                            "open_intervals": [], "step_divisor": 100, "step_proof": PROOF, "job": "arc0"}}}},
 }
 
 
 def library(**table):
     changed = copy.deepcopy(LIBRARY)
-    changed["cells"]["sky130_fd_sc_hd__inv_8"]["tables"]["A->Y"].update(table)
+    changed["cells"][INV]["tables"]["A->Y"].update(table)
     return changed
 
 
-def test_report_lists_stages_tables_and_verdict(tmp_path):
+def fields(data):
+    return Fields(data, "lib.json")
+
+
+def report_of(tmp_path, data):
+    (tmp_path / "lib.json").write_text(json.dumps(data))
+    return write_report("x", tmp_path / "lib.json", None, None, tmp_path / "run.md")
+
+
+def test_report_lists_stages_tables_hashes_and_verdict(tmp_path):
     (tmp_path / "lib.json").write_text(json.dumps(LIBRARY))
-    (tmp_path / "stages.tsv").write_text("pytest\t87\t0\ncharacterise\t900\t0\n")
+    (tmp_path / "stages.tsv").write_text("pytest\t87\t0\ncharacterise\t900\t0\ntotal\t1000\t0\n")
     (tmp_path / "signoff.json").write_text(json.dumps({"verdict": "PASS", "figures": {"kit_median": 5.79}}))
     text = write_report("20261220-sample", tmp_path / "lib.json", tmp_path / "stages.tsv", tmp_path / "signoff.json",
                         tmp_path / "run.md")
-    assert "| total | 987 | |" in text
-    assert ("| sky130_fd_sc_hd__inv_8 | A->Y | 11 x 15 | 3, 3 | 0.978 | 100 | 0.31% (cell_fall, 100 against 200) |"
+    assert "| sum of stages | 987 | |" in text and "| CI total | 1000 | 0 |" in text
+    assert "The CI total is 13 s more than the sum of the stages." in text
+    assert "| device model copy | 0123456789abcdef |" in text
+    assert f"| extracted netlist of {INV} | fedcba9876543210 |" in text
+    assert (f"| {INV} | A->Y | 11 x 15 | 3, 3 | 0.978 | 100 | 0.31% (cell_fall, 100 against 200) | 213.5 |"
             in text)
-    assert "verdict: PASS" in text
+    assert "verdict: PASS" in text and "- kit_median: 5.79" in text
 
 
-def test_garbled_stage_line_fails(tmp_path):
-    (tmp_path / "stages.tsv").write_text("pytest\t87\t0\ncharacterise 900 0\n")
-    with pytest.raises(ReportError, match=":2:"):
+@pytest.mark.parametrize("lines, expected", [
+    ("pytest\t87\t0\n", "No CI total was recorded"),
+    ("pytest\t87\t0\ntotal\t87\t0\n", "The CI total equals the sum of the stages."),
+    ("pytest\t87\t0\ntotal\t86\t0\n", "The CI total is 1 s less than the sum of the stages."),
+])
+def test_stage_sum_against_the_ci_total(tmp_path, lines, expected):
+    (tmp_path / "stages.tsv").write_text(lines)
+    text = render("x", fields(LIBRARY), read_stages(tmp_path / "stages.tsv"), None, 8)
+    assert "| sum of stages | 87 | |" in text and expected in text
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("pytest\t87\t0\ncharacterise 900 0\n", ":2: not a stage line"),
+    ("pytest\t87\t0\ntotal\t90\t0\ntotal\t91\t0\n", ":3: a second total line"),
+    ("pytest\t87\t0\ntotal\t90\t1\n", ":2: the total line must end with exit 0"),
+    ("total\t90\t0\n", "no stage lines"),
+    ("", "no stage lines"),
+])
+def test_garbled_stage_lines_fail(tmp_path, lines, message):
+    (tmp_path / "stages.tsv").write_text(lines)
+    with pytest.raises(ReportError, match=message):
         read_stages(tmp_path / "stages.tsv")
 
 
@@ -48,6 +83,75 @@ def test_missing_inputs_fail(tmp_path):
     (tmp_path / "lib.json").write_text("{not json")
     with pytest.raises(ReportError, match="not JSON"):
         write_report("x", tmp_path / "lib.json", None, None, tmp_path / "run.md")
+    (tmp_path / "lib.json").write_text("[]")
+    with pytest.raises(ReportError, match="is not a mapping"):
+        write_report("x", tmp_path / "lib.json", None, None, tmp_path / "run.md")
+
+
+def without(path):
+    """The library without the field at path, a list of keys."""
+    changed = copy.deepcopy(LIBRARY)
+    mapping = changed
+    for key in path[:-1]:
+        mapping = mapping[key]
+    del mapping[path[-1]]
+    return changed
+
+
+@pytest.mark.parametrize("path", [
+    ["models_sha256"],
+    ["netlists_sha256"],
+    ["netlists_sha256", INV],
+    ["library"],
+    ["left_out"],
+    ["left_out_arcs"],
+    ["cells", INV, "tables"],
+    ["cells", INV, "jobs"],
+    ["cells", INV, "cpu_s"],
+    ["cells", INV, "jobs", "arc0"],
+    ["cells", INV, "jobs", "capacitance0", "runs"],
+    ["cells", INV, "tables", "A->Y", "size"],
+    ["cells", INV, "tables", "A->Y", "job"],
+    ["cells", INV, "tables", "A->Y", "rounds", "load"],
+    ["cells", INV, "tables", "A->Y", "open_intervals"],
+    ["cells", INV, "tables", "A->Y", "worst_midpoint_share_of_bound"],
+])
+def test_missing_field_names_the_file_and_the_field(tmp_path, path):
+    with pytest.raises(ReportError, match=f"lib.json: no field {'/'.join(path)}$"):
+        report_of(tmp_path, without(path))
+
+
+@pytest.mark.parametrize("path, value", [
+    (["models_sha256"], "not a hash"),
+    (["models_sha256"], "0123"),
+    (["cells", INV, "tables", "A->Y", "size"], [11]),
+    (["cells", INV, "tables", "A->Y", "size"], [11, 0]),
+    (["cells", INV, "jobs", "arc0", "cpu_s"], "fast"),
+    (["cells", INV, "tables", "A->Y", "open_intervals"], [{"axis": "time", "low": 1, "high": 2, "share": None}]),
+])
+def test_garbled_field_names_the_file_and_the_field(tmp_path, path, value):
+    changed = copy.deepcopy(LIBRARY)
+    mapping = changed
+    for key in path[:-1]:
+        mapping = mapping[key]
+    mapping[path[-1]] = value
+    with pytest.raises(ReportError, match=f"lib.json: field {'/'.join(path)}"):
+        report_of(tmp_path, changed)
+
+
+def test_signoff_without_a_verdict_names_its_file(tmp_path):
+    (tmp_path / "lib.json").write_text(json.dumps(LIBRARY))
+    (tmp_path / "signoff.json").write_text(json.dumps({"figures": {}}))
+    with pytest.raises(ReportError, match="signoff.json: no field verdict"):
+        write_report("x", tmp_path / "lib.json", None, tmp_path / "signoff.json", tmp_path / "run.md")
+
+
+def test_left_out_cell_needs_no_tables():
+    changed = without(["cells", INV, "tables"])
+    changed["left_out"] = {INV: ["capacitance: the job never ran"]}
+    text = render("x", fields(changed), [], None, 8)
+    assert f"- {INV}: capacitance: the job never ran" in text
+    assert f"| {INV} | arc0 | 213.5 | 424.5 | 86.5 | 8 |" in text
 
 
 @pytest.mark.parametrize("value, printed", [(0.978, "0.978"), (1.0, "1.000"), (1.0004, "1.001"),
@@ -60,23 +164,60 @@ def test_open_intervals_and_left_out_arcs_are_listed():
     opened = [{"axis": "slew", "low": 0.5e-9, "high": 1.5e-9, "share": 2.4},
               {"axis": "load", "low": 20e-15, "high": 175e-15, "share": None}]
     characterisation = library(worst_midpoint_share_of_bound=2.4, open_intervals=opened)
-    characterisation["left_out_arcs"] = [{"key": "vilscale:arc:sky130_fd_sc_hd__inv_8/A-Y", "reason": "past"}]
-    text = render("x", characterisation, [], None, 8)
+    characterisation["left_out_arcs"] = [{"key": f"vilscale:arc:{INV}/A-Y", "reason": "past"}]
+    text = render("x", fields(characterisation), [], None, 8)
     assert "| 3, 3 | 2.400 |" in text
-    assert "- sky130_fd_sc_hd__inv_8 A->Y, slew 0.5 to 1.5 ns: 2.400 times the bound" in text
-    assert "- sky130_fd_sc_hd__inv_8 A->Y, load 20 to 175 fF: untested" in text
-    assert "- vilscale:arc:sky130_fd_sc_hd__inv_8/A-Y: past" in text
+    assert f"- {INV} A->Y, slew 0.5 to 1.5 ns: 2.400 times the bound" in text
+    assert f"- {INV} A->Y, load 20 to 175 fF: untested" in text
+    assert f"- vilscale:arc:{INV}/A-Y: past" in text
 
 
-@pytest.mark.parametrize("table", [
-    {"step_proof": None},
-    {"step_proof": {"divisors": [50, 100], "table": "cell_rise"}},
-    {"step_divisor": None},
-    {"step_divisor": 50},
+@pytest.mark.parametrize("table, message", [
+    ({"step_proof": None}, "field cells/.*/A->Y/step_proof is None"),
+    ({"step_proof": {"divisors": [50, 100], "table": "cell_rise"}}, "no field cells/.*/A->Y/step_proof/difference"),
+    ({"step_divisor": None}, "field cells/.*/A->Y/step_divisor is None"),
+    ({"step_divisor": 50}, "A->Y/step_divisor 50 does not match its proof"),
 ])
-def test_missing_or_mismatched_step_proof_fails(table):
-    with pytest.raises(ReportError, match="A->Y"):
-        render("x", library(**table), [], None, 8)
+def test_missing_or_mismatched_step_proof_fails(table, message):
+    with pytest.raises(ReportError, match=message):
+        render("x", fields(library(**table)), [], None, 8)
+
+
+def test_each_job_has_its_own_row_and_the_cell_sum():
+    text = render("x", fields(LIBRARY), [], None, 8)
+    assert f"| {INV} | arc0 (A->Y) | 213.5 | 424.5 | 86.5 | 8 |" in text
+    assert f"| {INV} | capacitance0 | 3.9 | 3.9 | 30.2 | 2 |" in text
+    assert f"- {INV}: 213.5 + 3.9 = 217.4 s, against the cell's total of 217.4 s." in text
+
+
+@pytest.mark.parametrize("total, fails", [(217.4, False), (217.54, False), (217.56, True), (217.24, True)])
+def test_cell_cpu_must_match_its_jobs_within_rounding(total, fails):
+    # two jobs and the total, each off by up to 0.05 s, allow 0.15 s
+    changed = copy.deepcopy(LIBRARY)
+    changed["cells"][INV]["cpu_s"] = total
+    if fails:
+        with pytest.raises(ReportError, match=f"lib.json: field cells/{INV}/cpu_s is {total} s"):
+            render("x", fields(changed), [], None, 8)
+    else:
+        render("x", fields(changed), [], None, 8)
+
+
+def test_cell_runs_must_be_the_sum_of_its_jobs():
+    changed = copy.deepcopy(LIBRARY)
+    changed["cells"][INV]["ngspice_runs"] = 11
+    with pytest.raises(ReportError, match="ngspice_runs is 11, but the runs of its jobs add up to 10"):
+        render("x", fields(changed), [], None, 8)
+
+
+@pytest.mark.parametrize("peaks", [(86.5, 30.2), (30.2, 86.5)])
+def test_cell_peak_must_be_the_larger_of_its_jobs_in_either_order(peaks):
+    changed = copy.deepcopy(LIBRARY)
+    for name, peak in zip(("arc0", "capacitance0"), peaks):
+        changed["cells"][INV]["jobs"][name]["peak_mb"] = peak
+    render("x", fields(changed), [], None, 8)
+    changed["cells"][INV]["peak_mb"] = 30.2
+    with pytest.raises(ReportError, match="peak_mb is 30.2 MB, but the largest of its jobs is 86.5 MB"):
+        render("x", fields(changed), [], None, 8)
 
 
 CONSTRAINT = {
@@ -87,35 +228,78 @@ CONSTRAINT = {
               "step_attempts": [{"divisor": 50, "passing": 1, "failing": 1},
                                 {"divisor": 100, "passing": 1, "failing": 0}],
               "history": {"passing": 1, "failing": 0}, "cpu_s": 231.4},
+    "job": "constraints0",
 }
 
 
 def flop_library(**table):
+    """The inverter's entry with a constraint job of two tables, the second one given by table."""
     changed = copy.deepcopy(LIBRARY)
-    entry = copy.deepcopy(CONSTRAINT)
-    entry.update(table)
-    changed["cells"]["sky130_fd_sc_hd__inv_8"]["constraint_tables"] = {"D/hold_rising/fall": entry}
+    entry = changed["cells"][INV]
+    other = copy.deepcopy(CONSTRAINT)
+    other.update(table)
+    entry["constraint_tables"] = {"D/hold_rising/fall": copy.deepcopy(CONSTRAINT), "D/hold_rising/rise": other}
+    job = round(CONSTRAINT["cpu_s"] + other["cpu_s"], 1)
+    entry["jobs"]["constraints0"] = {"cpu_s": job, "wall_s": 250.0, "peak_mb": 40.0, "runs": 4}
+    entry["cpu_s"] = round(entry["cpu_s"] + job, 1)
+    entry["ngspice_runs"] += 4
     return changed
 
 
 def test_constraint_tables_give_step_proofs_and_cost():
-    text = render("run", flop_library(), [], None, 2)
-    assert ("| sky130_fd_sc_hd__inv_8 | D/hold_rising/fall | 3 x 3 | 0.1667 to 1.98 | 100 | "
+    text = render("run", fields(flop_library(cpu_s=200.0)), [], None, 2)
+    assert (f"| {INV} | D/hold_rising/fall | 3 x 3 | 0.1667 to 1.98 | 100 | "
             "hold_rising.fall.2.2 (50: pass, pass, 100: pass, fail) | hold_rising.fall.0.0 (pass, fail) | "
             "402.4 to 617.5 | 1207 to 1852 | 2090 to 5698 | 15 to 16 | 190 | 231.4 |") in text
+    assert f"| {INV} | D/hold_rising/rise | 3 x 3 |" in text and "| 190 | 200.0 |" in text
+    assert "Its 2 constraint tables add up to 431.4 s against 431.4 s for the constraints0 job." in text
+    assert "0.2 ps outward" in text and "2 ns earlier" in text and "is 3 clock-to-Q delays" in text
 
 
-@pytest.mark.parametrize("missing", ["proof", "step_ps", "bisection_steps", "cpu_s"])
+def test_constraint_table_size_comes_from_the_table():
+    steps = [[15, 16, 15, 16, 15], [15, 15, 16, 16, 15], [16, 15, 16, 15, 15], [15, 15, 15, 15, 15]]
+    text = render("run", fields(flop_library(size=[4, 5], bisection_steps=steps)), [], None, 2)
+    assert f"| {INV} | D/hold_rising/rise | 4 x 5 |" in text
+    assert f"| {INV} | D/hold_rising/fall | 3 x 3 |" in text
+
+
+def test_bisection_steps_of_another_size_than_the_table_fail():
+    with pytest.raises(ReportError, match="bisection_steps is not 4 x 3 like the table"):
+        render("run", fields(flop_library(size=[4, 3])), [], None, 2)
+
+
+@pytest.mark.parametrize("job, fails", [(431.4, False), (431.55, False), (431.56, True), (431.24, True)])
+def test_constraint_tables_must_add_up_to_their_job_within_rounding(job, fails):
+    # two tables and the job, each off by up to 0.05 s, allow 0.15 s
+    changed = flop_library(cpu_s=200.0)
+    entry = changed["cells"][INV]
+    entry["cpu_s"] = round(entry["cpu_s"] - entry["jobs"]["constraints0"]["cpu_s"] + job, 2)
+    entry["jobs"]["constraints0"]["cpu_s"] = job
+    if fails:
+        with pytest.raises(ReportError, match=f"field cells/{INV}/jobs/constraints0/cpu_s is {job} s"):
+            render("run", fields(changed), [], None, 2)
+    else:
+        render("run", fields(changed), [], None, 2)
+
+
+def test_cell_with_a_constraint_job_and_no_constraint_tables_fails():
+    changed = flop_library()
+    del changed["cells"][INV]["constraint_tables"]
+    with pytest.raises(ReportError, match=f"no field cells/{INV}/constraint_tables$"):
+        render("run", fields(changed), [], None, 2)
+
+
+@pytest.mark.parametrize("missing", ["proof", "step_ps", "bisection_steps", "cpu_s", "size", "job"])
 def test_constraint_table_without_a_field_fails(missing):
     changed = flop_library()
-    del changed["cells"]["sky130_fd_sc_hd__inv_8"]["constraint_tables"]["D/hold_rising/fall"][missing]
-    with pytest.raises(ReportError, match="constraint table entry without"):
-        render("run", changed, [], None, 2)
+    del changed["cells"][INV]["constraint_tables"]["D/hold_rising/fall"][missing]
+    with pytest.raises(ReportError, match=f"no field cells/{INV}/constraint_tables/D/hold_rising/fall/{missing}$"):
+        render("run", fields(changed), [], None, 2)
 
 
 def test_constraint_table_with_a_garbled_verdict_fails():
     changed = flop_library()
-    changed["cells"]["sky130_fd_sc_hd__inv_8"]["constraint_tables"]["D/hold_rising/fall"]["proof"]["history"] = {
+    changed["cells"][INV]["constraint_tables"]["D/hold_rising/fall"]["proof"]["history"] = {
         "passing": 7, "failing": 0}
-    with pytest.raises(ReportError, match="constraint table entry without"):
-        render("run", changed, [], None, 2)
+    with pytest.raises(ReportError, match="proof/history/passing is 7, not a verdict"):
+        render("run", fields(changed), [], None, 2)

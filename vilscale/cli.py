@@ -2,6 +2,7 @@
 
 import argparse
 import datetime
+import os
 import sys
 
 from vilscale import __version__
@@ -12,6 +13,26 @@ def command_netlist(arguments):
     paths = extract(arguments.cells, arguments.config, arguments.out)
     for cell, path in paths.items():
         print(f"{cell}: {path}")
+
+
+def command_models(arguments):
+    from vilscale.spice.models import content_hash, generate, netlist_devices
+    devices = set(arguments.device)
+    for netlist in arguments.netlists:
+        devices.update(netlist_devices(netlist))
+    path = generate(devices, arguments.out, sections=arguments.section)
+    print(f"wrote {path} (sha256 {content_hash(path)}): {', '.join(sorted(devices))}")
+
+
+def job_count(text):
+    """An argparse type: a whole number of ngspice processes, at least 1."""
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a whole number: {text!r}") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, not {count}")
+    return count
 
 
 def left_out_items(report):
@@ -27,7 +48,7 @@ def command_char(arguments):
     # the pending list is read first, so a broken list fails before the runs
     rows = read_pending(arguments.pending)
     run = arguments.run or f"{datetime.date.today():%Y%m%d}-char"
-    out = arguments.out or f"build/lib/{arguments.corner}"
+    out = arguments.out or f"build/liberty/{arguments.corner}"
     path, report = characterise(arguments.cells, arguments.corner, run, out, jobs=arguments.jobs,
                                 build=arguments.build)
     print(f"wrote {path}")
@@ -38,7 +59,8 @@ def command_char(arguments):
         listed = "not on" if item in missing else "on"
         print(f"left out {item['key']} ({listed} {arguments.pending}): {item['reason']}")
     if missing:
-        print(f"vilscale char: {len(missing)} left out and not on {arguments.pending}", file=sys.stderr)
+        print(f"vilscale char: left out and not on {arguments.pending}: "
+              + ", ".join(item["key"] for item in missing), file=sys.stderr)
         return 1
     return 1 if items and arguments.strict else 0
 
@@ -71,13 +93,24 @@ def parser():
     netlist.add_argument("--out", default="build/extracted", help="folder of the netlists")
     netlist.set_defaults(handler=command_netlist)
 
+    models = commands.add_parser(
+        "models", help="write the cut-down copy of the kit's device models with the devices the netlists use")
+    models.add_argument("netlists", nargs="*", metavar="NETLIST", help="netlists whose devices the copy keeps")
+    models.add_argument("--device", action="append", default=[], help="a further subcircuit to keep (repeatable)")
+    models.add_argument("--section", action="append", default=None,
+                        help="section of the kit's sky130.lib.spice to copy (repeatable; default tt)")
+    models.add_argument("--out", default="build/models", help="folder of the copy")
+    models.set_defaults(handler=command_models)
+
     char = commands.add_parser("char", help="characterise cells at one corner and write their library")
     char.add_argument("cells", nargs="+", metavar="CELL")
-    char.add_argument("--corner", default="tt_025C_1v80")
+    char.add_argument("--corner", default="tt_025C_1v80",
+                      help="corner named as the kit's Liberty files name it, PROCESS_TEMPC_VOLTS with n for "
+                           "a minus and v for the point (tt_025C_1v80, the default, or ss_n40C_1v60)")
     char.add_argument("--run", help="run id (default: today's date and 'char')")
-    char.add_argument("--out", help="output folder (default: build/lib/CORNER)")
+    char.add_argument("--out", help="output folder (default: build/liberty/CORNER)")
     char.add_argument("--build", default="build", help="build folder holding extracted/ and runs/")
-    char.add_argument("--jobs", type=int, help="parallel ngspice processes (default: all cores)")
+    char.add_argument("--jobs", type=job_count, help="parallel ngspice processes, at least 1 (default: all cores)")
     char.add_argument("--pending", default="signoff/pending",
                       help="pending list; a left-out cell or arc without a row there makes the exit status 1")
     char.add_argument("--strict", action="store_true", help="exit 1 when a cell or arc is left out, listed or not")
@@ -99,8 +132,14 @@ def parser():
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    if getattr(arguments, "section", "") is None:
+        arguments.section = ["tt"]
     try:
         status = arguments.handler(arguments)
+    except BrokenPipeError:
+        # a reader such as head closed the pipe; stop without a traceback
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        return 1
     except Exception as error:
         known = error.__class__.__module__.startswith("vilscale")
         if not known:

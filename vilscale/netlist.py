@@ -4,6 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from vilscale.kit import LIBRARIES, KitError, library_of
+
 
 class NetlistError(Exception):
     pass
@@ -11,6 +13,17 @@ class NetlistError(Exception):
 
 def extract(cells, config, out="build/extracted"):
     """Run `signoff extract` with parasitics = "c" and return {cell: path}."""
+    # signoff extract reports a cell of an unknown library as a refused layout, so name it here first
+    unknown = []
+    for cell in cells:
+        try:
+            library_of(cell)
+        except KitError:
+            unknown.append(cell)
+    if unknown:
+        raise NetlistError(f"unknown kit library for {', '.join(unknown)}; "
+                           f"the installed libraries are {', '.join(LIBRARIES)}")
+
     if shutil.which("signoff") is None:
         raise NetlistError("signoff is not on PATH; it is needed to extract the kit layouts")
     if not Path(config).is_file():

@@ -1,4 +1,9 @@
-"""Short run reports (runs/RUN.md) from what a flow run left in build/."""
+"""Short run reports (runs/RUN.md) from what a flow run left in build/, and the char stage's progress lines.
+
+Every field of a report JSON is read through `Fields`, which knows the file and the path of the mapping it
+holds. A missing field or one of the wrong type stops the report with a ReportError that names both, and
+every total the report prints is checked against the figures it is made of.
+"""
 
 import json
 import math
@@ -6,11 +11,84 @@ import os
 from pathlib import Path
 
 from vilscale.char.arcs import ABSOLUTE_TOLERANCE, MISS_SHARE, RELATIVE_TOLERANCE, Interval, describe_interval
-from vilscale.char.constraints import VERDICT_NAMES
+from vilscale.char.constraints import GAP_DELAYS, HISTORY_SHIFT, PROOF_SHIFT, VERDICT_NAMES
+
+# every CPU figure of the report JSON is rounded to 0.1 s, so each is off by at most this much
+ROUNDING = 0.05
+
+# capacitance is measured on the rising and the falling edge of every input
+EDGES = 2
 
 
 class ReportError(Exception):
     pass
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def is_count(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
+
+
+KINDS = {
+    "number": (is_number, "a number"),
+    "count": (is_count, "a count"),
+    "text": (lambda value: isinstance(value, str) and value != "", "text"),
+    "list": (lambda value: isinstance(value, list), "a list"),
+    "mapping": (lambda value: isinstance(value, dict), "a mapping"),
+    "share": (lambda value: value is None or is_number(value), "a number or null"),
+    "span": (lambda value: value is None or (isinstance(value, list) and len(value) == 2
+                                             and all(is_number(item) for item in value)),
+             "a pair of numbers or null"),
+    "size": (lambda value: isinstance(value, list) and len(value) == 2
+             and all(is_count(item) and item > 0 for item in value), "a pair of positive counts"),
+    "hash": (lambda value: isinstance(value, str) and len(value) >= 16
+             and all(character in "0123456789abcdef" for character in value), "a hex content hash"),
+    "axis": (lambda value: value in ("slew", "load"), "slew or load"),
+    "verdict": (lambda value: is_number(value) and value in VERDICT_NAMES, "a verdict"),
+}
+
+
+class Fields:
+    """One mapping of a JSON file, with the file and the path that a missing or garbled field is named by."""
+
+    def __init__(self, data, source, path=()):
+        self.source = source
+        self.path = path
+        if not isinstance(data, dict):
+            raise ReportError(f"{source}: {self.name() or 'the file'} is not a mapping")
+        self.data = data
+
+    def name(self, *keys):
+        return "/".join(str(key) for key in self.path + keys)
+
+    def fail(self, key, message):
+        return ReportError(f"{self.source}: field {self.name(key)} {message}")
+
+    def get(self, key, kind):
+        if key not in self.data:
+            raise ReportError(f"{self.source}: no field {self.name(key)}")
+        value = self.data[key]
+        test, description = KINDS[kind]
+        if not test(value):
+            raise self.fail(key, f"is {value!r}, not {description}")
+        return value
+
+    def has(self, key):
+        return key in self.data
+
+    def part(self, key):
+        return Fields(self.get(key, "mapping"), self.source, self.path + (key,))
+
+    def parts(self, key):
+        """The mappings of a list field, each named by its position."""
+        items = self.get(key, "list")
+        return [Fields(item, self.source, self.path + (key, number)) for number, item in enumerate(items)]
+
+    def keys(self):
+        return list(self.data)
 
 
 def read_json(path):
@@ -18,12 +96,13 @@ def read_json(path):
     if not path.is_file():
         raise ReportError(f"{path} not found")
     try:
-        return json.loads(path.read_text())
+        return Fields(json.loads(path.read_text()), str(path))
     except json.JSONDecodeError as error:
         raise ReportError(f"{path}: not JSON ({error})") from None
 
 
 def read_stages(path):
+    """Stage lines of stages.tsv as (name, seconds, exit), the CI's `total` line among them."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path} not found")
@@ -32,50 +111,20 @@ def read_stages(path):
         parts = line.split("\t")
         if len(parts) != 3 or not parts[1].isdigit() or not parts[2].lstrip("-").isdigit():
             raise ReportError(f"{path}:{number}: not a stage line: {line!r}")
-        stages.append((parts[0], int(parts[1]), int(parts[2])))
+        name, seconds, status = parts[0], int(parts[1]), int(parts[2])
+        if name == "total" and any(stage == "total" for stage, _, _ in stages):
+            raise ReportError(f"{path}:{number}: a second total line")
+        if name == "total" and status != 0:
+            raise ReportError(f"{path}:{number}: the total line must end with exit 0, not {status}")
+        stages.append((name, seconds, status))
+    if not any(name != "total" for name, _, _ in stages):
+        raise ReportError(f"{path}: no stage lines")
     return stages
 
 
 def share(value):
     """Three decimals rounded up, so a share just past 1 or 2 never prints as 1 or 2."""
     return f"{math.ceil(value * 1000 - 1e-9) / 1000:.3f}"
-
-
-def step_columns(cell, arc, table):
-    """The step divisor and the proof figure of one arc, from its report entry."""
-    divisor, proof = table.get("step_divisor"), table.get("step_proof")
-    try:
-        coarse, fine = proof["divisors"]
-        figure = f"{100 * proof['difference']:.2g}% ({proof['table']}, {coarse} against {fine})"
-    except (TypeError, KeyError, IndexError, ValueError):
-        raise ReportError(f"{cell} {arc}: no step proof in the report") from None
-    if divisor is None or coarse != divisor:
-        raise ReportError(f"{cell} {arc}: step divisor {divisor} does not match its proof ({coarse} against {fine})")
-    return str(divisor), figure
-
-
-def constraint_rows(cell, tables):
-    """One row per constraint table, from the report entries that the char stage wrote."""
-    rows = []
-    for name, table in tables.items():
-        try:
-            proof = table["proof"]
-            attempts = ", ".join(f"{attempt['divisor']}: {verdicts(attempt)}" for attempt in proof["step_attempts"])
-            history = verdicts(proof["history"]) if "history" in proof else "not run"
-            steps = [value for row in table["bisection_steps"] for value in row]
-            rows.append(
-                f"| {cell} | {name} | {table['size'][0]} x {table['size'][1]} | {span(table['step_ps'])} | "
-                f"{table['divisor']} | {proof['step_point']} ({attempts or 'not run'}) | "
-                f"{proof['history_point']} ({history}) | {span(table['clock_to_q_ps'])} | {span(table['gap_ps'])} | "
-                f"{span(table['window_ps'])} | {min(steps)} to {max(steps)} | {table['transients']} | "
-                f"{table['cpu_s']} |")
-        except (TypeError, KeyError, ValueError) as error:
-            raise ReportError(f"{cell} {name}: constraint table entry without {error}") from None
-    return rows
-
-
-def verdicts(pair):
-    return f"{VERDICT_NAMES[pair['passing']]}, {VERDICT_NAMES[pair['failing']]}"
 
 
 def span(values):
@@ -85,7 +134,190 @@ def span(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
-def render(run, characterisation, stages, signoff, cores):
+def seconds(value):
+    return f"{value:.1f}"
+
+
+# progress lines of the char stage
+
+def job_name(kind, index):
+    return f"arc{index}" if kind == "arc" else kind
+
+
+def job_points(kind, result, inputs):
+    """Points a job finished and the points it was to run, from its result (None when the job raised)."""
+    if kind == "arc":
+        # full runs and trial runs of midpoints that were only tested
+        finished = len(result.points) + len(result.trials) if result is not None else 0
+        failed = len({point for point, _ in result.errors}) if result is not None else 0
+        return finished, finished + failed
+    if kind == "capacitance":
+        return (EDGES * len(result) if result is not None else 0), EDGES * inputs
+    if kind == "constraints":
+        if result is None:
+            return 0, 0
+        tables = list(result.tables.values())
+        return (sum(int((table == table).sum()) for table in tables),
+                sum(table.size for table in tables))
+    raise ReportError(f"no points for a job of kind {kind!r}")
+
+
+def progress_line(outcome, inputs, number, jobs):
+    """The line printed as a job ends: its points, its ngspice CPU and how far the run has come."""
+    kind, cell, index, result, errors, cost = outcome
+    finished, planned = job_points(kind, result, inputs)
+    state = f"error, {finished} points finished" if errors else f"done, {finished} of {planned} points"
+    return (f"{cell} {job_name(kind, index)}: {state}, {cost['cpu_s']:.1f} s CPU, {cost['runs']} ngspice runs; "
+            f"job {number} of {jobs}")
+
+
+# stages
+
+def stage_lines(stages):
+    rows = [stage for stage in stages if stage[0] != "total"]
+    totals = [seconds for name, seconds, _ in stages if name == "total"]
+    added = sum(seconds for _, seconds, _ in rows)
+    lines = ["| stage | wall time (s) | exit |", "|---|---|---|"]
+    lines += [f"| {name} | {seconds} | {status} |" for name, seconds, status in rows]
+    lines.append(f"| sum of stages | {added} | |")
+    if not totals:
+        return lines + ["", "No CI total was recorded in stages.tsv.", ""]
+    total = totals[0]
+    lines += [f"| CI total | {total} | 0 |", ""]
+    if total == added:
+        lines.append("The CI total equals the sum of the stages.")
+    else:
+        relation = "more" if total > added else "less"
+        lines.append(f"The CI total is {abs(total - added)} s {relation} than the sum of the stages.")
+    return lines + [""]
+
+
+# arcs
+
+def step_columns(table):
+    """The step divisor and the proof figure of one arc, from its report entry."""
+    divisor = table.get("step_divisor", "count")
+    proof = table.part("step_proof")
+    divisors = proof.get("divisors", "size")
+    coarse, fine = divisors
+    figure = f"{100 * proof.get('difference', 'number'):.2g}% ({proof.get('table', 'text')}, {coarse} against {fine})"
+    if coarse != divisor:
+        raise table.fail("step_divisor", f"{divisor} does not match its proof ({coarse} against {fine})")
+    return str(divisor), figure
+
+
+def arc_rows(cell, entry):
+    """Rows of the arc table, the intervals left open and the arc of each job, for a cell in the library."""
+    jobs = entry.part("jobs")
+    tables = entry.part("tables")
+    rows, opened, arcs = [], [], {}
+    for arc in tables.keys():
+        table = tables.part(arc)
+        size = table.get("size", "size")
+        rounds = table.part("rounds")
+        divisor, proof = step_columns(table)
+        job = table.get("job", "text")
+        arcs[job] = arc
+        rows.append(
+            f"| {cell} | {arc} | {size[0]} x {size[1]} | "
+            f"{rounds.get('slew', 'count')}, {rounds.get('load', 'count')} | "
+            f"{share(table.get('worst_midpoint_share_of_bound', 'number'))} | {divisor} | {proof} | "
+            f"{seconds(jobs.part(job).get('cpu_s', 'number'))} |")
+        for item in table.parts("open_intervals"):
+            interval = Interval(item.get("axis", "axis"), item.get("low", "number"), item.get("high", "number"),
+                                item.get("share", "share"))
+            figure = "untested" if interval.share is None else f"{share(interval.share)} times the bound"
+            opened.append(f"- {cell} {arc}, {describe_interval(interval)}: {figure}")
+    return rows, opened, arcs
+
+
+# constraints
+
+def verdicts(pair):
+    return f"{VERDICT_NAMES[pair.get('passing', 'verdict')]}, {VERDICT_NAMES[pair.get('failing', 'verdict')]}"
+
+
+def constraint_rows(cell, entry):
+    """One row per constraint table, and the tables' CPU added up by the job that ran them."""
+    tables = entry.part("constraint_tables")
+    rows, by_job = [], {}
+    for name in tables.keys():
+        table = tables.part(name)
+        size = table.get("size", "size")
+        proof = table.part("proof")
+        attempts = ", ".join(f"{attempt.get('divisor', 'count')}: {verdicts(attempt)}"
+                             for attempt in proof.parts("step_attempts"))
+        history = verdicts(proof.part("history")) if proof.has("history") else "not run"
+        grid = table.get("bisection_steps", "list")
+        if len(grid) != size[0] or any(not isinstance(row, list) or len(row) != size[1] for row in grid):
+            raise table.fail("bisection_steps", f"is not {size[0]} x {size[1]} like the table")
+        steps = [value for row in grid for value in row]
+        if not all(is_count(value) for value in steps):
+            raise table.fail("bisection_steps", "holds a value that is not a count")
+        cpu = table.get("cpu_s", "number")
+        by_job.setdefault(table.get("job", "text"), []).append(cpu)
+        rows.append(
+            f"| {cell} | {name} | {size[0]} x {size[1]} | {span(table.get('step_ps', 'span'))} | "
+            f"{table.get('divisor', 'count')} | {proof.get('step_point', 'text')} ({attempts or 'not run'}) | "
+            f"{proof.get('history_point', 'text')} ({history}) | {span(table.get('clock_to_q_ps', 'span'))} | "
+            f"{span(table.get('gap_ps', 'span'))} | {span(table.get('window_ps', 'span'))} | "
+            f"{min(steps)} to {max(steps)} | {table.get('transients', 'count')} | {seconds(cpu)} |")
+    return rows, by_job
+
+
+# cost of each job
+
+def within_rounding(parts, total):
+    return abs(sum(parts) - total) <= ROUNDING * (len(parts) + 1) + 1e-9
+
+
+def cost_lines(cell, entry, arcs, constraint_cpu):
+    """Rows of the job table and the sentence that a cell's jobs add up to its totals."""
+    jobs = entry.part("jobs")
+    rows, cpu, runs, peaks = [], [], [], []
+    for name in jobs.keys():
+        job = jobs.part(name)
+        cpu.append(job.get("cpu_s", "number"))
+        runs.append(job.get("runs", "count"))
+        peaks.append(job.get("peak_mb", "number"))
+        label = f"{name} ({arcs[name]})" if name in arcs else name
+        rows.append(f"| {cell} | {label} | {seconds(cpu[-1])} | {seconds(job.get('wall_s', 'number'))} | "
+                    f"{peaks[-1]:.1f} | {runs[-1]} |")
+
+    total = entry.get("cpu_s", "number")
+    if not within_rounding(cpu, total):
+        raise entry.fail("cpu_s", f"is {total} s, but the CPU of its jobs adds up to {sum(cpu):.1f} s")
+    if sum(runs) != entry.get("ngspice_runs", "count"):
+        raise entry.fail("ngspice_runs", f"is {entry.get('ngspice_runs', 'count')}, "
+                                         f"but the runs of its jobs add up to {sum(runs)}")
+    if max(peaks, default=0.0) != entry.get("peak_mb", "number"):
+        raise entry.fail("peak_mb", f"is {entry.get('peak_mb', 'number')} MB, "
+                                    f"but the largest of its jobs is {max(peaks, default=0.0)} MB")
+
+    added = " + ".join(seconds(value) for value in cpu) or "no jobs"
+    sentence = f"- {cell}: {added} = {seconds(sum(cpu))} s, against the cell's total of {seconds(total)} s."
+    for name, tables in constraint_cpu.items():
+        job_cpu = jobs.part(name).get("cpu_s", "number")
+        if not within_rounding(tables, job_cpu):
+            raise jobs.part(name).fail("cpu_s", f"is {job_cpu} s, but its constraint tables add up to "
+                                                f"{sum(tables):.1f} s")
+        sentence += (f" Its {len(tables)} constraint tables add up to {seconds(sum(tables))} s against "
+                     f"{seconds(job_cpu)} s for the {name} job.")
+    return rows, sentence
+
+
+# content hashes
+
+def hash_lines(library, cells):
+    lines = ["| input | content hash (SHA-256) |", "|---|---|",
+             f"| device model copy | {library.get('models_sha256', 'hash')} |"]
+    netlists = library.part("netlists_sha256")
+    lines += [f"| extracted netlist of {cell} | {netlists.get(cell, 'hash')} |" for cell in cells]
+    return lines + [""]
+
+
+def render(run, library, stages, signoff, cores):
+    """The run report from the library's report JSON, the stage lines and the signoff report, both JSONs as Fields."""
     lines = [
         f"# Run {run}",
         "",
@@ -93,43 +325,49 @@ def render(run, characterisation, stages, signoff, cores):
         "",
     ]
     if stages:
-        lines += ["| stage | wall time (s) | exit |", "|---|---|---|"]
-        lines += [f"| {name} | {seconds} | {status} |" for name, seconds, status in stages]
-        lines += [f"| total | {sum(seconds for _, seconds, _ in stages)} | |", ""]
+        lines += stage_lines(stages)
 
+    cells = library.part("cells")
+    left_out = library.part("left_out")
     lines += [
-        f"Library {characterisation['library']} at {characterisation['corner']}.",
+        f"Library {library.get('library', 'text')} at {library.get('corner', 'text')}, "
+        "characterised from these inputs:",
         "",
-        "| cell | arc | table size | rounds (slew, load) | worst midpoint, share of bound | step divisor | "
-        "step proof, largest difference | CPU (s) | peak memory (MB) | ngspice runs |",
-        "|---|---|---|---|---|---|---|---|---|---|",
-    ]
-    opened = []
-    constrained = []
-    for cell, entry in characterisation["cells"].items():
-        for arc, table in entry.get("tables", {}).items():
-            rounds = table["rounds"]
-            divisor, proof = step_columns(cell, arc, table)
-            lines.append(
-                f"| {cell} | {arc} | {table['size'][0]} x {table['size'][1]} | "
-                f"{rounds.get('slew', 0)}, {rounds.get('load', 0)} | {share(table['worst_midpoint_share_of_bound'])} | "
-                f"{divisor} | {proof} | {entry['cpu_s']} | {entry['peak_mb']} | {entry['ngspice_runs']} |")
-            for item in table.get("open_intervals", []):
-                interval = Interval(**item)
-                figure = "untested" if interval.share is None else f"{share(interval.share)} times the bound"
-                opened.append(f"- {cell} {arc}, {describe_interval(interval)}: {figure}")
-        constrained += constraint_rows(cell, entry.get("constraint_tables", {}))
-    lines += [
-        "",
-        "The worst midpoint is the largest deviation of a simulated midpoint from the linear interpolation "
-        "of its neighbours, over the four tables and every row, as a share of the refinement bound "
-        f"({100 * RELATIVE_TOLERANCE:g} percent or {ABSOLUTE_TOLERANCE * 1e12:g} ps, whichever is larger). "
-        "It is taken over the intervals of the final grid and the intervals still past the bound when the "
-        f"rounds ran out. Above {MISS_SHARE:g} a midpoint is past the sign-off bound and the arc is left out. "
-        "The step proof compares the four tables at the smallest slew and load with the step of the divisor "
-        "and with half of it.",
-        "",
-    ]
+    ] + hash_lines(library, cells.keys())
+
+    arc_lines, constrained, opened, job_rows, sums = [], [], [], [], []
+    for cell in cells.keys():
+        entry = cells.part(cell)
+        arcs, constraint_cpu = {}, {}
+        if not left_out.has(cell):
+            rows, open_lines, arcs = arc_rows(cell, entry)
+            arc_lines += rows
+            opened += open_lines
+            if any(name.startswith("constraints") for name in entry.part("jobs").keys()):
+                rows, constraint_cpu = constraint_rows(cell, entry)
+                constrained += rows
+        rows, sentence = cost_lines(cell, entry, arcs, constraint_cpu)
+        job_rows += rows
+        sums.append(sentence)
+
+    if arc_lines:
+        lines += [
+            "| cell | arc | table size | rounds (slew, load) | worst midpoint, share of bound | step divisor | "
+            "step proof, largest difference | CPU (s) |",
+            "|---|---|---|---|---|---|---|---|",
+        ] + arc_lines + [
+            "",
+            "The worst midpoint is the largest deviation of a simulated midpoint from the linear interpolation "
+            "of its neighbours, over the four tables and every row, as a share of the refinement bound "
+            f"({100 * RELATIVE_TOLERANCE:g} percent or {ABSOLUTE_TOLERANCE * 1e12:g} ps, whichever is larger). "
+            "It is taken over the intervals of the final grid and the intervals still past the bound when the "
+            f"rounds ran out. Above {MISS_SHARE:g} a midpoint is past the sign-off bound and the arc is left out. "
+            "The step proof compares the four tables at the smallest slew and load with the step of the divisor "
+            "and with half of it. The CPU is the ngspice CPU of the arc's job.",
+            "",
+        ]
+    else:
+        lines += ["No cell is in the library.", ""]
     if constrained:
         lines += [
             "| cell | constraint table | size | step (ps) | step divisor | step proof | history proof | "
@@ -138,33 +376,51 @@ def render(run, characterisation, stages, signoff, cores):
         ] + constrained + [
             "",
             "Each constraint point's step is the fastest of its clock ramp, data ramp and Q's edge over the "
-            "divisor. The step proof runs the two bracket ends, 0.2 ps outward, at half the step at the point "
-            "named, and the history proof runs them with the preparation 2 ns earlier; pass and fail is the "
-            "proof. The gap between preparation edges is three clock-to-Q delays.",
+            f"divisor. The step proof runs the two bracket ends, {PROOF_SHIFT * 1e12:g} ps outward, at half the "
+            f"step at the point named, and the history proof runs them with the preparation "
+            f"{HISTORY_SHIFT * 1e9:g} ns earlier; pass and fail is the proof. The gap between preparation edges "
+            f"is {GAP_DELAYS} clock-to-Q delays. A table's CPU counts the ngspice runs of that table alone.",
             "",
         ]
+    lines += [
+        "| cell | job | CPU (s) | wall time (s) | peak memory (MB) | ngspice runs |",
+        "|---|---|---|---|---|---|",
+    ] + job_rows + [
+        "",
+        "The CPU of a cell's jobs adds up to the cell's total within the rounding of every figure to "
+        f"{2 * ROUNDING:g} s, and their ngspice runs add up to the cell's count exactly. The cell's peak memory "
+        "is the largest of its jobs.",
+        "",
+    ] + sums + [""]
+
     if opened:
         lines += ["Intervals left open when the rounds ran out:", ""] + opened + [""]
-    if characterisation.get("left_out"):
+    if left_out.keys():
         lines += ["Cells left out:", ""]
-        lines += [f"- {cell}: {errors[0]}" for cell, errors in characterisation["left_out"].items()]
+        for cell in left_out.keys():
+            errors = left_out.get(cell, "list")
+            if not errors or not isinstance(errors[0], str):
+                raise left_out.fail(cell, "has no error message")
+            lines.append(f"- {cell}: {errors[0]}")
         lines.append("")
-    if characterisation.get("left_out_arcs"):
+    left_out_arcs = library.parts("left_out_arcs")
+    if left_out_arcs:
         lines += ["Arcs left out:", ""]
-        lines += [f"- {item['key']}: {item['reason']}" for item in characterisation["left_out_arcs"]]
+        lines += [f"- {item.get('key', 'text')}: {item.get('reason', 'text')}" for item in left_out_arcs]
         lines.append("")
     if signoff is not None:
-        lines += [f"`signoff run` verdict: {signoff['verdict']}.", ""]
-        for name, value in sorted(signoff.get("figures", {}).items()):
-            lines.append(f"- {name}: {value:.2f}")
+        lines += [f"`signoff run` verdict: {signoff.get('verdict', 'text')}.", ""]
+        figures = signoff.part("figures")
+        for name in sorted(figures.keys()):
+            lines.append(f"- {name}: {figures.get(name, 'number'):.2f}")
         lines.append("")
     return "\n".join(lines)
 
 
 def write_report(run, library_report, stages_path, signoff_report, out):
-    characterisation = read_json(library_report)
+    library = read_json(library_report)
     stages = read_stages(stages_path) if stages_path else []
     signoff = read_json(signoff_report) if signoff_report else None
-    text = render(run, characterisation, stages, signoff, len(os.sched_getaffinity(0)))
+    text = render(run, library, stages, signoff, len(os.sched_getaffinity(0)))
     Path(out).write_text(text)
     return text

@@ -28,6 +28,14 @@ SETTLE = 0.1
 MISS_SHARE = 2.0
 
 STEP_DIVISOR = 50
+
+# a midpoint that is only tested runs at a step this much finer than its scout's
+# edge asks for, so that its run meets the step rule without the finer rerun
+TRIAL_MARGIN = 0.9
+
+# an interval whose trial deviation reaches this share of the half bound gets
+# full runs of its midpoints before it is decided
+FULL_RUN_SHARE = 0.4
 STEP_AGREEMENT = 0.005
 MAX_HALVINGS = 2
 MAX_DOUBLINGS = 3
@@ -45,6 +53,9 @@ class ArcResult:
     midpoints: dict = field(default_factory=dict)
     divisor: int = STEP_DIVISOR
     proof: dict | None = None
+    trials: dict = field(default_factory=dict)
+    decided: dict = field(default_factory=dict)
+    trial_failures: int = 0
 
     def table(self, name):
         values = np.empty((len(self.slews), len(self.loads)))
@@ -158,7 +169,7 @@ def _scout(edges, output, ramp, tail, first_high, vdd):
 
 
 def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail, divisor=STEP_DIVISOR,
-                 doublings=MAX_DOUBLINGS, floor=None):
+                 doublings=MAX_DOUBLINGS, floor=None, margin=1.0, hint=None):
     """Control lines of one point.
 
     A scout run with a coarse step finds the output's delays and edges. Its
@@ -167,7 +178,10 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail, divis
     slower sum of delay and full output edge, never below `floor`, and a step
     of the fastest edge in the deck, input or output, over the divisor. It is
     repeated once with a finer step if its own output edges turn out faster
-    than the scout's.
+    than the scout's. A trial point runs no scout: `hint` gives the faster
+    output edge and the tail of its grid neighbours, and its step is the
+    faster of that edge and its ramp over the divisor, made finer by
+    `margin`, so that it seldom needs the rerun.
     """
     arc = schedule.arc
     related, output = arc.related, arc.output
@@ -226,15 +240,30 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail, divis
         "tran $final_step $final_stop 0 $final_step\n"
         + measures
     )
+    if hint is None:
+        plan = (
+            measures +
+            f"let final_tail = 1.2 * (cell_rise + tr_rise / {span_rise:.6g})\n"
+            f"if 1.2 * (cell_fall + tr_fall / {span_fall:.6g}) > final_tail\n"
+            f"  let final_tail = 1.2 * (cell_fall + tr_fall / {span_fall:.6g})\n"
+            "end\n"
+            f"if final_tail < {floor:.4e}\n  let final_tail = {floor:.4e}\nend\n"
+            "set scout_edge = \"$&edge\"\n"
+        )
+    else:
+        # a trial takes its tail and edge from the grid points beside it and needs no scout
+        edge, tail = hint
+        plan = (
+            f"let edge = {min(ramp, edge):.6e}\n"
+            f"let final_tail = {max(tail, floor):.6e}\n"
+            "set scout_edge = \"0\"\n"
+            "set scout_tail = \"0\"\n"
+        )
     measured = (
-        measures +
-        f"let final_tail = 1.2 * (cell_rise + tr_rise / {span_rise:.6g})\n"
-        f"if 1.2 * (cell_fall + tr_fall / {span_fall:.6g}) > final_tail\n"
-        f"  let final_tail = 1.2 * (cell_fall + tr_fall / {span_fall:.6g})\n"
-        "end\n"
-        f"if final_tail < {floor:.4e}\n  let final_tail = {floor:.4e}\nend\n"
-        f"let final_step = edge / {divisor}\n"
+        plan +
+        f"let final_step = edge * {margin:.6g} / {divisor}\n"
         "set step_edge = \"$&edge\"\n"
+        "set reruns = 0\n"
         f"let final_stop = {final_stop}\n"
         "set final_tail = \"$&final_tail\"\n"
         "set final_step = \"$&final_step\"\n"
@@ -244,6 +273,7 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail, divis
         f"  let final_step = edge / {divisor}\n"
         "  set final_step = \"$&final_step\"\n"
         "  set step_edge = \"$&edge\"\n"
+        "  set reruns = 1\n"
         + "".join("  " + line + "\n" for line in rerun.splitlines()) +
         "end\n"
         f"let high_at = {high_at.replace('tail', '$final_tail')} - 1e-12\n"
@@ -259,7 +289,17 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail, divis
         f"echo \"vs.{index}.edge = $step_edge\"\n"
         f"echo \"vs.{index}.step = $final_step\"\n"
         f"echo \"vs.{index}.scout_tail = $scout_tail\"\n"
+        f"echo \"vs.{index}.scout_edge = $scout_edge\"\n"
+        f"echo \"vs.{index}.reruns = $reruns\"\n"
     )
+    if hint is not None:
+        return (
+            f"echo \"vs.point = {index}\"\n"
+            f"alterparam ramp = {ramp:.6e}\n"
+            f"alterparam cload = {load:.6e}\n"
+            + measured +
+            "destroy all\n"
+        )
     return (
         f"echo \"vs.point = {index}\"\n"
         f"alterparam ramp = {ramp:.6e}\n"
@@ -275,7 +315,8 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail, divis
     )
 
 
-FIGURES = ("cell_rise", "cell_fall", "rise_slew", "fall_slew", "high_end", "low_end", "edge", "step", "scout_tail")
+FIGURES = ("cell_rise", "cell_fall", "rise_slew", "fall_slew", "high_end", "low_end", "edge", "step", "scout_tail",
+           "scout_edge", "reruns")
 
 
 def settled(high_end, low_end, vdd):
@@ -299,13 +340,25 @@ def step_error(figures, ramp, divisor):
 
 
 def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folder, name,
-                    divisor=STEP_DIVISOR, scout_tail=None, doublings=MAX_DOUBLINGS):
-    """Simulate (slew, load) points; returns {point: figures} and {point: message}."""
+                    divisor=STEP_DIVISOR, scout_tail=None, doublings=MAX_DOUBLINGS, mode="full", hints=None):
+    """Simulate (slew, load) points; returns {point: figures} and {point: message}.
+
+    A "trial" run is for midpoints that are only being tested: its first step
+    comes from the faster of its scout's edge and its hint, TRIAL_MARGIN finer,
+    and its values never join a table.
+    """
+    hints = hints or {}
+    spans = ((thresholds.slew_upper_rise - thresholds.slew_lower_rise) / 100,
+             (thresholds.slew_upper_fall - thresholds.slew_lower_fall) / 100)
+    if mode not in ("full", "trial"):
+        raise ValueError(f"unknown run mode {mode!r}")
+    margin = TRIAL_MARGIN if mode == "trial" else 1.0
     schedule = Schedule(cell, arc, corner, thresholds)
     vdd = corner.vdd
     script = "".join(
         point_script(index, slew, load, schedule, thresholds, vdd,
-                     corner.tail if scout_tail is None else scout_tail, divisor, doublings, corner.tail / 20)
+                     corner.tail if scout_tail is None else scout_tail, divisor, doublings, corner.tail / 20, margin,
+                     hints.get((slew, load)) if mode == "trial" else None)
         for index, (slew, load) in enumerate(points))
     deck = render("arc.sp", {
         **cell_values(cell, corner, netlist),
@@ -344,6 +397,12 @@ def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folde
             "fall_transition": figures["fall_slew"] / thresholds.derate,
             "step": figures["step"],
             "scout_tail": figures["scout_tail"],
+            "edge": figures["edge"],
+            "output_edge": min(figures["rise_slew"] / spans[0], figures["fall_slew"] / spans[1]),
+            "settle": max(figures["cell_rise"] + figures["rise_slew"] / spans[0],
+                          figures["cell_fall"] + figures["fall_slew"] / spans[1]),
+            "reruns": int(figures["reruns"]),
+            "mode": mode,
         }
     return values, errors
 
@@ -430,6 +489,12 @@ def report_entry(result):
         "open_intervals": [interval._asdict() for interval in open_intervals(result)],
         "step_divisor": result.divisor,
         "step_proof": result.proof,
+        "full_points": len(result.points),
+        "trial_points": len(result.trials),
+        "trial_reruns": sum(values.get("reruns", 0) for values in result.trials.values()),
+        "trial_failures": result.trial_failures,
+        "intervals_decided_by_trial": sum(way == "trial" for way in result.decided.values()),
+        "intervals_decided_by_full_runs": sum(way == "full" for way in result.decided.values()),
     }
 
 
@@ -452,7 +517,7 @@ def prove_step(result, simulate, divisor=STEP_DIVISOR, halvings=MAX_HALVINGS):
         for step_divisor in (divisor, 2 * divisor):
             if step_divisor in runs:
                 continue
-            values, errors = simulate([point], f"proof{step_divisor}", step_divisor)
+            values, errors = simulate([point], f"proof{step_divisor}", step_divisor, "full")
             if point in errors:
                 result.errors.append((point, f"step proof at divisor {step_divisor}: {errors[point]}"))
                 return
@@ -479,24 +544,52 @@ def characterise_arc(cell, arc, corner, thresholds, netlist, ports, slews, loads
                      max_rounds=MAX_ROUNDS, simulate=None, scout_tail=None):
     """Prove the step, start on the given grid, then add axis midpoints for up to max_rounds rounds per axis.
 
-    `simulate(points, name, divisor)` returns ({point: values}, {point: message}).
+    `simulate(points, name, divisor, mode)` returns ({point: values}, {point:
+    message}). Midpoints are first tested with trial runs. A row whose trial
+    deviation reaches FULL_RUN_SHARE of the half bound is run in full and
+    decided on that run, and a midpoint that joins the grid gets full runs on
+    every row, so every written point carries a full run.
     """
-    simulate = simulate or (lambda points, name, divisor: simulate_points(
-        cell, arc, corner, thresholds, netlist, ports, points, folder, name, divisor=divisor, scout_tail=scout_tail))
+    simulate = simulate or (lambda points, name, divisor, mode="full", hints=None: simulate_points(
+        cell, arc, corner, thresholds, netlist, ports, points, folder, name, divisor=divisor, scout_tail=scout_tail,
+        mode=mode, hints=hints))
     result = ArcResult(arc, sorted(slews), sorted(loads))
 
     prove_step(result, simulate)
     if result.errors:
         return result
 
-    def run(points, name):
+    def run(points, name, mode="full", hints=None):
         todo = [point for point in points if point not in result.points]
+        if mode == "trial":
+            todo = [point for point in todo if point not in result.trials]
         if not todo:
             return
-        values, errors = simulate(todo, name, result.divisor)
-        result.points.update(values)
+        if hints is None:
+            values, errors = simulate(todo, name, result.divisor, mode)
+        else:
+            values, errors = simulate(todo, name, result.divisor, mode, {point: hints.get(point) for point in todo})
+        (result.trials if mode == "trial" else result.points).update(values)
+        if mode == "trial" and errors:
+            # a trial that failed (a tail too short, say) is run in full, and only a full run's error counts
+            result.trial_failures += len(errors)
+            run(list(errors), f"{name}again")
+            return
         for point, message in errors.items():
             result.errors.append((point, message))
+
+    def rows(axis, low, high, others):
+        """Per row of an interval: its midpoint, worst share of the half bound, whether one is over, and whether full."""
+        middle = 0.5 * (low + high)
+        found = []
+        for other in others:
+            key = (lambda value: (value, other)) if axis == "slew" else (lambda value: (other, value))
+            values, full = result.points.get(key(middle)), True
+            if values is None:
+                values, full = result.trials[key(middle)], False
+            ratios, over = off_linear(result.points[key(low)], values, result.points[key(high)])
+            found.append((key(middle), max(ratios.values()), over, full))
+        return found
 
     run([(slew, load) for slew in result.slews for load in result.loads], "start")
     if result.errors:
@@ -514,29 +607,42 @@ def characterise_arc(cell, arc, corner, thresholds, netlist, ports, slews, loads
             if not intervals:
                 continue
             result.rounds[axis] = round_number
-            candidates = []
+
+            def midpoints(chosen):
+                points = []
+                for low, high in chosen:
+                    middle = 0.5 * (low + high)
+                    points += [(middle, other) if axis == "slew" else (other, middle) for other in others]
+                return points
+
+            # a trial takes the faster output edge and the slower settling of the two grid points beside it
+            hints = {}
             for low, high in intervals:
-                middle = 0.5 * (low + high)
                 for other in others:
-                    candidates.append((middle, other) if axis == "slew" else (other, middle))
-            run(candidates, f"{axis}{round_number}")
+                    key = (lambda value: (value, other)) if axis == "slew" else (lambda value: (other, value))
+                    ends = [result.points[key(end)] for end in (low, high)]
+                    if all("output_edge" in end and "settle" in end for end in ends):
+                        hints[key(0.5 * (low + high))] = (min(end["output_edge"] for end in ends),
+                                                          1.2 * max(end["settle"] for end in ends))
+            run(midpoints(intervals), f"{axis}{round_number}", mode="trial", hints=hints)
+            if result.errors:
+                return result
+            # a row whose trial reaches FULL_RUN_SHARE is decided by a full run
+            near = [point for low, high in intervals for point, share, _, full in rows(axis, low, high, others)
+                    if not full and share >= FULL_RUN_SHARE]
+            run(near, f"{axis}{round_number}full")
             if result.errors:
                 return result
 
             added = []
             for low, high in intervals:
                 tested[axis].add((low, high))
-                middle = 0.5 * (low + high)
-                exceeded = False
-                worst = 0.0
-                for other in others:
-                    key = (lambda value: (value, other)) if axis == "slew" else (lambda value: (other, value))
-                    ratios, over = off_linear(result.points[key(low)], result.points[key(middle)], result.points[key(high)])
-                    worst = max(worst, *ratios.values())
-                    exceeded = exceeded or over
-                result.midpoints[(axis, low, high)] = worst
-                if exceeded:
-                    added.append(middle)
+                found = rows(axis, low, high, others)
+                worst = max(found, key=lambda row: row[1])
+                result.midpoints[(axis, low, high)] = worst[1]
+                result.decided[(axis, low, high)] = "full" if worst[3] else "trial"
+                if any(row[2] for row in found):
+                    added.append(0.5 * (low + high))
             if added:
                 inserted = True
                 merged = sorted(set(values) | set(added))

@@ -7,9 +7,10 @@ library is written for the other cells.
 """
 
 import json
+import multiprocessing
 import os
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,7 +23,10 @@ from vilscale.char.library import Writer
 from vilscale.liberty.header import CellGrids, KitHeader
 from vilscale.liberty.parser import parse_file
 from vilscale.liberty.writer import write_file
-from vilscale.spice.run import USAGE, reset_usage
+from vilscale.report import progress_line
+from vilscale.spice.deck import use_models
+from vilscale.spice.models import COPY_NAME, content_hash
+from vilscale.spice.run import USAGE, reset_usage, use_slots
 
 
 class FlowError(Exception):
@@ -100,6 +104,11 @@ def constraint_report(result):
     return tables
 
 
+def start_worker(slots, models):
+    use_slots(slots)
+    use_models(models)
+
+
 def run_job(job):
     """One ngspice job; runs in a worker process."""
     kind, cell_name, index, context = job
@@ -166,13 +175,22 @@ def prepare(cells, corner_name):
 
 
 def characterise(cells, corner_name, run, out, jobs=None, build="build"):
+    """Characterise the cells with at most `jobs` ngspice processes at once (default: one a core)."""
+    jobs = jobs or os.cpu_count() or 1
+    if jobs < 1:
+        raise FlowError(f"--jobs must be at least 1, not {jobs}")
     setup = prepare(cells, corner_name)
     folder = Path(build) / "runs" / run
+    models = (Path(build) / "models" / COPY_NAME).resolve()
+    if not models.is_file():
+        raise FlowError(f"no model copy at {models}; write it with `vilscale models`")
+    hashes = {"models": str(models), "models_sha256": content_hash(models), "netlists_sha256": {}}
     work = []
     for cell in setup.cells:
         netlist = Path(build) / "extracted" / f"{cell.name}.spice"
         if not netlist.is_file():
             raise FlowError(f"{cell.name}: no extracted netlist at {netlist}; run `vilscale netlist {cell.name}` first")
+        hashes["netlists_sha256"][cell.name] = content_hash(netlist)
         context = {
             "corner": setup.corner, "thresholds": setup.thresholds,
             "grid": kit_grid(setup.kit_tree, setup.header.units, cell),
@@ -184,21 +202,26 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build"):
         work.append(("capacitance", cell.name, 0, context))
 
     outcomes = {}
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
-        for kind, name, index, result, errors, cost in pool.map(run_job, work):
+    slots = multiprocessing.BoundedSemaphore(jobs)
+    with ProcessPoolExecutor(max_workers=jobs, initializer=start_worker, initargs=(slots, models)) as pool:
+        inputs = {cell.name: len(cell.inputs) for cell in setup.cells}
+        futures = [pool.submit(run_job, job) for job in work]
+        for number, future in enumerate(as_completed(futures), start=1):
+            outcome = future.result()
+            kind, name, index, result, errors, cost = outcome
             outcomes[(kind, name, index)] = (result, errors, cost)
-            print(f"{name} {kind}{index if kind == 'arc' else ''}: {'error' if errors else 'done'}, "
-                  f"{cost['wall_s']:.0f} s wall, {cost['runs']} ngspice runs", flush=True)
-    return assemble(setup, outcomes, run, out)
+            print(progress_line(outcome, inputs[name], number, len(work)), flush=True)
+    return assemble(setup, outcomes, run, out, hashes)
 
 
-def assemble(setup, outcomes, run, out):
+def assemble(setup, outcomes, run, out, hashes=None):
     """Write the library of every cell whose jobs all ended without error, and the run's report."""
     library_name = f"vilscale_{setup.library}__{setup.corner.name}"
     writer = Writer(library_name, setup.corner, setup.header.units, setup.kit_tree, setup.kit_path.name, run)
     lef = kit.kit_lef(setup.library)
     left_out = {}
-    report = {"run": run, "library": library_name, "corner": setup.corner.name, "cells": {}, "left_out_arcs": []}
+    report = {"run": run, "library": library_name, "corner": setup.corner.name, **(hashes or {}),
+              "cells": {}, "left_out_arcs": []}
     for cell in setup.cells:
         entry = {"cpu_s": 0.0, "peak_mb": 0.0, "ngspice_runs": 0, "jobs": {}, "errors": []}
         report["cells"][cell.name] = entry
@@ -211,11 +234,14 @@ def assemble(setup, outcomes, run, out):
                 continue
             _, job_errors, job_cost = outcomes[key]
             entry["errors"] += job_errors
-            entry["cpu_s"] = round(entry["cpu_s"] + job_cost["cpu_s"], 1)
+            entry["cpu_s"] += job_cost["cpu_s"]
             entry["peak_mb"] = round(max(entry["peak_mb"], job_cost["peak_mb"]), 1)
             entry["ngspice_runs"] += job_cost["runs"]
-            entry["jobs"][f"{key[0]}{key[2]}"] = {"cpu_s": round(job_cost["cpu_s"], 1),
-                                                  "wall_s": round(job_cost["wall_s"], 1)}
+            entry["jobs"][f"{key[0]}{key[2]}"] = {
+                "cpu_s": round(job_cost["cpu_s"], 1), "wall_s": round(job_cost["wall_s"], 1),
+                "peak_mb": round(job_cost["peak_mb"], 1), "runs": job_cost["runs"]}
+        # the total is rounded once, so it stays within rounding of the sum of the rounded job figures
+        entry["cpu_s"] = round(entry["cpu_s"], 1)
         if entry["errors"]:
             left_out[cell.name] = entry["errors"]
             continue
@@ -227,11 +253,12 @@ def assemble(setup, outcomes, run, out):
         if cell.constraints:
             constraint_result = outcomes[("constraints", cell.name, 0)][0]
             constraints = constraint_tables(constraint_result)
-            entry["constraint_tables"] = constraint_report(constraint_result)
+            entry["constraint_tables"] = {name: dict(table, job="constraints0")
+                                          for name, table in constraint_report(constraint_result).items()}
         entry["tables"] = {}
         kept = []
-        for arc, result in arc_results:
-            entry["tables"][f"{arc.related}->{arc.output}"] = arc_module.report_entry(result)
+        for index, (arc, result) in enumerate(arc_results):
+            entry["tables"][f"{arc.related}->{arc.output}"] = dict(arc_module.report_entry(result), job=f"arc{index}")
             reason = arc_module.miss_reason(result)
             if reason is None:
                 kept.append((arc, result))

@@ -16,7 +16,8 @@ from pathlib import Path
 
 from vilscale.char.cells import CellError, cell, netlist_ports
 from vilscale.char.corner import Corner, CornerError, Thresholds
-from vilscale.spice.deck import DeckError, models_path, render
+from vilscale.spice.deck import DeckError, render
+from vilscale.spice.models import kit_models
 from vilscale.spice.run import NgspiceError, run_points
 
 TEMPLATE = "second_constraint.sp"
@@ -223,7 +224,8 @@ def deck_values(pins, corner, netlist, layout, load, skews):
         "kind": layout.kind,
         "edge": layout.edge,
         "corner": corner.name,
-        "models": models_path(),
+        # the kit's full section, so the second simulation shares no model copy with the method
+        "models": kit_models(),
         "section": corner.section,
         "netlist": Path(netlist).resolve(),
         "temp": corner.temp,

@@ -6,11 +6,14 @@ value, or a value without a placeholder, is an error.
 """
 
 import hashlib
-import os
 import re
+from importlib.resources import files
 from pathlib import Path
 
-DECKS = Path(__file__).resolve().parents[2] / "decks"
+from vilscale.spice.models import COPY_NAME, ModelError, check_netlist
+
+# decks/ ships as the package vilscale.decks, so an installed copy finds its templates too
+DECKS = files("vilscale.decks")
 PLACEHOLDER = re.compile(r"@([A-Za-z_][A-Za-z0-9_]*)@")
 
 
@@ -18,13 +21,20 @@ class DeckError(Exception):
     pass
 
 
+# the cut-down model copy that cell decks load; the flow points it into its build folder
+MODELS = Path("build") / "models" / COPY_NAME
+
+
+def use_models(path):
+    """Make cell decks load the model copy at path."""
+    global MODELS
+    MODELS = Path(path)
+
+
 def models_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DeckError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    path = Path(MODELS).resolve()
     if not path.is_file():
-        raise DeckError(f"device models not found: {path}")
+        raise DeckError(f"model copy not found: {path}; write it with `vilscale models`")
     return path
 
 
@@ -52,11 +62,19 @@ def si(value):
 
 
 def cell_values(cell, corner, netlist):
-    """Placeholders every cell deck shares: the cell, corner, models and netlist."""
+    """Placeholders every cell deck shares: the cell, corner, models and netlist.
+
+    A netlist that names a device the model copy lacks is an error naming it.
+    """
+    models = models_path()
+    try:
+        check_netlist(netlist, models)
+    except ModelError as error:
+        raise DeckError(str(error)) from None
     return {
         "cell": cell.name,
         "corner": corner.name,
-        "models": models_path(),
+        "models": models,
         "section": corner.section,
         "netlist": Path(netlist).resolve(),
         "vdd": corner.vdd,

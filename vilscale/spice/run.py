@@ -47,6 +47,16 @@ USAGE_LOCK = threading.Lock()
 THREAD_USAGE = threading.local()
 
 
+# ngspice processes allowed at once across the worker processes of a flow, or None for no limit
+SLOTS = None
+
+
+def use_slots(slots):
+    """Let at most the semaphore's count of ngspice processes run at once; called in each worker."""
+    global SLOTS
+    SLOTS = slots
+
+
 def thread_cpu():
     return getattr(THREAD_USAGE, "cpu_s", 0.0)
 
@@ -56,6 +66,13 @@ def reset_usage():
 
 
 def _ngspice(deck_path, folder, log_path):
+    if SLOTS is None:
+        return _start(deck_path, folder, log_path)
+    with SLOTS:
+        return _start(deck_path, folder, log_path)
+
+
+def _start(deck_path, folder, log_path):
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
         process = subprocess.Popen([ngspice_binary(), "-b", deck_path.name], cwd=folder,

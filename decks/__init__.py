@@ -1,0 +1,1 @@
+"""SPICE deck templates, shipped with the package as vilscale.decks."""

@@ -27,7 +27,8 @@ Both make a Python 3.11 virtual environment in build/venv and install the packag
 | command | what it does |
 |---|---|
 | `vilscale netlist CELL...` | runs `signoff extract` with `parasitics = "c"` and keeps build/extracted/CELL.spice |
-| `vilscale char CELL... --corner tt_025C_1v80` | characterises the cells and writes build/lib/CORNER/vilscale_LIB__CORNER.lib with a JSON report beside it; exits 1 when it leaves out a cell or arc that does not stand in `signoff/pending` |
+| `vilscale models NETLIST...` | writes build/models/sky130.lib.spice, a copy of section `tt` of the kit's libs.tech/combined/sky130.lib.spice cut down to the devices the netlists use |
+| `vilscale char CELL... --corner tt_025C_1v80` | characterises the cells and writes build/liberty/CORNER/vilscale_LIB__CORNER.lib with a JSON report beside it; exits 1 when it leaves out a cell or arc that does not stand in `signoff/pending` |
 | `vilscale pending` | prints `signoff/pending` and fails if a row would waive an accuracy gate |
 | `vilscale report --run RUN --library-report JSON` | writes the short run report runs/RUN.md |
 
