@@ -82,19 +82,27 @@ from the linear interpolation than half the sign-off bound, which is 2.5
 percent or 1 ps, whichever is larger. The two axes take turns, for at most
 three rounds per axis.
 
-A midpoint that is only being tested first gets a trial run. Its measured run
-takes its step from the fastest of its own input ramp, its scout's output
-edges and the output edges of the two grid points beside it, so it nearly
-always meets the step rule at once. The deck still reruns it at a finer step
-when its own output edges turn out faster, so no trial breaks the rule. A row
-whose trial lies at 0.4 of the half bound or further is run in full, exactly
-as a grid point, and decided on that run, and a midpoint that joins the grid
-gets full runs on every row. So only full runs decide a kept midpoint, every
-written point carries a full run, and the written grid and values are those
-of running every midpoint in full. A trial can decide alone only below 0.4 of
-the half bound, where its value would have to move by 1.5 percent for the
-full run to cross the bound, against at most 0.5 percent between a step and
-its half in the step proof. When the rounds run out, the report lists every
+A midpoint that is only being tested first gets a trial run. A trial runs no
+scout. Its tail is 1.2 times the slower delay plus full output edge of the two
+grid points beside it (never below 0.2 ns), and its step a fiftieth of the
+faster of its own ramp and their faster output edge, made 10 percent finer.
+The deck reruns it at a finer step when its own output edges turn out faster,
+and a trial whose step is then still above a fiftieth of its own final edges,
+or that fails in any other way (an output not settled within 10 percent of its
+rails, say), is run again in full. When any row of an interval has a trial at
+0.4 of the half bound or further, every row of that interval is run in full,
+exactly as a grid point, and the interval is decided on those full runs. So
+only full runs decide a kept midpoint, and every written point carries a full
+run. A trial can turn a midpoint down only where every row of its interval
+lies below 0.4 of the half bound, where a value would have to move by about
+1.5 percent for a full run to cross the bound. In run 20261221-cost-side the
+grid and every value of hd inv_8 and hd dfrtp_1 came out identical to those of
+full runs at every midpoint (the method before this change). A midpoint turned
+down by its trials never gets a full run, so an error that only a full run
+there would meet (a scout that never settles, say) is not seen, where the
+method before this change would have left the cell out.
+
+When the rounds run out, the report lists every
 interval still untested and every tested interval still past half the bound,
 with its deviation. A midpoint past the full bound (5 percent or 2 ps, a share
 above 2 of the half bound) after the last round makes the arc a miss. It is

@@ -157,7 +157,7 @@ def test_missing_or_garbled_step_is_an_error_of_its_point(tmp_path, monkeypatch,
         assert not values and error in errors[FASTEST]
 
 
-def test_trial_run_that_breaks_the_step_rule_gets_its_finer_rerun(tmp_path, monkeypatch, extracted):
+def test_trial_run_that_breaks_the_step_rule_gets_its_finer_rerun_and_its_own_check(tmp_path, monkeypatch, extracted):
     from vilscale.char import arcs
     # a first step three times coarser than the rule allows, so the run must not stand alone
     monkeypatch.setattr(arcs, "TRIAL_MARGIN", 3.0)
@@ -166,9 +166,18 @@ def test_trial_run_that_breaks_the_step_rule_gets_its_finer_rerun(tmp_path, monk
     point = (0.5e-9, 20e-15)
     values, errors = simulate_points(inverter, inverter.arcs[0], Corner.parse("tt_025C_1v80"), Thresholds(),
                                      extracted[INV], ports, [point], tmp_path / "trial", "trial", mode="trial")
-    assert not errors
-    assert values[point]["reruns"] == 1 and values[point]["mode"] == "trial"
-    assert values[point]["step"] <= values[point]["edge"] / arcs.STEP_DIVISOR * (1 + 2e-5)
+    assert "vs.0.reruns = 1" in (tmp_path / "trial" / "trial.out").read_text()
+    # the rerun's own edges come out a little faster again, so the trial is refused and goes to a full run
+    assert not values and "above its own fastest edge" in errors[point]
+
+
+@pytest.mark.parametrize("step, error", [(2.0e-12, False), (2.0001e-12, True)])
+def test_own_step_check_is_against_the_run_own_fastest_edge(step, error):
+    from vilscale.char.arcs import own_step_error
+    # the output's full edge of 0.1 ns over 50 allows 2 ps, with a 2e-5 allowance for printed digits
+    figures = {"step": step * (1 + 2e-5 * error), "rise_slew": 0.06e-9, "fall_slew": 0.09e-9}
+    message = own_step_error(figures, 1e-9, 50, (0.6, 0.6))
+    assert (message is not None) == error
 
 
 def test_unknown_run_mode_is_an_error(tmp_path, extracted):

@@ -227,32 +227,34 @@ def test_every_point_of_the_written_grid_carries_a_full_run(full_share, trial_sh
     assert (MIDDLE in result.slews) == (full_share > 1.0)
 
 
-def test_only_the_rows_near_the_bound_get_full_runs_until_the_midpoint_joins():
-    # the bump grows with the load, so only the heaviest row's trial reaches the full-run share
+@pytest.mark.parametrize("full_shares, kept", [
+    ({LOADS[0]: 0.1, LOADS[1]: 1.2, LOADS[2]: 0.6}, True),
+    ({LOADS[0]: 0.1, LOADS[1]: 0.3, LOADS[2]: 0.6}, False),
+])
+def test_every_row_of_an_interval_near_the_bound_gets_a_full_run(full_shares, kept):
+    # one row's trial reaches the full-run share; another row, below it as a trial, is past the bound in full
+    trial_shares = {LOADS[0]: 0.1, LOADS[1]: 0.39, LOADS[2]: 0.5}
     calls = []
-    shares = {LOADS[0]: 0.1, LOADS[1]: 0.3, LOADS[2]: 0.5}
 
     def simulate(points, name, divisor, mode="full", hints=None):
         calls.append((name, list(points)))
         values = {}
         for slew, load in points:
-            share = shares.get(load, 0.0) * (1 if mode == "trial" else full_factor[0])
+            share = (trial_shares if mode == "trial" else full_shares).get(load, 0.0)
             value = bilinear(slew, load) * (1 + (bump(share) if slew == MIDDLE else 0.0))
             values[(slew, load)] = {table: value for table in TABLES}
             values[(slew, load)].update(step=5e-12 / divisor, mode=mode)
         return values, {}
 
     inverter = cell("sky130_fd_sc_hd__inv_8")
-    for factor, kept in ((1.5, False), (2.5, True)):
-        full_factor = [factor]
-        calls.clear()
-        result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
-                                  simulate=simulate, max_rounds=1)
-        assert [points for name, points in calls if name == "slew1full"] == [[(MIDDLE, LOADS[2])]]
-        assert (MIDDLE in result.slews) == kept
-        fill = [points for name, points in calls if name == "slew1fill"]
-        assert fill == ([[(MIDDLE, LOADS[0]), (MIDDLE, LOADS[1])]] if kept else [])
-        assert all(result.points[(slew, load)]["mode"] == "full" for slew in result.slews for load in result.loads)
+    result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
+                              simulate=simulate, max_rounds=1)
+    assert [points for name, points in calls if name == "slew1full"] == [[(MIDDLE, load) for load in LOADS]]
+    assert [points for name, points in calls if name == "slew1fill"] == []
+    assert (MIDDLE in result.slews) == kept
+    assert result.midpoints[("slew", SLEWS[0], SLEWS[1])] == pytest.approx(max(full_shares.values()), rel=1e-6)
+    assert result.decided[("slew", SLEWS[0], SLEWS[1])] == "full"
+    assert all(result.points[(slew, load)]["mode"] == "full" for slew in result.slews for load in result.loads)
 
 
 @pytest.mark.parametrize("full_fails", [False, True])
@@ -274,7 +276,7 @@ def test_failed_trial_is_run_in_full_and_only_a_full_error_counts(full_fails):
     result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
                               simulate=simulate, max_rounds=1)
     assert ("slew1again", "full", [(MIDDLE, LOADS[1])]) in calls
-    assert result.trial_failures == 1
+    assert len(result.trial_failures) == 1
     if full_fails:
         assert result.errors == [((MIDDLE, LOADS[1]), "output did not settle within 10% of the rails")]
     else:

@@ -147,8 +147,8 @@ def job_name(kind, index):
 def job_points(kind, result, inputs):
     """Points a job finished and the points it was to run, from its result (None when the job raised)."""
     if kind == "arc":
-        # full runs and trial runs of midpoints that were only tested
-        finished = len(result.points) + len(result.trials) if result is not None else 0
+        # points with a full run or a trial run, each counted once
+        finished = len(set(result.points) | set(result.trials)) if result is not None else 0
         failed = len({point for point, _ in result.errors}) if result is not None else 0
         return finished, finished + failed
     if kind == "capacitance":

@@ -29,8 +29,8 @@ MISS_SHARE = 2.0
 
 STEP_DIVISOR = 50
 
-# a midpoint that is only tested runs at a step this much finer than its scout's
-# edge asks for, so that its run meets the step rule without the finer rerun
+# a trial runs at a step this much finer than its hinted edge asks for, so that
+# its run meets the step rule against its own edges without the finer rerun
 TRIAL_MARGIN = 0.9
 
 # an interval whose trial deviation reaches this share of the half bound gets
@@ -55,7 +55,7 @@ class ArcResult:
     proof: dict | None = None
     trials: dict = field(default_factory=dict)
     decided: dict = field(default_factory=dict)
-    trial_failures: int = 0
+    trial_failures: list = field(default_factory=list)
 
     def table(self, name):
         values = np.empty((len(self.slews), len(self.loads)))
@@ -339,13 +339,23 @@ def step_error(figures, ramp, divisor):
     return None
 
 
+def own_step_error(figures, ramp, divisor, spans):
+    """Why a run's step breaks the step rule against its own final edges, or None (same rounding allowance)."""
+    edge = min(ramp, figures["rise_slew"] / spans[0], figures["fall_slew"] / spans[1])
+    if not 0 < figures["step"] <= edge / divisor * (1 + 2e-5):
+        return f"step {figures['step']:.6g} s is above its own fastest edge {edge:.6g} s over {divisor}"
+    return None
+
+
 def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folder, name,
                     divisor=STEP_DIVISOR, scout_tail=None, doublings=MAX_DOUBLINGS, mode="full", hints=None):
     """Simulate (slew, load) points; returns {point: figures} and {point: message}.
 
-    A "trial" run is for midpoints that are only being tested: its first step
-    comes from the faster of its scout's edge and its hint, TRIAL_MARGIN finer,
-    and its values never join a table.
+    A "trial" run is for midpoints that are only being tested. With a hint
+    (the faster output edge and the tail of its grid neighbours) it runs no
+    scout; its step comes from the faster of that edge and its own ramp,
+    TRIAL_MARGIN finer, and it must meet the step rule against its own final
+    edges. Its values never join a table.
     """
     hints = hints or {}
     spans = ((thresholds.slew_upper_rise - thresholds.slew_lower_rise) / 100,
@@ -387,6 +397,8 @@ def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folde
                              f"(high {figures['high_end']:.3f} V, low {figures['low_end']:.3f} V)")
             continue
         message = step_error(figures, thresholds.ramp(point[0], "rise"), divisor)
+        if message is None and mode == "trial":
+            message = own_step_error(figures, thresholds.ramp(point[0], "rise"), divisor, spans)
         if message:
             errors[point] = message
             continue
@@ -489,10 +501,13 @@ def report_entry(result):
         "open_intervals": [interval._asdict() for interval in open_intervals(result)],
         "step_divisor": result.divisor,
         "step_proof": result.proof,
+        "written_points": len(result.slews) * len(result.loads),
         "full_points": len(result.points),
         "trial_points": len(result.trials),
         "trial_reruns": sum(values.get("reruns", 0) for values in result.trials.values()),
-        "trial_failures": result.trial_failures,
+        "trial_failures": len(result.trial_failures),
+        "first_trial_failure": (f"{result.trial_failures[0][0]}: {result.trial_failures[0][1]}"
+                                if result.trial_failures else None),
         "intervals_decided_by_trial": sum(way == "trial" for way in result.decided.values()),
         "intervals_decided_by_full_runs": sum(way == "full" for way in result.decided.values()),
     }
@@ -572,7 +587,7 @@ def characterise_arc(cell, arc, corner, thresholds, netlist, ports, slews, loads
         (result.trials if mode == "trial" else result.points).update(values)
         if mode == "trial" and errors:
             # a trial that failed (a tail too short, say) is run in full, and only a full run's error counts
-            result.trial_failures += len(errors)
+            result.trial_failures += list(errors.items())
             run(list(errors), f"{name}again")
             return
         for point, message in errors.items():
@@ -627,9 +642,12 @@ def characterise_arc(cell, arc, corner, thresholds, netlist, ports, slews, loads
             run(midpoints(intervals), f"{axis}{round_number}", mode="trial", hints=hints)
             if result.errors:
                 return result
-            # a row whose trial reaches FULL_RUN_SHARE is decided by a full run
-            near = [point for low, high in intervals for point, share, _, full in rows(axis, low, high, others)
-                    if not full and share >= FULL_RUN_SHARE]
+            # an interval with a row whose trial reaches FULL_RUN_SHARE is run in full on every row
+            near = []
+            for low, high in intervals:
+                found = rows(axis, low, high, others)
+                if any(share >= FULL_RUN_SHARE for _, share, _, _ in found):
+                    near += [point for point, _, _, full in found if not full]
             run(near, f"{axis}{round_number}full")
             if result.errors:
                 return result
@@ -638,10 +656,9 @@ def characterise_arc(cell, arc, corner, thresholds, netlist, ports, slews, loads
             for low, high in intervals:
                 tested[axis].add((low, high))
                 found = rows(axis, low, high, others)
-                worst = max(found, key=lambda row: row[1])
-                result.midpoints[(axis, low, high)] = worst[1]
-                result.decided[(axis, low, high)] = "full" if worst[3] else "trial"
-                if any(row[2] for row in found):
+                result.midpoints[(axis, low, high)] = max(share for _, share, _, _ in found)
+                result.decided[(axis, low, high)] = "full" if all(full for *_, full in found) else "trial"
+                if any(over for _, _, over, _ in found):
                     added.append(0.5 * (low + high))
             if added:
                 inserted = True
