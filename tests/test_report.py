@@ -19,7 +19,9 @@ LIBRARY = {
                  "capacitance0": {"cpu_s": 3.9, "wall_s": 3.9, "peak_mb": 30.2, "runs": 2}},
         "tables": {"A->Y": {"size": [11, 15], "rounds": {"slew": 3, "load": 3},
                             "worst_midpoint_share_of_bound": 0.978, "untested_intervals": 0,
-                            "open_intervals": [], "step_divisor": 100, "step_proof": PROOF, "job": "arc0"}}}},
+                            "open_intervals": [], "step_divisor": 100, "step_proof": PROOF, "job": "arc0",
+                            "full_points": 190, "trial_points": 374, "trial_failures": 1,
+                            "intervals_decided_by_trial": 20, "intervals_decided_by_full_runs": 16}}}},
 }
 
 
@@ -48,8 +50,8 @@ def test_report_lists_stages_tables_hashes_and_verdict(tmp_path):
     assert "The CI total is 13 s more than the sum of the stages." in text
     assert "| device model copy | 0123456789abcdef |" in text
     assert f"| extracted netlist of {INV} | fedcba9876543210 |" in text
-    assert (f"| {INV} | A->Y | 11 x 15 | 3, 3 | 0.978 | 100 | 0.31% (cell_fall, 100 against 200) | 213.5 |"
-            in text)
+    assert (f"| {INV} | A->Y | 11 x 15 | 3, 3 | 0.978 | 100 | 0.31% (cell_fall, 100 against 200) | "
+            "190, 374 (1 run again in full) | 20 of 36 | 213.5 |" in text)
     assert "verdict: PASS" in text and "- kit_median: 5.79" in text
 
 

@@ -222,6 +222,10 @@ def arc_rows(cell, entry):
             f"| {cell} | {arc} | {size[0]} x {size[1]} | "
             f"{rounds.get('slew', 'count')}, {rounds.get('load', 'count')} | "
             f"{share(table.get('worst_midpoint_share_of_bound', 'number'))} | {divisor} | {proof} | "
+            f"{table.get('full_points', 'count')}, {table.get('trial_points', 'count')} "
+            f"({table.get('trial_failures', 'count')} run again in full) | "
+            f"{table.get('intervals_decided_by_trial', 'count')} of "
+            f"{table.get('intervals_decided_by_trial', 'count') + table.get('intervals_decided_by_full_runs', 'count')} | "
             f"{seconds(jobs.part(job).get('cpu_s', 'number'))} |")
         for item in table.parts("open_intervals"):
             interval = Interval(item.get("axis", "axis"), item.get("low", "number"), item.get("high", "number"),
@@ -353,8 +357,9 @@ def render(run, library, stages, signoff, cores):
     if arc_lines:
         lines += [
             "| cell | arc | table size | rounds (slew, load) | worst midpoint, share of bound | step divisor | "
-            "step proof, largest difference | CPU (s) |",
-            "|---|---|---|---|---|---|---|---|",
+            "step proof, largest difference | points with full runs, trials | intervals turned down by trials | "
+            "CPU (s) |",
+            "|---|---|---|---|---|---|---|---|---|---|",
         ] + arc_lines + [
             "",
             "The worst midpoint is the largest deviation of a simulated midpoint from the linear interpolation "
@@ -363,7 +368,9 @@ def render(run, library, stages, signoff, cores):
             "It is taken over the intervals of the final grid and the intervals still past the bound when the "
             f"rounds ran out. Above {MISS_SHARE:g} a midpoint is past the sign-off bound and the arc is left out. "
             "The step proof compares the four tables at the smallest slew and load with the step of the divisor "
-            "and with half of it. The CPU is the ngspice CPU of the arc's job.",
+            "and with half of it. A midpoint that is only tested gets a trial run first, and every row of an "
+            "interval whose trial reaches 0.4 of the bound is run in full, so the intervals turned down by "
+            "trials are those whose every row stayed below that. The CPU is the ngspice CPU of the arc's job.",
             "",
         ]
     else:
