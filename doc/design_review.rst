@@ -281,3 +281,73 @@ doc/method.rst describes. At the three points where the library of run
 now lies within 1 ps of the project's own second simulation, which
 ``tests/test_second_simulation.py`` checks in every CI run and run
 20261220-second-sim records with its figures.
+
+Review of the trial runs
+------------------------
+
+The deferred reruns of the cost repair are built as trial runs of tested
+midpoints (doc/method.rst, Delay and transition). One reviewer was given the
+requirement as the repair states it (R17, the 0.4 rule, identical grid and
+values) and the plan as built, and worked cases through it with stand-in
+simulators and short ngspice runs. Across 24 midpoints of hd inv_8 and hd
+dfrtp_1 its trials lay within 0.077 percent of the full runs. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - id
+     - finding
+     - severity
+     - disposition
+   * - T1
+     - Full runs were given per row, where the requirement asks for them per
+       interval: with trial shares 0.5 and 0.39 and full-run shares 0.6 and
+       1.2, the midpoint was turned down, where running every midpoint in
+       full keeps it.
+     - medium
+     - Fixed: every row of an interval with a trial at 0.4 or more is run in
+       full. ``tests/test_refinement.py``, the reviewer's case both ways
+       (kept with 1.2, turned down with 0.3).
+   * - T2
+     - After the deck's finer rerun, a run's step can still be above a
+       fiftieth of its own final edges (0.16 to 0.42 percent for trials
+       forced into the rerun, 0.51 percent for a full run of hd dfrtp_1 at
+       1.5 ns and 0.5 fF), and the step check compared it only with the
+       edge the step was set from.
+     - medium
+     - Fixed for trials: a trial is checked against its own final edges and
+       goes to a full run when it misses (``tests/test_arc_step.py``, a
+       trial started three times too coarse, and the check's limit both
+       ways). Full runs are today's method and unchanged, so their values
+       stay identical. ``vilscale:method:arc-rerun-step`` gives the figure.
+   * - T3
+     - A midpoint turned down by its trials never gets a full run, so an
+       error that only a full run there would meet is not seen, where
+       running every midpoint in full would leave the cell out.
+     - low
+     - Kept and written down in doc/method.rst. ``tests/test_refinement.py``
+       holds the case as the method behaves.
+   * - T4
+     - A kept interval's recorded share came partly from trials.
+     - low
+     - Gone with T1: a kept interval is decided on full runs of every row.
+   * - T5
+     - An interval was counted as decided by full runs when only its worst
+       row was.
+     - low
+     - Fixed: an interval counts as decided by full runs only when every
+       row was run in full.
+   * - T6
+     - The progress line counted a midpoint with a trial and a full run
+       twice, the point counts mixed written and off-grid points, and the
+       messages of failed trials were dropped.
+     - low
+     - Fixed: the progress line counts each point once, the report gives
+       written points, points with full runs and trial points apart, and
+       the first failed trial's message.
+
+The reviewer also found that the method document described trials as taking
+their step from a scout, which they don't run. The document was corrected.
+The side-by-side cost and the identity of the grid and values are in run
+20261221-cost-side.

@@ -29,3 +29,12 @@ def model_copy(extracted, tmp_path_factory):
     path = generate(devices, tmp_path_factory.mktemp("models"))
     use_models(path)
     return path
+
+
+@pytest.fixture
+def kit():
+    """The kit's Liberty files must be installed under PDK_ROOT, or the test fails."""
+    from kit_files import KIT_FILES
+    for path in KIT_FILES:
+        if not path.is_file():
+            pytest.fail(f"kit Liberty not found: {path}")

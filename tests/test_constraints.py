@@ -322,3 +322,14 @@ def test_read_point_keeps_an_error_status_as_the_message():
     result = read_point(figures, POINTS[0], Limits())
     assert math.isnan(result.skew) and "passing end still fails" in result.message
     assert np.isfinite(result["clock_to_q"])
+
+
+def test_progress_gets_a_line_as_each_table_ends():
+    simulate, _ = stand_in({DIVISOR: 300e-12, 2 * DIVISOR: 300e-12})
+    lines = []
+    characterise_constraints(cell(CELL), CORNER, THRESHOLDS, None, [0.01e-9, 1.5e-9], [0.01e-9, 1.5e-9], None,
+                             simulate=simulate, progress=lines.append)
+    assert len(lines) == 4
+    assert all(line.startswith(f"{CELL} constraints: ") and "table done, 4 of 4 points" in line for line in lines)
+    assert {" ".join(line.split()[2:4]) for line in lines} == {
+        "setup_rising rise", "setup_rising fall", "hold_rising rise", "hold_rising fall"}

@@ -1,26 +1,12 @@
 import gzip
-import os
 import re
-from pathlib import Path
 
 import pytest
 
 from vilscale.liberty import CellGrids, KitHeader, LibertyError, parse_text
 from vilscale.liberty.header import THRESHOLDS
 
-SMALL = Path(__file__).parent / "cases" / "liberty" / "small.lib"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-HD_TT = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-HDLL_TT = PDK_ROOT / "sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"
-KIT_FILES = (HD_TT, HDLL_TT)
-
-
-@pytest.fixture
-def kit():
-    """The kit's Liberty files must be installed under PDK_ROOT, or the test fails."""
-    for path in KIT_FILES:
-        if not path.is_file():
-            pytest.fail(f"kit Liberty not found: {path}")
+from kit_files import HD_TT, HDLL_TT, SMALL
 
 
 def small_with(tmp_path, old, new):

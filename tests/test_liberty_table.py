@@ -1,13 +1,9 @@
-import os
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from vilscale.liberty import LibertyError, Table, parse, parse_text
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-HD_TT = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+from kit_files import HD_TT
 
 # Corners 1, 4, 6 and 15 all differ
 INDEX_1 = [0.0, 1.0, 3.0]

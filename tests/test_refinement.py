@@ -307,3 +307,22 @@ def test_trial_hints_come_from_the_two_grid_points_beside_it(sign):
         picked = low if sign > 0 else high
         assert edge == pytest.approx(1e-12 * (2 + sign * picked * 1e9))
         assert tail == pytest.approx(1.2e-9 * (2 - sign * picked * 1e9))
+
+
+def test_midpoint_turned_down_by_its_trials_never_meets_a_full_run_error():
+    # the method as built: a full run of this midpoint would fail, but no full run of it is ever made
+    def simulate(points, name, divisor, mode="full", hints=None):
+        values, errors = {}, {}
+        for slew, load in points:
+            if slew == MIDDLE and load == LOADS[1] and mode == "full":
+                errors[(slew, load)] = "Error: scout output not within 10% of its rails"
+                continue
+            values[(slew, load)] = {table: bilinear(slew, load) for table in TABLES}
+            values[(slew, load)].update(step=5e-12 / divisor, mode=mode)
+        return values, errors
+
+    inverter = cell("sky130_fd_sc_hd__inv_8")
+    result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
+                              simulate=simulate, max_rounds=1)
+    assert not result.errors and MIDDLE not in result.slews
+    assert result.decided[("slew", SLEWS[0], SLEWS[1])] == "trial"

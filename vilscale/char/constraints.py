@@ -437,13 +437,14 @@ DETAILS = ("clock_to_q", "q_edge", "gap", "window", "step", "steps", "coarse_ste
 
 def characterise_constraints(cell, corner, thresholds, netlist, related_index, constrained_index, folder,
                              load=DEFAULT_LOAD, limits=None, bracket=None, kinds=KINDS, edges=EDGES, workers=2,
-                             simulate=None):
+                             simulate=None, progress=None):
     """Setup and hold tables of the cell's constraint pair, in seconds and signed as Liberty wants.
 
     bracket, if given, is a (passing end, failing end) skew pair that every
     point starts from instead of its own bracket or its neighbour's result.
     simulate, if given, stands in for ngspice: simulate(kind, edge, points,
-    divisor) returns {point: PointResult}.
+    divisor) returns {point: PointResult}. progress, if given, gets a line
+    as each table ends.
     """
     pins = FlopPins.of(cell)
     limits = limits or Limits()
@@ -477,6 +478,10 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
         began, cpu = time.monotonic(), thread_cpu()
         results, _, record = prove_table(one, points, limits)
         record["cpu_s"] = round(thread_cpu() - cpu, 1)
+        if progress is not None:
+            failed = sum(1 for result in results.values() if result.message)
+            progress(f"{cell.name} constraints: {kind} {edge} table done, {len(results) - failed} of {len(points)} "
+                     f"points, {record['cpu_s']:.1f} s CPU")
         return kind, edge, results, record, time.monotonic() - began
 
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -140,7 +140,8 @@ def run_job(job):
             from vilscale.char.constraints import characterise_constraints
             loads = grid.arcs[0][1]
             result = characterise_constraints(cell, corner, thresholds, netlist, grid.related, grid.constrained,
-                                              folder / "constraints", load=loads[len(loads) // 2])
+                                              folder / "constraints", load=loads[len(loads) // 2],
+                                              progress=lambda line: print(line, flush=True))
             errors = [f"{key}: at {point}: {message}" for key, point, message in result.errors]
         else:
             raise FlowError(f"unknown job {kind}")

@@ -28,17 +28,17 @@ Both make a Python 3.11 virtual environment in build/venv and install the packag
 |---|---|
 | `vilscale netlist CELL...` | runs `signoff extract` with `parasitics = "c"` and keeps build/extracted/CELL.spice |
 | `vilscale models NETLIST...` | writes build/models/sky130.lib.spice, a copy of section `tt` of the kit's libs.tech/combined/sky130.lib.spice cut down to the devices the netlists use |
-| `vilscale char CELL... --corner tt_025C_1v80` | characterises the cells and writes build/liberty/CORNER/vilscale_LIB__CORNER.lib with a JSON report beside it; exits 1 when it leaves out a cell or arc that does not stand in `signoff/pending` |
+| `vilscale char CELL... --corner tt_025C_1v80` | characterises the cells with at most `--jobs` ngspice processes at once and writes build/liberty/CORNER/vilscale_LIB__CORNER.lib with a JSON report beside it, printing a line per job as it ends; exits 1 when it leaves out a cell or arc that does not stand in `signoff/pending` |
 | `vilscale pending` | prints `signoff/pending` and fails if a row would waive an accuracy gate |
 | `vilscale report --run RUN --library-report JSON` | writes the short run report runs/RUN.md |
 
 ## What is characterised
 
-Every cell is simulated on the netlist that `signoff extract` writes from the kit's layout, with the device models of libs.tech/combined/sky130.lib.spice. The method is described in doc/method.rst.
+Every cell is simulated on the netlist that `signoff extract` writes from the kit's layout, with the device models of libs.tech/combined/sky130.lib.spice, section `tt`, loaded from the cut-down copy that `vilscale models` writes at set-up (a model load takes well under a second instead of 5 to 10 s). The copy is never committed, and every run report gives its content hash and those of the netlists. The method is described in doc/method.rst.
 
 | figure | how |
 |---|---|
-| delay, transition | straight input ramps on the kit's index values, 7 x 7 to start, refined by axis midpoints; a step of a fiftieth of the fastest edge, proven at one point per table against half of it |
+| delay, transition | straight input ramps on the kit's index values, 7 x 7 to start, refined by axis midpoints, each tested first by a trial run and run in full where it comes near the bound; a step of a fiftieth of the fastest edge, proven at one point per table against half of it |
 | input capacitance | charge over swing during a full-swing ramp, rise and fall apart |
 | setup, hold | bisection on signed skew inside the deck's control script, pass-fail criterion; a step of a fiftieth of the fastest edge, Q's included, and a preparation three clock-to-Q delays before the edge under test, both proven at one point per table |
 
@@ -54,9 +54,9 @@ On 2 cores, `.ci/run` took 1262 s in run 20261220-repair: 543 s of tests, 692 s 
 |---|---|
 | vilscale/liberty | reader, tree, writer, units, kit header and grids, table lookup |
 | vilscale/char | cells, arcs, capacitance, constraints, library assembly, the char flow |
-| vilscale/spice | deck rendering, ngspice runs, measurement parsing |
-| vilscale/check | the second simulation of setup and hold, a skew sweep that shares nothing with the bisection |
-| decks | SPICE deck templates |
+| vilscale/spice | the model copy, deck rendering, ngspice runs, measurement parsing |
+| vilscale/check | the second simulation of setup and hold, a skew sweep that shares nothing with the bisection; the comparison of two libraries' values |
+| decks | SPICE deck templates, shipped in the package as `vilscale.decks` |
 | signoff | the sample configuration and the pending list |
 | studies | probes whose figures the design review quotes |
 | tests, tests/cases | short tests and their own inputs |
