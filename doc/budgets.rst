@@ -2,28 +2,36 @@ Budgets
 =======
 
 These are the measured times of the CI flow, in place of the plan's
-estimates. They come from run 20261220-repair (runs/20261220-repair.md):
-``bash .ci/run`` on a fresh clone of commit 596b4aa with an empty HOME, pinned
-with ``taskset`` to 2 cores of an 8-core machine, with nothing else running on
-those cores. CI on a real 2-core machine has not been run.
+estimates. They come from run 20261221-cost (runs/20261221-cost.md):
+``bash .ci/run`` on a fresh clone of commit ac72623 with an empty HOME, pinned
+with ``taskset`` to 2 cores of an 8-core machine, with nothing else of ours
+running. CI on a real 2-core machine has not been run.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - wall time (s)
-   * - pytest (315 tests)
-     - 543
+   * - virtual environment and package
+     - 22
+   * - pytest (434 tests)
+     - 687
    * - extraction of the two netlists
+     - 2
+   * - the cut-down model copy
      - 1
    * - characterisation of hd inv_8 and hd dfrtp_1
-     - 692
+     - 773
    * - ``signoff run signoff/sample.toml``
-     - 5
+     - 7
    * - the stages together
-     - 1241
-   * - total, with the virtual environment
-     - 1262
+     - 1492
+   * - total
+     - 1492
+
+Since this run the virtual environment is a stage of its own, so the stages
+add up to the total (the earlier runs left it out, which is why run
+20261220-sample gave 939 s for the stages and 964 s in all).
 
 The characterisation's CPU time per job, from the run's report:
 
@@ -36,28 +44,46 @@ The characterisation's CPU time per job, from the run's report:
      - wall (s)
    * - hd inv_8
      - delay and transition, step proof and 11 x 15 after three rounds per axis
-     - 213
-     - 425
+     - 180
+     - 663
    * - hd inv_8
      - input capacitance
-     - 4
-     - 4
+     - 0.3
+     - 0.4
    * - hd dfrtp_1
      - CLK to Q, step proof and 7 x 7, no midpoint kept
-     - 230
-     - 267
+     - 238
+     - 239
    * - hd dfrtp_1
      - setup and hold, four 3 x 3 tables, two ngspice processes at a time
-     - 892
-     - 645
+     - 1014
+     - 533
    * - hd dfrtp_1
      - input capacitance
-     - 6
-     - 6
+     - 1.2
+     - 1.3
 
-Wall times exceed CPU times because three ngspice processes shared two
-cores while the constraint job ran its tables two at a time. The peak
-memory of one ngspice process was 111 MB.
+``--jobs 2`` bounds the ngspice processes at two, the constraint job's two
+included, so the inv_8 job waited for a free slot while the constraint tables
+ran and its wall time is long. The peak memory of one ngspice process was
+58 MB (111 MB with the kit's full model section).
+
+The cost repair
+---------------
+
+CPU figures of this machine drift from day to day, so the repair was measured
+side by side (run 20261221-cost-side): the inv_8 delay job and the dfrtp_1
+CLK to Q job of the code before the repair and after it, each command three
+times in turn on pinned cores. The two jobs together took 366 s of CPU after
+the repair against 475 s before it, 23 percent less, with the same grids and
+values. The cut-down model copy makes a model load cost well under a second
+instead of 5 to 10 s, and a tested midpoint that stays clear of the bound is
+decided by a trial run without a scout. Across days the CI figures don't show
+the gain: the constraint job, whose method only lost its model loads, took
+892 s in run 20261220-repair and 877, 956 and 1014 s in the three CI runs of
+this repair (commits 73263c3, 778bb92 and ac72623, each run under the id
+20261221-cost), and CI took 1262 s in run 20261220-repair and 1560 s in run
+20261220-repair-last against 1280, 1378 and 1492 s in these three.
 
 Setup and hold
 --------------
@@ -101,17 +127,15 @@ table was simulated again.
 Tests
 -----
 
-pytest grew from 143 s to 543 s on 2 cores. Most of it is real ngspice runs
-of hd dfrtp_1. In the second fresh-clone run of this change (run
-20261220-repair-check, commit 2b953db, 530 s of pytest) the slowest were the
-comparison of the bisection with the second simulation at three points
-(251 s, three sweeps at a 1 ps maximum step and three bisections, three
-processes at a time), the same sweep at a 0.5 ps maximum step (122 s), the
-limit cases of ``tests/test_constraints.py`` (58 s) and its four bisections
-at 0.5 ns slews (41 s). Every CI run prints its twelve slowest tests.
-
-Run 20261220-repair-check took 1343 s in all (530 s of tests, 787 s of
-characterisation) and wrote the same library values as run 20261220-repair.
+pytest took 687 s in run 20261221-cost. Most of it is real ngspice runs of
+hd dfrtp_1. The slowest were the comparison of the bisection with the second
+simulation at three points (339 s, three sweeps at a 1 ps maximum step and
+three bisections, three processes at a time, each sweep loading the kit's
+full model section), the same sweep at a 0.5 ps maximum step (119 s), the
+comparison of the model copy with the kit's section at one point of every
+deck kind (107 s, of which 65 s for the constraint deck) and the limit cases
+of ``tests/test_constraints.py`` (83 s). Every CI run prints its twelve
+slowest tests.
 
 Not measured yet
 ----------------

@@ -46,7 +46,7 @@ Leakage and internal power are not characterised in this release. The flip-flops
 
 ## Measured time
 
-On 2 cores, `.ci/run` took 1262 s in run 20261220-repair: 543 s of tests, 692 s of characterisation and 5 s of `signoff run`, 1241 s for the stages together. The figures per stage and per job are in doc/budgets.rst, and the run's summary in runs/20261220-repair.md. The library that run wrote is in examples/.
+On 2 cores, `.ci/run` took 1492 s in run 20261221-cost: 22 s to make the virtual environment, 687 s of tests, 773 s of characterisation and 7 s of `signoff run`, with the extraction and the model copy 3 s together, and the stages add up to the total. The figures per stage and per job are in doc/budgets.rst, with the side-by-side measurement of the cost repair, and the run's summary is in runs/20261221-cost.md. The library that run wrote is in examples/.
 
 ## Layout
 

@@ -26,3 +26,7 @@ Commands, from the repository root with build/extracted and build/models in plac
     python studies/job_cost.py compare before_inv_8.json after_inv_8.json
 
 and the same with sky130_fd_sc_hd__dfrtp_1.
+
+## Library values
+
+`python studies/same_values.py` compared the library of run 20261221-cost (CI on commit ac72623, after the repair) with that of run 20261220-repair (CI on commit 596b4aa, before it, kept in examples/ until this change): no difference outside comments and the run name, so every table value, index, capacitance and constraint is the same. The two CI runs on commits 73263c3 and 778bb92 that came before run 20261221-cost wrote the same values too.
