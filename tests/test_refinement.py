@@ -257,28 +257,34 @@ def test_every_row_of_an_interval_near_the_bound_gets_a_full_run(full_shares, ke
     assert all(result.points[(slew, load)]["mode"] == "full" for slew in result.slews for load in result.loads)
 
 
-@pytest.mark.parametrize("full_fails", [False, True])
-def test_failed_trial_is_run_in_full_and_only_a_full_error_counts(full_fails):
-    calls = []
-
+def failing_at_one_midpoint(fails, message, calls=None):
+    """A bilinear stand-in whose run of the first slew midpoint at the middle load fails when fails(mode) is true."""
     def simulate(points, name, divisor, mode="full", hints=None):
-        calls.append((name, mode, list(points)))
+        if calls is not None:
+            calls.append((name, mode, list(points)))
         values, errors = {}, {}
         for slew, load in points:
-            if slew == MIDDLE and load == LOADS[1] and (mode == "trial" or full_fails):
-                errors[(slew, load)] = "output did not settle within 10% of the rails"
+            if slew == MIDDLE and load == LOADS[1] and fails(mode):
+                errors[(slew, load)] = message
                 continue
             values[(slew, load)] = {table: bilinear(slew, load) for table in TABLES}
             values[(slew, load)].update(step=5e-12 / divisor, mode=mode)
         return values, errors
 
     inverter = cell("sky130_fd_sc_hd__inv_8")
-    result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
-                              simulate=simulate, max_rounds=1)
+    return characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
+                            simulate=simulate, max_rounds=1)
+
+
+@pytest.mark.parametrize("full_fails", [False, True])
+def test_failed_trial_is_run_in_full_and_only_a_full_error_counts(full_fails):
+    calls = []
+    message = "output did not settle within 10% of the rails"
+    result = failing_at_one_midpoint(lambda mode: mode == "trial" or full_fails, message, calls)
     assert ("slew1again", "full", [(MIDDLE, LOADS[1])]) in calls
     assert len(result.trial_failures) == 1
     if full_fails:
-        assert result.errors == [((MIDDLE, LOADS[1]), "output did not settle within 10% of the rails")]
+        assert result.errors == [((MIDDLE, LOADS[1]), message)]
     else:
         assert not result.errors and result.points[(MIDDLE, LOADS[1])]["mode"] == "full"
         assert MIDDLE not in result.slews
@@ -311,18 +317,6 @@ def test_trial_hints_come_from_the_two_grid_points_beside_it(sign):
 
 def test_midpoint_turned_down_by_its_trials_never_meets_a_full_run_error():
     # the method as built: a full run of this midpoint would fail, but no full run of it is ever made
-    def simulate(points, name, divisor, mode="full", hints=None):
-        values, errors = {}, {}
-        for slew, load in points:
-            if slew == MIDDLE and load == LOADS[1] and mode == "full":
-                errors[(slew, load)] = "Error: scout output not within 10% of its rails"
-                continue
-            values[(slew, load)] = {table: bilinear(slew, load) for table in TABLES}
-            values[(slew, load)].update(step=5e-12 / divisor, mode=mode)
-        return values, errors
-
-    inverter = cell("sky130_fd_sc_hd__inv_8")
-    result = characterise_arc(inverter, inverter.arcs[0], None, None, None, None, SLEWS, LOADS, None,
-                              simulate=simulate, max_rounds=1)
+    result = failing_at_one_midpoint(lambda mode: mode == "full", "Error: scout output not within 10% of its rails")
     assert not result.errors and MIDDLE not in result.slews
     assert result.decided[("slew", SLEWS[0], SLEWS[1])] == "trial"
