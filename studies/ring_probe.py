@@ -1,7 +1,10 @@
 """CPU time of one 31-stage inverter-ring transient (second review, case 4).
 
-Run from the project root after `signoff extract signoff/sample.toml sky130_fd_sc_hd__inv_1`:
+Run from the project root after `signoff extract signoff/sample.toml sky130_fd_sc_hd__inv_1`
+and `vilscale models build/extracted/sky130_fd_sc_hd__inv_1.spice`:
     python studies/ring_probe.py RUN
+Run 20261220-ring-probe was made before the model copy, with the kit's full
+section, so its CPU includes 5.4 to 5.5 s of model loading.
 A coarse run (5 ps step) finds the period and the 20-80 edge of a stage, and
 a second run repeats it with a step of a fiftieth of that edge's full swing,
 as the characterisation decks do. Each run covers 3 periods of settling and 5

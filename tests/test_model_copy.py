@@ -181,3 +181,19 @@ def test_second_constraint_deck(both_models, extracted, tmp_path):
     deck = render(TEMPLATE, deck_values(Pins.of(extracted[FLOP]), corner, extracted[FLOP], layout, LOAD, skews))
     read_level(deck, tmp_path / "second", skews, layout, "level")
     same(both_models)
+
+
+def test_ring_probe_deck(both_models, model_copy, extracted, tmp_path):
+    from vilscale.spice.run import run_deck
+    corner = Corner.parse("tt_025C_1v80")
+    stages = 5
+    deck = render("ring_probe.sp", {
+        "cell": INV, "corner": corner.name, "models": model_copy, "section": corner.section,
+        "netlist": Path(extracted[INV]).resolve(), "vdd": corner.vdd, "temp": corner.temp,
+        "stages": "\n".join(f"X{index} n{index} VGND VGND VPWR VPWR n{(index + 1) % stages} {INV}"
+                            for index in range(stages)),
+        "step": "1e-12", "stop": "3e-9", "half": corner.vdd / 2, "low": 0.2 * corner.vdd, "high": 0.8 * corner.vdd,
+    })
+    figures = run_deck(deck, tmp_path / "ring", expected=["period", "edge"], name="ring")
+    assert figures["period"] > 0 and figures["edge"] > 0
+    same(both_models)
