@@ -66,7 +66,8 @@ The characterisation's CPU time per job, from the run's report:
 ``--jobs 2`` bounds the ngspice processes at two, the constraint job's two
 included, so the inv_8 job waited for a free slot while the constraint tables
 ran and its wall time is long. The peak memory of one ngspice process was
-58 MB (111 MB with the kit's full model section).
+58 MB in this run, against 111 MB with the kit's full model section in run
+20261220-repair.
 
 The cost repair
 ---------------
@@ -76,8 +77,8 @@ side by side (run 20261221-cost-side): the inv_8 delay job and the dfrtp_1
 CLK to Q job of the code before the repair and after it, each command three
 times in turn on pinned cores. The two jobs together took 366 s of CPU after
 the repair against 475 s before it, 23 percent less, with the same grids and
-values. The cut-down model copy makes a model load cost well under a second
-instead of 5 to 10 s, and a tested midpoint that stays clear of the bound is
+values. The cut-down model copy makes a model load cost 0.07 s instead of
+5.4 to 9.7 s (the cost profile of the first landing), and a tested midpoint that stays clear of the bound is
 decided by a trial run without a scout. Across days the CI figures don't show
 the gain: the constraint job, whose method only lost its model loads, took
 892 s in run 20261220-repair and 877, 956 and 1014 s in the three CI runs of

@@ -290,7 +290,8 @@ midpoints (doc/method.rst, Delay and transition). One reviewer was given the
 requirement as the repair states it (R17, the 0.4 rule, identical grid and
 values) and the plan as built, and worked cases through it with stand-in
 simulators and short ngspice runs. Across 24 midpoints of hd inv_8 and hd
-dfrtp_1 its trials lay within 0.077 percent of the full runs. Its findings:
+dfrtp_1 its trials lay within 0.077 percent of the full runs (the reviewer's
+own ngspice runs, whose scripts are not kept in the repository). Its findings:
 
 .. list-table::
    :header-rows: 1

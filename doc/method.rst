@@ -19,7 +19,8 @@ JSON report, and the library is written for the other cells.
 Device models
 -------------
 
-Loading the kit's section ``tt`` costs 5 to 10 s a process, because it reads
+Loading the kit's section ``tt`` costs 5.4 to 9.7 s a process (the cost
+profile of the first landing), because it reads
 every device of the kit. ``vilscale models`` therefore writes a cut-down copy,
 build/models/sky130.lib.spice, at set-up. It follows the section's
 ``.include`` statements as ngspice does and keeps every ``.param`` and

@@ -84,6 +84,18 @@ def test_netlist_devices_and_a_device_the_copy_lacks(tmp_path):
     check_netlist(netlist, generate(["nokit__nfet", "nokit__pfet"], tmp_path / "both", source=CASES / "kit.lib.spice"))
 
 
+@pytest.mark.parametrize("line, message", [
+    ("X0 w=1 l=0.15\n", "instance without a subcircuit name"),
+    (None, "can't read"),
+])
+def test_garbled_or_missing_netlist_is_an_error(tmp_path, line, message):
+    netlist = tmp_path / "nokit__cell.spice"
+    if line is not None:
+        netlist.write_text(".subckt nokit__cell A Y\n" + line + ".ends\n")
+    with pytest.raises(ModelError, match=message):
+        netlist_devices(netlist)
+
+
 def test_deck_for_a_device_the_copy_lacks_is_an_error(tmp_path, extracted, model_copy):
     copy = generate(["sky130_fd_pr__nfet_01v8"], tmp_path)
     use_models(copy)

@@ -34,7 +34,7 @@ Both make a Python 3.11 virtual environment in build/venv and install the packag
 
 ## What is characterised
 
-Every cell is simulated on the netlist that `signoff extract` writes from the kit's layout, with the device models of libs.tech/combined/sky130.lib.spice, section `tt`, loaded from the cut-down copy that `vilscale models` writes at set-up (a model load takes well under a second instead of 5 to 10 s). The copy is never committed, and every run report gives its content hash and those of the netlists. The method is described in doc/method.rst.
+Every cell is simulated on the netlist that `signoff extract` writes from the kit's layout, with the device models of libs.tech/combined/sky130.lib.spice, section `tt`, loaded from the cut-down copy that `vilscale models` writes at set-up (the cost profile of the first landing measured 5.4 to 9.7 s for a load of the full section, 0.07 s for the copy). The copy is never committed, and every run report gives its content hash and those of the netlists. The method is described in doc/method.rst.
 
 | figure | how |
 |---|---|
