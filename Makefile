@@ -37,8 +37,11 @@ merge: sample-lib
 pending: setup
 	$(BIN)/vilscale pending
 
+# the merge with its faults, then the hd and hdll libraries as char wrote them
 signoff-sample:
 	$(STAGE) signoff signoff run signoff/sample.toml
+	$(STAGE) signoff-hd signoff run signoff/sample_hd.toml
+	$(STAGE) signoff-hdll signoff run signoff/sample_hdll.toml
 
 report: setup
 	$(BIN)/vilscale report --run $(RUN) --library-report $(SAMPLE_REPORTS) \
