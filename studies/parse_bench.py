@@ -111,7 +111,8 @@ def leader(number):
 
 def measure(path, pairs, folder, cpus, sta):
     """A warm-up pair, then `pairs` counted pairs with ours first in odd pairs; {side: [Run]}."""
-    script = folder / f"{path.name}.tcl"
+    folder = Path(tempfile.mkdtemp(prefix=f"{path.name}.", dir=folder))
+    script = folder / "read_liberty.tcl"
     script.write_text(f"read_liberty {{{path}}}\n")
     commands = {
         "ours": ([sys.executable, "-c", OURS, str(path)], ROOT),
@@ -123,7 +124,7 @@ def measure(path, pairs, folder, cpus, sta):
         order = [leader(number), *(side for side in commands if side != leader(number))]
         for side in order:
             command, cwd = commands[side]
-            run = timed_run(command, folder / f"{path.name}.{side}.{number}.log", cwd=cwd, cpus=cpus)
+            run = timed_run(command, folder / f"{side}.{number}.log", cwd=cwd, cpus=cpus)
             if number:
                 runs[side].append(run)
         if number:
@@ -235,15 +236,15 @@ def report(options, facts, kit, extra, sta):
     lines += [
         "## Commands",
         "",
-        "Ours ran from the repository root and OpenSTA from a temporary folder holding a one-line script "
-        "per file (`read_liberty {FILE}`). Both ran as",
+        "Ours ran from the repository root. OpenSTA ran from a temporary folder per file, holding the "
+        "one-line script read_liberty.tcl (`read_liberty {FILE}`). Both ran as",
         "",
         f"    {TASKSET} -c {cpus} {GNU_TIME} -v -o REPORT COMMAND",
         "",
         "with these commands:",
         "",
         f"    {shlex.join([sys.executable, '-c', OURS, 'FILE'])}",
-        f"    {shlex.join([sta, '-no_init', '-no_splash', '-exit', 'FILE.tcl'])}",
+        f"    {shlex.join([sta, '-no_init', '-no_splash', '-exit', 'read_liberty.tcl'])}",
         "",
         *([f"OpenSTA printed {len(warnings)} distinct warning lines over its runs:", "",
            *(f"    {warning}" for warning in warnings), ""] if warnings else ["OpenSTA printed no warning.", ""]),
