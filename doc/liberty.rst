@@ -26,6 +26,49 @@ an error naming its file and line. OpenSTA's variable statements
 (``VDD = 1.8;``) and expressions inside complex attribute arguments are still
 refused, and signoff/pending lists them.
 
+A word, a colon and a word with nothing between them and a blank or a
+punctuation mark after them are one word, because OpenSTA's scanner reads them
+so. The group name in ``input_ccb (ccs_input_ccb_colon:a)``, a shape that CCS
+noise libraries write, is therefore one unquoted name, and the writer writes it
+back as it stands, which OpenSTA reads the same. For the same reason
+``direction:input;`` and ``a:b:c`` or ``a : b`` between parentheses are errors
+in OpenSTA and in our reader, while ``capacitance:0.5;`` reads in both, since a
+point ends the colon word before it is complete.
+
+Group names keep their source text like every other value. ``cell
+("nokit\inv_1")`` is written back byte for byte, and the round trip compares
+group names by that text, so a name respelled as ``"nokit\\inv_1"`` is a
+difference even though both spellings unquote to the same name in our tree.
+This matters because OpenSTA keeps every backslash of a string, ``\\`` and
+``\"`` included, and reads the second spelling as another cell. A name changed
+in code (``lib edit --rename``) is written from its new value, quoted, and its
+backslashes are doubled only where one would escape a quote or a backslash.
+
+A library holds one cell of each name, and every cell has a name. OpenSTA 3.1.0
+reads two cells of one name without a word and keeps the last one, and it warns
+of a cell without a name ("cell missing name") and leaves that cell out. We
+refuse both at the line of the second or nameless cell, because a library with
+two cells of one name is an error for every tool, and picking one of them
+without a word would hide a hand edit gone wrong. A partial read checks every
+cell, kept or not. The rule lives in the reader, so ``lib subset``, ``lib
+edit`` and ``lib merge`` refuse such a library before they change anything.
+The top group must be ``library``, and OpenSTA 3.1.0 crashed (segmentation
+fault) on a file whose top group is a ``cell``.
+
+``include_file (NAME);`` reads the named file in place of the statement, into
+the group that is open there. OpenSTA opens NAME exactly as written between the
+parentheses, relative to the working directory and not to the including file
+(we ran ``sta`` on one library from three folders, and each read the
+``cells.lib`` of its own folder), so we do the same, and a gzipped included
+file reads like a plain one. The included file must hold whole statements and
+close every group it opens. Its nodes remember its name and their own lines,
+so an error inside it names the included file and the line there, where
+OpenSTA names the included file too but counts its lines on from the
+``include_file`` line. The writer writes the included statements inline where
+``include_file`` stood, so a written library stands alone wherever it is read,
+and a round trip compares equal because the tree holds the included statements
+and never the ``include_file`` itself.
+
 The round trip is parse, write, parse again and compare the two trees node by
 node. A test runs it on every Liberty file the kits ship on this machine, read
 in place: the 18 files of sky130_fd_sc_hd (two of them the 68 and 71 MB
@@ -39,7 +82,9 @@ Errors
 ------
 
 Bad input is an error naming the file and the line, and nothing is written.
-The cases below each have an input of our own in tests/cases/liberty/.
+Every case below is tested, most with an input of our own in
+tests/cases/liberty/ and the ``include_file`` shapes with small files that the
+tests write.
 
 .. list-table::
    :header-rows: 1
@@ -63,6 +108,44 @@ The cases below each have an input of our own in tests/cases/liberty/.
      - both are kept, and the last one is the value, as in OpenSTA
    * - carriage-return line ends
      - lines counted for CR, LF and CRLF
+   * - two cells of one name (areas 3.75 and 7.5), also in a partial read or
+       with one of them in an included file
+     - error at the second cell naming the line of the first, and ``lib
+       subset``, ``lib edit`` and ``lib merge`` stop with it and write nothing.
+       OpenSTA reads the file and keeps the second cell
+   * - ``cell ()`` or ``cell ("")``
+     - error at the cell. OpenSTA warns "cell missing name" of the first and
+       leaves it out, and it reads the second as a cell with an empty name
+   * - a top group other than ``library``, such as a ``cell`` cut out of a
+       library
+     - error at its line. OpenSTA crashed on a top group ``cell``
+   * - ``include_file`` of a file that cannot be opened
+     - error at the ``include_file`` line of the including file. OpenSTA
+       only warns and reads on without the included statements
+   * - ``include_file`` with the name in quotes or a blank after the name
+     - OpenSTA takes the quotes and the blank as part of the name, so the file
+       is not found, and the error says so
+   * - ``include_file`` with a tab in it, with another ``)`` later on its line
+       or with its ``(`` on the next line
+     - error at its line. OpenSTA reports an include_file syntax error for
+       the first two and ignores the third without a word
+   * - ``include_file`` inside an included file, or a file that includes itself
+     - error at the inner ``include_file`` line, or at the including line of a
+       file that includes itself. OpenSTA refuses nested include files with an
+       error, and so stops on a file that includes itself
+   * - an included file that ends inside a group or closes a group it did not
+       open
+     - error at that line of the included file. OpenSTA reads the included
+       text as part of one stream of tokens
+   * - ``include_file`` outside the library group
+     - error at its line
+   * - ``cell ("nokit\inv_1")``
+     - read as the name ``nokit\inv_1``, as OpenSTA reads it, and written back
+       byte for byte
+   * - ``input_ccb (ccs_input_ccb_colon:a)``
+     - read as one name and written back unquoted, which OpenSTA reads the
+       same. ``direction:input;`` and ``a:b:c`` or ``a : b`` between
+       parentheses are errors at their line, as in OpenSTA
 
 Units
 -----

@@ -10,8 +10,11 @@ including cells the caller did not ask for, which are read and then dropped.
 
 Beyond the usual shapes we read what OpenSTA reads: extra semicolons after a
 statement or a closing brace (dropped), arguments without commas between them,
-and a simple attribute whose value is an arithmetic expression such as
-`0.3 * VDD`, kept as its source text.
+a simple attribute whose value is an arithmetic expression such as
+`0.3 * VDD`, kept as its source text, names with a colon inside
+(`ccs_input_ccb_colon:a`) and `include_file`, whose statements are read in its
+place into the open group. The library's cells are checked as they open, and a
+cell without a name or with the name of an earlier cell is an error.
 """
 
 from __future__ import annotations
@@ -24,12 +27,16 @@ import sys
 import zlib
 from collections.abc import Collection
 
-from .tree import (NUMBER, Attribute, Comment, ComplexAttribute, Define, Group, LibertyError, is_quoted,
-                   number_problem, unquote)
+from .tree import NUMBER, Attribute, Comment, ComplexAttribute, Define, Group, LibertyError, number_problem, unquote
 
 __all__ = ["LibertyError", "parse", "parse_file", "parse_text", "read_text"]
 
 _WORD = r"A-Za-z0-9_.+\-!&|'$%~^@?=#<>\[\]"
+
+# OpenSTA reads a word, a colon and a word with nothing between them as one
+# word (ccs_input_ccb_colon:a) when a blank or a punctuation mark follows.
+_TOKEN_END = r"[,:;|(){}+*&!'= \t\n]"
+_COLON_WORD = rf"[A-Za-z0-9_][A-Za-z0-9._\-]*:[A-Za-z0-9_]+(?={_TOKEN_END})"
 
 # Careful path, one token at a time
 _TOKEN = re.compile(
@@ -37,7 +44,7 @@ _TOKEN = re.compile(
     (?:[ \t\n\f\v]+ | \\[ \t]*\n)*
     (?:
         (?P<string> "(?:[^"\\\n]|\\.)*" )
-      | (?P<word> [{_WORD}]+ )
+      | (?P<word> {_COLON_WORD} | [{_WORD}]+ )
       | (?P<punct> [{{}}();:,*] | /(?!\*) )
       | (?P<comment> /\*.*?\*/ )
       | (?P<bad> [^ \t\n\f\v] )
@@ -68,13 +75,15 @@ _SIMPLE_VALUE = rf"(?:{_STRING}|{_OPERAND}(?:[ \t]*{_OPERATOR}[ \t]*{_OPERAND})*
 
 # After a statement without ';' the next thing must be a statement, '}' or the
 # end, so the careful path would not have taken a later ';' into it either.
+# include_file and a name with a colon after it go to the careful path.
 _NEXT = r"(?=[ \t\n]*(?:[A-Za-z_}]|\Z))"
 
 _STATEMENT = re.compile(
     rf"""
     (?P<space> [ \t\n]* )
     (?:
-        (?P<name> [A-Za-z_][A-Za-z0-9_]* ) [ \t]*
+        (?P<name> (?!include_file(?![A-Za-z0-9_])) [A-Za-z_][A-Za-z0-9_]* (?!:[A-Za-z0-9_]+{_TOKEN_END}) )
+        [ \t]*
         (?: : [ \t]* (?P<value> {_SIMPLE_VALUE} ) [ \t]* (?: ; | {_NEXT} )
           | \( [ \t]*
             (?: (?P<first> {_VALUE} )
@@ -95,6 +104,9 @@ _VALUES = re.compile(_VALUE)
 _PLAIN_STRINGS = re.compile(r'"[^"]*"')
 _NAMES = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
+# include_file(NAME); up to the last ')' of its line, as OpenSTA's scanner takes it
+_INCLUDE = re.compile(r"include_file(?P<gap>[ \t]*)\((?P<inside>[^\n]*)\)(?P<after>[ \t]*;?)")
+
 # Blanks and comments only, as the careful path skips them between tokens
 _BLANK = re.compile(r"(?:[ \t\n\f\v]|\\[ \t]*\n|/\*(?:[^*]|\*(?!/))*\*/)*")
 
@@ -105,11 +117,15 @@ def read_text(path: str | os.PathLike) -> str:
     """Text of a plain or gzipped Liberty file, told apart by the gzip magic bytes."""
     filename = os.fspath(path)
     try:
-        with open(filename, "rb") as handle:
-            data = handle.read()
+        data = _read_bytes(filename)
     except OSError as error:
         raise LibertyError(f"cannot read file: {error.strerror}", filename) from None
     return _decode(data, filename)
+
+
+def _read_bytes(filename: str) -> bytes:
+    with open(filename, "rb") as handle:
+        return handle.read()
 
 
 def _decode(data: bytes, filename: str) -> str:
@@ -164,6 +180,11 @@ class _Parser:
         self.brace: int | None = None
         self.mark = (0, 1)
 
+        # An included file reads into the groups open at its include_file, so
+        # its own statements start from that depth and never close below it.
+        self.floor = 0
+        self.cell_places: dict[str, tuple[str, int]] = {}
+
     # Positions and errors
 
     def line_at(self, pos: int) -> int:
@@ -212,7 +233,8 @@ class _Parser:
         wanted = self.cells
         values_of = _VALUES.findall
         strings_of = _PLAIN_STRINGS.findall
-        children = self.top
+        floor = self.floor
+        children = stack[-1].children if stack else self.top
         pos = 0
         line = 1
         while True:
@@ -237,18 +259,19 @@ class _Parser:
                     else:
                         args = [first]
                     if opened is not None:
-                        if not stack and self.library is not None:
+                        # The library group itself is opened on the careful path
+                        if not stack:
                             break
                         if len(args) == 1 and args[0][0] == '"' and "\\" not in args[0]:
                             group = Group(intern(name), [args[0][1:-1]], (), line, None, filename)
                         else:
-                            group = Group(intern(name), [unquote(arg) for arg in args], (), line,
-                                          [is_quoted(arg) for arg in args], filename)
-                        if (wanted is None or name != "cell" or len(stack) != 1
-                                or (args and group.args[0] in wanted)):
+                            group = Group(intern(name), [unquote(arg) for arg in args], (), line, args, filename)
+                        if name != "cell" or len(stack) != 1:
                             children.append(group)
-                        if not stack:
-                            self.library = group
+                        else:
+                            self.new_cell(group)
+                            if wanted is None or group.args[0] in wanted:
+                                children.append(group)
                         stack.append(group)
                         children = group.children
                         self.brace = match.end()
@@ -262,7 +285,7 @@ class _Parser:
                         line += more.count("\n")
 
                 elif close is not None:
-                    if not stack:
+                    if len(stack) <= floor:
                         break
                     stack.pop()
                     children = stack[-1].children if stack else self.top
@@ -278,7 +301,7 @@ class _Parser:
 
                 elif end is not None:
                     self.mark = (len(text), line)
-                    if stack:
+                    if len(stack) > floor:
                         self.ends_inside(len(text))
                     return
 
@@ -354,10 +377,12 @@ class _Parser:
             children.append(Comment(text[2:-2], self.line_at(start), self.filename))
             return end
         if kind == _EOF:
-            if stack:
+            if len(stack) > self.floor:
                 self.ends_inside(start)
             return end
         if kind == "punct" and text == "}":
+            if self.floor and len(stack) <= self.floor:
+                raise self.error("unbalanced '}' in an included file, which must close every group it opens", start)
             if not stack:
                 self.after_library(kind, text, start)
             stack.pop()
@@ -370,6 +395,11 @@ class _Parser:
             raise self.error(f"unexpected {self.describe(kind, text)}, expected an attribute, a group or '}}'", start)
 
         name = text
+        if name == "include_file":
+            return self.include(start)
+        if ":" in name:
+            raise self.error(f"garbled statement: OpenSTA reads {name} as one word, so a ':' after a name "
+                             "needs a blank before the value", start)
         line = self.line_at(start)
         inner: list = []
         kind, text, at, end = self.significant(end, inner)
@@ -414,14 +444,69 @@ class _Parser:
         stack = self.stack
         if not stack and self.library is not None:
             self.after_library("word", name, start)
-        group = Group(sys.intern(name), [unquote(arg) for arg in args], (), line,
-                      [is_quoted(arg) for arg in args], self.filename)
+        group = Group(sys.intern(name), [unquote(arg) for arg in args], (), line, args, self.filename)
+        if not stack and name != "library":
+            label = f"{name} ({', '.join(group.args)})"
+            raise self.error(f"expected a library group, found group {label}", start)
         wanted = self.cells
-        if wanted is None or name != "cell" or len(stack) != 1 or (args and group.args[0] in wanted):
+        if name != "cell" or len(stack) != 1:
             (stack[-1].children if stack else self.top).append(group)
+        else:
+            self.new_cell(group)
+            if wanted is None or group.args[0] in wanted:
+                stack[-1].children.append(group)
         if not stack:
             self.library = group
         stack.append(group)
+
+    def new_cell(self, group: Group) -> None:
+        """Refuse a cell of the library without a name, or with the name of an earlier cell."""
+        if not group.args or not group.args[0]:
+            raise group.error("cell has no name (OpenSTA warns and leaves such a cell out)")
+        name = group.args[0]
+        first = self.cell_places.get(name)
+        if first is not None:
+            where = f"line {first[1]}" if first[0] == group.file else f"{first[0]}:{first[1]}"
+            raise group.error(f"second cell {name} (the first at {where}); a library holds one cell of a name")
+        self.cell_places[name] = (group.file, group.line)
+
+    # include_file
+
+    def include(self, start: int) -> int:
+        """Read the file an include_file statement at `start` names into the open group, and return where it ends."""
+        match = _INCLUDE.match(self.source, start)
+        if (match is None or match["gap"].strip(" ") or ")" in match["inside"] or not match["inside"].strip(" ")
+                or match["after"].strip(" ;")):
+            raise self.error("garbled include_file: OpenSTA reads include_file (NAME); with blanks but no tabs, "
+                             "and takes the name up to the last ')' of the line", start)
+        if not self.stack:
+            raise self.error("include_file outside the library group", start)
+        if self.floor:
+            raise self.error("nested include_file, which OpenSTA does not read", start)
+
+        # OpenSTA opens the name as written, relative to the working directory
+        name = match["inside"].lstrip(" ")
+        shown = name if name.strip(' "\t') == name else repr(name)
+        try:
+            data = _read_bytes(name)
+        except OSError as error:
+            hint = "" if shown == name else (" (OpenSTA takes the name as written between the parentheses, "
+                                             "quotes and trailing blanks included)")
+            raise self.error(f"cannot open include_file {shown}{hint}: {error.strerror}", start) from None
+        try:
+            itself = os.path.samefile(name, self.filename)
+        except OSError:
+            itself = False
+        if itself:
+            raise self.error(f"{self.filename} includes itself", start)
+
+        inner = _Parser(_decode(data, name), name, self.cells)
+        inner.stack = list(self.stack)
+        inner.floor = len(self.stack)
+        inner.library = self.library
+        inner.cell_places = self.cell_places
+        inner.scan()
+        return match.end()
 
     def inside_library(self, name: str, start: int) -> None:
         if self.stack:

@@ -23,6 +23,7 @@ _NUMBER_LIST = re.compile(
     r"(?:,\s*[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?\s*)*")
 _NONZERO_DIGIT = re.compile(r"^[^eE]*[1-9]")
 _EXPRESSION_MARK = re.compile(r"[ \t*/()]")
+_BARE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_.\-]*")
 
 
 class LibertyError(ValueError):
@@ -43,6 +44,10 @@ class LibertyError(ValueError):
 # Value text helpers
 
 def quote(text: str) -> str:
+    # A backslash is doubled only where it would escape something, because
+    # OpenSTA keeps every backslash of a string and would read "a\\b" as a\\b.
+    if '"' not in text and "\\\\" not in text and not text.endswith("\\") and "\n" not in text:
+        return '"' + text + '"'
     return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
@@ -284,29 +289,47 @@ class Group(Node):
     """Group `kind (args) { children }`.
 
     The arguments are held unquoted (a cell name reads "sky130_fd_sc_hd__inv_8").
-    `quoted` records per argument whether the source had quotes, and None means
-    every argument is written quoted, as the kits do.
+    `texts` holds the arguments as the source spelled them, and None means
+    every argument is written quoted, as the kits do. A source text is written
+    back only while it still reads as its argument, so an argument changed in
+    code is written from its new value.
     """
 
-    __slots__ = ("kind", "args", "children", "quoted")
+    __slots__ = ("kind", "args", "children", "texts")
 
     def __init__(self, kind: str, args: Sequence[str] = (), children: Iterable[Node] = (),
-                 line: int | None = None, quoted: Sequence[bool] | None = None, file: str | None = None):
+                 line: int | None = None, texts: Sequence[str] | None = None, file: str | None = None):
         self.kind = kind
         self.args = list(map(str, args))
         self.children = list(children)
         self.line = line
         self.file = file
-        self.quoted = None if quoted is None or all(quoted) else list(quoted)
+        if texts is not None and all(len(text) > 1 and text[0] == '"' and text[-1] == '"' and "\\" not in text
+                                     for text in texts):
+            texts = None
+        self.texts = None if texts is None else list(texts)
 
     @property
     def name(self) -> str | None:
         return self.args[0] if self.args else None
 
+    @property
+    def quoted(self) -> list[bool] | None:
+        """Whether the source quoted each argument, or None when it quoted them all."""
+        return None if self.texts is None else [is_quoted(text) for text in self.texts]
+
     def arg_texts(self) -> list[str]:
-        flags = self.quoted or ()
-        return [arg if index < len(flags) and not flags[index] else quote(arg)
-                for index, arg in enumerate(self.args)]
+        texts = self.texts
+        if texts is None:
+            return [quote(arg) for arg in self.args]
+        spelled = []
+        for index, arg in enumerate(self.args):
+            text = texts[index] if index < len(texts) else None
+            if text is None or unquote(text) != arg:
+                bare = text is not None and not is_quoted(text) and _BARE_NAME.fullmatch(arg)
+                text = arg if bare else quote(arg)
+            spelled.append(text)
+        return spelled
 
     # Children by kind
 
@@ -404,7 +427,7 @@ class Group(Node):
 
     def __copy__(self):
         clone = Group.__new__(Group)
-        for slot in ("kind", "args", "children", "quoted", "line", "file"):
+        for slot in ("kind", "args", "children", "texts", "line", "file"):
             setattr(clone, slot, getattr(self, slot))
         return clone
 
@@ -428,7 +451,7 @@ def _flatten(root: Group) -> list:
         node, parent = stack.pop()
         if type(node) is Group:
             index = len(entries)
-            entries.append((parent, node.kind, list(node.args), node.quoted and list(node.quoted),
+            entries.append((parent, node.kind, list(node.args), node.texts and list(node.texts),
                             node.line, node.file))
             stack.extend((child, index) for child in reversed(node.children))
         else:
@@ -444,10 +467,10 @@ def _rebuild(entries: list) -> Group:
         if len(entry) == 2:
             groups[parent].children.append(entry[1])
             continue
-        _, kind, args, quoted, line, file = entry
+        _, kind, args, texts, line, file = entry
         group = Group.__new__(Group)
         group.kind, group.args, group.children = kind, args, []
-        group.quoted, group.line, group.file = quoted, line, file
+        group.texts, group.line, group.file = texts, line, file
         groups[index] = group
         if parent < 0:
             root = group
