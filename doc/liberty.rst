@@ -64,6 +64,66 @@ The cases below each have an input of our own in tests/cases/liberty/.
    * - carriage-return line ends
      - lines counted for CR, LF and CRLF
 
+Conditions
+~~~~~~~~~~
+
+Every ``when`` is read as a Liberty Boolean expression and every ``sdf_cond``
+as a conditional port expression of the Standard Delay Format Specification,
+version 3.0, and every name in them must be a pin of the cell that holds
+the attribute, also where it stands in a pin's ``timing`` or
+``internal_power`` group. The reader checks each cell as its group closes, so
+a cell that a partial read drops is checked as in a full read, and the writer
+checks a tree before it writes anything.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attribute
+     - operators
+     - constants
+   * - ``when``
+     - ``!`` and a postfix ``'`` (not), ``&``, ``*`` and a space between
+       operands (and), ``|`` and ``+`` (or), ``^`` (xor), parentheses
+     - ``0``, ``1``
+   * - ``sdf_cond``
+     - ``!`` and ``~`` (not), ``&&``, ``||``, ``&``, ``|``, ``^``, ``==``,
+       ``!=``, ``===``, ``!==``, parentheses
+     - ``1'b0``, ``1'b1``, ``1'B0``, ``1'B1``, ``'b0``, ``'b1``, ``0``, ``1``
+
+A name is a ``pin`` (``pin (D[3:0])`` counts as its four bits), a ``pg_pin``, a
+``bus`` or ``bundle``, a bundle member, or a bus bit such as ``D[1]`` between
+the ``bit_from`` and ``bit_to`` of the bus type. Names are case-sensitive. The
+kits use only a few forms: a pin, a negated pin and conjunctions of both with
+``&``, with or without enclosing parentheses, in ``when`` (``!A1&!A2&B1&C1``,
+``(A1&!A2)``), and comparisons with ``1'b0`` or ``1'b1`` joined by ``&&`` in
+``sdf_cond`` (``A1==1'b1&&B1_N==1'b0``). Unbalanced parentheses, an operator
+without its operand, an unknown character, an empty expression or a name that
+is no pin of the cell is an error at the attribute's line that names the cell,
+for example::
+
+    cond_when_unbalanced.lib:83: when "(A & !A" in cell cond_bad: unbalanced parentheses, '(' at character 1 is never closed
+
+The hdll kit spells pins differently in its ``sdf_cond``. In its typical
+file, 563 of them name a pin without its underscores or in lower case (``B1N``
+for ``B1_N``, ``RESETB`` for ``RESET_B``, ``sleep`` for ``SLEEP``), and a test
+holds that count, while the kit's Verilog models use the real pin names. We take such a name for the
+one pin that it matches when underscores are dropped and case is ignored, and
+count these, so the kit reads. A name that matches two pins that way is still
+an error, and ``when`` gets no such allowance.
+
+OpenSTA 3.1.0 on this machine, run as ``sta -no_init -exit`` on a script with
+one ``read_liberty``, stops at an unbalanced ``when`` with ``Error: 1131 FILE
+line N, when syntax error.`` and exit status 1. For a ``when`` in a ``timing``
+group it names the attribute's line, as we do, and for one in a
+``leakage_power`` group the group's line. It only warns of an unknown pin in a
+``when`` (``Warning 1130: FILE line N, when references unknown port Z.``), and
+it reads ``sdf_cond`` without looking into it, so we are stricter in both. A
+pg_pin or a whole bus in a ``when`` passes both readers. The tests run sta on
+our cases and check each of these statements.
+
+A text is parsed once and then kept, and its names are checked once for each
+set of pin names, because the kits repeat the same few conditions in many cells.
+
 Units
 -----
 
@@ -97,6 +157,11 @@ Operations
      - the first library's header wins, and the second library's cells,
        templates and bus types are converted to its units and slew convention
 
+A missing cell, for subset as for merge, is an error that names the input
+file and the line of the library group, for example ``ops_case.lib:2: library
+vilscale_ops has no cell ops_nand``. Any other error about a library's content
+names the file and line of the node concerned.
+
 A path walks down from the library group, for example
 ``cell(sky130_fd_sc_hd__inv_8)/pin(Y)/timing[related_pin=A]/cell_rise``. A
 segment is a group kind with an optional name in parentheses (``*`` matches
@@ -105,7 +170,12 @@ such as ``timing[1]``. The last segment may name an attribute. ``--set`` reads
 its value through the reader, so ``--set 'cell(X)/area=12.5'`` and
 ``--set 'cell(X)/pin(A)/direction=input'`` work and a value Liberty can't hold
 fails. ``--rename`` of a template renames the tables that name it too, and
-``--scale`` multiplies a table's values, never its index.
+``--scale`` multiplies a table's values, never its index. A factor that takes
+a value out of the range of a double, or that turns a non-zero value into zero,
+is refused with the path, the value and its line, and nothing is written. This
+includes a factor of 0 and one too small to read as anything else
+(``--scale 'cell(X)/area=1e-330'``), while a zero value stays zero under any
+factor.
 
 Merge
 ~~~~~
@@ -132,6 +202,18 @@ suffix (``del_1_7_7_2``) together with the second library's tables that name
 them, and templates equal in content are shared. Where both libraries define
 an attribute with different value types, the first library's ``define`` stays
 if every value of the second library fits it.
+
+A refusal names the file and line of the node concerned in the second
+library, such as the attribute that differs, the ``operating_conditions``
+group or the cell that is in both libraries. A wanted cell that neither
+library holds names the first library's file and library group. A conversion
+that takes a value out of range or turns it into zero is refused like such a
+``--scale``, which can happen between units as far apart as ps and ns.
+
+The merged library holds a comment in front of the second library's cells that
+names both libraries and the derate ratio. A library name that holds ``*/``
+(``nokit*/x``) would end that comment early, so the comment then says "the
+second library" and "the first" instead of the names.
 
 Twins
 ~~~~~

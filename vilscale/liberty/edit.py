@@ -17,8 +17,9 @@ import re
 from dataclasses import dataclass
 
 from .parser import parse_text
-from .quantities import scale_attribute, scale_complex, scaled_text, template_kind
-from .tree import Attribute, ComplexAttribute, Group, LibertyError, Node
+from .quantities import scale_attribute, scale_complex, template_kind
+from .tree import (Attribute, ComplexAttribute, Group, LibertyError, Node, format_number, number_problem,
+                   parse_floats, unquote)
 
 _SEGMENT = re.compile(r"^(?P<kind>[A-Za-z_][A-Za-z0-9_]*)(?:\((?P<name>[^()]*)\))?(?P<rest>(?:\[[^\]]*\])*)$")
 _BRACKET = re.compile(r"\[([^\]]*)\]")
@@ -224,6 +225,24 @@ def rename_template(library: Group, template: Group, new_name: str, cells=None) 
     return count
 
 
+def scale_problem(text: str, factor: float) -> str | None:
+    """Why multiplying a number or a quoted number list by `factor` would lose a value, or None."""
+    numbers = parse_floats(text)
+    for item, number in zip(unquote(text).split(","), numbers):
+        product = number * factor
+        if not math.isfinite(product) or number_problem(format_number(product)) is not None:
+            return f"the value {item.strip()} times {_shown(factor)} is out of range"
+        if product == 0.0 and number != 0.0:
+            return f"the value {item.strip()} times {_shown(factor)} is zero, and a non-zero value would be lost"
+    return None
+
+
+def _shown(factor: float) -> str:
+    # The shortest spelling names a subnormal factor such as 1e-322 as it was given, where %g would not.
+    shortest = repr(factor)
+    return shortest if len(shortest) <= 8 and not shortest.endswith(".0") else f"{factor:g}"
+
+
 def scale(library: Group, path: str, factor: float) -> int:
     """Multiply the values of tables, or a numeric attribute, by `factor`; indices stay.
 
@@ -234,15 +253,27 @@ def scale(library: Group, path: str, factor: float) -> int:
     found = _reached(library, path)
     for _, node in found:
         if type(node) is Group:
-            if node.complex("values") is None:
+            values = node.complex("values")
+            if values is None:
                 raise EditError(f"path {path!r} reaches {node.kind}, which is not a table")
+            texts = values.args
+            target = values
         elif type(node) is Attribute:
             try:
-                scaled_text(node.value, factor)
+                parse_floats(node.value)
             except LibertyError:
                 raise EditError(f"attribute {node.name} is not a number: {node.value}") from None
+            texts = [node.value]
+            target = node
         else:
             raise EditError(f"path {path!r} reaches the complex attribute {node.name}; scale a table or a number")
+        for text in texts:
+            try:
+                problem = scale_problem(text, factor)
+            except LibertyError as error:
+                raise EditError(f"cannot scale {path!r}: {error.message}", target.file, target.line) from None
+            if problem is not None:
+                raise EditError(f"cannot scale {path!r}: {problem}", target.file, target.line)
 
     for _, node in found:
         if type(node) is Group:

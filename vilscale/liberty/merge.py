@@ -16,14 +16,14 @@ from __future__ import annotations
 import math
 from collections.abc import Iterable
 
-from .edit import rename_template
+from .edit import rename_template, scale_problem
 from .header import THRESHOLDS, KitHeader
 from .quantities import (TRANSITION_ATTRIBUTES, TRANSITION_TABLES, TRANSITION_VARIABLES, UNITLESS,
                          attribute_quantity, factor, scale_attribute, scale_complex, template_kind,
                          values_quantity, variable_quantity, voltage_map_si)
 from .subset import cells_of
 from .tree import Attribute, Comment, ComplexAttribute, Define, Group, LibertyError, parse_floats, quote, unquote
-from .twins import Replacement, resolve
+from .twins import Replacement, TwinError, resolve
 
 # Library attributes that the merge must find equal, beyond the thresholds
 CRITERION = "vilscale_constraint_criterion"
@@ -61,7 +61,8 @@ def merge(first: Group, second: Group, wanted: Iterable[str] | None = None,
     cells_2 = cells_of(second)
     both = sorted(set(cells_1) & set(cells_2))
     if both:
-        raise MergeError(f"cell {', '.join(both)} is in both {first.name} and {second.name}")
+        where = cells_2[both[0]]
+        raise MergeError(f"cell {', '.join(both)} is in both {first.name} and {second.name}", where.file, where.line)
 
     scales = {quantity: factor(head_2.units, quantity) / factor(head_1.units, quantity)
               for quantity in ("time", "capacitance", "voltage", "current", "leakage_power", "resistance",
@@ -84,15 +85,20 @@ def merge(first: Group, second: Group, wanted: Iterable[str] | None = None,
         # a refused cell's own description sets the pins and functions its replacement must have
         merged = {**cells_1, **cells_2}
         references = {cell: merged[cell] for cell in refused if cell in merged}
-        replacements = resolve(wanted, merged, refused, references)
+        try:
+            replacements = resolve(wanted, merged, refused, references)
+        except TwinError as error:
+            if error.filename is not None or error.line is not None:
+                raise
+            # a wanted cell that neither library holds has no node, so the first library is named
+            raise TwinError(error.message, first.file, first.line) from None
 
     # the first library changes from here on
     anchor = _after_header(first)
     first.children[anchor:anchor] = [*types, *added]
     position = max((index + 1 for index, child in enumerate(first.children) if type(child) is Define), default=0)
     first.children[position:position] = defines
-    first.children.append(Comment(f" Cells below merged from {second.name}, converted to the units and slew "
-                                  f"derate of {first.name} (transitions times {derate:g}). "))
+    first.children.append(Comment(_merge_note(first.name, second.name, derate)))
     first.children.extend(group for group in carried if group.kind == "cell")
     if refused:
         first.children = [child for child in first.children
@@ -133,51 +139,66 @@ def _apply_defaults(library: Group, cells: list[Group]) -> None:
                     group.children.append(Attribute(name, node.value))
 
 
+def _merge_note(first: str | None, second: str | None, derate: float) -> str:
+    text = (f" Cells below merged from {second}, converted to the units and slew derate of {first} "
+            f"(transitions times {derate:g}). ")
+    if "*/" in text:
+        # a library name holding the comment's end mark is left out, as it would end the comment early
+        text = (f" Cells below merged from the second library, converted to the units and slew derate of "
+                f"the first (transitions times {derate:g}). ")
+    return text
+
+
 def _refuse_differences(first: Group, second: Group, head_1: KitHeader, head_2: KitHeader) -> None:
-    def differ(what: str, one, two) -> None:
+    def differ(what: str, one, two, node=None) -> None:
+        # the place named is the second library's, which is the one converted
+        where = second if node is None else node
         raise MergeError(f"cannot merge {second.name} into {first.name}: {what} differs "
-                         f"({first.name}: {one}, {second.name}: {two})")
+                         f"({first.name}: {one}, {second.name}: {two})", where.file, where.line)
 
     if head_1.delay_model != head_2.delay_model:
-        differ("delay_model", head_1.delay_model, head_2.delay_model)
+        differ("delay_model", head_1.delay_model, head_2.delay_model, second.attribute("delay_model"))
     for name in THRESHOLDS:
         one, two = getattr(head_1, name), getattr(head_2, name)
         if one != two:
-            differ(name, one, two)
+            differ(name, one, two, second.attribute(name))
 
-    conditions_1 = _default_conditions(head_1)
-    conditions_2 = _default_conditions(head_2)
-    for label, one, two in (
+    conditions_1 = _default_conditions(first, head_1)
+    conditions_2 = _default_conditions(second, head_2)
+    operating = second.find("operating_conditions", conditions_2.name)
+    for label, one, two, node in (
         ("nom_voltage (V)", _si(head_1.nom_voltage, head_1.units.voltage),
-         _si(head_2.nom_voltage, head_2.units.voltage)),
-        ("nom_temperature (C)", head_1.nom_temperature, head_2.nom_temperature),
-        ("nom_process", head_1.nom_process, head_2.nom_process),
+         _si(head_2.nom_voltage, head_2.units.voltage), second.attribute("nom_voltage")),
+        ("nom_temperature (C)", head_1.nom_temperature, head_2.nom_temperature, second.attribute("nom_temperature")),
+        ("nom_process", head_1.nom_process, head_2.nom_process, second.attribute("nom_process")),
         ("operating voltage (V)", _si(conditions_1.voltage, head_1.units.voltage),
-         _si(conditions_2.voltage, head_2.units.voltage)),
-        ("operating temperature (C)", conditions_1.temperature, conditions_2.temperature),
-        ("operating process", conditions_1.process, conditions_2.process),
+         _si(conditions_2.voltage, head_2.units.voltage), operating),
+        ("operating temperature (C)", conditions_1.temperature, conditions_2.temperature, operating),
+        ("operating process", conditions_1.process, conditions_2.process, operating),
     ):
         if not _same(one, two):
-            differ(label, _shown(one), _shown(two))
+            differ(label, _shown(one), _shown(two), node)
 
     for name in (CRITERION, DIE):
         one, two = first.attr(name), second.attr(name)
         if one != two:
-            differ(name, _shown(one), _shown(two))
+            differ(name, _shown(one), _shown(two), second.attribute(name))
 
     voltages_1 = voltage_map_si(head_1.units, first)
+    nodes = {node.strings[0]: node for node in second.complex_all("voltage_map")}
     for supply, level in voltage_map_si(head_2.units, second).items():
         if supply not in voltages_1:
-            differ(f"voltage_map {supply}", "not defined", f"{_shown(level)} V")
+            differ(f"voltage_map {supply}", "not defined", f"{_shown(level)} V", nodes[supply])
         if not math.isclose(voltages_1[supply], level, rel_tol=1e-9, abs_tol=1e-12):
-            differ(f"voltage_map {supply}", f"{_shown(voltages_1[supply])} V", f"{_shown(level)} V")
+            differ(f"voltage_map {supply}", f"{_shown(voltages_1[supply])} V", f"{_shown(level)} V", nodes[supply])
 
 
-def _default_conditions(head: KitHeader):
+def _default_conditions(library: Group, head: KitHeader):
     name = head.default_operating_conditions
     if name is None:
         if len(head.operating_conditions) != 1:
-            raise MergeError(f"library {head.name} names no default_operating_conditions")
+            raise MergeError(f"library {head.name} names no default_operating_conditions", library.file,
+                             library.line)
         return next(iter(head.operating_conditions.values()))
     return head.operating_conditions[name]
 
@@ -213,18 +234,18 @@ def _convert(top: Group, scales: dict[str, float], derate: float, templates: dic
                 _convert_attribute(group, child, scales, derate, units_differ)
             elif kind is ComplexAttribute:
                 if child.name in RANGES:
-                    scale_complex(child, scales[RANGES[child.name]])
+                    _scale(group, child, scales[RANGES[child.name]])
                 elif table and child.name == "values":
                     scale = _values_scale(group, scales, units_differ)
                     if group.kind in TRANSITION_TABLES:
                         scale *= derate
-                    scale_complex(child, scale)
+                    _scale(group, child, scale)
                 elif child.name.startswith("index_") and (table or group.kind.endswith("_template")):
-                    scale_complex(child, _index_scale(group, child.name, scales, derate, templates))
+                    _scale(group, child, _index_scale(group, child.name, scales, derate, templates))
                 elif units_differ and child.name not in ("voltage_map", "capacitive_load_unit") \
                         and _numeric(child.args):
                     raise MergeError(f"cannot convert {child.name} in {group.kind} {group.name or ''}: "
-                                     "its quantity is unknown", None, child.line)
+                                     "its quantity is unknown", child.file, child.line)
 
 
 def _convert_attribute(group: Group, node: Attribute, scales, derate, units_differ) -> None:
@@ -233,12 +254,30 @@ def _convert_attribute(group: Group, node: Attribute, scales, derate, units_diff
     except LibertyError:
         if units_differ and _numeric([node.value]):
             raise MergeError(f"cannot convert {node.name} in {group.kind} {group.name or ''}: "
-                             "its quantity is unknown", None, node.line) from None
+                             "its quantity is unknown", node.file, node.line) from None
         return
     scale = scales[quantity]
     if node.name in TRANSITION_ATTRIBUTES:
         scale *= derate
-    scale_attribute(node, scale)
+    _scale(group, node, scale)
+
+
+def _scale(group: Group, node: Attribute | ComplexAttribute, scale: float) -> None:
+    if scale == 1.0:
+        return
+    texts = node.args if type(node) is ComplexAttribute else [node.value]
+    for text in texts:
+        try:
+            problem = scale_problem(text, scale)
+        except LibertyError as error:
+            problem = error.message
+        if problem is not None:
+            raise MergeError(f"cannot convert {node.name} in {group.kind} {group.name or ''}: {problem}",
+                             node.file, node.line)
+    if type(node) is ComplexAttribute:
+        scale_complex(node, scale)
+    else:
+        scale_attribute(node, scale)
 
 
 def _values_scale(group: Group, scales, units_differ) -> float:
@@ -247,7 +286,7 @@ def _values_scale(group: Group, scales, units_differ) -> float:
     except LibertyError:
         if units_differ:
             raise MergeError(f"cannot convert the table {group.kind}: its quantity is unknown",
-                             None, group.line) from None
+                             group.file, group.line) from None
         return 1.0
 
 
@@ -257,11 +296,16 @@ def _index_scale(group: Group, index: str, scales, derate, templates) -> float:
         template = group
     else:
         template = _template_of(group, templates)
-    variable = template.attr(f"variable_{number}") if template is not None else None
-    if variable is None:
+    node = template.attribute(f"variable_{number}") if template is not None else None
+    if node is None:
         raise MergeError(f"{group.kind} {group.name or ''} has {index} but its template names no "
-                         f"variable_{number}", None, group.line)
-    scale = scales[variable_quantity(variable)]
+                         f"variable_{number}", group.file, group.line)
+    variable = node.string
+    try:
+        scale = scales[variable_quantity(variable)]
+    except LibertyError as error:
+        raise MergeError(f"cannot convert {index} of {group.kind} {group.name or ''}: {error.message}",
+                         node.file, node.line) from None
     if variable in TRANSITION_VARIABLES:
         scale *= derate
     return scale
@@ -330,7 +374,7 @@ def _new_types(first: Group, carried: list[Group]) -> list[Group]:
     for group in [group for group in carried if group.kind == "type"]:
         if group.name in types:
             if _signature(types[group.name]) != _signature(group):
-                raise MergeError(f"bus type {group.name} differs between the libraries", None, group.line)
+                raise MergeError(f"bus type {group.name} differs between the libraries", group.file, group.line)
             carried.remove(group)
         else:
             types[group.name] = group

@@ -24,6 +24,7 @@ import sys
 import zlib
 from collections.abc import Collection
 
+from .conditions import CheckedStack
 from .tree import (NUMBER, Attribute, Comment, ComplexAttribute, Define, Group, LibertyError, is_quoted,
                    number_problem, unquote)
 
@@ -158,7 +159,7 @@ class _Parser:
         self.source = text
         self.filename = filename
         self.cells = None if cells is None else frozenset(cells)
-        self.stack: list[Group] = []
+        self.stack: list[Group] = CheckedStack()
         self.top: list = []
         self.library: Group | None = None
         self.brace: int | None = None

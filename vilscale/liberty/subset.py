@@ -48,7 +48,7 @@ def subset(library: Group, keep: Iterable[str]) -> Group:
     present = cells_of(library)
     missing = [name for name in wanted if name not in present]
     if missing:
-        raise SubsetError(f"library {library.name} has no cell {', '.join(missing)}", None, library.line)
+        raise SubsetError(f"library {library.name} has no cell {', '.join(missing)}", library.file, library.line)
 
     kept_cells = [present[name] for name in wanted]
     header = [group for group in library.groups() if group.kind != "cell" and not _optional(group)]

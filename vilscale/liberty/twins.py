@@ -56,7 +56,7 @@ def signature(cell: Group) -> tuple:
             function = (group.attr("function") or "").replace(" ", "")
             pins.append((group.kind, tuple(group.args), group.attr("direction") or "", function))
     if not pins:
-        raise TwinError(f"cell {cell.name} has no pins", None, cell.line)
+        raise TwinError(f"cell {cell.name} has no pins", cell.file, cell.line)
     return tuple(sorted(pins))
 
 

@@ -5,6 +5,7 @@ from __future__ import annotations
 import gzip
 import os
 
+from .conditions import check_tree
 from .tree import Attribute, Comment, ComplexAttribute, Define, Group
 
 __all__ = ["write", "write_file"]
@@ -13,6 +14,7 @@ INDENT = "  "
 
 
 def write(group: Group) -> str:
+    check_tree(group)
     lines: list[str] = []
     _group(group, 0, lines)
     lines.append("")
