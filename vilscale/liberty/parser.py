@@ -27,6 +27,7 @@ import sys
 import zlib
 from collections.abc import Collection
 
+from .conditions import CheckedStack
 from .tree import NUMBER, Attribute, Comment, ComplexAttribute, Define, Group, LibertyError, number_problem, unquote
 
 __all__ = ["LibertyError", "parse", "parse_file", "parse_text", "read_text"]
@@ -174,7 +175,7 @@ class _Parser:
         self.source = text
         self.filename = filename
         self.cells = None if cells is None else frozenset(cells)
-        self.stack: list[Group] = []
+        self.stack: list[Group] = CheckedStack()
         self.top: list = []
         self.library: Group | None = None
         self.brace: int | None = None
@@ -501,11 +502,15 @@ class _Parser:
             raise self.error(f"{self.filename} includes itself", start)
 
         inner = _Parser(_decode(data, name), name, self.cells)
-        inner.stack = list(self.stack)
+        inner.stack.extend(self.stack)
+        inner.stack.check = self.stack.check
         inner.floor = len(self.stack)
         inner.library = self.library
         inner.cell_places = self.cell_places
         inner.scan()
+
+        # conditions gathered inside a cell that the including file closes
+        self.stack.found.extend(inner.stack.found)
         return match.end()
 
     def inside_library(self, name: str, start: int) -> None:

@@ -1,0 +1,6 @@
+library (t) {
+  cell (c2) {
+    pin (A) { direction : input; }
+    include_file(cond_include_pins.lib);
+  }
+}

@@ -1,0 +1,3 @@
+    pin (Y) { direction : output; function : "!A";
+      timing () { related_pin : "A"; when : "!B"; }
+    }
