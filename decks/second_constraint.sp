@@ -9,10 +9,11 @@ VVGND VGND 0 0
 VVNB VNB 0 0
 
 * reset asserted from the operating point, then released
-Vclear @clear@ 0 PWL(0 0 @release@ 0 @released@ @vdd@)
+Vreset @reset@ 0 PWL(0 @reset_active@ @release@ @reset_active@ @released@ @reset_idle@)
 
 * capture edge, then the edge under test
-Vclock @clock@ 0 PWL(0 0 @capture@ 0 @captured@ @vdd@ @reopen@ @vdd@ @reopened@ 0 @clock_start@ 0 @clock_end@ @vdd@)
+Vclock @clock@ 0 PWL(0 @clock_idle@ @capture@ @clock_idle@ @captured@ @clock_active@
++ @reopen@ @clock_active@ @reopened@ @clock_idle@ @clock_start@ @clock_idle@ @clock_end@ @clock_active@)
 
 * The data pin is the sum of two sources in series, so that only the move
 * under test has to be altered between skews: a preparation level (the

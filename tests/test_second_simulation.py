@@ -1,16 +1,17 @@
+import ast
 from concurrent.futures import ProcessPoolExecutor, wait
+from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
-from vilscale.char.cells import cell
-from vilscale.char.corner import Corner, Thresholds
+from vilscale.check import second
 from vilscale.check.second import (
-    LOAD, PICO, PreparationError, SecondError, Simulation, TransientError, Layout, Pins, boundary, deck_values,
-    first_failure, read_level, sweep,
+    LOAD, PICO, STIMULI, Corner, PreparationError, SecondError, Simulation, TransientError, Layout, Pins, boundary,
+    deck_values, first_failure, read_level, render_deck, sweep,
 )
-from vilscale.spice import run
-from vilscale.spice.deck import render
 
+STAND_IN = Path(__file__).parent / "cases" / "stand_in"
 CELL = "sky130_fd_sc_hd__dfrtp_1"
 CORNER = Corner.parse("tt_025C_1v80")
 PORTS = "CLK D RESET_B VGND VNB VPB VPWR Q"
@@ -125,10 +126,92 @@ def test_data_levels_prepare_the_opposite_of_the_end_value(tmp_path, kind, edge,
     assert (str(values["captured_level"]), str(values["old_level"]), str(values["swing"])) == levels
     assert points.target + points.before == 1
 
-    deck = render("second_constraint.sp", values)
+    deck = render_deck(values)
     assert deck.startswith(f"* vilscale second constraint sweep for {CELL} {kind} D {edge}")
     assert f"Xdut {PORTS} {CELL}" in deck
+    assert "Vreset RESET_B 0 PWL(0 0.0 2.000000000e-10 0.0 2.500000000e-10 1.8)" in deck
+    assert "Vclock CLK 0 PWL(0 0.0 8.000000000e-10 0.0 8.500000000e-10 1.8\n" in deck
     assert deck.count("tran 1.000000000e-12 ") == 1
+
+
+def test_deck_needs_every_value_and_no_more(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt {CELL} {PORTS}\n.ends\n")
+    values = deck_values(Pins.of(netlist), CORNER, netlist, layout(), LOAD, [0])
+    with pytest.raises(SecondError, match="no value for reset_idle"):
+        render_deck({name: value for name, value in values.items() if name != "reset_idle"})
+    with pytest.raises(SecondError, match="no placeholder for preset"):
+        render_deck({**values, "preset": "PRE"})
+    with pytest.raises(SecondError, match="deck template not found"):
+        render_deck(values, "nokit_constraint.sp")
+
+
+# stimulus table
+
+def test_table_drives_every_port_once():
+    for name, pins in STIMULI.items():
+        driven = [pins.clock, pins.data, pins.reset, pins.output, "VGND", "VNB", "VPB", "VPWR"]
+        assert sorted(driven) == sorted(pins.ports), name
+        assert pins.clock_idle + pins.clock_active == 1 and pins.reset_idle + pins.reset_active == 1, name
+
+
+def test_method_description_with_a_swapped_pin_leaves_the_stimulus_alone(tmp_path, monkeypatch):
+    from vilscale.char import cells
+    from vilscale.char.constraints import FlopPins
+
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt {CELL} {PORTS}\n.ends\n")
+    points = layout("hold_rising", "fall")
+    plain = deck_values(Pins.of(netlist), CORNER, netlist, points, LOAD, [-10, 0])
+
+    original = cells.CELLS[CELL]
+    swapped = replace(original, flop=replace(original.flop, clocked_on="D"),
+                      constraints=(cells.Constraint("CLK", "D"),))
+    monkeypatch.setitem(cells.CELLS, CELL, swapped)
+    assert FlopPins.of(cells.cell(CELL)).clock == "D"
+    assert deck_values(Pins.of(netlist), CORNER, netlist, points, LOAD, [-10, 0]) == plain
+
+
+def test_only_the_runner_of_the_method_is_imported():
+    tree = ast.parse(Path(second.__file__).read_text())
+    modules = [node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)]
+    modules += [alias.name for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names]
+    assert [module for module in modules if module.split(".")[0] == "vilscale"] == ["vilscale.spice.run"]
+
+
+@pytest.mark.parametrize("ports", [
+    "D CLK RESET_B VGND VNB VPB VPWR Q",
+    "CLK D RESET_B VGND VNB VPB Q VPWR",
+    "Q CLK D RESET_B VGND VNB VPB VPWR",
+])
+def test_netlist_ports_in_another_order_are_an_error(tmp_path, ports):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f"* {CELL}\n.subckt {CELL} {ports}\n.ends\n")
+    with pytest.raises(SecondError) as caught:
+        Pins.of(netlist)
+    assert str(caught.value) == (f"{netlist}:2: port order {ports} of {CELL} differs from the stimulus table's "
+                                 f"{PORTS}")
+
+
+def test_ports_on_continuation_lines_are_read(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt {CELL} CLK D RESET_B\n+ VGND VNB VPB\n+ VPWR Q\nX0 a b c\n.ends\n")
+    assert Pins.of(netlist) is STIMULI[CELL]
+
+
+@pytest.mark.parametrize("name, fields", [
+    ("tt_025C_1v80", ("tt", 25.0, 1.8)),
+    ("ss_n40C_1v60", ("ss", -40.0, 1.6)),
+])
+def test_corner_name_gives_section_temperature_and_supply(name, fields):
+    corner = Corner.parse(name)
+    assert (corner.section, corner.temp, corner.vdd) == fields
+
+
+@pytest.mark.parametrize("name", ["tt_025C_1v8x", "xx_025C_1v80", "tt_025C_1v80 "])
+def test_garbled_corner_name_is_an_error(name):
+    with pytest.raises(SecondError, match="not a corner name"):
+        Corner.parse(name)
 
 
 def test_pass_needs_q_within_ten_percent_of_its_rail():
@@ -165,15 +248,19 @@ def test_smallest_step_and_slew_are_accepted():
 
 @pytest.mark.parametrize("text, message", [
     (None, "netlist not found"),
-    (f".subckt nokit_dff {PORTS}\n.ends\n", "no description"),
-    (".subckt sky130_fd_sc_hd__inv_8 A VGND VNB VPB VPWR Y\n.ends\n", "not a flip-flop"),
-    (f".subckt {CELL} CLK D RESET_B VGND VNB VPB VPWR\n.ends\n", "absent"),
-    (f".subckt {CELL} {PORTS} SCE\n.ends\n", "unknown"),
+    (f".subckt nokit_dff {PORTS}\n.ends\n", "nokit_dff is not in the stimulus table"),
+    (".subckt sky130_fd_sc_hd__inv_8 A VGND VNB VPB VPWR Y\n.ends\n", "inv_8 is not in the stimulus table"),
+    (f".subckt {CELL} CLK D RESET_B VGND VNB VPB VPWR\n.ends\n", "port order"),
+    (f".subckt {CELL} {PORTS} SCE\n.ends\n", "port order"),
     ("* no subcircuit\n", "no .subckt line"),
+    ("* cell\n.SUBCKT\n", ":2: .subckt line without a name"),
+    (b"\xff\xfe.subckt", "can't read"),
 ])
 def test_missing_or_foreign_netlist_is_an_error(tmp_path, text, message):
     netlist = tmp_path / "cell.spice"
-    if text is not None:
+    if isinstance(text, bytes):
+        netlist.write_bytes(text)
+    elif text is not None:
         netlist.write_text(text)
     with pytest.raises(SecondError, match=message):
         boundary(netlist, "setup_rising", "rise", 0.5e-9, 0.5e-9, tmp_path)
@@ -206,14 +293,15 @@ def read_echoed(folder, points, text):
 
 def test_result_lines_are_read(tmp_path):
     points = layout()
-    assert read_echoed(tmp_path, points, echoed(points)) == [
-        Simulation(-10, True, 1.25, 9907), Simulation(-11, True, 1.25, 9907)]
+    level = read_echoed(tmp_path, points, echoed(points))
+    assert level.simulations == [Simulation(-10, True, 1.25, 9907), Simulation(-11, True, 1.25, 9907)]
+    assert level.cpu > 0
 
 
 def test_failing_end_value_is_a_verdict(tmp_path):
     points = layout()
-    simulations = read_echoed(tmp_path, points, echoed(points, [("vs.1.final = 1.8", "vs.1.final = 0.9")]))
-    assert [simulation.passed for simulation in simulations] == [True, False]
+    level = read_echoed(tmp_path, points, echoed(points, [("vs.1.final = 1.8", "vs.1.final = 0.9")]))
+    assert [simulation.passed for simulation in level.simulations] == [True, False]
 
 
 @pytest.mark.parametrize("old, new, error, message", [
@@ -226,10 +314,15 @@ def test_failing_end_value_is_a_verdict(tmp_path):
     ("vs.1.final = 1.8", "vs.1.final = nan", SecondError, "final is nan"),
     ("vs.1.final = 1.8\n", "", SecondError, "missing"),
     ("vs.1.final = 1.8", "vs.1.final 1.8", SecondError, "unparsed measurement line"),
+    ("vs.1.final = 1.8", "vs.1.final = 1.8\nvs.1.final = 1.7", SecondError, "printed twice"),
+    ("vs.point = 1", "vs.point = 0", SecondError, "point 0 printed twice"),
+    ("vs.1.steps = 9907", "vs.1.steps = 9907\ndoAnalyses: TRAN:  Timestep too small", SecondError,
+     "Timestep too small"),
     ("Transient analysis time = 2.5", "", SecondError, "no transient CPU line"),
     ("Transient analysis time = 2.5", "Transient analysis time = 1.0", SecondError, "CPU total"),
     ("Transient analysis time = 2.5", "Transient analysis time = 2.5 s", SecondError, "unparsed CPU line"),
-    ("vs.point = 1\n", "", SecondError, "out of place"),
+    ("vs.point = 1\n", "", SecondError, "point 1 never ran"),
+    ("vs.point = 0", "Transient analysis time = 0.5\nvs.point = 0", SecondError, "out of place"),
 ])
 def test_bad_result_line_is_an_error(tmp_path, old, new, error, message):
     points = layout()
@@ -243,23 +336,48 @@ def test_ngspice_error_is_an_error(tmp_path):
         read_level(deck, tmp_path, [0], layout(), "level1ps")
 
 
+def test_ngspice_exit_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(STAND_IN))
+    with pytest.raises(SecondError, match="exited with 1: Error: stand-in ngspice"):
+        read_echoed(tmp_path, layout(), echoed(layout()))
+
+
+def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SecondError, match="ngspice is not on PATH"):
+        read_echoed(tmp_path, layout(), echoed(layout()))
+
+
+def test_missing_models_are_an_error(tmp_path, monkeypatch):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt {CELL} {PORTS}\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SecondError, match="device models not found"):
+        deck_values(Pins.of(netlist), CORNER, netlist, layout(), LOAD, [0])
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(SecondError, match="PDK_ROOT is not set"):
+        deck_values(Pins.of(netlist), CORNER, netlist, layout(), LOAD, [0])
+
+
 # against the bisection
 
 def compare(netlist, folder, kind, edge, clock_slew, data_slew):
     """Sweep one point, then run the bisection on it, each with its own CPU count, in one worker process."""
     # Import the bisection here, so that the fast tests above still run while
     # its module cannot be imported.
+    from vilscale.char import corner
+    from vilscale.char.cells import cell
     from vilscale.char.constraints import characterise_constraints
+    from vilscale.spice import run
 
-    run.reset_usage()
     swept = boundary(netlist, kind, edge, clock_slew, data_slew, folder / "sweep")
-    sweep_cpu = run.USAGE["cpu_s"]
 
     run.reset_usage()
-    result = characterise_constraints(cell(CELL), CORNER, Thresholds(), netlist, [clock_slew], [data_slew],
-                                      folder / "bisection", load=9.3508e-15, kinds=(kind,), edges=(edge,))
+    result = characterise_constraints(cell(CELL), corner.Corner.parse(CORNER.name), corner.Thresholds(), netlist,
+                                      [clock_slew], [data_slew], folder / "bisection", load=9.3508e-15,
+                                      kinds=(kind,), edges=(edge,))
     value = result.tables[("D", "CLK", kind, edge)][0, 0]
-    return swept, sweep_cpu, value, list(result.errors), run.USAGE["cpu_s"]
+    return swept, swept.cpu, value, list(result.errors), run.USAGE["cpu_s"]
 
 
 @pytest.fixture(scope="module")

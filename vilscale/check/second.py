@@ -7,23 +7,33 @@ one ngspice run of our own deck, which walks its skews by altering only the
 data move, with the same fine maximum time step at every level. A level must
 turn from pass to fail exactly once, and every transient must prepare Q, reach
 its stop time and print all its figures, or the point is an error.
+
+The pins, their levels and the port order come from our own stimulus table
+(STIMULI), and a netlist whose ports are not in that order is refused. The
+corner parser, the slew conversion and the deck renderer are our own as well.
+The sweep still shares with the bisection the extracted netlist, the kit's
+device models (the full section here, the cut-down copy there), ngspice, the
+method's runner (vilscale.spice.run, which writes the deck and its .spiceinit,
+runs ngspice on one thread, scans the log for error lines and parses the
+printed figures), the 20 and 80 percent slew thresholds of the kit's Liberty
+header, the load on Q that the caller passes to both, and the pass rule of Q
+within 10% of its rail. The runner is kept because the tests of the model
+copy run every kind of deck, ours included, through it.
 """
 
 import math
+import os
 import re
 from dataclasses import dataclass
+from importlib.resources import files
 from pathlib import Path
+from typing import NamedTuple
 
-from vilscale.char.cells import CellError, cell, netlist_ports
-from vilscale.char.corner import Corner, CornerError, Thresholds
-from vilscale.spice.deck import DeckError, render
-from vilscale.spice.models import kit_models
-from vilscale.spice.run import NgspiceError, run_points
+from vilscale.spice.run import NgspiceError, run_points, thread_cpu
 
 TEMPLATE = "second_constraint.sp"
 KINDS = ("setup_rising", "hold_rising")
 EDGES = ("rise", "fall")
-RAILS = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 FIGURES = ("prepared", "final", "reached", "steps")
 
 PICO = 1e-12
@@ -31,6 +41,10 @@ PITCHES = (100, 10, 1)
 MAX_STEP = 1e-12
 LOAD = 9.3508e-15
 MARGIN = 0.1
+
+# A slew is the time from 20 to 80 percent of the rail at a derate of 1, so a
+# straight ramp over the full swing lasts the slew over 0.6.
+SLEW_SPAN = 0.6
 
 # preparation times, set for the nominal supply
 PREP_RAMP = 50e-12
@@ -44,6 +58,11 @@ QUIET = 5e-9
 CLEARANCE = 0.5e-9
 SPAN_MARGIN = 0.5e-9
 WINDOW = 3e-9
+
+# corner name and deck
+MODELS = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+PLACEHOLDER = re.compile(r"@([A-Za-z_]\w*)@")
+CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d+)$")
 
 POINT = re.compile(r"^vs\.point = (\d+)$")
 CPU_LINE = re.compile(r"^Transient analysis time = (\S+)$")
@@ -62,38 +81,87 @@ class TransientError(SecondError):
 
 
 @dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    temp: float
+    vdd: float
+
+    @classmethod
+    def parse(cls, name):
+        match = CORNER_NAME.match(name)
+        if not match:
+            raise SecondError(f"{name}: not a corner name of the form tt_025C_1v80")
+        section, minus, degrees, volts, decimals = match.groups()
+        temp = -float(degrees) if minus else float(degrees)
+        return cls(name, section, temp, float(f"{volts}.{decimals}"))
+
+
+@dataclass(frozen=True)
 class Pins:
+    """Stimulus of one flip-flop, with levels as logic values."""
+
     cell: str
     ports: tuple
     clock: str
+    clock_idle: int
+    clock_active: int
     data: str
-    clear: str
+    reset: str
+    reset_active: int
+    reset_idle: int
     output: str
 
     @classmethod
     def of(cls, netlist):
-        try:
-            name, ports = netlist_ports(netlist)
-            description = cell(name)
-        except CellError as error:
-            raise SecondError(str(error)) from None
-
-        flop = description.flop
-        if flop is None or not description.constraints:
-            raise SecondError(f"{name}: not a flip-flop with a constraint pair")
-        if not flop.clear.startswith("!"):
-            raise SecondError(f"{name}: no active-low clear to prepare Q with")
-        outputs = [pin for pin, function in description.outputs.items() if function == "IQ"]
-        if len(outputs) != 1:
-            raise SecondError(f"{name}: expected one output that follows the flop, found {outputs}")
-
-        pins = cls(name, tuple(ports), flop.clocked_on, description.constraints[0].pin, flop.clear[1:], outputs[0])
-        known = {*description.inputs, *description.outputs, *RAILS}
-        unknown = [port for port in ports if port not in known]
-        absent = [pin for pin in (pins.clock, pins.data, pins.clear, pins.output) if pin not in ports]
-        if unknown or absent:
-            raise SecondError(f"{netlist}: ports {ports} do not match {name} (unknown {unknown}, absent {absent})")
+        path, line, name, ports = subcircuit(netlist)
+        if name not in STIMULI:
+            raise SecondError(f"{path}:{line}: {name} is not in the stimulus table of the second simulation "
+                              f"(known: {', '.join(sorted(STIMULI))})")
+        pins = STIMULI[name]
+        if ports != pins.ports:
+            raise SecondError(f"{path}:{line}: port order {' '.join(ports)} of {name} differs from the "
+                              f"stimulus table's {' '.join(pins.ports)}")
         return pins
+
+
+# Written out from the kit's SPICE and Liberty views of each cell, never taken
+# from the method's cell descriptions, so that a wrong pin or polarity there
+# can't hide in both simulations. The pass rule assumes that Q follows D.
+STIMULI = {
+    "sky130_fd_sc_hd__dfrtp_1": Pins(
+        cell="sky130_fd_sc_hd__dfrtp_1",
+        ports=("CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"),
+        clock="CLK", clock_idle=0, clock_active=1,
+        data="D",
+        reset="RESET_B", reset_active=0, reset_idle=1,
+        output="Q",
+    ),
+}
+
+
+def subcircuit(netlist):
+    """Path, line number, name and ports of the first .subckt of a netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise SecondError(f"netlist not found: {path}")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SecondError(f"{path}: can't read: {error}") from None
+
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].lower() != ".subckt":
+            continue
+        for following in lines[index + 1:]:
+            if not following.startswith("+"):
+                break
+            words += following[1:].split()
+        if len(words) < 2:
+            raise SecondError(f"{path}:{index + 1}: .subckt line without a name")
+        return path, index + 1, words[1], tuple(words[2:])
+    raise SecondError(f"{path}: no .subckt line")
 
 
 @dataclass(frozen=True)
@@ -120,9 +188,8 @@ class Layout:
         if not (math.isfinite(max_step) and 0 < max_step <= MAX_STEP):
             raise SecondError(f"maximum time step {max_step!r}: must be positive and at most 1 ps")
 
-        thresholds = Thresholds()
-        clock_ramp = thresholds.ramp(clock_slew, "rise")
-        data_ramp = thresholds.ramp(data_slew, edge)
+        clock_ramp = clock_slew / SLEW_SPAN
+        data_ramp = data_slew / SLEW_SPAN
         reach = (clock_ramp + data_ramp) / 2 + SPAN_MARGIN
         span = PITCHES[0] * math.ceil(round(reach / PICO, 3) / PITCHES[0])
         return cls(kind, edge, corner.vdd, clock_ramp, data_ramp, span, max_step)
@@ -186,9 +253,17 @@ class Simulation:
     steps: int
 
 
+class Level(NamedTuple):
+    simulations: list
+    cpu: float
+
+
 @dataclass(frozen=True)
 class Boundary:
-    """Last passing and first failing skew of a point, in seconds, with every simulation behind them."""
+    """Last passing and first failing skew of a point, in seconds, with every simulation behind them.
+
+    cpu is the CPU time of the ngspice processes of every level, model loading included.
+    """
 
     kind: str
     edge: str
@@ -198,6 +273,7 @@ class Boundary:
     failing: float
     max_step: float
     simulations: tuple
+    cpu: float
 
     @property
     def middle(self):
@@ -207,13 +283,19 @@ class Boundary:
     def value(self):
         return -self.middle if self.kind == "setup_rising" else self.middle
 
-    @property
-    def cpu(self):
-        return sum(simulation.cpu for simulation in self.simulations)
-
 
 def number(value):
     return f"{value:.9e}"
+
+
+def models_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SecondError("PDK_ROOT is not set")
+    path = Path(root) / MODELS
+    if not path.is_file():
+        raise SecondError(f"device models not found: {path}")
+    return path
 
 
 def deck_values(pins, corner, netlist, layout, load, skews):
@@ -224,16 +306,19 @@ def deck_values(pins, corner, netlist, layout, load, skews):
         "kind": layout.kind,
         "edge": layout.edge,
         "corner": corner.name,
-        # the kit's full section, so the second simulation shares no model copy with the method
-        "models": kit_models(),
+        "models": models_path(),
         "section": corner.section,
         "netlist": Path(netlist).resolve(),
         "temp": corner.temp,
         "vdd": vdd,
         "ports": " ".join(pins.ports),
         "clock": pins.clock,
+        "clock_idle": pins.clock_idle * vdd,
+        "clock_active": pins.clock_active * vdd,
         "data": pins.data,
-        "clear": pins.clear,
+        "reset": pins.reset,
+        "reset_active": pins.reset_active * vdd,
+        "reset_idle": pins.reset_idle * vdd,
         "output": pins.output,
         "load": number(load),
         "release": number(RELEASE),
@@ -255,6 +340,22 @@ def deck_values(pins, corner, netlist, layout, load, skews):
         "stop": number(layout.stop),
         "max_step": number(layout.max_step),
     }
+
+
+def render_deck(values, template=TEMPLATE):
+    """The deck template with every @name@ replaced; a placeholder or a value left over is an error."""
+    path = files("vilscale.decks") / template
+    if not path.is_file():
+        raise SecondError(f"deck template not found: {path}")
+    text = path.read_text()
+    names = set(PLACEHOLDER.findall(text))
+    missing = sorted(names - values.keys())
+    unused = sorted(values.keys() - names)
+    if missing:
+        raise SecondError(f"{template}: no value for {', '.join(missing)}")
+    if unused:
+        raise SecondError(f"{template}: no placeholder for {', '.join(unused)}")
+    return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), text)
 
 
 def transient_cpu(text, count):
@@ -294,20 +395,20 @@ def transient_cpu(text, count):
 def read_level(deck, folder, skews, layout, name):
     """Run one level's deck and judge each of its skews (ps) in order."""
     expected = {index: FIGURES for index in range(len(skews))}
+    began = thread_cpu()
     try:
         results = run_points(deck, folder, expected, name=name)
     except NgspiceError as error:
         raise SecondError(str(error)) from None
 
     log = Path(folder) / f"{name}.out"
-    cpu = transient_cpu(log.read_text(errors="replace"), len(skews))
-    simulations = []
     for index, skew in enumerate(skews):
-        values, errors = results[index]
+        errors = results[index][1]
         if errors:
             raise SecondError(f"{log}: skew {skew} ps: {errors[0]}")
-        simulations.append(layout.judge(skew, values, cpu[index]))
-    return simulations
+    cpu = transient_cpu(log.read_text(errors="replace"), len(skews))
+    simulations = [layout.judge(skew, results[index][0], cpu[index]) for index, skew in enumerate(skews)]
+    return Level(simulations, thread_cpu() - began)
 
 
 def first_failure(skews, verdicts):
@@ -344,22 +445,21 @@ def sweep(layout, simulate):
 
 def boundary(netlist, kind, edge, clock_slew, data_slew, folder, load=LOAD, corner="tt_025C_1v80",
              max_step=MAX_STEP):
-    """Boundary of one setup_rising or hold_rising point of D against CLK, found by a skew sweep."""
+    """Boundary of one setup_rising or hold_rising point of the data pin against the clock, by a skew sweep."""
     pins = Pins.of(netlist)
-    try:
-        corner = Corner.parse(corner)
-    except CornerError as error:
-        raise SecondError(str(error)) from None
+    corner = Corner.parse(corner)
     layout = Layout.of(kind, edge, corner, clock_slew, data_slew, max_step)
     if not (math.isfinite(load) and load >= 0):
         raise SecondError(f"load {load!r}: must be a capacitance of zero or more farads")
 
+    cpu = []
+
     def simulate(skews, pitch):
-        try:
-            deck = render(TEMPLATE, deck_values(pins, corner, netlist, layout, load, skews))
-        except DeckError as error:
-            raise SecondError(str(error)) from None
-        return read_level(deck, folder, skews, layout, name=f"level{pitch}ps")
+        deck = render_deck(deck_values(pins, corner, netlist, layout, load, skews))
+        level = read_level(deck, folder, skews, layout, name=f"level{pitch}ps")
+        cpu.append(level.cpu)
+        return level.simulations
 
     passing, failing, simulations = sweep(layout, simulate)
-    return Boundary(kind, edge, clock_slew, data_slew, passing * PICO, failing * PICO, max_step, tuple(simulations))
+    return Boundary(kind, edge, clock_slew, data_slew, passing * PICO, failing * PICO, max_step,
+                    tuple(simulations), sum(cpu))

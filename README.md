@@ -59,7 +59,7 @@ On 2 cores, `.ci/run` took 1736 s in run 20261221-liberty: 20 s to make the virt
 | vilscale/liberty | reader, tree, writer, units and quantities, kit header and grids, table lookup, edit, subset, merge and twins |
 | vilscale/char | cells, arcs, capacitance, constraints, library assembly, the char flow |
 | vilscale/spice | the model copy, deck rendering, ngspice runs, measurement parsing |
-| vilscale/check | the second simulation of setup and hold, a skew sweep that shares nothing with the bisection; the comparison of two libraries' values |
+| vilscale/check | the second simulation of setup and hold, a skew sweep with its own stimulus table, deck and renderer, which shares only the extracted netlist, the device models, ngspice, the runner, the slew thresholds, the load and the pass rule (Q within 10% of its rail) with the bisection; the comparison of two libraries' values |
 | decks | SPICE deck templates, shipped in the package as `vilscale.decks` |
 | signoff | the sample configuration and the pending list |
 | scripts | stage timing, the merge of the sample, and the rebuild of one cell that the time-unit fault uses |

@@ -11,3 +11,5 @@ netlist, Q loaded with 9.351 fF, 8-core machine, one ngspice thread a run, three
 | setup_rising, D fall | 1.5, 1.5 | -459.0 | -458.0 | -458.90 | -0.41 | 192 | 42 |
 
 Largest difference 0.41 ps against a bound of 1 ps; 235 s wall.
+
+Note that the sweep of this run was not independent of the bisection, because it took its pins, their order and the reset's polarity from the method's cell description and netlist reader, and used the method's corner parser, slew conversion, deck renderer and runner as well as the same extracted netlist, the kit's models (the full section `tt`, found by the same lookup), ngspice, the load on Q and the pass rule of Q within 10% of its rail.
