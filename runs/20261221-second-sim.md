@@ -34,9 +34,10 @@ study ran as `taskset -c 2,3 python studies/second_simulation.py 20261221-second
 
 The test file was timed with `taskset -c 2,3 python -m pytest -q -s tests/test_second_simulation.py`
 under `/usr/bin/time`, once at the commit before the change (d3dc4a9) and once
-at 8755f3c. Each figure is a single run, and the machine was shared with other
-jobs (load average 5 to 8 on its 8 processors), so the difference between the
-two is within the noise of such runs.
+at 8755f3c. Each figure is a single run on a machine shared with other jobs
+(load average 5 to 8 on its 8 processors). The change leaves the simulated
+transients as they were, so we read the difference between the two runs as
+noise of the shared machine rather than a change in cost.
 
 | commit | tests | wall (s) | user and system CPU (s) | sweep CPU per point, in the order of the table (s) |
 |---|---|---|---|---|
