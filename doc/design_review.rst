@@ -1,8 +1,7 @@
 Design review
 =============
 
-The findings below come from the document Design review of the first plan,
-and each of them changed the design. This table records, for each finding,
+Each finding below changed the design. This table records, for each finding,
 what failed, how much it mattered, what the design does now, and the test or
 run that covers it. Where the part is not built yet, the row of
 ``signoff/pending`` that stands for it is named instead, and the finding is
@@ -25,8 +24,12 @@ covered when that part is built.
      - A refused layout is an error that names the cell and the extractor's
        message. The cell counts as missing and its twin replaces it.
      - ``tests/test_kit.py`` (the refused hdll a21oi_2 layout gives an error
-       naming the cell and the device counts). The replacement stands in
-       ``vilscale:liberty:twins`` and ``vilscale:cell:sky130_fd_sc_hdll__a21oi_2``.
+       naming the cell and the device counts). The twin rule is built into
+       ``vilscale lib merge`` (``tests/test_liberty_merge.py``, a refused cell
+       is replaced by its twin). The hand-off of a refused layout from
+       ``vilscale netlist`` to the merge stands in
+       ``vilscale:liberty:twins-from-extraction``, and the cell in
+       ``vilscale:cell:sky130_fd_sc_hdll__a21oi_2``.
    * - R2
      - The time-unit fault changed nothing, because the writer echoed source
        text and both kits say 1ns.
@@ -36,8 +39,10 @@ covered when that part is built.
        number written.
      - ``tests/test_library.py`` (under a header in ps and fF, 20 ps is
        written as 20) and ``tests/test_flow.py`` (under the hd kit's header,
-       10 ps is written as 0.01). The planted fault stands in
-       ``vilscale:fault:time-unit``.
+       10 ps is written as 0.01). The planted fault is built: signoff/sample.toml
+       plants it (the reader takes the time unit 1000 times off and hd inv_8
+       is characterised again), and ``signoff run`` requires its arcs check
+       to fail.
    * - R3
      - The hold search moved away from the clock from a passing skew and
        never found a failure. With that fixed, the setup fault became a
@@ -46,9 +51,11 @@ covered when that part is built.
      - Signed skew, both searches from the passing end toward the clock, a
        bracket across the clock edge that may double three times, and an
        error when it never straddles.
-     - ``tests/test_constraints.py`` (setup and hold points against a skew
-       sweep in a second deck, a bracket that does not straddle). The
-       planted fault stands in ``vilscale:fault:setup-direction``.
+     - ``tests/test_second_simulation.py`` (setup and hold at three points of
+       hd dfrtp_1 against a skew sweep in a second deck) and
+       ``tests/test_constraints.py`` (a bracket on one side that does not
+       straddle). The planted fault stands in
+       ``vilscale:fault:setup-direction``.
    * - R4
      - At CL = 3 the pessimism alone exceeds the 5 percent bound near
        threshold, so no late library could pass.
@@ -94,15 +101,17 @@ covered when that part is built.
        pulse width stands in
        ``vilscale:arc:sky130_fd_sc_hd__dfrtp_1/min_pulse_width``.
    * - R9
-     - 3 x 3 constraint tables miss 2 ps between points by 22 to 27 ps at
-       1.8 V.
+     - 3 x 3 constraint tables miss 2 ps between points at 1.8 V. The
+       scripts of the runs that showed it were not kept, so no figure of
+       theirs is given.
      - high
      - Constraint tables are refined with a 1 ps midpoint rule, up to three
        rounds.
      - Not built yet: ``vilscale:method:constraint-refinement``.
    * - R10
      - The budgets were measured at 1.8 V. At 0.9 V a dfrtp_1 transient is
-       21 times longer, and CI came to 350 CPU minutes.
+       many times longer, and CI came to hours of CPU. The scripts of the
+       runs that showed it were not kept, so no figure of theirs is given.
      - high
      - The window and step scale with the corner's delay, CI's
        near-threshold sample is hd inv_8 alone, and the first issue replaces
@@ -116,18 +125,20 @@ covered when that part is built.
        arc's fixed 1 ns preparation gap and the capacitance deck's fixed
        settle time: ``vilscale:method:flop-arc-preparation`` and
        ``vilscale:method:capacitance-settle``. The measured CI stage times
-       are in ``doc/budgets.rst``, and the near-threshold parts stand in
+       are in Budgets, and the near-threshold parts stand in
        ``vilscale:corner:tt_025C_NTV``.
    * - R11
-     - Without ``destroy all`` ngspice kept every plot, 8 MB per transient.
+     - Without ``destroy all`` ngspice kept every plot, so its memory grew
+       with every transient.
      - medium
      - ``destroy all`` after each point and ``save`` limited to the measured
        nodes.
      - The arc, capacitance and constraint decks, whose control scripts
        run ``destroy all`` after each point. The peak memory of each job is in
-       the run's JSON report (110 MB at most in run 20261220-sample).
+       the run's JSON report and run report (57.8 MB at most in run
+       20261221-liberty).
    * - R12
-     - Hold timed with the early library alone is 18 ps optimistic when the
+     - Hold timed with the early library alone is optimistic when the
        capture clock path is longer than the data path.
      - medium
      - OpenSTA reads the late library with ``-max`` and the early one with
@@ -199,8 +210,8 @@ Review of the plan revised after the first landing
 
 The first landing was measured (a second simulation of its constraints, a
 cost profile and probes of the Liberty reader), and the plan changed. The
-findings below come from the section of the same name in the document Design
-review of the first plan.
+findings below come from the section of the same name in Design review of the
+first plan, a document that is not kept in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +226,7 @@ review of the first plan.
      - The basis subset check used the held-out bound (5 percent), and a
        three-point fit passes exactly through its points, so a basis 4.9
        percent off everywhere passes and a die 3 sigma out extrapolates that
-       to 17 percent.
+       error further.
      - high
      - The subset entries are the four corners of one delay and one
        transition table, held to 0.5 percent or 0.2 ps, and the committed
@@ -223,9 +234,9 @@ review of the first plan.
      - Not built yet: ``vilscale:review3:basis-subset``, beside
        ``vilscale:study:basis``.
    * - R14
-     - The budget did not hold the finer constraint step (Q's edge at
-       9.35 fF sets a step of about 2 ps at every point) nor the step and
-       history proofs.
+     - The budget did not hold the finer constraint step (at 9.35 fF, Q's
+       edge sets the step at the slow slews) nor the step and history
+       proofs.
      - high
      - The proofs re-run only the two bracket-end transients, 0.2 ps
        outward, at half the step or with the earlier preparation, and the
@@ -233,15 +244,14 @@ review of the first plan.
        minutes, the costliest afresh part moves to the committed column.
      - Built: ``tests/test_constraints.py`` (step proof at a 0.25 ps limit
        either way, two halvings, history proof, the proof's ends moved
-       inward). Run 20261220-repair gives each table's step, divisor, proofs
-       and CPU (892 s for the four tables, 933 s before the repair in run
-       20261220-sample), and ``doc/budgets.rst`` quotes it. CI took 1262 s
-       on 2 cores, below the 45 minutes at which a part would move to the
-       committed column.
+       inward). Run 20261220-repair and every later CI run give each
+       table's step, divisor, proofs and CPU, and Budgets quotes run
+       20261221-liberty. CI took 1241 s on 2 cores in run 20261220-repair
+       and 1736 s in run 20261221-liberty, below the 45 minutes at which a
+       part would move to the committed column.
    * - R15
      - The campaign line for dies held only the ring transients, and the
-       direct cell runs at the check points of 70 dies (about 9 CPU hours)
-       were in no line.
+       direct cell runs at the check points of 70 dies were in no line.
      - medium
      - A line of its own in the campaign budget, and the campaign issues
        are sized with it.
@@ -261,7 +271,8 @@ review of the first plan.
        ``vilscale:method:resume`` says its keys must hold them.
    * - R17
      - A deferred midpoint skipped the finer rerun exactly when its run broke
-       the step rule, so a 2.6 percent deviation could read 1.9 percent.
+       the step rule, so a deviation past the bound could read as one below
+       it.
      - low
      - A midpoint may skip its rerun only when its run already met the step
        rule.
@@ -276,22 +287,21 @@ review of the first plan.
        run either side of the bound).
 
 The repair of setup and hold that these findings led to is built as
-doc/method.rst describes. At the three points where the library of run
-20261220-sample missed an outside skew sweep by more than 2 ps, the bisection
-now lies within 1 ps of the project's own second simulation, which
-``tests/test_second_simulation.py`` checks in every CI run and run
-20261220-second-sim records with its figures.
+Characterisation method describes. At three points of hd dfrtp_1 where the
+library of run 20261220-sample had missed an outside skew sweep (a comparison
+whose runs were not kept), the bisection now lies within 1 ps of the project's
+own second simulation, which ``tests/test_second_simulation.py`` checks in
+every CI run and run 20261220-second-sim records with its figures.
 
 Review of the trial runs
 ------------------------
 
 The deferred reruns of the cost repair are built as trial runs of tested
-midpoints (doc/method.rst, Delay and transition). One reviewer was given the
+midpoints (Characterisation method, Delay and transition). The review took the
 requirement as the repair states it (R17, the 0.4 rule, identical grid and
 values) and the plan as built, and worked cases through it with stand-in
-simulators and short ngspice runs. Across 24 midpoints of hd inv_8 and hd
-dfrtp_1 its trials lay within 0.077 percent of the full runs (the reviewer's
-own ngspice runs, whose scripts are not kept in the repository). Its findings:
+simulators and short ngspice runs. The scripts of those ngspice runs were not
+kept, so none of their figures is given here. Its findings:
 
 .. list-table::
    :header-rows: 1
@@ -308,27 +318,29 @@ own ngspice runs, whose scripts are not kept in the repository). Its findings:
        full keeps it.
      - medium
      - Fixed: every row of an interval with a trial at 0.4 or more is run in
-       full. ``tests/test_refinement.py``, the reviewer's case both ways
+       full. ``tests/test_refinement.py``, the review's case both ways
        (kept with 1.2, turned down with 0.3).
    * - T2
      - After the deck's finer rerun, a run's step can still be above a
-       fiftieth of its own final edges (0.16 to 0.42 percent for trials
-       forced into the rerun, 0.51 percent for a full run of hd dfrtp_1 at
-       1.5 ns and 0.5 fF), and the step check compared it only with the
-       edge the step was set from.
+       fiftieth of its own final edges, and the step check compared it only
+       with the edge the step was set from. Over the kit's grids of the
+       sample arcs, full runs ended at most 0.63 percent above it (hd
+       dfrtp_1 CLK to Q at 1.5 ns and 1.327 fF, run
+       20261221-arc-rerun-step).
      - medium
      - Fixed for trials: a trial is checked against its own final edges and
        goes to a full run when it misses (``tests/test_arc_step.py``, a
        trial started three times too coarse, and the check's limit both
        ways). Full runs are today's method and unchanged, so their values
-       stay identical. ``vilscale:method:arc-rerun-step`` gives the figure.
+       stay identical, and ``vilscale:method:arc-rerun-step`` stands for
+       them.
    * - T3
      - A midpoint turned down by its trials never gets a full run, so an
        error that only a full run there would meet is not seen, where
        running every midpoint in full would leave the cell out.
      - low
-     - Kept and written down in doc/method.rst. ``tests/test_refinement.py``
-       holds the case as the method behaves.
+     - Kept and written down in Characterisation method.
+       ``tests/test_refinement.py`` holds the case as the method behaves.
    * - T4
      - A kept interval's recorded share came partly from trials.
      - low
@@ -348,7 +360,8 @@ own ngspice runs, whose scripts are not kept in the repository). Its findings:
        written points, points with full runs and trial points apart, and
        the first failed trial's message.
 
-The reviewer also found that the method document described trials as taking
-their step from a scout, which they don't run. The document was corrected.
+The review also found that Characterisation method described trials as
+taking their step from a scout, which they don't run. The document was
+corrected.
 The side-by-side cost and the identity of the grid and values are in run
 20261221-cost-side.

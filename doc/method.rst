@@ -19,10 +19,11 @@ JSON report, and the library is written for the other cells.
 Device models
 -------------
 
-Loading the kit's section ``tt`` costs 5.4 to 9.7 s a process (the cost
-profile of the first landing), because it reads
-every device of the kit. ``vilscale models`` therefore writes a cut-down copy,
-build/models/sky130.lib.spice, at set-up. It follows the section's
+An ngspice process that loads the kit's section ``tt`` took 7.06 s in run
+20261221-model-load, because the section reads every device of the kit.
+``vilscale models`` therefore writes a cut-down copy,
+build/models/sky130.lib.spice, at set-up, and the same process took 0.19 s
+with it (medians of nine runs each). The copy follows the section's
 ``.include`` statements as ngspice does and keeps every ``.param`` and
 ``.option`` statement in file order, and only the subcircuits and models that
 the extracted netlists' devices reach (``sky130_fd_pr__nfet_01v8``,
@@ -165,10 +166,10 @@ the clock-to-Q delay d and Q's full edge e (its 20 to 80 percent time over
 
 If Q does not make its move in the scout, the scout's gap and window double,
 at most three times, and then the point is an error. This is how the window
-and the step scale with the corner's delay. In run 20261220-repair (hd
-dfrtp_1 at tt_025C_1v80, Q loaded with 9.35 fF) the step was 0.33 ps at
-0.01 ns slews and 2.3 to 4.0 ps elsewhere, where Q's edge of 116 to 199 ps set
-it, and clock-to-Q ranged from 377 to 618 ps.
+and the step scale with the corner's delay. In run 20261221-liberty (hd
+dfrtp_1 at tt_025C_1v80, Q loaded with 9.35 fF) each table's step ran from
+0.33 ps at the 0.01 ns slews, where the ramps set it, up to 2.3 ps or 4.0 ps,
+where Q's edge set it, and clock-to-Q ranged from 377 to 618 ps.
 
 The search runs in two stages where the point's own step is finer than 5 ps.
 The first bisects at a 5 ps step until the bracket is 0.4 ps wide. The bracket

@@ -38,7 +38,7 @@ Both make a Python 3.11 virtual environment in build/venv and install the packag
 
 ## What is characterised
 
-Every cell is simulated on the netlist that `signoff extract` writes from the kit's layout, with the device models of libs.tech/combined/sky130.lib.spice, section `tt`, loaded from the cut-down copy that `vilscale models` writes at set-up (the cost profile of the first landing measured 5.4 to 9.7 s for a load of the full section, 0.07 s for the copy). The copy is never committed, and every run report gives its content hash and those of the netlists. The method is described in doc/method.rst, and the reader, units and library operations in doc/liberty.rst.
+Every cell is simulated on the netlist that `signoff extract` writes from the kit's layout, with the device models of libs.tech/combined/sky130.lib.spice, section `tt`. The decks load them from the cut-down copy that `vilscale models` writes at set-up, because an ngspice process that loads the kit's section took 7.06 s against 0.19 s with the copy (medians of nine runs each, run 20261221-model-load). The copy is never committed, and every run report gives its content hash and those of the netlists. The method is described in Characterisation method, and the reader, units and library operations in Liberty core.
 
 | figure | how |
 |---|---|
@@ -46,11 +46,13 @@ Every cell is simulated on the netlist that `signoff extract` writes from the ki
 | input capacitance | charge over swing during a full-swing ramp, rise and fall apart |
 | setup, hold | bisection on signed skew inside the deck's control script, pass-fail criterion; a step of a fiftieth of the fastest edge, Q's included, and a preparation three clock-to-Q delays before the edge under test, both proven at one point per table |
 
+The delay and transition step does not yet meet its rule at every point. The delay deck reruns a full run once at a finer step when its output edges turn out faster than the edge its step was set from, and it does not check the rerun's edges again, so the last rerun can leave the step slightly above a fiftieth of that run's own fastest edge. Over the kit's grids of the three sample arcs the step ended at most 0.63% above that (hd dfrtp_1 CLK to Q at 1.5 ns and 1.327 fF, run 20261221-arc-rerun-step), and the row `vilscale:method:arc-rerun-step` of `signoff/pending` stands for it.
+
 Leakage and internal power are not characterised in this release. The flip-flops contain `sky130_fd_pr__special_nfet_01v8` devices, a legacy model that does not read the continuous model's global parameters, so they stay at their typical values on every die.
 
 ## Measured time
 
-On 2 cores, `.ci/run` took 1736 s in run 20261221-liberty: 20 s to make the virtual environment, 672 s of tests, 822 s of characterisation, 218 s of `signoff run` with its two planted faults, and 3 s for the extraction and the model copy together, and the stages add up to the total. The figures per stage and per job are in doc/budgets.rst, with the side-by-side measurement of the cost repair and of the Liberty reader against OpenSTA, and the run's summary is in runs/20261221-liberty.md. The libraries that run wrote are in examples/.
+On 2 cores, `.ci/run` took 1736 s in run 20261221-liberty. Its stages took 20 s to make the virtual environment, 672 s for the tests, 822 s for characterisation, 218 s for `signoff run` with its two planted faults, 3 s for the extraction and the model copy together and under a second for the merge. They add up to 1735 s, 1 s less than the total, because each stage is timed in whole seconds and the total is timed apart. The figures per stage and per job are in Budgets, with the side-by-side measurements of the cost repair, of the model copy and of the Liberty reader against OpenSTA. The run's report is runs/20261221-liberty.md, and the libraries it wrote are in examples/.
 
 ## Layout
 

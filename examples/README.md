@@ -1,6 +1,6 @@
 # Sample libraries
 
-The libraries and reports here were written in run 20261221-liberty, the CI flow (`bash .ci/run`) on a fresh clone of commit 8ee5843, pinned to 2 cores. They are copied here unchanged so that the format can be read without running the flow; CI never reads them. The run's summary is runs/20261221-liberty.md.
+The libraries and reports here were written in run 20261221-liberty, the CI flow (`bash .ci/run`) on a fresh clone of commit 8ee5843, pinned to 2 cores. They are copied here unchanged so that the format can be read without running the flow. The run's report is runs/20261221-liberty.md.
 
 | file | written by |
 |---|---|
@@ -9,4 +9,6 @@ The libraries and reports here were written in run 20261221-liberty, the CI flow
 | vilscale_merged__tt_025C_1v80.lib | `vilscale lib merge` (scripts/merge_sample): the two above, hdll's transitions times 0.75 |
 | twins.csv | the same merge; no cell of the sample is missing, so it holds its header only |
 
-Apart from comments and the run name, the hd library holds the same values as that of run 20261221-cost, the sample before hdll inv_8 joined it (compared with studies/same_values.py).
+The flow never reads these files, but the tests do. `tests/test_liberty_kits.py` requires exactly the three libraries here and round-trips each of them in every CI run. A `[[rebuilt]]` check in the sign-off configuration is being added to hold these files to the libraries that the same CI run has just built.
+
+Apart from comments and the run name, the hd library holds the same values as that of run 20261221-cost, the sample before hdll inv_8 joined it. Run 20261221-example-values compared the two with studies/same_values.py. The hdll and merged libraries have no earlier run to compare with.
