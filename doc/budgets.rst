@@ -128,7 +128,7 @@ Tests
 -----
 
 pytest took 672 s in run 20261221-liberty. The long tests are those that run
-ngspice on hd dfrtp_1: the comparison of the bisection with the second
+ngspice, most of them on hd dfrtp_1: the comparison of the bisection with the second
 simulation at three points (three sweeps at a 1 ps maximum step and three
 bisections, three processes at a time, each sweep loading the kit's full model
 section), the same sweep at a 0.5 ps maximum step, the comparison of the model
