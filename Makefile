@@ -5,12 +5,17 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CORNER := tt_025C_1v80
 RUN ?= $(shell date +%Y%m%d)-sample
+# expanded once, so the char stage and the report name the same run across midnight
+RUN := $(RUN)
 JOBS ?= $(shell nproc)
 SAMPLE_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hdll__inv_8
 LIBRARIES := build/liberty/$(CORNER)
 SAMPLE_REPORTS := $(LIBRARIES)/vilscale_sky130_fd_sc_hd__$(CORNER).report.json \
 	$(LIBRARIES)/vilscale_sky130_fd_sc_hdll__$(CORNER).report.json
 STAGE := scripts/stage
+
+# one id a make run, so that scripts/stage starts build/stages.tsv afresh with each run
+export STAGE_RUN := $(shell echo "$$(date +%s%N)-$$PPID")
 
 .PHONY: setup netlists models sample-lib merge sample tests pending signoff-sample report check clean
 

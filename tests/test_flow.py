@@ -1,5 +1,7 @@
+import functools
 import json
 import math
+import os
 import time
 from types import SimpleNamespace
 
@@ -9,7 +11,8 @@ import pytest
 from vilscale.char import flow
 from vilscale.char.arcs import TABLES, ArcResult
 from vilscale.char.cells import cell as describe
-from vilscale.char.flow import assemble, kit_grid, prepare
+from vilscale.char.flow import FlowError, assemble, kit_grid, prepare
+from vilscale.files import FileError
 from vilscale.liberty.parser import parse_file
 from vilscale.report import ReportError, progress_line, write_report
 from vilscale.spice.models import COPY_NAME
@@ -175,19 +178,71 @@ def stand_in(job):
     return kind, name, index, result, [], dict(COST, cpu_s=DELAYS[kind] + 0.25)
 
 
-def test_progress_lines_come_in_the_order_the_jobs_end(tmp_path, monkeypatch, capsys):
+def stand_in_build(tmp_path):
+    """A build folder with a model copy of section tt and a netlist of the flop, neither of which ngspice reads."""
     (tmp_path / "models").mkdir()
-    (tmp_path / "models" / COPY_NAME).write_text("* stand-in model copy\n")
+    (tmp_path / "models" / COPY_NAME).write_text("* stand-in model copy\n.lib tt\n.endl tt\n")
     (tmp_path / "extracted").mkdir()
-    (tmp_path / "extracted" / f"{FLOP}.spice").write_text("* stand-in netlist\n")
-    monkeypatch.setattr(flow, "run_job", stand_in)
-    monkeypatch.setattr(flow, "assemble", lambda setup, outcomes, run, out, hashes=None: outcomes)
+    (tmp_path / "extracted" / f"{FLOP}.spice").write_text(
+        f"* stand-in netlist\n.subckt {FLOP} CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
+    return tmp_path
 
-    [outcomes] = flow.characterise([FLOP], "tt_025C_1v80", "test", tmp_path / "lib", jobs=3, build=tmp_path)
+
+def test_progress_lines_come_in_the_order_the_jobs_end(tmp_path, monkeypatch, capsys):
+    build = stand_in_build(tmp_path)
+    monkeypatch.setattr(flow, "run_job", stand_in)
+    monkeypatch.setattr(flow, "assemble", lambda setup, outcomes, run, out, hashes=None, jobs=None: outcomes)
+
+    [outcomes] = flow.characterise([FLOP], "tt_025C_1v80", "test", tmp_path / "lib", jobs=3, build=build)
     assert sorted(outcomes) == [("arc", FLOP, 0), ("capacitance", FLOP, 0), ("constraints", FLOP, 0)]
     lines = capsys.readouterr().out.splitlines()
     assert lines == [
+        f"3 jobs at tt_025C_1v80, --jobs 3 on a CPU affinity of {len(os.sched_getaffinity(0))}",
         f"{FLOP} capacitance: done, 6 of 6 points, 0.2 s CPU, 1 ngspice runs; job 1 of 3",
         f"{FLOP} arc0: done, 49 of 49 points, 0.8 s CPU, 1 ngspice runs; job 2 of 3",
         f"{FLOP} constraints: done, 36 of 36 points, 1.2 s CPU, 1 ngspice runs; job 3 of 3",
     ]
+
+
+def failing(job):
+    kind, name, index, _ = job
+    return kind, name, index, None, [f"{kind}: NgspiceError: stand-in"], COST
+
+
+def test_every_job_failing_writes_no_library(tmp_path, monkeypatch):
+    build = stand_in_build(tmp_path)
+    monkeypatch.setattr(flow, "run_job", failing)
+    with pytest.raises(FlowError, match=f"every one of the 3 jobs failed, so no library was written; "
+                                        f"the first, {FLOP} constraints0: constraints: NgspiceError: stand-in$"):
+        flow.characterise([FLOP], "tt_025C_1v80", "test", tmp_path / "lib", jobs=1, build=build)
+    assert not (tmp_path / "lib").exists()
+
+
+def some_failing(failed, job):
+    return failing(job) if job[0] in failed else stand_in(job)
+
+
+@pytest.mark.parametrize("failed", [("arc", "capacitance"), ("capacitance", "constraints")])
+def test_one_job_ending_without_error_writes_the_library(tmp_path, monkeypatch, failed):
+    build = stand_in_build(tmp_path)
+    monkeypatch.setattr(flow, "run_job", functools.partial(some_failing, failed))
+    [(path, report)] = flow.characterise([FLOP], "tt_025C_1v80", "test", tmp_path / "lib", jobs=3, build=build)
+    assert path.is_file() and list(report["left_out"]) == [FLOP]
+
+
+def test_report_records_the_cores_and_jobs_of_the_run(tmp_path):
+    setup = prepare([INV], "tt_025C_1v80")
+    path, report = assemble(setup, inverter_outcomes(setup), "test", tmp_path, jobs=3)
+    written = json.loads(path.with_suffix(".report.json").read_text())
+    assert written["cores"] == report["cores"] == len(os.sched_getaffinity(0))
+    assert written["jobs_at_once"] == 3
+
+
+def test_library_that_can_not_be_written_leaves_nothing_behind(tmp_path):
+    setup = prepare([INV], "tt_025C_1v80")
+    (tmp_path / "lib").mkdir()
+    blocked = tmp_path / "lib" / "vilscale_sky130_fd_sc_hd__tt_025C_1v80.report.json"
+    blocked.mkdir()
+    with pytest.raises(FileError, match=f"{blocked}: is a folder, not a file$"):
+        assemble(setup, inverter_outcomes(setup), "test", tmp_path / "lib")
+    assert [path.name for path in (tmp_path / "lib").iterdir()] == [blocked.name]

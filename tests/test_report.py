@@ -3,13 +3,16 @@ import json
 
 import pytest
 
+from vilscale.files import FileError
 from vilscale.report import Fields, ReportError, read_stages, render, share, write_report
 
 INV = "sky130_fd_sc_hd__inv_8"
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
+RUN = "20261220-sample"
 PROOF = {"point": [1e-11, 5e-16], "divisors": [100, 200], "steps": [7.8e-14, 3.9e-14],
          "difference": 0.0031, "table": "cell_fall"}
 LIBRARY = {
+    "run": RUN, "cores": 2, "jobs_at_once": 2,
     "library": "vilscale_sky130_fd_sc_hd__tt_025C_1v80", "corner": "tt_025C_1v80", "left_out": {},
     "left_out_arcs": [], "models": "/build/models/sky130.lib.spice", "models_sha256": "0123456789abcdef",
     "netlists_sha256": {INV: "fedcba9876543210"},
@@ -37,14 +40,14 @@ def fields(data):
 
 def report_of(tmp_path, data):
     (tmp_path / "lib.json").write_text(json.dumps(data))
-    return write_report("x", tmp_path / "lib.json", None, None, tmp_path / "run.md")
+    return write_report(RUN, tmp_path / "lib.json", None, None, tmp_path / "run.md")
 
 
 def test_report_lists_stages_tables_hashes_and_verdict(tmp_path):
     (tmp_path / "lib.json").write_text(json.dumps(LIBRARY))
     (tmp_path / "stages.tsv").write_text("pytest\t87\t0\ncharacterise\t900\t0\ntotal\t1000\t0\n")
     (tmp_path / "signoff.json").write_text(json.dumps({"verdict": "PASS", "figures": {"kit_median": 5.79}}))
-    text = write_report("20261220-sample", tmp_path / "lib.json", tmp_path / "stages.tsv", tmp_path / "signoff.json",
+    text = write_report(RUN, tmp_path / "lib.json", tmp_path / "stages.tsv", tmp_path / "signoff.json",
                         tmp_path / "run.md")
     assert "| sum of stages | 987 | |" in text and "| CI total | 1000 | 0 |" in text
     assert "The CI total is 13 s more than the sum of the stages." in text
@@ -62,7 +65,7 @@ def test_report_lists_stages_tables_hashes_and_verdict(tmp_path):
 ])
 def test_stage_sum_against_the_ci_total(tmp_path, lines, expected):
     (tmp_path / "stages.tsv").write_text(lines)
-    text = render("x", fields(LIBRARY), read_stages(tmp_path / "stages.tsv"), None, 8)
+    text = render(RUN, fields(LIBRARY), read_stages(tmp_path / "stages.tsv"), None)
     assert "| sum of stages | 87 | |" in text and expected in text
 
 
@@ -79,15 +82,87 @@ def test_garbled_stage_lines_fail(tmp_path, lines, message):
         read_stages(tmp_path / "stages.tsv")
 
 
+@pytest.mark.parametrize("lines, message", [
+    ("pytest\t87\t0\ncharacterise\t900\t0\npytest\t88\t0\n",
+     ":3: a second stage pytest, after the one on line 1"),
+    ("setup\t20\t0\npytest\t87\t0\nsetup\t21\t0\npytest\t86\t0\ntotal\t300\t0\n",
+     ":3: a second stage setup, after the one on line 1"),
+])
+def test_stage_named_twice_fails(tmp_path, lines, message):
+    (tmp_path / "stages.tsv").write_text(lines)
+    with pytest.raises(ReportError, match=f"stages.tsv{message}"):
+        read_stages(tmp_path / "stages.tsv")
+
+
+def test_undecodable_stage_list_names_its_line(tmp_path):
+    (tmp_path / "stages.tsv").write_bytes(b"pytest\t87\t0\n\xff\t1\t0\n")
+    with pytest.raises(ReportError, match=r"stages.tsv:2: not UTF-8 text$"):
+        read_stages(tmp_path / "stages.tsv")
+
+
+def test_report_of_another_run_fails(tmp_path):
+    with pytest.raises(ReportError, match=f"lib.json: field run is {RUN}, but the report is for run 20261221-sample$"):
+        render("20261221-sample", fields(LIBRARY), [], None)
+
+
+def test_cores_come_from_the_library_report():
+    changed = copy.deepcopy(LIBRARY)
+    changed.update(cores=5, jobs_at_once=3)
+    text = render(RUN, fields(changed), [], None)
+    assert "The char stage ran on 5 cores with at most 3 ngspice processes at once." in text
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("cores", None, "no field cores$"),
+    ("jobs_at_once", None, "no field jobs_at_once$"),
+    ("cores", 0, "field cores is 0$"),
+    ("cores", "two", "field cores is 'two', not a count$"),
+])
+def test_missing_or_garbled_core_count_fails(field, value, message):
+    changed = copy.deepcopy(LIBRARY)
+    if value is None:
+        del changed[field]
+    else:
+        changed[field] = value
+    with pytest.raises(ReportError, match=message):
+        render(RUN, fields(changed), [], None)
+
+
+@pytest.mark.parametrize("cores", [(2, 4), (4, 2)])
+def test_library_reports_of_other_core_counts_fail(cores):
+    first, second = copy.deepcopy(LIBRARY), copy.deepcopy(LIBRARY)
+    first["cores"], second["cores"] = cores
+    with pytest.raises(ReportError, match=f"second.json: cores and jobs at once are {cores[1]} and 2, "
+                                          f"but first.json gives {cores[0]} and 2$"):
+        render(RUN, [Fields(first, "first.json"), Fields(second, "second.json")], [], None)
+
+
+def test_out_that_is_a_folder_fails_and_leaves_nothing_behind(tmp_path):
+    (tmp_path / "lib.json").write_text(json.dumps(LIBRARY))
+    (tmp_path / "run.md").mkdir()
+    with pytest.raises(FileError, match=f"{tmp_path / 'run.md'}: is a folder, not a file$"):
+        write_report(RUN, tmp_path / "lib.json", None, None, tmp_path / "run.md")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["lib.json", "run.md"]
+    assert not any((tmp_path / "run.md").iterdir())
+
+
+def test_out_below_a_file_fails(tmp_path):
+    (tmp_path / "lib.json").write_text(json.dumps(LIBRARY))
+    (tmp_path / "runs").write_text("")
+    with pytest.raises(FileError, match=f"{tmp_path / 'runs' / 'x.md'}: {tmp_path / 'runs'} is a file, not a folder$"):
+        write_report(RUN, tmp_path / "lib.json", None, None, tmp_path / "runs" / "x.md")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["lib.json", "runs"]
+
+
 def test_missing_inputs_fail(tmp_path):
     with pytest.raises(ReportError, match="not found"):
-        write_report("x", tmp_path / "absent.json", None, None, tmp_path / "run.md")
+        write_report(RUN, tmp_path / "absent.json", None, None, tmp_path / "run.md")
     (tmp_path / "lib.json").write_text("{not json")
     with pytest.raises(ReportError, match="not JSON"):
-        write_report("x", tmp_path / "lib.json", None, None, tmp_path / "run.md")
+        write_report(RUN, tmp_path / "lib.json", None, None, tmp_path / "run.md")
     (tmp_path / "lib.json").write_text("[]")
     with pytest.raises(ReportError, match="is not a mapping"):
-        write_report("x", tmp_path / "lib.json", None, None, tmp_path / "run.md")
+        write_report(RUN, tmp_path / "lib.json", None, None, tmp_path / "run.md")
 
 
 def without(path):
@@ -145,13 +220,13 @@ def test_signoff_without_a_verdict_names_its_file(tmp_path):
     (tmp_path / "lib.json").write_text(json.dumps(LIBRARY))
     (tmp_path / "signoff.json").write_text(json.dumps({"figures": {}}))
     with pytest.raises(ReportError, match="signoff.json: no field verdict"):
-        write_report("x", tmp_path / "lib.json", None, tmp_path / "signoff.json", tmp_path / "run.md")
+        write_report(RUN, tmp_path / "lib.json", None, tmp_path / "signoff.json", tmp_path / "run.md")
 
 
 def test_left_out_cell_needs_no_tables():
     changed = without(["cells", INV, "tables"])
     changed["left_out"] = {INV: ["capacitance: the job never ran"]}
-    text = render("x", fields(changed), [], None, 8)
+    text = render(RUN, fields(changed), [], None)
     assert f"- {INV}: capacitance: the job never ran" in text
     assert f"| {INV} | arc0 | 213.5 | 424.5 | 86.5 | 8 |" in text
 
@@ -167,7 +242,7 @@ def test_open_intervals_and_left_out_arcs_are_listed():
               {"axis": "load", "low": 20e-15, "high": 175e-15, "share": None}]
     characterisation = library(worst_midpoint_share_of_bound=2.4, open_intervals=opened)
     characterisation["left_out_arcs"] = [{"key": f"vilscale:arc:{INV}/A-Y", "reason": "past"}]
-    text = render("x", fields(characterisation), [], None, 8)
+    text = render(RUN, fields(characterisation), [], None)
     assert "| 3, 3 | 2.400 |" in text
     assert f"- {INV} A->Y, slew 0.5 to 1.5 ns: 2.400 times the bound" in text
     assert f"- {INV} A->Y, load 20 to 175 fF: untested" in text
@@ -182,11 +257,11 @@ def test_open_intervals_and_left_out_arcs_are_listed():
 ])
 def test_missing_or_mismatched_step_proof_fails(table, message):
     with pytest.raises(ReportError, match=message):
-        render("x", fields(library(**table)), [], None, 8)
+        render(RUN, fields(library(**table)), [], None)
 
 
 def test_each_job_has_its_own_row_and_the_cell_sum():
-    text = render("x", fields(LIBRARY), [], None, 8)
+    text = render(RUN, fields(LIBRARY), [], None)
     assert f"| {INV} | arc0 (A->Y) | 213.5 | 424.5 | 86.5 | 8 |" in text
     assert f"| {INV} | capacitance0 | 3.9 | 3.9 | 30.2 | 2 |" in text
     assert f"- {INV}: 213.5 + 3.9 = 217.4 s, against the cell's total of 217.4 s." in text
@@ -199,16 +274,16 @@ def test_cell_cpu_must_match_its_jobs_within_rounding(total, fails):
     changed["cells"][INV]["cpu_s"] = total
     if fails:
         with pytest.raises(ReportError, match=f"lib.json: field cells/{INV}/cpu_s is {total} s"):
-            render("x", fields(changed), [], None, 8)
+            render(RUN, fields(changed), [], None)
     else:
-        render("x", fields(changed), [], None, 8)
+        render(RUN, fields(changed), [], None)
 
 
 def test_cell_runs_must_be_the_sum_of_its_jobs():
     changed = copy.deepcopy(LIBRARY)
     changed["cells"][INV]["ngspice_runs"] = 11
     with pytest.raises(ReportError, match="ngspice_runs is 11, but the runs of its jobs add up to 10"):
-        render("x", fields(changed), [], None, 8)
+        render(RUN, fields(changed), [], None)
 
 
 @pytest.mark.parametrize("peaks", [(86.5, 30.2), (30.2, 86.5)])
@@ -216,10 +291,10 @@ def test_cell_peak_must_be_the_larger_of_its_jobs_in_either_order(peaks):
     changed = copy.deepcopy(LIBRARY)
     for name, peak in zip(("arc0", "capacitance0"), peaks):
         changed["cells"][INV]["jobs"][name]["peak_mb"] = peak
-    render("x", fields(changed), [], None, 8)
+    render(RUN, fields(changed), [], None)
     changed["cells"][INV]["peak_mb"] = 30.2
     with pytest.raises(ReportError, match="peak_mb is 30.2 MB, but the largest of its jobs is 86.5 MB"):
-        render("x", fields(changed), [], None, 8)
+        render(RUN, fields(changed), [], None)
 
 
 CONSTRAINT = {
@@ -249,7 +324,7 @@ def flop_library(**table):
 
 
 def test_constraint_tables_give_step_proofs_and_cost():
-    text = render("run", fields(flop_library(cpu_s=200.0)), [], None, 2)
+    text = render(RUN, fields(flop_library(cpu_s=200.0)), [], None)
     assert (f"| {INV} | D/hold_rising/fall | 3 x 3 | 0.1667 to 1.98 | 100 | "
             "hold_rising.fall.2.2 (50: pass, pass, 100: pass, fail) | hold_rising.fall.0.0 (pass, fail) | "
             "402.4 to 617.5 | 1207 to 1852 | 2090 to 5698 | 15 to 16 | 190 | 231.4 |") in text
@@ -260,14 +335,14 @@ def test_constraint_tables_give_step_proofs_and_cost():
 
 def test_constraint_table_size_comes_from_the_table():
     steps = [[15, 16, 15, 16, 15], [15, 15, 16, 16, 15], [16, 15, 16, 15, 15], [15, 15, 15, 15, 15]]
-    text = render("run", fields(flop_library(size=[4, 5], bisection_steps=steps)), [], None, 2)
+    text = render(RUN, fields(flop_library(size=[4, 5], bisection_steps=steps)), [], None)
     assert f"| {INV} | D/hold_rising/rise | 4 x 5 |" in text
     assert f"| {INV} | D/hold_rising/fall | 3 x 3 |" in text
 
 
 def test_bisection_steps_of_another_size_than_the_table_fail():
     with pytest.raises(ReportError, match="bisection_steps is not 4 x 3 like the table"):
-        render("run", fields(flop_library(size=[4, 3])), [], None, 2)
+        render(RUN, fields(flop_library(size=[4, 3])), [], None)
 
 
 @pytest.mark.parametrize("job, fails", [(431.4, False), (431.55, False), (431.56, True), (431.24, True)])
@@ -279,16 +354,16 @@ def test_constraint_tables_must_add_up_to_their_job_within_rounding(job, fails):
     entry["jobs"]["constraints0"]["cpu_s"] = job
     if fails:
         with pytest.raises(ReportError, match=f"field cells/{INV}/jobs/constraints0/cpu_s is {job} s"):
-            render("run", fields(changed), [], None, 2)
+            render(RUN, fields(changed), [], None)
     else:
-        render("run", fields(changed), [], None, 2)
+        render(RUN, fields(changed), [], None)
 
 
 def test_cell_with_a_constraint_job_and_no_constraint_tables_fails():
     changed = flop_library()
     del changed["cells"][INV]["constraint_tables"]
     with pytest.raises(ReportError, match=f"no field cells/{INV}/constraint_tables$"):
-        render("run", fields(changed), [], None, 2)
+        render(RUN, fields(changed), [], None)
 
 
 @pytest.mark.parametrize("missing", ["proof", "step_ps", "bisection_steps", "cpu_s", "size", "job"])
@@ -296,7 +371,7 @@ def test_constraint_table_without_a_field_fails(missing):
     changed = flop_library()
     del changed["cells"][INV]["constraint_tables"]["D/hold_rising/fall"][missing]
     with pytest.raises(ReportError, match=f"no field cells/{INV}/constraint_tables/D/hold_rising/fall/{missing}$"):
-        render("run", fields(changed), [], None, 2)
+        render(RUN, fields(changed), [], None)
 
 
 def test_constraint_table_with_a_garbled_verdict_fails():
@@ -304,4 +379,4 @@ def test_constraint_table_with_a_garbled_verdict_fails():
     changed["cells"][INV]["constraint_tables"]["D/hold_rising/fall"]["proof"]["history"] = {
         "passing": 7, "failing": 0}
     with pytest.raises(ReportError, match="proof/history/passing is 7, not a verdict"):
-        render("run", fields(changed), [], None, 2)
+        render(RUN, fields(changed), [], None)

@@ -3,6 +3,7 @@
 import argparse
 import datetime
 import os
+import re
 import sys
 
 from vilscale import __version__
@@ -35,6 +36,26 @@ def job_count(text):
     return count
 
 
+RUN_NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9._-]*$")
+
+
+def run_name(text):
+    """An argparse type: a run id, which names a folder and a file, so one path component."""
+    if not RUN_NAME.match(text):
+        raise argparse.ArgumentTypeError(f"not a run id of letters, digits, '.', '_' and '-': {text!r}")
+    return text
+
+
+def pending_rows(path, check=False):
+    from vilscale.files import read_text
+    from vilscale.pending import check_pending, read_pending
+
+    # the pending reader lets a decode error through, so the text is tried here first
+    if os.path.isfile(path):
+        read_text(path)
+    return check_pending(path) if check else read_pending(path)
+
+
 def left_out_items(report):
     """Every cell and arc a char run left out, as {key, reason} items."""
     cells = [{"key": f"vilscale:cell:{name}", "reason": errors[0]} for name, errors in report["left_out"].items()]
@@ -43,10 +64,9 @@ def left_out_items(report):
 
 def command_char(arguments):
     from vilscale.char.flow import characterise, unlisted
-    from vilscale.pending import read_pending
 
     # the pending list is read first, so a broken list fails before the runs
-    rows = read_pending(arguments.pending)
+    rows = pending_rows(arguments.pending)
     run = arguments.run or f"{datetime.date.today():%Y%m%d}-char"
     out = arguments.out or f"build/liberty/{arguments.corner}"
     results = characterise(arguments.cells, arguments.corner, run, out, jobs=arguments.jobs, build=arguments.build)
@@ -66,8 +86,7 @@ def command_char(arguments):
 
 
 def command_pending(arguments):
-    from vilscale.pending import check_pending
-    rows = check_pending(arguments.file)
+    rows = pending_rows(arguments.file, check=True)
     print(f"== {arguments.file}: {len(rows)} open rows")
     for row in rows:
         print(f"{row.key}  {row.reason}")
@@ -81,27 +100,14 @@ def command_report(arguments):
 
 
 def _write_library(library, out, twins=None, replacements=()):
-    """Write through temporary files, so a failed write leaves no partial library or list behind."""
-    from pathlib import Path
-
+    from vilscale.files import write_files
     from vilscale.liberty.twins import write_csv
     from vilscale.liberty.writer import write_file
-    outputs = [(Path(out), lambda path: write_file(library, path))]
+    outputs = [(out, lambda path: write_file(library, path))]
     if twins:
-        outputs.append((Path(twins), lambda path: write_csv(list(replacements), path)))
-    partials = []
-    try:
-        for path, write in outputs:
-            path.parent.mkdir(parents=True, exist_ok=True)
-            partial = path.with_name(f".{path.name}.partial")
-            partials.append(partial)
-            write(partial)
-        for (path, _), partial in zip(outputs, partials):
-            os.replace(partial, path)
-            print(f"wrote {path}")
-    finally:
-        for partial in partials:
-            partial.unlink(missing_ok=True)
+        outputs.append((twins, lambda path: write_csv(list(replacements), path)))
+    for path in write_files(outputs):
+        print(f"wrote {path}")
 
 
 def command_lib_roundtrip(arguments):
@@ -214,11 +220,14 @@ def parser():
     char.add_argument("cells", nargs="+", metavar="CELL")
     char.add_argument("--corner", default="tt_025C_1v80",
                       help="corner named as the kit's Liberty files name it, PROCESS_TEMPC_VOLTS with n for "
-                           "a minus and v for the point (tt_025C_1v80, the default, or ss_n40C_1v60)")
-    char.add_argument("--run", help="run id (default: today's date and 'char')")
+                           "a minus and v for the point (tt_025C_1v80, the default, or ff_100C_1v95); the "
+                           "model copy must hold section PROCESS (vilscale models --section tt --section ff)")
+    char.add_argument("--run", type=run_name, help="run id (default: today's date and 'char')")
     char.add_argument("--out", help="output folder (default: build/liberty/CORNER)")
-    char.add_argument("--build", default="build", help="build folder holding extracted/ and runs/")
-    char.add_argument("--jobs", type=job_count, help="parallel ngspice processes, at least 1 (default: all cores)")
+    char.add_argument("--build", default="build", help="build folder holding extracted/, models/ and runs/")
+    char.add_argument("--jobs", type=job_count,
+                      help="parallel ngspice processes, at least 1 (default: the cores this process may run on, "
+                           "as nproc counts them)")
     char.add_argument("--pending", default="signoff/pending",
                       help="pending list; a left-out cell or arc without a row there makes the exit status 1")
     char.add_argument("--strict", action="store_true", help="exit 1 when a cell or arc is left out, listed or not")
@@ -229,7 +238,7 @@ def parser():
     pending.set_defaults(handler=command_pending)
 
     report = commands.add_parser("report", help="write the short report runs/RUN.md of a flow run")
-    report.add_argument("--run", required=True)
+    report.add_argument("--run", type=run_name, required=True, help="run id that the library reports name")
     report.add_argument("--library-report", required=True, nargs="+",
                         help="the JSON report beside each written library")
     report.add_argument("--stages", help="build/stages.tsv of the run")

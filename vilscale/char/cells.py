@@ -9,6 +9,8 @@ supply names come from the extracted netlist at run time.
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from vilscale.files import FileError, read_text
+
 SUPPLIES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 
 
@@ -87,11 +89,35 @@ def cell(name):
 
 
 def netlist_ports(path):
+    """Name and ports of the first subcircuit of a netlist."""
+    name, ports, _ = subcircuit(path)
+    return name, ports
+
+
+def subcircuit(path):
+    """Name, ports and line number of the first `.subckt` line of a netlist."""
     path = Path(path)
     if not path.is_file():
         raise CellError(f"netlist not found: {path}")
-    for line in path.read_text().splitlines():
+    try:
+        text = read_text(path)
+    except FileError as error:
+        raise CellError(str(error)) from None
+    for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
         if words and words[0].lower() == ".subckt":
-            return words[1], words[2:]
+            if len(words) < 2:
+                raise CellError(f"{path}:{number}: .subckt line without a subcircuit name")
+            return words[1], words[2:], number
     raise CellError(f"{path}: no .subckt line")
+
+
+def check_ports(cell, path):
+    """Fail unless the netlist's subcircuit is the cell and has every pin and supply of it as a port."""
+    name, ports, number = subcircuit(path)
+    if name != cell.name:
+        raise CellError(f"{path}:{number}: subcircuit {name}, where {cell.name} was expected")
+    missing = [pin for pin in (*cell.inputs, *cell.outputs, *SUPPLIES) if pin not in ports]
+    if missing:
+        raise CellError(f"{path}:{number}: subcircuit {name} has no port {', '.join(missing)}")
+    return ports

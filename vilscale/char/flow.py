@@ -17,15 +17,16 @@ from pathlib import Path
 from vilscale import kit
 from vilscale.char import arcs as arc_module
 from vilscale.char.capacitance import measure_capacitance
-from vilscale.char.cells import cell as describe, netlist_ports
+from vilscale.char.cells import cell as describe, check_ports, netlist_ports
 from vilscale.char.corner import Corner, Thresholds
 from vilscale.char.library import Writer
+from vilscale.files import check_folder, write_files
 from vilscale.liberty.header import CellGrids, KitHeader
 from vilscale.liberty.parser import parse_file
 from vilscale.liberty.writer import write_file
 from vilscale.report import progress_line
 from vilscale.spice.deck import use_models
-from vilscale.spice.models import COPY_NAME, content_hash
+from vilscale.spice.models import COPY_NAME, check_netlist, content_hash, copy_sections
 from vilscale.spice.run import USAGE, reset_usage, use_slots
 
 
@@ -189,27 +190,55 @@ def prepare_all(cells, corner_name):
     return setups
 
 
+def usable_cores():
+    """The cores this process may run on, as nproc counts them, which is the default --jobs."""
+    return len(os.sched_getaffinity(0))
+
+
+def models_command(folder, sections, netlists):
+    """The `vilscale models` command that writes the copy into folder again with the given sections."""
+    options = " ".join(f"--section {section}" for section in sections)
+    return f"vilscale models {options} --out {folder} {' '.join(str(path) for path in netlists)}"
+
+
 def characterise(cells, corner_name, run, out, jobs=None, build="build"):
-    """Characterise the cells with at most `jobs` ngspice processes at once (default: one a core).
+    """Characterise the cells with at most `jobs` ngspice processes at once (default: one a core we may use).
 
     Cells of several kit libraries share one pool, and each library is written
     on its own with its kit's header conventions; the result is a list of
-    (path, report), one a library.
+    (path, report), one a library. Every input is checked before the first
+    ngspice run, and when every job fails nothing is written.
     """
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or usable_cores()
     if jobs < 1:
         raise FlowError(f"--jobs must be at least 1, not {jobs}")
     setups = prepare_all(cells, corner_name)
+    check_folder(out)
     folder = Path(build) / "runs" / run
     models = (Path(build) / "models" / COPY_NAME).resolve()
     if not models.is_file():
         raise FlowError(f"no model copy at {models}; write it with `vilscale models`")
+    netlists = [Path(build) / "extracted" / f"{cell.name}.spice" for setup in setups for cell in setup.cells]
+    for netlist in netlists:
+        if not netlist.is_file():
+            name = netlist.name.removesuffix(".spice")
+            raise FlowError(f"{name}: no extracted netlist at {netlist}; run `vilscale netlist {name}` first")
+
+    # the model copy must hold the corner's process section, or every deck fails in ngspice
+    sections = copy_sections(models)
+    section = setups[0].corner.section
+    if section not in sections:
+        held = ", ".join(sections) or "none"
+        raise FlowError(f"{models}: corner {corner_name} needs section {section}, which the model copy lacks "
+                        f"(it holds {held}); write it again with "
+                        f"`{models_command(Path(build) / 'models', [*sections, section], netlists)}`")
+
     hashes = {"models": str(models), "models_sha256": content_hash(models), "netlists_sha256": {}}
     work = []
     for setup, cell in ((setup, cell) for setup in setups for cell in setup.cells):
         netlist = Path(build) / "extracted" / f"{cell.name}.spice"
-        if not netlist.is_file():
-            raise FlowError(f"{cell.name}: no extracted netlist at {netlist}; run `vilscale netlist {cell.name}` first")
+        check_ports(cell, netlist)
+        check_netlist(netlist, models)
         hashes["netlists_sha256"][cell.name] = content_hash(netlist)
         context = {
             "corner": setup.corner, "thresholds": setup.thresholds,
@@ -223,9 +252,11 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build"):
 
     # the long jobs first, so the short ones fill the slots at the end
     work.sort(key=lambda job: ("constraints", "arc", "capacitance").index(job[0]))
+    print(f"{len(work)} jobs at {corner_name}, --jobs {jobs} on a CPU affinity of {usable_cores()}", flush=True)
     outcomes = {}
     slots = multiprocessing.BoundedSemaphore(jobs)
-    with ProcessPoolExecutor(max_workers=jobs, initializer=start_worker, initargs=(slots, models)) as pool:
+    workers = min(jobs, len(work))
+    with ProcessPoolExecutor(max_workers=workers, initializer=start_worker, initargs=(slots, models)) as pool:
         inputs = {cell.name: len(cell.inputs) for setup in setups for cell in setup.cells}
         futures = [pool.submit(run_job, job) for job in work]
         for number, future in enumerate(as_completed(futures), start=1):
@@ -233,24 +264,33 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build"):
             kind, name, index, result, errors, cost = outcome
             outcomes[(kind, name, index)] = (result, errors, cost)
             print(progress_line(outcome, inputs[name], number, len(work)), flush=True)
+
+    if all(outcomes[key][1] for key in (job[:3] for job in work)):
+        kind, name, index = work[0][:3]
+        raise FlowError(f"every one of the {len(work)} jobs failed, so no library was written; "
+                        f"the first, {name} {kind}{index}: {outcomes[(kind, name, index)][1][0]}")
+
     results = []
     for setup in setups:
         names = {cell.name for cell in setup.cells}
         own = {key: value for key, value in outcomes.items() if key[1] in names}
         own_hashes = dict(hashes, netlists_sha256={name: digest for name, digest in hashes["netlists_sha256"].items()
                                                    if name in names})
-        results.append(assemble(setup, own, run, out, own_hashes))
+        results.append(assemble(setup, own, run, out, own_hashes, jobs))
     return results
 
 
-def assemble(setup, outcomes, run, out, hashes=None):
-    """Write the library of every cell whose jobs all ended without error, and the run's report."""
+def assemble(setup, outcomes, run, out, hashes=None, jobs=None):
+    """Write the library of every cell whose jobs all ended without error, and the run's report.
+
+    The report records the cores this process may run on, which the run report quotes.
+    """
     library_name = f"vilscale_{setup.library}__{setup.corner.name}"
     writer = Writer(library_name, setup.corner, setup.header.units, setup.kit_tree, setup.kit_path.name, run)
     lef = kit.kit_lef(setup.library)
     left_out = {}
     report = {"run": run, "library": library_name, "corner": setup.corner.name, **(hashes or {}),
-              "cells": {}, "left_out_arcs": []}
+              "cores": usable_cores(), "jobs_at_once": jobs or usable_cores(), "cells": {}, "left_out_arcs": []}
     for cell in setup.cells:
         entry = {"cpu_s": 0.0, "peak_mb": 0.0, "ngspice_runs": 0, "jobs": {}, "errors": []}
         report["cells"][cell.name] = entry
@@ -299,11 +339,11 @@ def assemble(setup, outcomes, run, out, hashes=None):
                         grid.max_transition, grid.max_capacitance)
 
     out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
     path = out / f"{library_name}.lib"
-    write_file(writer.library, path)
     report["left_out"] = left_out
-    (out / f"{library_name}.report.json").write_text(json.dumps(report, indent=2, default=numpy_list) + "\n")
+    text = json.dumps(report, indent=2, default=numpy_list) + "\n"
+    write_files([(path, lambda partial: write_file(writer.library, partial)),
+                 (out / f"{library_name}.report.json", lambda partial: Path(partial).write_text(text))])
     for name, errors in left_out.items():
         print(f"LEFT OUT {name}: {errors[0]}" + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
     return path, report

@@ -99,7 +99,7 @@ def _run(deck, folder, name):
     returncode = _ngspice(deck_path, folder, log_path)
     text = log_path.read_text(errors="replace")
     if returncode != 0:
-        raise NgspiceError(f"{deck_path}: ngspice exited with {returncode}: {last_error(text)}")
+        raise NgspiceError(f"{deck_path}: ngspice exited with {returncode}: {first_error(text)}")
     return deck_path, log_path, text
 
 
@@ -153,11 +153,13 @@ def run_points(deck, folder, expected, name="deck"):
     if errors:
         raise NgspiceError(f"{deck_path}: {errors[0]}")
 
+    # a point that never ran was stopped by the cause in the last segment that printed
+    stopped = first_error("\n".join(segments[current] if current is not None else head))
     results = {}
     for point, figures in expected.items():
         lines = segments.get(point)
         if lines is None:
-            results[point] = ({}, [f"point {point} never ran ({last_error(text)})"])
+            results[point] = ({}, [f"point {point} never ran ({stopped})"])
             continue
         point_errors = [line.strip() for line in lines if ERROR_LINE.search(line)]
         values = {}
@@ -171,8 +173,9 @@ def run_points(deck, folder, expected, name="deck"):
     return results
 
 
-def last_error(text):
-    for line in reversed(text.splitlines()):
+def first_error(text):
+    """The first error line of a log, which names the cause; ngspice's last one is often only its exit notice."""
+    for line in text.splitlines():
         if ERROR_LINE.search(line):
             return line.strip()
     lines = [line for line in text.splitlines() if line.strip()]

@@ -24,17 +24,21 @@ Both make a Python 3.11 virtual environment in build/venv and install the packag
 
 ## Commands
 
-| command | what it does |
-|---|---|
-| `vilscale netlist CELL...` | runs `signoff extract` with `parasitics = "c"` and keeps build/extracted/CELL.spice |
-| `vilscale models NETLIST...` | writes build/models/sky130.lib.spice, a copy of section `tt` of the kit's libs.tech/combined/sky130.lib.spice cut down to the devices the netlists use |
-| `vilscale char CELL... --corner tt_025C_1v80` | characterises the cells with at most `--jobs` ngspice processes at once and writes build/liberty/CORNER/vilscale_LIB__CORNER.lib for each kit library among them, with a JSON report beside it, printing a line per job as it ends; exits 1 when it leaves out a cell or arc that does not stand in `signoff/pending` |
-| `vilscale lib roundtrip FILE...` | parses, writes and parses again, and names the first node where the trees differ |
-| `vilscale lib subset FILE --cells CELL... --out OUT` | keeps the listed cells and the templates, bus types and wire loads they use |
-| `vilscale lib edit FILE --set PATH=VALUE --delete PATH --rename PATH=NAME --scale PATH=FACTOR --out OUT` | edits by path through the tree, in the order given |
-| `vilscale lib merge FIRST SECOND --out OUT [--cells CELL...] [--twins CSV]` | merges SECOND into FIRST with FIRST's header, converting SECOND's units and slew derate, and replaces missing cells by their twins |
-| `vilscale pending` | prints `signoff/pending` and fails if a row would waive an accuracy gate |
-| `vilscale report --run RUN --library-report JSON...` | writes the short run report runs/RUN.md |
+| command | what it does | bad input it names besides missing, unreadable and garbled files |
+|---|---|---|
+| `vilscale netlist CELL... [--config TOML] [--out FOLDER]` | runs `signoff extract` with `parasitics = "c"` and keeps FOLDER/CELL.spice (default build/extracted) | a cell of no installed kit library, or one missing from its library's LEF ("no such cell in sky130_fd_sc_hd"), and an --out that is a file, all before `signoff extract` runs |
+| `vilscale models NETLIST... [--device NAME] [--section NAME] [--out FOLDER]` | writes FOLDER/sky130.lib.spice (default build/models), a copy of each given section (default `tt`) of the kit's libs.tech/combined/sky130.lib.spice cut down to the devices the netlists use and the further devices given | a section that the kit's file does not hold or that is given twice |
+| `vilscale char CELL... [--corner CORNER] [--run RUN] [--out FOLDER] [--build FOLDER] [--jobs N] [--pending FILE] [--strict]` | characterises the cells at CORNER (default `tt_025C_1v80`) with at most N ngspice processes at once (default: the cores the process may run on, as `nproc` counts them) and writes FOLDER/vilscale_LIB__CORNER.lib (default build/liberty/CORNER) for each kit library among them, with a JSON report beside it, printing a line per job as it ends; exits 1 when it leaves out a cell or arc that does not stand in the pending list, or any with --strict | a corner whose process section the model copy lacks (the message gives the `vilscale models` command that writes it), a netlist whose `.subckt` line has no name or lacks a pin of the cell, and an --out that is a file, all before the first ngspice run; when every job fails, the first job's first error, with nothing written |
+| `vilscale lib roundtrip FILE...` | parses, writes and parses again, and names the first node where the trees differ | |
+| `vilscale lib subset FILE --cells CELL... --out OUT` | keeps the listed cells and the templates, bus types and wire loads they use | a cell the library does not hold |
+| `vilscale lib edit FILE [--set PATH=VALUE] [--delete PATH] [--rename PATH=NAME] [--scale PATH=FACTOR] --out OUT` | edits by path through the tree, in the order given | a path that reaches nothing and a factor that is not a finite number |
+| `vilscale lib merge FIRST SECOND --out OUT [--name NAME] [--cells CELL...] [--refused CELL=REASON] [--twins CSV]` | merges SECOND into FIRST with FIRST's header, converting SECOND's units and slew derate, names the result NAME (default FIRST's name), and replaces each listed cell that is missing, or whose layout `signoff extract` refused, by its twin | headers that can't be merged and a cell without a twin |
+| `vilscale pending [--file FILE]` | prints the pending list (default `signoff/pending`) and fails if a row would waive an accuracy gate | a row without a key and a reason, and a key listed twice |
+| `vilscale report --run RUN --library-report JSON... [--stages TSV] [--signoff JSON] [--out FILE]` | writes the short run report (default runs/RUN.md) with the core count and --jobs that the char run recorded | a library report of another run, two library reports of different core counts, and a stage named twice in the stage list |
+
+Bad input ends a command with one line on standard error that names the file, and the line where there is one, and exit status 2. Every output is written to a temporary file beside its target and renamed into place when all outputs of the command are complete, so a failed command leaves neither a partial output nor a temporary file. An --out that is an existing folder, or that lies below a file, is refused in the same way.
+
+The stage list build/stages.tsv holds the stages of one make run. Make gives each of its runs an id, and scripts/stage starts the list afresh when a run other than the recorded one starts its first stage. The second `make report` of `.ci/run` starts no stage, so it keeps the list with the total line that `.ci/run` added.
 
 ## What is characterised
 
