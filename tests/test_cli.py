@@ -119,6 +119,13 @@ def test_twins_list_that_is_a_folder_writes_no_library(tmp_path, capsys):
     assert [path.name for path in tmp_path.iterdir()] == ["twins.csv"]
 
 
+def test_library_and_twins_list_on_one_path_fail(tmp_path, capsys):
+    out = tmp_path / "merged.lib"
+    assert main(["lib", "merge", *MERGE, "--out", str(out), "--twins", str(out)]) == 2
+    assert capsys.readouterr().err == f"vilscale lib merge: error: {out}: given for two outputs\n"
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_model_copy_below_a_file_is_one_line(extracted, tmp_path, capsys):
     (tmp_path / "models").write_text("")
     assert main(["models", str(extracted["sky130_fd_sc_hd__inv_8"]), "--out", str(tmp_path / "models")]) == 2

@@ -155,7 +155,7 @@ def test_out_below_a_file_fails(tmp_path):
 
 
 def test_missing_inputs_fail(tmp_path):
-    with pytest.raises(ReportError, match="not found"):
+    with pytest.raises(ReportError, match="absent.json: can't read: No such file or directory$"):
         write_report(RUN, tmp_path / "absent.json", None, None, tmp_path / "run.md")
     (tmp_path / "lib.json").write_text("{not json")
     with pytest.raises(ReportError, match="not JSON"):

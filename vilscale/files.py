@@ -21,8 +21,6 @@ def read_text(path):
     path = Path(path)
     try:
         data = path.read_bytes()
-    except FileNotFoundError:
-        raise FileError(f"{path}: not found") from None
     except OSError as error:
         raise FileError(f"{path}: can't read: {error.strerror}") from None
     try:
