@@ -11,6 +11,6 @@ The libraries and reports here were written in run 20261221-liberty, the CI flow
 
 The flow never reads these files, but the tests do. `tests/test_liberty_kits.py` requires exactly the three libraries here and round-trips each of them in every CI run. The sign-off holds them to the libraries that the same CI run has just built, through `[[rebuilt]]` entries in signoff/sample.toml (the merge and twins.csv), signoff/sample_hd.toml and signoff/sample_hdll.toml, which allow a Liberty figure to differ by 1% or 0.5 ps. So after a change that moves a value, the examples are written again from a CI run. The run is named in the header comment only, because `[[rebuilt]]` compares every attribute.
 
-Our own comparison, vilscale/check/same.py with studies/same_values.py, does what `[[rebuilt]]` does not. It compares two runs' libraries digit for digit, outside comments, and is used to show that a change meant to keep every value (a refactoring, a cost repair) kept them. It is never run in CI.
+Our own comparison, vilscale/check/same.py with studies/same_values.py, does what `[[rebuilt]]` does not. It compares two runs' libraries digit for digit, outside comments, and is used to show that a change meant to keep every value (a refactoring, a cost repair) kept them. CI runs only its own tests, on small cases of ours.
 
 Apart from comments and the run name, the hd library holds the same values as that of run 20261221-cost, the sample before hdll inv_8 joined it. Run 20261221-example-values compared the two with studies/same_values.py. The hdll and merged libraries have no earlier run to compare with.
