@@ -50,7 +50,7 @@ signoff-sample:
 
 report: setup
 	$(BIN)/vilscale report --run $(RUN) --library-report $(SAMPLE_REPORTS) \
-	  --stages build/stages.tsv --signoff build/signoff/sample/report.json --out build/$(RUN).md
+	  --stages build/stages.tsv --signoff build/signoff/sample/report.json build/signoff/sample_hd/report.json build/signoff/sample_hdll/report.json --out build/$(RUN).md
 	@cat build/$(RUN).md
 
 # the main job: the sample library and its sign-off

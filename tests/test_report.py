@@ -55,7 +55,7 @@ def test_report_lists_stages_tables_hashes_and_verdict(tmp_path):
     assert f"| extracted netlist of {INV} | fedcba9876543210 |" in text
     assert (f"| {INV} | A->Y | 11 x 15 | 3, 3 | 0.978 | 100 | 0.31% (cell_fall, 100 against 200) | "
             "190, 374 (1 run again in full) | 20 of 36 | 213.5 |" in text)
-    assert "verdict: PASS" in text and "- kit_median: 5.79" in text
+    assert "signoff.json: PASS." in text and "- kit_median: 5.79" in text
 
 
 @pytest.mark.parametrize("lines, expected", [
@@ -380,3 +380,24 @@ def test_constraint_table_with_a_garbled_verdict_fails():
         "passing": 7, "failing": 0}
     with pytest.raises(ReportError, match="proof/history/passing is 7, not a verdict"):
         render(RUN, fields(changed), [], None)
+
+
+def test_every_signoff_configuration_is_reported(tmp_path):
+    (tmp_path / "lib.json").write_text(json.dumps(LIBRARY))
+    names = {"sample": "PASS", "sample_hd": "FAIL", "sample_hdll": "PASS"}
+    paths = []
+    for name, verdict in names.items():
+        paths.append(tmp_path / f"{name}.json")
+        paths[-1].write_text(json.dumps({"name": name, "verdict": verdict, "figures": {}}))
+    text = write_report(RUN, tmp_path / "lib.json", None, paths, tmp_path / "run.md")
+    for name, verdict in names.items():
+        assert f"`signoff run` of {name}: {verdict}." in text
+
+
+def test_second_signoff_report_without_a_verdict_fails(tmp_path):
+    (tmp_path / "lib.json").write_text(json.dumps(LIBRARY))
+    (tmp_path / "first.json").write_text(json.dumps({"name": "sample", "verdict": "PASS", "figures": {}}))
+    (tmp_path / "second.json").write_text(json.dumps({"name": "sample_hd", "figures": {}}))
+    with pytest.raises(ReportError, match="second.json: no field verdict"):
+        write_report(RUN, tmp_path / "lib.json", None, [tmp_path / "first.json", tmp_path / "second.json"],
+                     tmp_path / "run.md")

@@ -242,7 +242,7 @@ def parser():
     report.add_argument("--library-report", required=True, nargs="+",
                         help="the JSON report beside each written library")
     report.add_argument("--stages", help="build/stages.tsv of the run")
-    report.add_argument("--signoff", help="report.json of the signoff run")
+    report.add_argument("--signoff", nargs="+", default=[], help="report.json of each signoff run")
     report.add_argument("--out", help="default: runs/RUN.md")
     report.set_defaults(handler=command_report)
     lib = commands.add_parser("lib", help="read, cut, edit and merge Liberty libraries")

@@ -344,8 +344,8 @@ def machine(run, libraries):
     return seen[0]
 
 
-def render(run, libraries, stages, signoff):
-    """The run report from the libraries' report JSONs, the stage lines and the signoff report, JSONs as Fields."""
+def render(run, libraries, stages, signoffs=()):
+    """The run report from the libraries' report JSONs, the stage lines and the signoff reports, JSONs as Fields."""
     libraries = libraries if isinstance(libraries, (list, tuple)) else [libraries]
     cores, jobs = machine(run, libraries)
     lines = [
@@ -359,7 +359,7 @@ def render(run, libraries, stages, signoff):
         lines += stage_lines(stages)
     for library in libraries:
         lines += library_lines(library)
-    return signoff_lines(lines, signoff)
+    return signoff_lines(lines, signoffs)
 
 
 def library_lines(library):
@@ -452,9 +452,12 @@ def library_lines(library):
     return lines
 
 
-def signoff_lines(lines, signoff):
-    if signoff is not None:
-        lines += [f"`signoff run` verdict: {signoff.get('verdict', 'text')}.", ""]
+def signoff_lines(lines, signoffs):
+    """A verdict line and the figures of each `signoff run` report, under its configuration's name."""
+    for signoff in signoffs or ():
+        verdict = signoff.get("verdict", "text")
+        name = signoff.get("name", "text") if signoff.has("name") else signoff.source
+        lines += [f"`signoff run` of {name}: {verdict}.", ""]
         figures = signoff.part("figures")
         for name in sorted(figures.keys()):
             lines.append(f"- {name}: {figures.get(name, 'number'):.2f}")
@@ -462,12 +465,14 @@ def signoff_lines(lines, signoff):
     return "\n".join(lines)
 
 
-def write_report(run, library_reports, stages_path, signoff_report, out):
+def write_report(run, library_reports, stages_path, signoff_reports, out):
     if isinstance(library_reports, (str, os.PathLike)):
         library_reports = [library_reports]
+    if isinstance(signoff_reports, (str, os.PathLike)):
+        signoff_reports = [signoff_reports]
     library = [read_json(path) for path in library_reports]
     stages = read_stages(stages_path) if stages_path else []
-    signoff = read_json(signoff_report) if signoff_report else None
-    text = render(run, library, stages, signoff)
+    signoffs = [read_json(path) for path in signoff_reports or ()]
+    text = render(run, library, stages, signoffs)
     write_text(out, text)
     return text
