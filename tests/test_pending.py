@@ -41,10 +41,17 @@ def test_garbled_key_fails(tmp_path):
 
 
 def test_doubled_key_fails(tmp_path):
-    with pytest.raises(PendingError, match="twice"):
-        read_pending(write(tmp_path, "vilscale:a:b  one\nvilscale:a:b  two\n"))
+    with pytest.raises(PendingError, match=r"pending:3: key vilscale:a:b listed twice, first at line 1"):
+        read_pending(write(tmp_path, "vilscale:a:b  one\nvilscale:c:d  two\nvilscale:a:b  three\n"))
 
 
 def test_missing_list_fails(tmp_path):
     with pytest.raises(PendingError, match="not found"):
         read_pending(tmp_path / "pending")
+
+
+def test_list_that_is_not_utf8_names_the_line(tmp_path):
+    path = tmp_path / "pending"
+    path.write_bytes(b"vilscale:a:b  one\nvilscale:c:d  caf\xe9\n")
+    with pytest.raises(PendingError, match=r"pending:2: not UTF-8 text"):
+        read_pending(path)

@@ -47,12 +47,8 @@ def run_name(text):
 
 
 def pending_rows(path, check=False):
-    from vilscale.files import read_text
     from vilscale.pending import check_pending, read_pending
 
-    # the pending reader lets a decode error through, so the text is tried here first
-    if os.path.isfile(path):
-        read_text(path)
     return check_pending(path) if check else read_pending(path)
 
 

@@ -30,18 +30,25 @@ def read_pending(path):
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"{path}: pending list not found")
+    data = path.read_bytes()
+    try:
+        text = data.decode()
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise PendingError(f"{path}:{line}: not UTF-8 text") from None
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
         parts = line.split(None, 1)
         if len(parts) < 2 or not KEY.match(parts[0]):
             raise PendingError(f"{path}:{number}: not a row of a key and a reason: {line.strip()!r}")
         rows.append(Row(parts[0], parts[1].strip(), number))
-    keys = [row.key for row in rows]
-    doubled = sorted({key for key in keys if keys.count(key) > 1})
-    if doubled:
-        raise PendingError(f"{path}: keys listed twice: {', '.join(doubled)}")
+    first = {}
+    for row in rows:
+        if row.key in first:
+            raise PendingError(f"{path}:{row.line}: key {row.key} listed twice, first at line {first[row.key]}")
+        first[row.key] = row.line
     return rows
 
 
