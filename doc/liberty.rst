@@ -146,6 +146,11 @@ tests write.
      - read as one name and written back unquoted, which OpenSTA reads the
        same. ``direction:input;`` and ``a:b:c`` or ``a : b`` between
        parentheses are errors at their line, as in OpenSTA
+   * - ``--out`` of a ``lib`` command that is an existing folder, lies below
+       a file or can't be written
+     - error naming the path. Every output is written to a temporary file
+       beside its target and renamed into place only when the library and
+       twins.csv are both complete, so nothing is half-written
 
 Conditions
 ~~~~~~~~~~
@@ -236,7 +241,7 @@ Operations
        that something kept names; the rest of the header stays
    * - ``vilscale lib edit FILE --set PATH=VALUE --delete PATH --rename PATH=NAME --scale PATH=FACTOR --out OUT``
      - the edits in the order given; a path that reaches nothing is an error
-   * - ``vilscale lib merge FIRST SECOND --out OUT [--cells CELL...] [--twins CSV]``
+   * - ``vilscale lib merge FIRST SECOND --out OUT [--name NAME] [--cells CELL...] [--refused CELL=REASON] [--twins CSV]``
      - the first library's header wins, and the second library's cells,
        templates and bus types are converted to its units and slew convention
 

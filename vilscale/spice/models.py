@@ -1,9 +1,9 @@
 """The cut-down copy of the kit's device models.
 
 Loading the combined section `tt` of libs.tech/combined/sky130.lib.spice costs
-5 to 10 s a process, because it reads every device of the kit. The generator
-here follows the section's `.include` and `.lib` statements as ngspice does,
-and writes one file, build/models/sky130.lib.spice, whose section of the same
+about 7 s a process (run 20261221-model-load), because it reads every device
+of the kit. The generator here follows the section's `.include` and `.lib`
+statements as ngspice does, and writes one file, build/models/sky130.lib.spice, whose section of the same
 name keeps every `.param` and `.option` statement in file order and only the
 subcircuits and models that the given devices reach. Decks load the copy with
 the same `.lib` line as the kit's file.
