@@ -35,6 +35,11 @@ Cload @output@ 0 @load@
 * the point's own step decides the result to 0.1 ps. On the points marked for
 * it, the two bracket ends moved 0.2 ps outward are run again at half the step
 * and with the preparation 2 ns earlier, and must keep their verdicts.
+* A hold point marked for it (every point, when the table runs both ways) is
+* then bisected again with Q prepared at the value it must keep. There the
+* correct capture makes no edge on Q, so a transient fails when Q leaves its
+* rail by more than the settle fraction anywhere from the start of the clock
+* ramp under test to the end of the window.
 .control
 save v(@output@)
 
@@ -43,6 +48,7 @@ let vdd = @vdd@
 let direction = @direction@
 let target = @target@
 let prepared = @prepared@
+let both = @both@
 let settle = @settle@
 let cfrac = @cfrac@
 let dfrac = @dfrac@
@@ -69,8 +75,8 @@ let neighbour_fraction = @neighbour_fraction@
 * one entry per point
 @points@
 let npoints = @npoints@
-let bound = vector(npoints) * 0
-let found = vector(npoints) * 0
+let bound = vector(2 * npoints) * 0
+let found = vector(2 * npoints) * 0
 let nsweep = @nsweep@
 
 * working vectors live in the const plot, so they survive destroy all
@@ -118,6 +124,25 @@ let step_passing = -9
 let step_failing = -9
 let history_passing = -9
 let history_failing = -9
+let state = 0
+let states = 1
+let level = 0
+let slot = 0
+let excursion = 0
+let opposite_skew = 0
+let opposite_width = 0
+let opposite_steps = 0
+let opposite_coarse_steps = 0
+let opposite_doublings = 0
+let held_skew = 0
+let held_width = 0
+let held_steps = 0
+let held_coarse_steps = 0
+let held_doublings = 0
+let held_step_passing = -9
+let held_step_failing = -9
+let held_history_passing = -9
+let held_history_failing = -9
 
 while i lt npoints
   echo "vs.point = $&i"
@@ -153,11 +178,24 @@ while i lt npoints
   let step_failing = -9
   let history_passing = -9
   let history_failing = -9
+  let state = 0
+  let states = 1
+  let level = prepared
+  let held_skew = 0
+  let held_width = 0
+  let held_steps = 0
+  let held_coarse_steps = 0
+  let held_doublings = 0
+  let held_step_passing = -9
+  let held_step_failing = -9
+  let held_history_passing = -9
+  let held_history_failing = -9
   let phase = 10
 
   * phases: 10 scout, 20 to 22 a bisection stage (passing end, failing end,
   * halving), 30 to 33 the step and history proofs, 40 the fixed skews of a
-  * sweep, 99 done
+  * sweep, 99 done; 60 (a state's search is over) and 61 (first bracket of a
+  * state) are handled at the end of the pass that sets them
   while phase lt 99
 
     * skew, time step and shift of this transient
@@ -217,6 +255,7 @@ while i lt npoints
     let tdata = start + 2 * (rprep + gap)
     alterparam drop = $&tdata
     alterparam move = $&tdata
+    alterparam dprep = $&level
     reset
 
     * The step is trimmed by 0.3%, because where a source's breakpoint falls
@@ -230,15 +269,26 @@ while i lt npoints
     let qend = v(@output@)[length(v(@output@)) - 1]
     let tend = time[length(time) - 1]
 
+    * Q's largest distance from the kept rail over the window
+    let excursion = abs(qend - target * vdd)
+    if state eq 1 and tend gt tpre
+      meas tran qhigh max v(@output@) from=$&tpre to=$&tend
+      meas tran qlow min v(@output@) from=$&tpre to=$&tend
+      let excursion = qhigh - target * vdd
+      if target * vdd - qlow gt excursion
+        let excursion = target * vdd - qlow
+      end
+    end
+
     * verdict 1 pass, 0 fail, -1 Q not prepared, -2 no judgement (a nan
     * fails every comparison and leaves -2)
     let verdict = -2
-    if tend ge tstop * 0.9999 and qend gt -vdd and qend lt 2 * vdd
+    if tend ge tstop * 0.9999 and qend gt -vdd and qend lt 2 * vdd and excursion ge 0 and excursion lt 2 * vdd
       let verdict = 0
-      if abs(qend - target * vdd) le settle * vdd
+      if excursion le settle * vdd
         let verdict = 1
       end
-      if abs(qbefore - prepared * vdd) gt settle * vdd
+      if abs(qbefore - level * vdd) gt settle * vdd
         let verdict = -1
       end
     end
@@ -267,30 +317,7 @@ while i lt npoints
           let step = edge
         end
         let step = step / divisor
-        let half = 3 * slew_all[i] + delay
-        let passing = -direction * half
-        let failing = direction * half
-        let other = neighbour_all[i]
-        if other ge 0
-          if found[other] eq 1
-            let half = 0.5 * change_all[i] + neighbour_fraction * delay
-            let passing = bound[other] - direction * half
-            let failing = bound[other] + direction * half
-          end
-        end
-        if fixed_all[i] eq 1
-          let passing = fixed_passing_all[i]
-          let failing = fixed_failing_all[i]
-        end
-        let stage = 2
-        let stage_step = step
-        let stage_resolution = resolution
-        if step lt coarse
-          let stage = 1
-          let stage_step = coarse
-          let stage_resolution = coarse_width
-        end
-        let next = 20
+        let next = 61
         if nsweep gt 0
           let next = 40
         end
@@ -364,14 +391,17 @@ while i lt npoints
           let stage_resolution = resolution
           let next = 20
         else
-          let bound[i] = passing
-          let found[i] = 1
-          let next = 99
-          if prove_history_all[i] eq 1
-            let next = 32
-          end
-          if prove_step_all[i] eq 1
-            let next = 30
+          let slot = i + state * npoints
+          let bound[slot] = passing
+          let found[slot] = 1
+          let next = 60
+          if state eq 0 or both eq 1
+            if prove_history_all[i] eq 1
+              let next = 32
+            end
+            if prove_step_all[i] eq 1
+              let next = 30
+            end
           end
         end
       else
@@ -384,23 +414,39 @@ while i lt npoints
 
     * proofs at half the step and with the earlier preparation
     if phase eq 30
-      let step_passing = verdict
+      if state eq 0
+        let step_passing = verdict
+      else
+        let held_step_passing = verdict
+      end
       let next = 31
     end
     if phase eq 31
-      let step_failing = verdict
-      let next = 99
+      if state eq 0
+        let step_failing = verdict
+      else
+        let held_step_failing = verdict
+      end
+      let next = 60
       if prove_history_all[i] eq 1
         let next = 32
       end
     end
     if phase eq 32
-      let history_passing = verdict
+      if state eq 0
+        let history_passing = verdict
+      else
+        let held_history_passing = verdict
+      end
       let next = 33
     end
     if phase eq 33
-      let history_failing = verdict
-      let next = 99
+      if state eq 0
+        let history_failing = verdict
+      else
+        let held_history_failing = verdict
+      end
+      let next = 60
     end
 
     * fixed skews of a sweep
@@ -416,15 +462,80 @@ while i lt npoints
       end
     end
 
+    * second search with Q already at the value it must keep
+    if next eq 60
+      let next = 99
+      if state eq 0 and (both eq 1 or prove_state_all[i] eq 1)
+        let opposite_skew = passing
+        let opposite_width = width
+        let opposite_steps = steps
+        let opposite_coarse_steps = coarse_steps
+        let opposite_doublings = doublings
+        let state = 1
+        let states = 2
+        let level = target
+        let next = 61
+      end
+    end
+
+    * first bracket of a state's search, from the scout or this state's
+    * result at the neighbouring point
+    if next eq 61
+      let half = 3 * slew_all[i] + delay
+      let passing = -direction * half
+      let failing = direction * half
+      let other = neighbour_all[i]
+      if other ge 0
+        let slot = other + state * npoints
+        if found[slot] eq 1
+          let half = 0.5 * change_all[i] + neighbour_fraction * delay
+          let passing = bound[slot] - direction * half
+          let failing = bound[slot] + direction * half
+        end
+      end
+      if fixed_all[i] eq 1
+        let passing = fixed_passing_all[i]
+        let failing = fixed_failing_all[i]
+      end
+      let width = abs(failing - passing)
+      let steps = 0
+      let coarse_steps = 0
+      let doublings = 0
+      let stage = 2
+      let stage_step = step
+      let stage_resolution = resolution
+      if step lt coarse
+        let stage = 1
+        let stage_step = coarse
+        let stage_resolution = coarse_width
+      end
+      let next = 20
+    end
+
     let phase = next
   end
 
-  echo "vs.{$&i}.skew = $&passing"
-  echo "vs.{$&i}.width = $&width"
-  echo "vs.{$&i}.steps = $&steps"
-  echo "vs.{$&i}.coarse_steps = $&coarse_steps"
+  * figures of the state searched last
+  if state eq 0
+    let opposite_skew = passing
+    let opposite_width = width
+    let opposite_steps = steps
+    let opposite_coarse_steps = coarse_steps
+    let opposite_doublings = doublings
+  else
+    let held_skew = passing
+    let held_width = width
+    let held_steps = steps
+    let held_coarse_steps = coarse_steps
+    let held_doublings = doublings
+  end
+
+  echo "vs.{$&i}.skew = $&opposite_skew"
+  echo "vs.{$&i}.width = $&opposite_width"
+  echo "vs.{$&i}.steps = $&opposite_steps"
+  echo "vs.{$&i}.coarse_steps = $&opposite_coarse_steps"
   echo "vs.{$&i}.simulations = $&simulations"
-  echo "vs.{$&i}.doublings = $&doublings"
+  echo "vs.{$&i}.doublings = $&opposite_doublings"
   echo "vs.{$&i}.scout_doublings = $&scout_doublings"
   echo "vs.{$&i}.status = $&status"
   echo "vs.{$&i}.clock_to_q = $&delay"
@@ -436,6 +547,17 @@ while i lt npoints
   echo "vs.{$&i}.step_failing = $&step_failing"
   echo "vs.{$&i}.history_passing = $&history_passing"
   echo "vs.{$&i}.history_failing = $&history_failing"
+  echo "vs.{$&i}.states = $&states"
+  echo "vs.{$&i}.state = $&state"
+  echo "vs.{$&i}.held_skew = $&held_skew"
+  echo "vs.{$&i}.held_width = $&held_width"
+  echo "vs.{$&i}.held_steps = $&held_steps"
+  echo "vs.{$&i}.held_coarse_steps = $&held_coarse_steps"
+  echo "vs.{$&i}.held_doublings = $&held_doublings"
+  echo "vs.{$&i}.held_step_passing = $&held_step_passing"
+  echo "vs.{$&i}.held_step_failing = $&held_step_failing"
+  echo "vs.{$&i}.held_history_passing = $&held_history_passing"
+  echo "vs.{$&i}.held_history_failing = $&held_history_failing"
   let i = i + 1
 end
 quit

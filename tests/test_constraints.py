@@ -7,7 +7,7 @@ import pytest
 from vilscale.char.cells import CellError, cell
 from vilscale.char.constraints import (
     DIVISOR, ConstraintError, Limits, Point, PointResult, characterise_constraints, proof_points, read_point,
-    run_table, table_points,
+    run_table, state_point, table_points,
 )
 from vilscale.char.corner import Corner, Thresholds
 
@@ -161,25 +161,29 @@ def test_missing_or_foreign_netlist_fails(tmp_path):
 
 # the step proof's halvings, with a stand-in for ngspice
 
-def stand_in(boundaries, history=(1, 0), shift=0.2e-12):
+def stand_in(boundaries, history=(1, 0), shift=0.2e-12, held=-66e-12):
     """A simulator whose setup boundary at divisor D is boundaries[D] and whose proof runs at 2 D.
 
     Each point's bisection ends 0.05 ps below its boundary, and the proof's
-    ends sit shift outward from the 0.1 ps bracket, as in the deck.
+    ends sit shift outward from the 0.1 ps bracket, as in the deck. With Q
+    already at its value, a hold table's state point ends held from that.
     """
     calls = []
 
-    def simulate(kind, edge, points, divisor):
+    def simulate(kind, edge, points, divisor, both):
         calls.append(divisor)
         boundary = boundaries[divisor]
         half_step = boundaries.get(2 * divisor, boundary)
         passing, failing = boundary - 0.05e-12, boundary + 0.05e-12
+        probe = state_point(points)
         results = {}
         for point in points:
             figures = dict(steps=4, coarse_steps=12, simulations=22, clock_to_q=4e-10, q_edge=1e-10, gap=1.2e-9,
                            window=2e-9, step=2e-12 * DIVISOR / divisor,
                            step_passing=int(passing - shift < half_step), step_failing=int(failing + shift < half_step),
-                           history_passing=history[0], history_failing=history[1])
+                           history_passing=history[0], history_failing=history[1],
+                           states=2 if both or point == probe else 1, state=0, held_skew=passing + held,
+                           held_steps=4, held_coarse_steps=12)
             results[point] = PointResult(passing, figures)
         return results
     return simulate, calls
@@ -211,14 +215,21 @@ def test_step_halves_until_proven(moves, divisor):
 
 
 def test_step_still_unproven_after_two_halvings_is_an_error():
+    # The step point is a hold table's state point too, so there the prior
+    # state is unproven and every point of the table is an error.
     boundaries = {50: 300e-12, 100: 300.4e-12, 200: 300.8e-12, 400: 301.2e-12}
     simulate, calls = stand_in(boundaries)
     result = run_stand_in(simulate)
     assert sorted(set(calls)) == [50, 100, 200]
-    assert len(result.errors) == 4
+    assert len(result.errors) == 2 + 2 * 4
     for key, where, message in result.errors:
-        assert where == (1, 1) and "step not proven after 2 halvings" in message
-        assert math.isnan(result.tables[key][1, 1]) and not math.isnan(result.tables[key][0, 0])
+        assert "step not proven after 2 halvings" in message
+        if key[2] == "setup_rising":
+            assert where == (1, 1)
+            assert math.isnan(result.tables[key][1, 1]) and not math.isnan(result.tables[key][0, 0])
+        else:
+            assert where == (1, 1) or "prior state unproven" in message
+            assert np.isnan(result.tables[key]).all()
 
 
 @pytest.mark.parametrize("move, proven", [(0.24e-12, True), (0.26e-12, False), (-0.24e-12, True), (-0.26e-12, False)])
@@ -270,6 +281,17 @@ vs.{index}.step_passing = 1
 vs.{index}.step_failing = 0
 vs.{index}.history_passing = -9
 vs.{index}.history_failing = -9
+vs.{index}.states = 1
+vs.{index}.state = 0
+vs.{index}.held_skew = 0
+vs.{index}.held_width = 0
+vs.{index}.held_steps = 0
+vs.{index}.held_coarse_steps = 0
+vs.{index}.held_doublings = 0
+vs.{index}.held_step_passing = -9
+vs.{index}.held_step_failing = -9
+vs.{index}.held_history_passing = -9
+vs.{index}.held_history_failing = -9
 """
 POINTS = [Point("setup_rising", "rise", 0, column, SLEW, SLEW) for column in range(2)]
 

@@ -5,7 +5,9 @@ of one table, and each point bisects the skew (data edge minus clock edge,
 both at the input threshold) between a passing and a failing end. A transient
 passes when Q ends its window within 10% of the rail of the value it must
 hold. Python fills the deck's vectors, reads the results and decides the
-table's step, which halves at most twice until the step proof holds.
+table's step, which halves at most twice until the step proof holds. A hold
+table also searches one point with Q already at the value it must keep, and
+where that needs the longer hold the whole table runs in both prior states.
 """
 
 import math
@@ -55,10 +57,22 @@ MAX_DOUBLINGS = 3
 
 FIGURES = ("skew", "width", "steps", "coarse_steps", "simulations", "doublings", "scout_doublings", "status",
            "clock_to_q", "q_edge", "gap", "window", "step",
-           "step_passing", "step_failing", "history_passing", "history_failing")
-COUNTS = ("steps", "coarse_steps", "simulations", "doublings", "scout_doublings", "status")
-VERDICTS = ("step_passing", "step_failing", "history_passing", "history_failing")
+           "step_passing", "step_failing", "history_passing", "history_failing",
+           "states", "state", "held_skew", "held_width", "held_steps", "held_coarse_steps", "held_doublings",
+           "held_step_passing", "held_step_failing", "held_history_passing", "held_history_failing")
+COUNTS = ("steps", "coarse_steps", "simulations", "doublings", "scout_doublings", "status",
+          "states", "state", "held_steps", "held_coarse_steps", "held_doublings")
+VERDICTS = ("step_passing", "step_failing", "history_passing", "history_failing",
+            "held_step_passing", "held_step_failing", "held_history_passing", "held_history_failing")
 NOT_RUN = -9
+
+# prior states of Q before the edge under test, and what each must do to pass
+STATES = ("opposite", "held")
+CRITERIA = {
+    "opposite": f"Q within {SETTLE:.0%} of the kept rail at the end of the window",
+    "held": f"Q within {SETTLE:.0%} of the kept rail over the whole window",
+}
+HELD = "with Q already at the value it must keep"
 
 STATUS = {
     0: "",
@@ -199,13 +213,30 @@ def proof_points(points):
     return step, history
 
 
+def state_point(points):
+    """The point of a hold table that is also searched with Q already at its value, or None for setup.
+
+    It is the step proof's point, so that a table run both ways proves its
+    step where both states were searched from the start.
+    """
+    if points[0].kind != "hold_rising":
+        return None
+    return proof_points(points)[0]
+
+
+def worse(opposite, held):
+    """The hold skew to write: the larger of the two states', the opposite state's where they are equal."""
+    return held if held > opposite else opposite
+
+
 def points_lines(points, levels, fixed=None, sweep=(), prove=True):
     """The deck's per-point vectors."""
     index = {(point.row, point.column): position for position, point in enumerate(points)}
     step_point, history_point = proof_points(points) if prove else (None, None)
+    probe = state_point(points) if prove else None
     columns = {name: [] for name in ("rclk_all", "rdata_all", "slew_all", "neighbour_all", "change_all",
                                      "fixed_all", "fixed_passing_all", "fixed_failing_all",
-                                     "prove_step_all", "prove_history_all")}
+                                     "prove_step_all", "prove_history_all", "prove_state_all")}
     for point in points:
         clock_ramp, data_ramp = levels.ramps(point)
         columns["rclk_all"].append(clock_ramp)
@@ -225,13 +256,16 @@ def points_lines(points, levels, fixed=None, sweep=(), prove=True):
         columns["fixed_failing_all"].append(0.0 if fixed is None else fixed[1])
         columns["prove_step_all"].append(1 if point == step_point else 0)
         columns["prove_history_all"].append(1 if point == history_point else 0)
+        columns["prove_state_all"].append(1 if point == probe else 0)
     lines = [compose(name, values) for name, values in columns.items()]
     lines.append(compose("sweep_skews", list(sweep) or [0.0]))
     return "".join(lines)
 
 
 def deck_values(cell, pins, corner, thresholds, netlist, load, levels, points, divisor, limits,
-                fixed=None, sweep=(), prove=True):
+                fixed=None, sweep=(), prove=True, both=False):
+    if both and levels.kind != "hold_rising":
+        raise ConstraintError(f"{levels.kind}: only a hold table is searched in both prior states")
     subckt, ports = netlist_ports(netlist)
     if subckt != cell.name:
         raise ConstraintError(f"{netlist}: holds {subckt}, not {cell.name}")
@@ -261,6 +295,7 @@ def deck_values(cell, pins, corner, thresholds, netlist, load, levels, points, d
         "direction": levels.direction,
         "target": levels.target,
         "prepared": levels.prepared,
+        "both": int(both),
         "settle": SETTLE,
         "span": number(span),
         "start": number(START),
@@ -300,6 +335,13 @@ class PointResult:
     def __getitem__(self, name):
         return self.figures[name]
 
+    @property
+    def held(self):
+        """The skew found with Q already at its value, or nan where that state was not searched."""
+        if self.message or self.figures.get("states") != 2:
+            return math.nan
+        return self.figures["held_skew"]
+
 
 def read_point(figures, point, limits):
     """One point's result from its printed figures; a garbled figure raises ConstraintError."""
@@ -324,29 +366,57 @@ def read_point(figures, point, limits):
             raise ConstraintError(f"{point.name}: {values[figure]} {figure} is past the limit of {limits.max_steps}")
     if values["scout_doublings"] > limits.max_scout_doublings:
         raise ConstraintError(f"{point.name}: {values['scout_doublings']} scout doublings is past the limit")
-    if not math.isfinite(values["skew"]) or not values["width"] >= 0:
-        raise ConstraintError(f"{point.name}: skew {values['skew']!r} or width {values['width']!r} is garbled")
+    for figure in ("held_steps", "held_coarse_steps"):
+        if values[figure] > limits.max_steps:
+            raise ConstraintError(f"{point.name}: {values[figure]} {figure} is past the limit of {limits.max_steps}")
+    if values["states"] not in (1, 2) or values["state"] >= values["states"]:
+        raise ConstraintError(f"{point.name}: {values['states']} states searched, the last {values['state']}, "
+                              "is garbled")
+    for prefix in ("", "held_"):
+        skew, width = values[f"{prefix}skew"], values[f"{prefix}width"]
+        if not math.isfinite(skew) or not width >= 0:
+            raise ConstraintError(f"{point.name}: {prefix}skew {skew!r} or {prefix}width {width!r} is garbled")
 
     result = PointResult(values["skew"], values, STATUS[values["status"]])
     if result.message:
+        if values["state"] == 1:
+            result.message = f"{HELD}: {result.message}"
         result.skew = math.nan
         return result
-    if values["width"] > limits.resolution:
-        raise ConstraintError(f"{point.name}: width {values['width']:.3e} s is wider than the resolution "
-                              "but the point reports no error")
+    searched = ("", "held_") if values["states"] == 2 else ("",)
+    for prefix in searched:
+        if values[f"{prefix}width"] > limits.resolution:
+            raise ConstraintError(f"{point.name}: {prefix}width {values[f'{prefix}width']:.3e} s is wider than "
+                                  "the resolution but the point reports no error")
     for figure in ("clock_to_q", "q_edge", "gap", "window", "step"):
         if not values[figure] > 0:
             raise ConstraintError(f"{point.name}: {figure} {values[figure]!r} is not positive")
     return result
 
 
-def proof_message(result, prefix, shift):
-    """Empty when the two bracket ends kept their verdicts (pass, fail), else what happened."""
-    passing, failing = result[f"{prefix}_passing"], result[f"{prefix}_failing"]
-    if (passing, failing) == (1, 0):
-        return ""
-    return (f"the bracket ends {shift * 1e12:g} ps outward gave {VERDICT_NAMES[passing]} and "
-            f"{VERDICT_NAMES[failing]} where pass and fail were needed")
+def proof_message(result, prefix, shift, both=False):
+    """Empty when the two bracket ends kept their verdicts (pass, fail), else what happened.
+
+    With both, the ends of the search with Q already at its value must keep
+    theirs too.
+    """
+    states = [(prefix, "")]
+    if both:
+        states.append((f"held_{prefix}", f"{HELD}, "))
+    messages = []
+    for state, name in states:
+        passing, failing = result[f"{state}_passing"], result[f"{state}_failing"]
+        if (passing, failing) != (1, 0):
+            messages.append(f"{name}the bracket ends {shift * 1e12:g} ps outward gave {VERDICT_NAMES[passing]} and "
+                            f"{VERDICT_NAMES[failing]} where pass and fail were needed")
+    return "; ".join(messages)
+
+
+def verdict_pair(result, prefix, both):
+    pair = {"passing": result[f"{prefix}_passing"], "failing": result[f"{prefix}_failing"]}
+    if both:
+        pair["held"] = {"passing": result[f"held_{prefix}_passing"], "failing": result[f"held_{prefix}_failing"]}
+    return pair
 
 
 def run_table(deck, folder, points, limits, name="constraint"):
@@ -373,42 +443,85 @@ def run_table(deck, folder, points, limits, name="constraint"):
 
 
 def prove_table(simulate, points, limits):
-    """Simulate a table at the step divisor that its step proof accepts.
+    """Simulate a table at the step divisor that its step proof accepts, in both prior states where needed.
 
-    simulate(divisor) returns {point: PointResult}. The table starts at a
-    fiftieth of the fastest edge; where the step proof fails, the divisor
+    simulate(divisor, both) returns {point: PointResult}. The table starts at
+    a fiftieth of the fastest edge; where the step proof fails, the divisor
     doubles, at most limits.max_halvings times, and after that the proof point
-    is an error. The history proof has no second chance: a failure is an
-    error of its point. Returns (results, divisor, proof record).
+    is an error. A hold table whose state point needs the longer hold with Q
+    already at its value is run again at the same divisor in both states, and
+    every point takes the worse. The history proof has no second chance: a
+    failure is an error of its point. Returns (results, divisor, proof record).
     """
     step_point, history_point = proof_points(points)
-    divisor = DIVISOR
+    probe = state_point(points)
+    both = False
+    halving = 0
     attempts = []
-    for halving in range(limits.max_halvings + 1):
+    while True:
         divisor = DIVISOR * 2 ** halving
-        results = simulate(divisor)
+        results = simulate(divisor, both)
         proof = results[step_point]
         if proof.message:
             break
-        message = proof_message(proof, "step", limits.proof_shift)
-        attempts.append({"divisor": divisor, "passing": proof["step_passing"], "failing": proof["step_failing"]})
-        if not message:
+        attempts.append({"divisor": divisor, **verdict_pair(proof, "step", both)})
+        message = proof_message(proof, "step", limits.proof_shift, both)
+        if message and halving < limits.max_halvings:
+            halving += 1
+            continue
+        if message:
+            proof.message = (f"{step_point.name}: step not proven after {limits.max_halvings} halvings "
+                             f"(divisor {divisor}): {message}")
+            proof.skew = math.nan
             break
-    else:
-        proof.message = (f"{step_point.name}: step not proven after {limits.max_halvings} halvings "
-                         f"(divisor {divisor}): {message}")
-        proof.skew = math.nan
+        if probe is not None and not both and results[probe].held > results[probe].skew:
+            both = True
+            continue
+        break
 
     record = {"divisor": divisor, "step_point": step_point.name, "step_attempts": attempts,
               "history_point": history_point.name}
+    if probe is not None:
+        record["state"] = state_record(results, probe, both, points)
+    if both:
+        for point, result in results.items():
+            if result.message:
+                continue
+            if result["states"] != 2:
+                result.message = f"{point.name}: the table runs in both prior states, but this point searched one"
+                result.skew = math.nan
+            else:
+                result.skew = worse(result.skew, result.held)
+
     history = results[history_point]
     if not history.message:
-        record["history"] = {"passing": history["history_passing"], "failing": history["history_failing"]}
-        message = proof_message(history, "history", limits.proof_shift)
+        record["history"] = verdict_pair(history, "history", both)
+        message = proof_message(history, "history", limits.proof_shift, both)
         if message:
             history.message = f"{history_point.name}: preparation 2 ns earlier: {message}"
             history.skew = math.nan
     return results, divisor, record
+
+
+def state_record(results, probe, both, points):
+    """Both states' values at the state point, with the criterion of each.
+
+    A state point without both values leaves the table's prior state
+    unproven, so every point of the table is then an error.
+    """
+    result = results[probe]
+    record = {"point": probe.name, "both_ways": both}
+    if result.message or result["states"] != 2:
+        message = result.message or "Q already at its value was not searched"
+        record["error"] = message
+        for point, other in results.items():
+            if not other.message:
+                other.message = f"{probe.name}: prior state unproven: {message}"
+                other.skew = math.nan
+        return record
+    for state, skew in zip(STATES, (result.skew, result.held)):
+        record[state] = {"value_ps": round(skew * 1e12, 3), "criterion": CRITERIA[state]}
+    return record
 
 
 @dataclass
@@ -443,8 +556,8 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
     bracket, if given, is a (passing end, failing end) skew pair that every
     point starts from instead of its own bracket or its neighbour's result.
     simulate, if given, stands in for ngspice: simulate(kind, edge, points,
-    divisor) returns {point: PointResult}. progress, if given, gets a line
-    as each table ends.
+    divisor, both) returns {point: PointResult}. progress, if given, gets a
+    line as each table ends.
     """
     pins = FlopPins.of(cell)
     limits = limits or Limits()
@@ -467,13 +580,14 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
     def run(job):
         kind, edge, levels, points = job
 
-        def one(divisor):
+        def one(divisor, both):
             if simulate is not None:
-                return simulate(kind, edge, points, divisor)
+                return simulate(kind, edge, points, divisor, both)
             table_folder = Path(folder) / f"{kind}_{edge}"
             deck = render("constraint.sp", deck_values(cell, pins, corner, thresholds, netlist, load, levels,
-                                                       points, divisor, limits, fixed=bracket))
-            return run_table(deck, table_folder, points, limits, name=f"divisor{divisor}")
+                                                       points, divisor, limits, fixed=bracket, both=both))
+            name = f"divisor{divisor}_both" if both else f"divisor{divisor}"
+            return run_table(deck, table_folder, points, limits, name=name)
 
         began, cpu = time.monotonic(), thread_cpu()
         results, _, record = prove_table(one, points, limits)
@@ -501,7 +615,8 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
                 if name in point_result.figures:
                     details[name][where] = point_result[name]
             if point_result.figures:
-                steps[where] = point_result["steps"] + point_result["coarse_steps"]
+                steps[where] = (point_result["steps"] + point_result["coarse_steps"]
+                                + point_result["held_steps"] + point_result["held_coarse_steps"])
                 simulations[where] = point_result["simulations"]
             if point_result.message:
                 result.errors.append((key, where, point_result.message))
