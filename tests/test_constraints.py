@@ -95,7 +95,13 @@ def test_two_stages_count_their_steps_apart(bisection):
         assert 10 <= coarse <= 24
         # 0.4 ps widened by 0.55 ps each side is 1.5 ps, four halvings to 0.1 ps
         assert fine == 4
-        assert bisection.steps[key][0, 0] == coarse + fine
+        # a hold table's only point is its state point, searched in both states
+        held_coarse, held_fine = details["held_coarse_steps"][0, 0], details["held_steps"][0, 0]
+        if key[2] == "hold_rising":
+            assert 10 <= held_coarse <= 24 and held_fine == 4
+        else:
+            assert held_coarse == held_fine == 0
+        assert bisection.steps[key][0, 0] == coarse + fine + held_coarse + held_fine
 
 
 def test_bracket_on_one_side_without_doubling_is_an_error(cases):

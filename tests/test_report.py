@@ -229,7 +229,10 @@ CONSTRAINT = {
     "proof": {"divisor": 100, "step_point": "hold_rising.fall.2.2", "history_point": "hold_rising.fall.0.0",
               "step_attempts": [{"divisor": 50, "passing": 1, "failing": 1},
                                 {"divisor": 100, "passing": 1, "failing": 0}],
-              "history": {"passing": 1, "failing": 0}, "cpu_s": 231.4},
+              "history": {"passing": 1, "failing": 0}, "cpu_s": 231.4,
+              "state": {"point": "hold_rising.fall.2.2", "both_ways": False,
+                        "opposite": {"value_ps": -466.0, "criterion": "Q within 10% of the kept rail at the end"},
+                        "held": {"value_ps": -532.5, "criterion": "Q within 10% of the kept rail throughout"}}},
     "job": "constraints0",
 }
 

@@ -11,7 +11,7 @@ import os
 from pathlib import Path
 
 from vilscale.char.arcs import ABSOLUTE_TOLERANCE, MISS_SHARE, RELATIVE_TOLERANCE, Interval, describe_interval
-from vilscale.char.constraints import GAP_DELAYS, HISTORY_SHIFT, PROOF_SHIFT, VERDICT_NAMES
+from vilscale.char.constraints import GAP_DELAYS, HISTORY_SHIFT, PROOF_SHIFT, STATES, VERDICT_NAMES
 
 # every CPU figure of the report JSON is rounded to 0.1 s, so each is off by at most this much
 ROUNDING = 0.05
@@ -48,6 +48,7 @@ KINDS = {
              and all(character in "0123456789abcdef" for character in value), "a hex content hash"),
     "axis": (lambda value: value in ("slew", "load"), "slew or load"),
     "verdict": (lambda value: is_number(value) and value in VERDICT_NAMES, "a verdict"),
+    "flag": (lambda value: isinstance(value, bool), "true or false"),
 }
 
 
@@ -238,13 +239,27 @@ def arc_rows(cell, entry):
 # constraints
 
 def verdicts(pair):
-    return f"{VERDICT_NAMES[pair.get('passing', 'verdict')]}, {VERDICT_NAMES[pair.get('failing', 'verdict')]}"
+    text = f"{VERDICT_NAMES[pair.get('passing', 'verdict')]}, {VERDICT_NAMES[pair.get('failing', 'verdict')]}"
+    if pair.has("held"):
+        text += f" and Q held {verdicts(pair.part('held'))}"
+    return text
+
+
+def state_row(cell, name, proof):
+    """A hold table's two prior states at its state point, with the criterion each was judged by."""
+    state = proof.part("state")
+    values = []
+    for prior in STATES:
+        part = state.part(prior)
+        values.append(f"{part.get('value_ps', 'number'):.3f} | {part.get('criterion', 'text')}")
+    both = state.get("both_ways", "flag")
+    return f"| {cell} | {name} | {state.get('point', 'text')} | {' | '.join(values)} | {'yes' if both else 'no'} |"
 
 
 def constraint_rows(cell, entry):
-    """One row per constraint table, and the tables' CPU added up by the job that ran them."""
+    """One row per constraint table and one per hold table's state proof, and the tables' CPU by job."""
     tables = entry.part("constraint_tables")
-    rows, by_job = [], {}
+    rows, states, by_job = [], [], {}
     for name in tables.keys():
         table = tables.part(name)
         size = table.get("size", "size")
@@ -266,7 +281,9 @@ def constraint_rows(cell, entry):
             f"{proof.get('history_point', 'text')} ({history}) | {span(table.get('clock_to_q_ps', 'span'))} | "
             f"{span(table.get('gap_ps', 'span'))} | {span(table.get('window_ps', 'span'))} | "
             f"{min(steps)} to {max(steps)} | {table.get('transients', 'count')} | {seconds(cpu)} |")
-    return rows, by_job
+        if name.split("/")[1:2] == ["hold_rising"]:
+            states.append(state_row(cell, name, proof))
+    return rows, states, by_job
 
 
 # cost of each job
@@ -346,7 +363,7 @@ def library_lines(library):
         "",
     ] + hash_lines(library, cells.keys())
 
-    arc_lines, constrained, opened, job_rows, sums = [], [], [], [], []
+    arc_lines, constrained, held, opened, job_rows, sums = [], [], [], [], [], []
     for cell in cells.keys():
         entry = cells.part(cell)
         arcs, constraint_cpu = {}, {}
@@ -355,8 +372,9 @@ def library_lines(library):
             arc_lines += rows
             opened += open_lines
             if any(name.startswith("constraints") for name in entry.part("jobs").keys()):
-                rows, constraint_cpu = constraint_rows(cell, entry)
+                rows, states, constraint_cpu = constraint_rows(cell, entry)
                 constrained += rows
+                held += states
         rows, sentence = cost_lines(cell, entry, arcs, constraint_cpu)
         job_rows += rows
         sums.append(sentence)
@@ -394,6 +412,19 @@ def library_lines(library):
             f"step at the point named, and the history proof runs them with the preparation "
             f"{HISTORY_SHIFT * 1e9:g} ns earlier; pass and fail is the proof. The gap between preparation edges "
             f"is {GAP_DELAYS} clock-to-Q delays. A table's CPU counts the ngspice runs of that table alone.",
+            "",
+        ]
+    if held:
+        lines += [
+            "| cell | hold table | state point | Q opposite before the edge (ps) | criterion | "
+            "Q already at its value (ps) | criterion | run both ways |",
+            "|---|---|---|---|---|---|---|---|",
+        ] + held + [
+            "",
+            "Each hold table is searched at its state point with Q prepared opposite to the value it must keep "
+            "and with Q already there. Where the second needs the longer hold, every point of the table is "
+            "searched both ways, the larger hold is written, and the step and history proofs hold for both "
+            "states (\"and Q held\" above).",
             "",
         ]
     lines += [

@@ -545,7 +545,8 @@ def table_points(kind, edge, related_index, constrained_index):
             for column, constrained in enumerate(constrained_index)]
 
 
-DETAILS = ("clock_to_q", "q_edge", "gap", "window", "step", "steps", "coarse_steps", "simulations", "scout_doublings")
+DETAILS = ("clock_to_q", "q_edge", "gap", "window", "step", "steps", "coarse_steps", "simulations", "scout_doublings",
+           "held_steps", "held_coarse_steps")
 
 
 def characterise_constraints(cell, corner, thresholds, netlist, related_index, constrained_index, folder,
