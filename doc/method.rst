@@ -203,6 +203,61 @@ sweep by more than 2 ps: hold with D falling at (1.5, 1.5) ns, hold with D
 rising at (0.01, 0.01) ns and setup with D falling at (1.5, 1.5) ns. Run
 20261220-second-sim gives the figures.
 
+Prior state of Q in hold
+------------------------
+
+Hold depends on the state Q is in before the clock edge under test, so every
+hold table is searched in two prior states at one point. In the opposite
+state the preparation leaves Q at the other rail from the value it must keep
+(D's value before its edge), and a correct capture makes an edge on Q. This is
+the state that every point is searched in, and the one described above. In
+the held state the preparation captures D's old value, so Q is already at the
+value it must keep and a correct capture makes no edge. There is no
+clock-to-Q delay to push out, so the held state has its own criterion:
+
+.. list-table::
+   :header-rows: 1
+
+   * - prior state of Q
+     - a transient passes when
+   * - opposite
+     - Q is within 10 percent of the kept rail at the end of the window
+   * - held
+     - Q is within 10 percent of the kept rail at every time point from the
+       start of the clock ramp under test to the end of the window
+
+A glitch on Q that recovers before the end of the window therefore fails the
+held state. In both states Q must also be within 10 percent of its prepared
+rail when the clock ramp starts. The held search takes its point's gap, window
+and step from the opposite state's scout, because its own transients have no
+Q edge to measure. It starts from its own result at the neighbouring point
+where there is one, and otherwise from the point's own first bracket.
+
+The state point is the step proof's point, where the ramps are slowest. The
+held state is searched there after the opposite one. If it needs the longer
+hold (its passing skew is larger), the table is simulated again at the same
+divisor with both states at every point, and each point takes the larger of
+its two values. Equal values leave the table in the opposite state alone. In
+a table run both ways, the step and history proofs are run for both states at
+their points and must hold for both, because either value can be written. A
+failed step proof in the held state halves the step just as in the opposite
+state. If the state point gives no value in one of the states, the table's
+prior state is unproven and every point of the table is an error.
+
+In run 20261221-hold-state (hd dfrtp_1 at tt_025C_1v80) neither hold table
+was run both ways. At the state point (1.5, 1.5) ns the held state needed
+-125.1 ps against -118.5 ps in the opposite state with D rising, and -458.8 ps
+against -393.8 ps with D falling.
+
+The run report has a row per hold table with the state point, the hold in
+each state there, the criterion each state was judged by and whether the table
+was run both ways. The JSON report holds the same figures as ``state`` in the
+table's proof, with the values in ps.
+
+Setup is searched in the opposite state alone. Removal, once it is
+characterised, needs one prior state only, because the reset holds Q at its
+cleared value up to the edge under test.
+
 Not characterised in this release
 ---------------------------------
 

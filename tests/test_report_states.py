@@ -8,11 +8,17 @@ from vilscale.report import ReportError, render
 HOLD = "D/hold_rising/fall"
 
 
-def test_hold_tables_give_both_prior_states_at_the_state_point():
-    text = render("run", fields(flop_library()), [], None, 2)
+def test_hold_tables_give_both_prior_states_at_the_state_point_and_setup_tables_none():
+    changed = flop_library()
+    entry = changed["cells"][INV]
+    setup = entry["constraint_tables"].pop("D/hold_rising/rise")
+    del setup["proof"]["state"]
+    entry["constraint_tables"]["D/setup_rising/rise"] = setup
+    text = render("run", fields(changed), [], None, 2)
     assert (f"| {INV} | {HOLD} | hold_rising.fall.2.2 | -466.000 | Q within 10% of the kept rail at the end | "
             "-532.500 | Q within 10% of the kept rail throughout | no |") in text
-    assert f"| {INV} | D/hold_rising/rise | hold_rising.fall.2.2 |" in text
+    assert f"| {INV} | D/setup_rising/rise | 3 x 3 |" in text
+    assert f"| {INV} | D/setup_rising/rise | hold_" not in text
 
 
 @pytest.mark.parametrize("values", [(-532.5, -466.0), (-466.0, -532.5)])
@@ -35,17 +41,6 @@ def test_proof_verdicts_of_a_table_run_both_ways_give_the_held_state():
     text = render("run", fields(flop_library(proof=proof)), [], None, 2)
     assert "hold_rising.fall.2.2 (50: pass, fail, 50: pass, fail and Q held pass, fail)" in text
     assert "hold_rising.fall.0.0 (pass, fail and Q held pass, fail)" in text
-
-
-def test_setup_table_needs_no_state_proof():
-    changed = flop_library()
-    entry = changed["cells"][INV]
-    table = entry["constraint_tables"].pop("D/hold_rising/rise")
-    del table["proof"]["state"]
-    entry["constraint_tables"]["D/setup_rising/rise"] = table
-    text = render("run", fields(changed), [], None, 2)
-    assert f"| {INV} | D/setup_rising/rise | 3 x 3 |" in text
-    assert f"| {INV} | D/setup_rising/rise | hold_" not in text
 
 
 @pytest.mark.parametrize("path", [
