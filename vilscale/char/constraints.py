@@ -482,7 +482,7 @@ def prove_table(simulate, points, limits):
     record = {"divisor": divisor, "step_point": step_point.name, "step_attempts": attempts,
               "history_point": history_point.name}
     if probe is not None:
-        record["state"] = state_record(results, probe, both, points)
+        record["state"] = state_record(results, probe, both)
     if both:
         for point, result in results.items():
             if result.message:
@@ -503,7 +503,7 @@ def prove_table(simulate, points, limits):
     return results, divisor, record
 
 
-def state_record(results, probe, both, points):
+def state_record(results, probe, both):
     """Both states' values at the state point, with the criterion of each.
 
     A state point without both values leaves the table's prior state
