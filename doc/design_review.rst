@@ -365,3 +365,99 @@ taking their step from a scout, which they don't run. The document was
 corrected.
 The side-by-side cost and the identity of the grid and values are in run
 20261221-cost-side.
+
+Findings from the measurement after the third landing
+-----------------------------------------------------
+
+The third landing was measured by an independent skew sweep at six constraint
+points the project had not compared, by a side-by-side timing of the merge in
+OpenSTA, by hostile Liberty cases and by a newcomer's read. The findings
+below come from the section of the same name in the document Design review
+of the first plan, which is kept outside this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R23
+     - Hold depends on Q's state before the edge (at hd dfrtp_1 hold D fall,
+       0.5 and 1.5 ns, Q prepared opposite to D's old value against Q
+       already at that value), and the method searched the first state only.
+     - medium
+     - At the state point of every hold table the held state is searched
+       too, and where it needs the longer hold the whole table is searched
+       both ways and the larger value is written.
+     - Built: ``tests/test_hold_state.py`` (the states swapped in a stand-in
+       fail the proof and run the table both ways, the larger hold written
+       at every point in both orders, equal values and 0.01 ps either side,
+       and on the real deck a stand-in flop whose internal delays are
+       swapped). Run 20261221-hold-state gives both values at the state
+       point of each hold table (-118.5 against -125.1 ps with D rising,
+       -393.8 against -458.8 ps with D falling, neither table run both
+       ways), and every CI run report gives them again.
+   * - R24
+     - The hd and hdll libraries that ``vilscale char`` writes were never
+       read by OpenSTA or Yosys in CI, only their merge, so a fault in the
+       hdll header conventions that the merge's conversion hides would pass.
+     - medium
+     - ``signoff run`` reads every written library, and examples/ is held
+       to the CI build by ``[[rebuilt]]``.
+     - Built: signoff/sample_hd.toml and signoff/sample_hdll.toml judge the
+       two libraries as char wrote them in every CI run, each with a
+       ``[[rebuilt]]`` entry for its example, and signoff/sample.toml holds
+       the merge and twins.csv to theirs. The run is named in the header
+       comment only, because ``[[rebuilt]]`` compares every attribute. The
+       run report gives the verdict of each configuration.
+   * - R25
+     - The second simulation imported the method's cell descriptions, port
+       reader, renderer and runner, so a wrong pin order or stimulus
+       polarity in a cell description would be in both and agree.
+     - medium
+     - The second simulation keeps its own stimulus table and says what it
+       still shares.
+     - Built: ``tests/test_second_simulation.py``
+       (``test_method_description_with_a_swapped_pin_leaves_the_stimulus_alone``,
+       ``test_netlist_ports_in_another_order_are_an_error``,
+       ``test_only_the_runner_of_the_method_is_imported``). Run
+       20261221-second-sim gives the compared points and what is still
+       shared: the extracted netlist, the device models, ngspice, the
+       runner, the slew thresholds, the load on Q and the pass rule.
+
+Review of the plan revised after the third landing
+--------------------------------------------------
+
+The plan was revised after the third landing, and a review worked cases
+through it by calculation. The finding below comes from the section of the
+same name in the document Design review of the first plan. Its other
+findings (R26, R28 to R30) belong to the dies, sweep, basis and scale steps
+and are recorded with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R27
+     - In the prior state where Q already holds the value it must keep, a
+       correct capture makes no edge, so push-out can't judge it, and a
+       glitch that recovers passes a test at the end of the window. Removal
+       has only one prior state.
+     - medium
+     - That state fails on a glitch past 10 percent of the rail anywhere in
+       the window, and the report names the criterion of each state. Removal
+       is exempt. The held-out truth bisects hold in both states.
+     - Built for hold: ``tests/test_hold_state.py``
+       (``test_glitch_that_recovers_fails_the_hold_past_a_tenth_of_the_rail``,
+       11 percent of the rail fails and 9 percent passes on the real deck),
+       and the run report's criterion columns. Removal is not characterised
+       yet (``vilscale:arc:sky130_fd_sc_hd__dfrtp_1/removal_rising``), and
+       the held-out truth stands in ``vilscale:study:holdout``.
