@@ -193,16 +193,20 @@ because ngspice stops with "timestep too small" where a source's breakpoint
 falls within rounding of a multiple of the step.
 
 A second simulation (vilscale/check/second.py, decks/second_constraint.sp)
-shares none of this: its own stimulus, a preparation that ends 5 ns before the
-clock ramp under test, plain skew sweeps at 100, 10 and then 1 ps, and a
-maximum time step of 1 ps. A test checks at one point (hold with D rising at
-0.01 ns) that its boundary does not move by more than 1 ps when the maximum
-step halves. The tests require the bisection to lie within 1 ps of the
-middle of the sweep's last pass and first fail at three points of hd dfrtp_1,
-the ones where the library of run 20261220-sample missed an outside skew
-sweep by more than 2 ps: hold with D falling at (1.5, 1.5) ns, hold with D
-rising at (0.01, 0.01) ns and setup with D falling at (1.5, 1.5) ns. Run
-20261220-second-sim gives the figures.
+checks the bisection with a method of its own. It has its own stimulus table
+(the port order of hd dfrtp_1 and the idle and active level of each pin,
+checked against the netlist's port order), its own deck and renderer, a
+preparation that ends 5 ns before the clock ramp under test, plain skew
+sweeps at 100, 10 and then 1 ps, and a maximum time step of 1 ps. It still
+shares the extracted netlist, the device models (the kit's full section
+there, the cut-down copy here), ngspice, the runner, the slew thresholds, the
+load on Q and the pass rule (Q within 10 percent of its rail at the end of
+the window). A test checks at one point (hold with D rising at 0.01 ns) that
+its boundary does not move by more than 1 ps when the maximum step halves.
+The tests require the bisection to lie within 1 ps of the middle of the
+sweep's last pass and first fail at three points of hd dfrtp_1: hold with D
+falling at (1.5, 1.5) ns, hold with D rising at (0.01, 0.01) ns and setup
+with D falling at (1.5, 1.5) ns. Run 20261221-second-sim gives the figures.
 
 Prior state of Q in hold
 ------------------------

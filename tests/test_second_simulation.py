@@ -16,7 +16,7 @@ CELL = "sky130_fd_sc_hd__dfrtp_1"
 CORNER = Corner.parse("tt_025C_1v80")
 PORTS = "CLK D RESET_B VGND VNB VPB VPWR Q"
 
-# points where the sample library and an outside sweep differ by more than 2 ps
+# three points of hd dfrtp_1 compared with the bisection
 POINTS = [
     ("hold_rising", "fall", 1.5e-9, 1.5e-9),
     ("hold_rising", "rise", 0.01e-9, 0.01e-9),
