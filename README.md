@@ -20,7 +20,7 @@ Both make a Python 3.11 virtual environment in build/venv and install the packag
 | OpenSTA (`sta`) and Yosys | read our libraries inside `signoff run` |
 | Python 3.11 with numpy and scipy | the package; pytest for the tests |
 
-`signoff run signoff/sample.toml` judges the merged sample library: logic, Liberty, arcs against fresh ngspice runs, and the median against the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+`signoff run` judges every library the sample writes: signoff/sample.toml the merge, with the planted faults, and signoff/sample_hd.toml and signoff/sample_hdll.toml the hd and hdll libraries as `vilscale char` wrote them. Each run checks logic, Liberty (OpenSTA and Yosys read it), arcs against fresh ngspice runs and the median against the kit's own tables, and its `[[rebuilt]]` entries hold the libraries in examples/ to the ones just built, within 1% or 0.5 ps. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -48,7 +48,7 @@ Every cell is simulated on the netlist that `signoff extract` writes from the ki
 |---|---|
 | delay, transition | straight input ramps on the kit's index values, 7 x 7 to start, refined by axis midpoints, each tested first by a trial run and run in full where it comes near the bound; a step of a fiftieth of the fastest edge, proven at one point per table against half of it |
 | input capacitance | charge over swing during a full-swing ramp, rise and fall apart |
-| setup, hold | bisection on signed skew inside the deck's control script, pass-fail criterion; a step of a fiftieth of the fastest edge, Q's included, and a preparation three clock-to-Q delays before the edge under test, both proven at one point per table |
+| setup, hold | bisection on signed skew inside the deck's control script, pass-fail criterion; a step of a fiftieth of the fastest edge, Q's included, and a preparation three clock-to-Q delays before the edge under test, both proven at one point per table; hold searched at that point with Q already at the value it must keep too, and the whole table in both prior states of Q where that one needs the longer hold |
 
 The delay and transition step does not yet meet its rule at every point. The delay deck reruns a full run once at a finer step when its output edges turn out faster than the edge its step was set from, and it does not check the rerun's edges again, so the last rerun can leave the step slightly above a fiftieth of that run's own fastest edge. Over the kit's grids of the three sample arcs the step ended at most 0.63% above that (hd dfrtp_1 CLK to Q at 1.5 ns and 1.327 fF, run 20261221-arc-rerun-step), and the row `vilscale:method:arc-rerun-step` of `signoff/pending` stands for it.
 
@@ -65,11 +65,11 @@ On 2 cores, `.ci/run` took 1736 s in run 20261221-liberty. Its stages took 20 s 
 | vilscale/liberty | reader, tree, writer, units and quantities, kit header and grids, table lookup, edit, subset, merge and twins |
 | vilscale/char | cells, arcs, capacitance, constraints, library assembly, the char flow |
 | vilscale/spice | the model copy, deck rendering, ngspice runs, measurement parsing |
-| vilscale/check | the second simulation of setup and hold, a skew sweep with its own stimulus table, deck and renderer, which shares only the extracted netlist, the device models, ngspice, the runner, the slew thresholds, the load and the pass rule (Q within 10% of its rail) with the bisection; the comparison of two libraries' values |
+| vilscale/check | the second simulation of setup and hold, a skew sweep with its own stimulus table, deck and renderer, which shares only the extracted netlist, the device models, ngspice, the runner, the slew thresholds, the load and the pass rule (Q within 10% of its rail) with the bisection; the comparison of two runs' libraries digit for digit, which `[[rebuilt]]` does not do |
 | decks | SPICE deck templates, shipped in the package as `vilscale.decks` |
-| signoff | the sample configuration and the pending list |
+| signoff | the sample configurations (the merge, hd and hdll) and the pending list |
 | scripts | stage timing, the merge of the sample, and the rebuild of one cell that the time-unit fault uses |
-| studies | probes whose figures the design review quotes |
+| studies | probes and measurements whose figures the documents quote, each with its run report in runs/ |
 | tests, tests/cases | short tests and their own inputs |
 | doc | Liberty core, method, budgets, design review |
 | runs | short reports of the runs that documents quote |
