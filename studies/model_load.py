@@ -22,7 +22,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from vilscale.check.bench import BenchError, figures, median, pair_ratios, timed_run
+from vilscale.check.bench import BenchError, cpu_list, figures, median, pair_ratios, positive, timed_run
 from vilscale.spice.measure import MeasurementError, parse_measurements
 from vilscale.spice.models import ModelError, check_netlist, content_hash
 from vilscale.spice.run import ERROR_LINE, SPICEINIT
@@ -111,25 +111,6 @@ def same_output(voltages):
         listed = ", ".join(f"{name} {voltage!r} V" for name, voltage in sorted(voltages.items()))
         raise BenchError(f"the loads disagree on the output voltage: {listed}")
     return distinct[0]
-
-
-def cpu_list(text):
-    cpus = set()
-    for part in text.split(","):
-        first, _, last = part.partition("-")
-        try:
-            cpus.update(range(int(first), int(last or first) + 1))
-        except ValueError:
-            raise argparse.ArgumentTypeError(f"not a list of CPUs: {text}") from None
-    if not cpus:
-        raise argparse.ArgumentTypeError(f"not a list of CPUs: {text}")
-    return cpus
-
-
-def positive(text):
-    if not text.isdigit() or int(text) < 1:
-        raise argparse.ArgumentTypeError(f"not a positive count: {text}")
-    return int(text)
 
 
 def arguments(argv):

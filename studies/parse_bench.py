@@ -19,8 +19,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from vilscale.check.bench import (GNU_TIME, TASKSET, BenchError, compare, counted_files, over, pending_row,
-                                  shown, single_line, timed_run, verdict, worst)
+from vilscale.check.bench import (GNU_TIME, TASKSET, BenchError, compare, counted_files, cpu_list, over,
+                                  pending_row, positive, shown, single_line, timed_run, verdict, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -32,25 +32,6 @@ LIMIT = 2.0
 DEFAULT_PIN = "2,3"
 OURS = "import sys; from vilscale.liberty import parse_file; parse_file(sys.argv[1])"
 RUN_NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
-
-
-def cpu_list(text):
-    cpus = set()
-    for part in text.split(","):
-        first, _, last = part.partition("-")
-        try:
-            cpus.update(range(int(first), int(last or first) + 1))
-        except ValueError:
-            raise argparse.ArgumentTypeError(f"not a list of CPUs: {text}") from None
-    if not cpus:
-        raise argparse.ArgumentTypeError(f"not a list of CPUs: {text}")
-    return cpus
-
-
-def positive(text):
-    if not text.isdigit() or int(text) < 1:
-        raise argparse.ArgumentTypeError(f"not a positive count: {text}")
-    return int(text)
 
 
 def run_name(text):

@@ -8,6 +8,7 @@ ratios taken pair by pair, so that a drift of the machine's speed during the
 benchmark hits both sides alike.
 """
 
+import argparse
 import math
 import re
 import statistics
@@ -262,3 +263,22 @@ def single_line(text):
     if "\n" in joined or "\r" in joined:
         raise BenchError("the text keeps a line end that is not LF or CRLF")
     return joined + "\n"
+
+
+def cpu_list(text):
+    cpus = set()
+    for part in text.split(","):
+        first, _, last = part.partition("-")
+        try:
+            cpus.update(range(int(first), int(last or first) + 1))
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"not a list of CPUs: {text}") from None
+    if not cpus:
+        raise argparse.ArgumentTypeError(f"not a list of CPUs: {text}")
+    return cpus
+
+
+def positive(text):
+    if not text.isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"not a positive count: {text}")
+    return int(text)
