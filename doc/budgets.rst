@@ -172,13 +172,20 @@ loads the kit's section on purpose, so it pays the full cost.
 Reading Liberty
 ---------------
 
-Run 20261221-parse-bench (made by studies/parse_bench.py on commit c104288)
-timed our reader and OpenSTA's ``read_liberty`` on the hd typical library as
-whole processes in turn on the same two pinned cores, nine counted pairs.
-The medians were 0.72 s for our reader and 0.66 s for OpenSTA, a ratio of
-1.09 against the goal of at most 2, and the peak memory was 59 MiB against
-49 MiB. Importing ``vilscale.liberty`` no longer loads numpy, which the reader
-needs only when a table's values are asked for.
+Run 20261221-parse-bench-all (made by studies/parse_bench.py on commit
+82fc85b) timed our reader and OpenSTA's ``read_liberty`` on each of the 21
+kit Liberty files the round trip reads, as whole processes, nine counted
+pairs a file after one warm-up pair, both pinned to CPUs 6 and 7 of a machine
+whose load average stood near 8. The median time of our reader was 1.00 to
+1.46 times OpenSTA's, the greatest on sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib,
+so every file meets the rule of at most 2. Peak memory was 1.25 to 1.39 times
+OpenSTA's on 19 files and 4.92 and 4.73 times on the two ``ccsnoise`` files
+(244.2 and 233.9 MiB against 49.6 and 49.5 MiB), which stand in signoff/pending. The same
+file written on one line (54 MB), outside the rule, took 1.32 times
+OpenSTA's time and 5.15 times its memory. Importing ``vilscale.liberty``
+loads no numpy, which the reader needs only when a table's values are asked
+for. The earlier run 20261221-parse-bench timed the hd typical library
+alone.
 
 The cost repair
 ---------------
