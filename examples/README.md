@@ -1,6 +1,6 @@
 # Sample libraries
 
-The libraries and reports here were written in run 20261221-liberty, the CI flow (`bash .ci/run`) on a fresh clone of commit 8ee5843, pinned to 2 cores. They are copied here unchanged so that the format can be read without running the flow. The run's report is runs/20261221-liberty.md.
+The libraries and reports here were written in run 20261221-repair, the CI flow (`bash .ci/run`) on a fresh clone of commit eb25425, pinned to 2 cores. They are copied here unchanged so that the format can be read without running the flow. The run's report is runs/20261221-repair.md.
 
 | file | written by |
 |---|---|
@@ -13,4 +13,4 @@ The flow never reads these files, but the tests do. `tests/test_liberty_kits.py`
 
 Our own comparison, vilscale/check/same.py with studies/same_values.py, does what `[[rebuilt]]` does not. It compares two runs' libraries digit for digit, outside comments, and is used to show that a change meant to keep every value (a refactoring, a cost repair) kept them. CI runs only its own tests, on small cases of ours.
 
-Apart from comments and the run name, the hd library holds the same values as that of run 20261221-cost, the sample before hdll inv_8 joined it. Run 20261221-example-values compared the two with studies/same_values.py. The hdll and merged libraries have no earlier run to compare with.
+Apart from comments and the run name, the three libraries hold the same values as those of run 20261221-liberty (run 20261221-repair-values, with studies/same_values.py). The header no longer carries the `vilscale_run` attribute, and the hold tables are unchanged because the prior-state proof of run 20261221-repair searched neither hold table both ways.
