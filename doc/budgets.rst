@@ -10,36 +10,43 @@ fresh clone with an empty HOME, pinned with ``taskset`` to 2 cores of an
 CI stages
 ---------
 
-Run 20261221-liberty ran commit 8ee5843.
+Run 20261221-repair ran commit eb25425.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - wall time (s), run 20261221-liberty
+     - wall time (s), run 20261221-repair
    * - virtual environment and package
-     - 20
+     - 23
    * - pytest
-     - 672
+     - 918
    * - extraction of the three netlists
-     - 2
+     - 3
    * - the cut-down model copy
-     - 1
-   * - characterisation of hd inv_8, hd dfrtp_1 and hdll inv_8
-     - 822
-   * - merge of the hd and hdll libraries
      - 0
+   * - characterisation of hd inv_8, hd dfrtp_1 and hdll inv_8
+     - 974
+   * - merge of the hd and hdll libraries
+     - 1
    * - ``signoff run signoff/sample.toml`` with its two planted faults
-     - 218
+     - 219
+   * - ``signoff run signoff/sample_hd.toml``
+     - 5
+   * - ``signoff run signoff/sample_hdll.toml``
+     - 4
    * - sum of the stages
-     - 1735
+     - 2147
    * - CI total
-     - 1736
+     - 2147
 
-The stages are timed in whole seconds, and the CI total is 1 s more than
-their sum. The time-unit fault's build characterises hd inv_8 again inside
-``signoff run``, so the sign-off stage holds a second characterisation of
-that cell.
+The stages are timed in whole seconds. The time-unit fault's build
+characterises hd inv_8 again inside ``signoff run``, so the sign-off stage of
+the merge holds a second characterisation of that cell. The earlier run
+20261221-liberty took 1736 s, with 672 s of pytest and 822 s of
+characterisation. The tests grew by the hostile Liberty cases, the condition
+checks, the command inputs and the prior-state tests, and the constraint job
+by one more search a hold table.
 
 Characterisation jobs
 ---------------------
@@ -51,41 +58,42 @@ The CPU and wall time of every job come from the run's report.
 
    * - cell
      - job
-     - CPU (s), run 20261221-liberty
-     - wall (s), run 20261221-liberty
+     - CPU (s), run 20261221-repair
+     - wall (s), run 20261221-repair
    * - hd inv_8
      - delay and transition, step proof and 11 x 15 after three rounds per axis
-     - 170.6
-     - 602.1
+     - 224.6
+     - 775.5
    * - hd inv_8
      - input capacitance
-     - 0.4
-     - 0.4
+     - 0.3
+     - 0.3
    * - hd dfrtp_1
      - CLK to Q, step proof and 7 x 7, no midpoint kept
-     - 231.8
-     - 232.1
+     - 241.6
+     - 241.9
    * - hd dfrtp_1
-     - setup and hold, four 3 x 3 tables, two ngspice processes at a time
-     - 910.6
-     - 480.2
+     - setup and hold, four 3 x 3 tables and the prior-state search of both
+       hold tables, two ngspice processes at a time
+     - 1161.2
+     - 613.6
    * - hd dfrtp_1
      - input capacitance
-     - 1.4
-     - 1.4
+     - 0.7
+     - 0.7
    * - hdll inv_8
      - delay and transition, step proof and 11 x 13 after two slew and three load rounds
-     - 216.8
-     - 217.9
+     - 194.9
+     - 195.5
    * - hdll inv_8
      - input capacitance
-     - 0.5
-     - 0.5
+     - 0.3
+     - 0.3
 
 ``--jobs 2`` bounds the ngspice processes at two, the constraint job's two
 included. The cells of both kit libraries share one pool, and the pool starts
 the constraint job first, so the delay jobs wait for free slots and their wall
-times are long. The largest peak memory of a job was 57.8 MB.
+times are long. The largest peak memory of a job was 59.1 MB.
 
 Setup and hold
 --------------
@@ -99,35 +107,37 @@ stage runs at the point's own step. Each table:
    :header-rows: 1
 
    * - table
-     - step (ps), run 20261221-liberty
-     - transients, run 20261221-liberty
-     - CPU (s), run 20261221-liberty
+     - step (ps), run 20261221-repair
+     - transients, run 20261221-repair
+     - CPU (s), run 20261221-repair
    * - setup, D rise
-     - 0.33 to 3.97
+     - 0.3333 to 3.972
      - 188
-     - 203.7
+     - 272.0
    * - setup, D fall
-     - 0.33 to 2.33
+     - 0.3333 to 2.327
      - 189
-     - 226.3
+     - 292.6
    * - hold, D rise
-     - 0.33 to 2.33
-     - 189
-     - 251.9
+     - 0.3333 to 2.326
+     - 212
+     - 300.1
    * - hold, D fall
-     - 0.33 to 3.97
-     - 188
-     - 228.8
+     - 0.3333 to 3.972
+     - 211
+     - 296.4
 
 Each table's count holds one scout transient a point, the two stages, and
 the four proof transients (two at half the step, two with the preparation
-2 ns earlier). Every table's step was proven at the first divisor (50), so no
-table was simulated again.
+2 ns earlier). A hold table also holds the search at its state point with Q
+already at the value it must keep. Every table's step was proven at the
+first divisor (50), and neither hold table had to be searched both ways, so
+no table was simulated again.
 
 Tests
 -----
 
-pytest took 672 s in run 20261221-liberty. The long tests are those that run
+pytest took 918 s in run 20261221-repair. The long tests are those that run
 ngspice, most of them on hd dfrtp_1: the comparison of the bisection with the second
 simulation at three points (three sweeps at a 1 ps maximum step and three
 bisections, three processes at a time, each sweep loading the kit's full model

@@ -56,7 +56,7 @@ Leakage and internal power are not characterised in this release. The flip-flops
 
 ## Measured time
 
-On 2 cores, `.ci/run` took 1736 s in run 20261221-liberty. Its stages took 20 s to make the virtual environment, 672 s for the tests, 822 s for characterisation, 218 s for `signoff run` with its two planted faults, 3 s for the extraction and the model copy together and under a second for the merge. They add up to 1735 s, 1 s less than the total, because each stage is timed in whole seconds and the total is timed apart. The figures per stage and per job are in Budgets, with the side-by-side measurements of the cost repair, of the model copy and of the Liberty reader against OpenSTA. The run's report is runs/20261221-liberty.md, and the libraries it wrote are in examples/.
+On 2 cores, `.ci/run` took 2147 s in run 20261221-repair. Its stages took 23 s to make the virtual environment, 918 s for the tests, 3 s for the extraction and under a second for the model copy, 974 s for characterisation, 1 s for the merge, 219 s for `signoff run signoff/sample.toml` with its two planted faults, and 5 s and 4 s for the hd and hdll configurations. They add up to the total. The figures per stage and per job are in Budgets, with the side-by-side measurements of the cost repair, of the model copy and of the Liberty reader against OpenSTA. The run's report is runs/20261221-repair.md, and the libraries it wrote are in examples/.
 
 ## Layout
 
