@@ -13,12 +13,11 @@ import argparse
 import datetime
 import math
 import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from vilscale.check.bench import BenchError
+from vilscale.check.bench import BenchError, commit
 from vilscale.char import flow
 from vilscale.char.arcs import STEP_DIVISOR, simulate_points
 from vilscale.char.cells import netlist_ports
@@ -67,15 +66,6 @@ def arguments(argv):
                         help="folder of the extracted netlists")
     parser.add_argument("--out", type=Path, default=ROOT / "runs", help="folder of the report (default runs)")
     return parser.parse_args(argv)
-
-
-def commit():
-    completed = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "HEAD"], capture_output=True, text=True)
-    if completed.returncode != 0:
-        raise BenchError(f"git rev-parse failed: {completed.stderr.strip()}")
-    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", "vilscale", "decks",
-                              "studies/arc_rerun_step.py"], capture_output=True, text=True).stdout.strip()
-    return completed.stdout.strip() + ("+changes" if changed else "")
 
 
 def run_cell(cell_name, options, folder):
@@ -164,7 +154,7 @@ def main(argv=None):
         raise BenchError(f"model copy not found: {options.models}")
     use_models(options.models)
     affinity = sorted(os.sched_getaffinity(0))
-    facts = {"date": datetime.datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z"), "commit": commit(),
+    facts = {"date": datetime.datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z"), "commit": commit(ROOT, "vilscale", "decks", "studies/arc_rerun_step.py"),
              "processors": os.cpu_count(),
              "pinning": (f"pinned to CPUs {','.join(map(str, affinity))}" if len(affinity) < os.cpu_count()
                          else "not pinned")}

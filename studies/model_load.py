@@ -22,7 +22,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from vilscale.check.bench import BenchError, cpu_list, figures, median, pair_ratios, positive, timed_run
+from vilscale.check.bench import (BenchError, commit, cpu_list, cpu_model, figures, load_average, median,
+                                  pair_ratios, positive, timed_run)
 from vilscale.spice.measure import MeasurementError, parse_measurements
 from vilscale.spice.models import ModelError, check_netlist, content_hash
 from vilscale.spice.run import ERROR_LINE, SPICEINIT
@@ -125,35 +126,12 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
-def git(*command):
-    completed = subprocess.run(["git", "-C", str(ROOT), *command], capture_output=True, text=True)
-    if completed.returncode != 0:
-        raise BenchError(f"git {' '.join(command)} failed: {completed.stderr.strip()}")
-    return completed.stdout.strip()
-
-
-def commit():
-    changed = git("status", "--porcelain", "--", "vilscale", "studies/model_load.py")
-    return git("rev-parse", "HEAD") + ("+changes" if changed else "")
-
-
-def cpu_model():
-    for line in Path("/proc/cpuinfo").read_text().splitlines():
-        if line.startswith("model name"):
-            return line.partition(":")[2].strip()
-    raise BenchError("no model name in /proc/cpuinfo")
-
-
 def ngspice_version(ngspice):
     completed = subprocess.run([ngspice, "-v"], capture_output=True, text=True)
     match = re.search(r"ngspice-\S+", completed.stdout)
     if completed.returncode != 0 or not match:
         raise BenchError(f"{ngspice} -v gave no version")
     return match.group(0)
-
-
-def load():
-    return " ".join(f"{value:.2f}" for value in os.getloadavg())
 
 
 def checked_inputs(options):
@@ -284,9 +262,9 @@ def main(argv=None):
         raise BenchError("ngspice is not on PATH")
     checked_inputs(options)
     os.environ["OMP_NUM_THREADS"] = "1"
-    facts = {"date": datetime.datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z"), "commit": commit(),
+    facts = {"date": datetime.datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z"), "commit": commit(ROOT, "vilscale", "studies/model_load.py"),
              "processors": os.cpu_count(), "model": cpu_model(), "ngspice": ngspice_version(ngspice),
-             "load_start": load()}
+             "load_start": load_average()}
 
     with tempfile.TemporaryDirectory(prefix="model_load.") as folder:
         folder = Path(folder)
@@ -299,7 +277,7 @@ def main(argv=None):
             (folder / side / ".spiceinit").write_text(SPICEINIT)
             commands[side] = [ngspice, "-b", "load.sp"]
         runs, voltages = measure(commands, options.runs, folder, options.pin)
-    facts["load_end"] = load()
+    facts["load_end"] = load_average()
     voltage = same_output(voltages)
     text = report(options, facts, commands, decks, runs, voltage)
 

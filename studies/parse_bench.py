@@ -14,13 +14,13 @@ import os
 import re
 import shlex
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from vilscale.check.bench import (GNU_TIME, TASKSET, BenchError, compare, counted_files, cpu_list, over,
-                                  pending_row, positive, shown, single_line, timed_run, verdict, worst)
+from vilscale.check.bench import (GNU_TIME, TASKSET, BenchError, commit, compare, counted_files, cpu_list, cpu_model,
+                                  load_average, over, pending_row, positive, shown, single_line, timed_run, verdict,
+                                  worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -55,29 +55,6 @@ def arguments(argv):
 
 
 # run facts
-
-def git(*command):
-    completed = subprocess.run(["git", "-C", str(ROOT), *command], capture_output=True, text=True)
-    if completed.returncode != 0:
-        raise BenchError(f"git {' '.join(command)} failed: {completed.stderr.strip()}")
-    return completed.stdout.strip()
-
-
-def commit():
-    changed = git("status", "--porcelain", "--", "vilscale")
-    return git("rev-parse", "HEAD") + ("+changes" if changed else "")
-
-
-def cpu_model():
-    for line in Path("/proc/cpuinfo").read_text().splitlines():
-        if line.startswith("model name"):
-            return line.partition(":")[2].strip()
-    raise BenchError("/proc/cpuinfo: no model name line")
-
-
-def load():
-    return " ".join(f"{value:.2f}" for value in os.getloadavg())
-
 
 def now():
     return datetime.datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z")
@@ -272,8 +249,8 @@ def main(argv=None):
         raise BenchError(f"{options.out}: the report folder is not writable")
     command = ["studies/parse_bench.py", "--run", options.run, "--pairs", str(options.pairs),
                "--pin", ",".join(map(str, sorted(options.pin))), *(["--single-line"] if options.single_line else [])]
-    facts = {"start": now(), "commit": commit(), "command": shlex.join(command), "processors": os.cpu_count(),
-             "model": cpu_model(), "load_start": load()}
+    facts = {"start": now(), "commit": commit(ROOT, "vilscale"), "command": shlex.join(command), "processors": os.cpu_count(),
+             "model": cpu_model(), "load_start": load_average()}
 
     kit, extra = {}, {}
     with tempfile.TemporaryDirectory(prefix="parse_bench.") as folder:
@@ -288,7 +265,7 @@ def main(argv=None):
             facts["single_line_bytes"] = flat.stat().st_size
             runs = measure(flat, options.pairs, folder, options.pin, sta)
             extra[f"{source.name} on one line"] = compare(source.name, runs["ours"], runs["OpenSTA"]), runs
-    facts["load_end"], facts["end"] = load(), now()
+    facts["load_end"], facts["end"] = load_average(), now()
 
     text, slow, row = report(options, facts, kit, extra, sta)
     path = options.out / f"{options.run}.md"

@@ -8,7 +8,6 @@ points side by side, and writes runs/RUN.md.
 """
 
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -17,8 +16,11 @@ from pathlib import Path
 from vilscale.char.cells import cell
 from vilscale.char.constraints import characterise_constraints
 from vilscale.char.corner import Corner, Thresholds
+from vilscale.check.bench import commit
 from vilscale.check.second import LOAD, SecondError, boundary
 from vilscale.spice.run import USAGE, reset_usage
+
+ROOT = Path(__file__).resolve().parents[1]
 
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
 NETLIST = Path("build/extracted") / f"{FLOP}.spice"
@@ -38,18 +40,6 @@ of vilscale.spice.run (deck and .spiceinit, one thread, the scan for error
 lines and the parser of printed figures), the 20 and 80 percent slew
 thresholds at a derate of 1, the load on Q and the pass rule of Q within 10%
 of its rail."""
-
-
-def git(*command):
-    completed = subprocess.run(["git", *command], capture_output=True, text=True)
-    if completed.returncode != 0:
-        raise SystemExit(f"git {' '.join(command)} failed: {completed.stderr.strip()}")
-    return completed.stdout.strip()
-
-
-def commit():
-    changed = git("status", "--porcelain", "--", "vilscale", "decks", "studies")
-    return git("rev-parse", "HEAD") + (" with local changes" if changed else "")
 
 
 def compare(point, folder):
@@ -74,7 +64,7 @@ def compare(point, folder):
 def main(run):
     folder = Path("build/runs") / run
     cores = ",".join(str(core) for core in sorted(os.sched_getaffinity(0)))
-    at = commit()
+    at = commit(ROOT, "vilscale", "decks", "studies")
     began = time.monotonic()
     with ProcessPoolExecutor(max_workers=3) as pool:
         rows = list(pool.map(compare, POINTS, [folder] * len(POINTS)))

@@ -330,3 +330,26 @@ def test_bench_leaves_the_reader_to_the_timed_process():
     completed = subprocess.run([sys.executable, "-c", code, str(SCRIPT)], capture_output=True, text=True)
     assert completed.returncode == 0, completed.stderr
     assert completed.stdout.strip() == "[]"
+
+
+def test_commit_names_the_checkout_and_marks_changes(tmp_path):
+    from vilscale.check.bench import commit
+    run = lambda *command: subprocess.run(["git", "-C", str(tmp_path), *command], check=True, capture_output=True)
+    run("init", "-q")
+    (tmp_path / "kept").mkdir()
+    (tmp_path / "kept" / "a.py").write_text("a = 1\n")
+    (tmp_path / "other.txt").write_text("x\n")
+    run("add", ".")
+    run("-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-q", "-m", "one")
+    head = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "HEAD"], capture_output=True,
+                          text=True).stdout.strip()
+    (tmp_path / "other.txt").write_text("y\n")
+    assert commit(tmp_path, "kept") == head
+    (tmp_path / "kept" / "a.py").write_text("a = 2\n")
+    assert commit(tmp_path, "kept") == head + "+changes"
+
+
+def test_commit_outside_a_checkout_fails(tmp_path):
+    from vilscale.check.bench import BenchError, commit
+    with pytest.raises(BenchError, match="git status"):
+        commit(tmp_path, "vilscale")

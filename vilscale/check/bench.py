@@ -10,6 +10,7 @@ benchmark hits both sides alike.
 
 import argparse
 import math
+import os
 import re
 import statistics
 import subprocess
@@ -282,3 +283,28 @@ def positive(text):
     if not text.isdigit() or int(text) < 1:
         raise argparse.ArgumentTypeError(f"not a positive count: {text}")
     return int(text)
+
+
+# run facts
+
+def commit(root, *paths):
+    """The commit checked out in root, marked "+changes" where any of paths differs from it."""
+    def git(*command):
+        completed = subprocess.run(["git", "-C", str(root), *command], capture_output=True, text=True)
+        if completed.returncode != 0:
+            raise BenchError(f"git {' '.join(command)} failed: {completed.stderr.strip()}")
+        return completed.stdout.strip()
+
+    changed = git("status", "--porcelain", "--", *paths)
+    return git("rev-parse", "HEAD") + ("+changes" if changed else "")
+
+
+def cpu_model():
+    for line in Path("/proc/cpuinfo").read_text().splitlines():
+        if line.startswith("model name"):
+            return line.partition(":")[2].strip()
+    raise BenchError("/proc/cpuinfo: no model name line")
+
+
+def load_average():
+    return " ".join(f"{value:.2f}" for value in os.getloadavg())
