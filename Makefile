@@ -17,7 +17,7 @@ STAGE := scripts/stage
 # one id a make run, so that scripts/stage starts build/stages.tsv afresh with each run
 export STAGE_RUN := $(shell echo "$$(date +%s%N)-$$PPID")
 
-.PHONY: setup netlists models sample-lib merge sample tests pending signoff-sample report check clean
+.PHONY: setup netlists models sample-lib merge sample tests pending signoff-sample report map check clean
 
 setup: $(BIN)/vilscale
 
@@ -52,6 +52,10 @@ report: setup
 	$(BIN)/vilscale report --run $(RUN) --library-report $(SAMPLE_REPORTS) \
 	  --stages build/stages.tsv --signoff build/signoff/sample/report.json build/signoff/sample_hd/report.json build/signoff/sample_hdll/report.json --out build/$(RUN).md
 	@cat build/$(RUN).md
+
+# designs/counter.v mapped onto the merged library by Yosys and timed in OpenSTA
+map: setup
+	$(STAGE) map $(BIN)/vilscale map $(LIBRARIES)/vilscale_merged__$(CORNER).lib --out build/map
 
 # the main job: the sample library and its sign-off
 sample: merge pending signoff-sample report

@@ -95,6 +95,28 @@ def command_report(arguments):
     print(f"wrote {out}")
 
 
+def command_map(arguments):
+    from vilscale.check.mapping import map_design
+    result = map_design(arguments.liberty, arguments.design, arguments.top, arguments.sdc, arguments.out)
+    roles = result.roles
+    print(f"{roles.path}: inverters {', '.join(roles.inverters)}; AOIs {', '.join(roles.aois)}; "
+          f"flip-flops with a clear {', '.join(roles.clear_flops)}")
+    print(f"{result.versions['yosys']}: {result.seconds['yosys']:.2f} s wall")
+    if "sta" in result.seconds:
+        print(f"OpenSTA {result.versions['sta']}: {result.seconds['sta']:.2f} s wall")
+    for cell, count in sorted(result.cells.items()):
+        print(f"{count:6d}  {cell}")
+    if result.path is not None:
+        path, unit = result.path, roles.time_unit
+        print(f"worst path {path.startpoint} to {path.endpoint}: arrival {path.arrival:g}, "
+              f"required {path.required:g}, slack {path.slack:g} (time unit {unit})")
+    for written in result.written:
+        print(f"wrote {written}")
+    for line in result.failures:
+        print(line, file=sys.stderr)
+    return 1 if result.failures else 0
+
+
 def _write_library(library, out, twins=None, replacements=()):
     from vilscale.files import write_files
     from vilscale.liberty.twins import write_csv
@@ -241,6 +263,16 @@ def parser():
     report.add_argument("--signoff", nargs="+", default=[], help="report.json of each signoff run")
     report.add_argument("--out", help="default: runs/RUN.md")
     report.set_defaults(handler=command_report)
+
+    mapping = commands.add_parser(
+        "map", help="map a design onto a library with Yosys and time it in OpenSTA, failing on any warning")
+    mapping.add_argument("liberty", metavar="LIBERTY")
+    mapping.add_argument("--design", default="designs/counter.v", help="Verilog of the design")
+    mapping.add_argument("--top", default="counter", help="top module of the design")
+    mapping.add_argument("--sdc", default="designs/counter.sdc", help="constraints with the clock")
+    mapping.add_argument("--out", default="build/map", help="folder of the netlist, the logs and map.json")
+    mapping.set_defaults(handler=command_map)
+
     lib = commands.add_parser("lib", help="read, cut, edit and merge Liberty libraries")
     operations = lib.add_subparsers(dest="operation", required=True, metavar="OPERATION")
 

@@ -35,6 +35,7 @@ Both make a Python 3.11 virtual environment in build/venv and install the packag
 | `vilscale lib merge FIRST SECOND --out OUT [--name NAME] [--cells CELL...] [--refused CELL=REASON] [--twins CSV]` | merges SECOND into FIRST with FIRST's header, converting SECOND's units and slew derate, names the result NAME (default FIRST's name), and replaces each listed cell that is missing, or whose layout `signoff extract` refused, by its twin | headers that can't be merged and a cell without a twin |
 | `vilscale pending [--file FILE]` | prints the pending list (default `signoff/pending`) and fails if a row would waive an accuracy gate | a row without a key and a reason, and a key listed twice |
 | `vilscale report --run RUN --library-report JSON... [--stages TSV] [--signoff JSON] [--out FILE]` | writes the short run report (default runs/RUN.md) with the core count and --jobs that the char run recorded | a library report of another run, two library reports of different core counts, and a stage named twice in the stage list |
+| `vilscale map LIBERTY [--design VERILOG] [--top MODULE] [--sdc SDC] [--out FOLDER]` | maps the design (default designs/counter.v, top `counter`) onto the library with Yosys (tcl/map.tcl) and times it in OpenSTA (tcl/map_sta.tcl) with the clock of the SDC (default designs/counter.sdc), writes the netlist, both logs and map.json into FOLDER (default build/map) and prints the cell counts and the worst path; exits 1 on any warning or error line of either log, a netlist cell that the library does not hold, a line it can't read and a missing report section, each named by file and line | a library without an inverter, an AOI or a flip-flop with an asynchronous clear, all before Yosys runs |
 
 Bad input ends a command with one line on standard error that names the file, and the line where there is one, and exit status 2. Every output is written to a temporary file beside its target and renamed into place when all outputs of the command are complete, so a failed command leaves neither a partial output nor a temporary file. An --out that is an existing folder, or that lies below a file, is refused in the same way.
 
