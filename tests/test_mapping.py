@@ -1,4 +1,5 @@
 import json
+import os
 import shutil
 import subprocess
 
@@ -6,7 +7,7 @@ import pytest
 from conftest import ROOT
 from kit_files import HD_TT
 
-from vilscale.check.mapping import (AOI, CLEAR_FLOP, INVERTER, MappingError, check_library, library_roles,
+from vilscale.check.mapping import (AOI, CLEAR_FLOP, INVERTER, MappingError, check_library, function_role, library_roles,
                                     map_design, netlist_cells, sta_failures, truth_table, worst_path,
                                     yosys_failures)
 from vilscale.cli import main
@@ -48,6 +49,25 @@ def test_inversion_binds_before_xor_and_and_before_or():
 def test_a_function_that_cannot_be_read_is_refused(text):
     with pytest.raises(ValueError):
         truth_table(text)
+
+
+@pytest.mark.parametrize("text, role", [
+    ("!A", "inverter"),
+    ("A'", "inverter"),
+    ("A", None),
+    ("(!A1&!B1) | (!A2&!B1)", "aoi"),
+    ("!(A1&A2&A3 | B1)", "aoi"),
+    ("!(A | B)", None),
+    ("!(A & B)", None),
+    ("!(A1&A2&B1)", None),
+    ("!(A1 | A2 | B1)", None),
+    ("!((A1 | A2) & B1)", None),
+    ("!(A1&A2 | B1&B2)", None),
+    ("(A1&A2) | B1", None),
+    ("1", None),
+])
+def test_a_function_is_an_inverter_an_aoi_or_neither(text, role):
+    assert function_role(*truth_table(text)) == role
 
 
 # Library roles
@@ -271,9 +291,14 @@ def kit_cells(tmp_path_factory):
     return paths
 
 
-def test_the_counter_maps_and_times_on_a_library_with_three_logic_classes(kit_cells, tmp_path):
-    out = tmp_path / "map"
-    result = map_design(kit_cells["wider"], DESIGN, "counter", SDC, out, **SCRIPTS)
+@pytest.fixture(scope="module")
+def wider_map(kit_cells, tmp_path_factory):
+    out = tmp_path_factory.mktemp("wider") / "map"
+    return out, map_design(kit_cells["wider"], DESIGN, "counter", SDC, out, **SCRIPTS)
+
+
+def test_the_counter_maps_and_times_on_a_library_with_three_logic_classes(wider_map):
+    out, result = wider_map
     assert result.failures == []
     assert result.cells["sky130_fd_sc_hd__dfrtp_1"] == 8
     assert set(result.cells) <= set(result.roles.cells)
@@ -281,6 +306,18 @@ def test_the_counter_maps_and_times_on_a_library_with_three_logic_classes(kit_ce
     summary = json.loads((out / "map.json").read_text())
     assert summary["passed"] and summary["cells"] == dict(sorted(result.cells.items()))
     assert sorted(path.name for path in out.iterdir()) == ["counter.mapped.v", "map.json", "sta.log", "yosys.log"]
+
+
+def test_the_mapped_counter_passes_the_testbench(kit_cells, wider_map, tmp_path):
+    out, _ = wider_map
+    models = tmp_path / "cells.v"
+    subprocess.run(["yosys", "-q", "-p", f"read_liberty {kit_cells['wider']}; write_verilog -noattr {models}"],
+                   check=True, capture_output=True, text=True, env=dict(os.environ, TMPDIR=str(tmp_path)))
+    program = tmp_path / "mapped.vvp"
+    subprocess.run(["iverilog", "-g2005", "-o", str(program), str(out / "counter.mapped.v"), str(models),
+                    str(CASES / "counter_tb.v")], check=True, capture_output=True, text=True)
+    completed = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=60)
+    assert "counter_tb: PASS" in completed.stdout.splitlines(), completed.stdout
 
 
 def test_abc_refuses_the_sample_cells_and_the_check_fails(kit_cells, tmp_path):

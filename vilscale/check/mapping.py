@@ -198,8 +198,13 @@ def _combinational_role(cell):
         names, rows = truth_table(node.string)
     except ValueError as error:
         raise node.error(f"cell {cell.name}: function {node.string!r} can't be read: {error}") from None
-    if not set(names) <= inputs or len(names) != len(inputs):
+    if set(names) != inputs:
         return None
+    return function_role(names, rows)
+
+
+def function_role(names, rows):
+    """"inverter" or "aoi" for the truth table of a function that reads each of the names, or None."""
     if _is_inverter(names, rows):
         return "inverter"
     if _is_aoi(names, rows):

@@ -33,6 +33,33 @@ library ("mc_no_inverter") {
         }
     }
 
+    cell ("mc_einvp_1") {
+        area : 7.5;
+        pin ("A") {
+            direction : input;
+            capacitance : 0.002;
+        }
+        pin ("TE") {
+            direction : input;
+            capacitance : 0.002;
+        }
+        pin ("Z") {
+            direction : output;
+            function : "!A";
+            three_state : "!TE";
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                cell_rise ("delay_2x2") {
+                    values("0.03, 0.4", "0.1, 0.5");
+                }
+                cell_fall ("delay_2x2") {
+                    values("0.02, 0.3", "0.09, 0.4");
+                }
+            }
+        }
+    }
+
     cell ("mc_a21oi_1") {
         area : 5.0;
         pin ("A1") {
