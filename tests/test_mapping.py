@@ -128,6 +128,14 @@ def test_a_missing_design_is_named(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().err == f"vilscale map: error: {missing}: can't read: No such file or directory\n"
 
 
+def test_an_out_that_is_a_file_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "map"
+    out.write_text("")
+    assert main(["map", str(CASES / "complete.lib"), "--out", str(out)]) == 2
+    assert capsys.readouterr().err == f"vilscale map: error: {out}: is a file, not a folder\n"
+
+
 # Logs
 
 CLEAN_YOSYS = """5. Executing ABC pass (technology mapping using ABC).

@@ -189,7 +189,7 @@ class Roles:
 def _combinational_role(cell):
     inputs = {pin.name for pin in cell.findall("pin") if pin.attr("direction") == "input"}
     outputs = [pin for pin in cell.findall("pin") if pin.attr("direction") == "output"]
-    if len(outputs) != 1 or cell.find("ff") is not None or cell.find("latch") is not None:
+    if len(outputs) != 1 or cell.find("latch") is not None:
         return None
     node = outputs[0].attribute("function")
     if node is None:
@@ -204,7 +204,7 @@ def _combinational_role(cell):
 
 
 def function_role(names, rows):
-    """"inverter" or "aoi" for the truth table of a function that reads each of the names, or None."""
+    """The role of a function whose truth table reads each of the names: "inverter", "aoi" or None."""
     if _is_inverter(names, rows):
         return "inverter"
     if _is_aoi(names, rows):
