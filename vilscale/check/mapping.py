@@ -23,9 +23,8 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vilscale.files import FileError, check_folder, read_text, write_files
+from vilscale.files import check_folder, read_text, write_files
 from vilscale.liberty.parser import parse_file
-from vilscale.liberty.tree import LibertyError
 
 YOSYS_SCRIPT = "tcl/map.tcl"
 STA_SCRIPT = "tcl/map_sta.tcl"
@@ -414,6 +413,8 @@ def _run(command, log, environment, label):
                                        timeout=TOOL_TIMEOUT)
         except subprocess.TimeoutExpired:
             return f"{label} did not end within {TOOL_TIMEOUT} s", time.monotonic() - start
+        except OSError as error:
+            raise MappingError(f"{command[0]}: can't run: {error.strerror}") from None
     status = None if completed.returncode == 0 else f"{label} ended with exit status {completed.returncode}"
     return status, time.monotonic() - start
 
