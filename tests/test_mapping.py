@@ -346,3 +346,28 @@ def test_a_missing_tool_fails_before_anything_is_written(kit_cells, tmp_path, mo
     with pytest.raises(MappingError, match=r"^yosys: not found on PATH"):
         map_design(kit_cells["wider"], DESIGN, "counter", SDC, out, **SCRIPTS)
     assert not out.exists()
+
+
+def fake_tools(folder, yosys_body):
+    """A yosys and an sta on PATH that give a version and otherwise run the given shell lines."""
+    folder.mkdir()
+    for name, body in (("yosys", yosys_body), ("sta", "exit 0")):
+        tool = folder / name
+        tool.write_text(f'#!/bin/sh\ncase "$1" in -V|-version) echo "{name} fake"; exit 0;; esac\n{body}\n')
+        tool.chmod(0o755)
+    return folder
+
+
+@pytest.mark.parametrize("body, failure", [
+    ("sleep 5", "Yosys did not end within 0.5 s"),
+    ("echo done", "Yosys wrote no netlist"),
+    ("echo 'Warning: made up'; exit 3", "Yosys ended with exit status 3"),
+])
+def test_a_yosys_run_that_fails_is_named(body, failure, tmp_path, monkeypatch):
+    import vilscale.check.mapping
+    monkeypatch.setattr(vilscale.check.mapping, "TOOL_TIMEOUT", 0.5)
+    monkeypatch.setenv("PATH", f"{fake_tools(tmp_path / 'bin', body)}:/usr/bin:/bin")
+    out = tmp_path / "map"
+    result = map_design(CASES / "complete.lib", DESIGN, "counter", SDC, out, **SCRIPTS)
+    assert result.failures[-1] == f"{out / 'yosys.log'}: {failure}"
+    assert result.cells == {} and result.path is None

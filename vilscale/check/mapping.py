@@ -16,6 +16,7 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import tempfile
 import time
@@ -409,14 +410,19 @@ def _run(command, log, environment, label):
     start = time.monotonic()
     with open(log, "w") as handle:
         try:
-            completed = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=environment,
-                                       timeout=TOOL_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            return f"{label} did not end within {TOOL_TIMEOUT} s", time.monotonic() - start
+            process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT, env=environment,
+                                       start_new_session=True)
         except OSError as error:
             raise MappingError(f"{command[0]}: can't run: {error.strerror}") from None
-    status = None if completed.returncode == 0 else f"{label} ended with exit status {completed.returncode}"
-    return status, time.monotonic() - start
+        try:
+            status = process.wait(timeout=TOOL_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            # Yosys runs ABC as a child of its own, so the whole session goes
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            return f"{label} did not end within {TOOL_TIMEOUT} s", time.monotonic() - start
+    message = None if status == 0 else f"{label} ended with exit status {status}"
+    return message, time.monotonic() - start
 
 
 def map_design(liberty, design, top, sdc, out, yosys_script=YOSYS_SCRIPT, sta_script=STA_SCRIPT):
