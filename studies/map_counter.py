@@ -100,7 +100,7 @@ def path_text(result):
             f"slack {path.slack:g} ({result.roles.time_unit}, {'met' if path.met else 'violated'})")
 
 
-def render(run, facts, command, libraries):
+def render(run, facts, command, libraries, kit_cells=False):
     """The run report; libraries holds (label, path, result, refusal) tuples."""
     versions = next((result.versions for _, _, result, _ in libraries if result is not None), {})
     lines = [
@@ -118,6 +118,14 @@ def render(run, facts, command, libraries):
         "",
         "    " + command,
         "",
+    ]
+    if kit_cells:
+        lines += [
+            "The libraries labelled kit- are cut from the hd kit's own tables, so their path times are the kit's "
+            "and not ours. They are there to show how ABC treats the sample's cells.",
+            "",
+        ]
+    lines += [
         "## Results",
         "",
         "| library | verdict | Yosys wall (s) | OpenSTA wall (s) | mapped cells | worst path |",
@@ -169,7 +177,7 @@ def main(argv=None):
         print(f"map_counter: {error}", file=sys.stderr)
         return 2
     command = "python studies/map_counter.py " + shlex.join(argv if argv is not None else sys.argv[1:])
-    report = render(options.run, facts, command, libraries)
+    report = render(options.run, facts, command, libraries, options.kit_cells)
     try:
         target = write_text(options.out / f"{options.run}.md", report)
     except FileError as error:
