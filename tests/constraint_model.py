@@ -1,0 +1,41 @@
+"""A stand-in for characterise_constraints that evaluates a formula of the two slews."""
+
+import numpy as np
+
+from vilscale.char.constraints import DETAILS, ConstraintResult
+
+KEYS = (("D", "CLK", "setup_rising", "rise"), ("D", "CLK", "setup_rising", "fall"),
+        ("D", "CLK", "hold_rising", "rise"), ("D", "CLK", "hold_rising", "fall"))
+
+
+class Model:
+    """Each call gives formula(kind, edge, x, y) at the cross product, and records what it was asked."""
+
+    def __init__(self, formula, keys=KEYS, failing=()):
+        self.formula = formula
+        self.keys = keys
+        self.failing = set(failing)
+        self.calls = []
+
+    def __call__(self, cell, corner, thresholds, netlist, related_index, constrained_index, folder, load=None,
+                 kinds=None, edges=None, workers=2, progress=None, **options):
+        keys = [key for key in self.keys if (kinds is None or key[2] in kinds) and (edges is None or key[3] in edges)]
+        self.calls.append((tuple(related_index), tuple(constrained_index), tuple(keys)))
+        result = ConstraintResult(cell.name, corner.name, list(related_index), list(constrained_index))
+        shape = (len(related_index), len(constrained_index))
+        for key in keys:
+            table = np.empty(shape)
+            for row, x in enumerate(related_index):
+                for column, y in enumerate(constrained_index):
+                    table[row, column] = self.formula(key[2], key[3], x, y)
+                    if (key, x, y) in self.failing:
+                        table[row, column] = np.nan
+                        result.errors.append((key, (row, column), "Q never made its move"))
+            result.tables[key] = table
+            result.steps[key] = np.full(shape, 15)
+            result.simulations[key] = np.full(shape, 20)
+            result.seconds[key] = 1.0
+            result.proofs[key] = {"divisor": 50, "step_point": "p", "step_attempts": [], "history_point": "p",
+                                  "cpu_s": 2.0}
+            result.details[key] = {name: np.full(shape, 1e-12) for name in DETAILS}
+        return result
