@@ -1,6 +1,5 @@
 import functools
 import json
-import math
 import os
 import time
 from types import SimpleNamespace
@@ -11,6 +10,7 @@ import pytest
 from vilscale.char import flow
 from vilscale.char.arcs import TABLES, ArcResult
 from vilscale.char.cells import cell as describe
+from vilscale.char.constraint_grid import Table
 from vilscale.char.flow import FlowError, assemble, kit_grid, prepare
 from vilscale.files import FileError
 from vilscale.liberty.parser import parse_file
@@ -130,9 +130,14 @@ def arc_result(cell, index, grid, failed=()):
 
 
 def constraint_result(nan=False):
-    tables = {key: np.full((3, 3), 1e-10) for key in ("setup rise", "setup fall", "hold rise", "hold fall")}
+    index = [1e-11, 5e-10, 1.5e-9]
+    tables = {}
+    for kind, edge in (("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"),
+                       ("hold_rising", "fall")):
+        table = Table(("D", "CLK", kind, edge), index, index, {(x, y): 1e-10 for x in index for y in index})
+        tables[table.key] = table
     if nan:
-        tables["hold fall"][2, 2] = math.nan
+        del tables[("D", "CLK", "hold_rising", "fall")].values[(index[2], index[2])]
     return SimpleNamespace(tables=tables)
 
 
@@ -191,7 +196,7 @@ def stand_in_build(tmp_path):
 def test_progress_lines_come_in_the_order_the_jobs_end(tmp_path, monkeypatch, capsys):
     build = stand_in_build(tmp_path)
     monkeypatch.setattr(flow, "run_job", stand_in)
-    monkeypatch.setattr(flow, "assemble", lambda setup, outcomes, run, out, hashes=None, jobs=None: outcomes)
+    monkeypatch.setattr(flow, "assemble", lambda setup, outcomes, *arguments: outcomes)
 
     [outcomes] = flow.characterise([FLOP], "tt_025C_1v80", "test", tmp_path / "lib", jobs=3, build=build)
     assert sorted(outcomes) == [("arc", FLOP, 0), ("capacitance", FLOP, 0), ("constraints", FLOP, 0)]

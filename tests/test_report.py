@@ -14,7 +14,7 @@ PROOF = {"point": [1e-11, 5e-16], "divisors": [100, 200], "steps": [7.8e-14, 3.9
 LIBRARY = {
     "run": RUN, "cores": 2, "jobs_at_once": 2,
     "library": "vilscale_sky130_fd_sc_hd__tt_025C_1v80", "corner": "tt_025C_1v80", "left_out": {},
-    "left_out_arcs": [], "models": "/build/models/sky130.lib.spice", "models_sha256": "0123456789abcdef",
+    "left_out_arcs": [], "gate_misses": [], "models": "/build/models/sky130.lib.spice", "models_sha256": "0123456789abcdef",
     "netlists_sha256": {INV: "fedcba9876543210"},
     "cells": {INV: {
         "cpu_s": 217.4, "peak_mb": 86.5, "ngspice_runs": 10, "errors": [],
@@ -308,6 +308,11 @@ CONSTRAINT = {
               "state": {"point": "hold_rising.fall.2.2", "both_ways": False,
                         "opposite": {"value_ps": -466.0, "criterion": "Q within 10% of the kept rail at the end"},
                         "held": {"value_ps": -532.5, "criterion": "Q within 10% of the kept rail throughout"}}},
+    "refinement": {"start_size": [3, 3], "index_1": [1e-11, 5e-10, 1.5e-9], "index_2": [1e-11, 5e-10, 1.5e-9],
+                   "rounds": {"related": 1, "constrained": 1}, "worst_midpoint_ps": 0.612, "open_intervals": [],
+                   "off_grid": {"point": [1e-09, 1e-09], "bound_ps": 2.0, "direct_ps": -410.2,
+                                "interpolated_ps": -409.1, "deviation_ps": -1.1, "passed": True},
+                   "calls": [{"name": "start", "points": 9, "divisor": 100, "transients": 190, "cpu_s": 231.4}]},
     "job": "constraints0",
 }
 
@@ -318,6 +323,9 @@ def flop_library(**table):
     entry = changed["cells"][INV]
     other = copy.deepcopy(CONSTRAINT)
     other.update(table)
+    other["refinement"]["calls"][0]["cpu_s"] = other["cpu_s"]
+    for axis, count in zip(("index_1", "index_2"), other["size"]):
+        other["refinement"][axis] = [1e-11 * (1 + number) for number in range(count)]
     entry["constraint_tables"] = {"D/hold_rising/fall": copy.deepcopy(CONSTRAINT), "D/hold_rising/rise": other}
     job = round(CONSTRAINT["cpu_s"] + other["cpu_s"], 1)
     entry["jobs"]["constraints0"] = {"cpu_s": job, "wall_s": 250.0, "peak_mb": 40.0, "runs": 4}
@@ -332,7 +340,7 @@ def test_constraint_tables_give_step_proofs_and_cost():
             "hold_rising.fall.2.2 (50: pass, pass, 100: pass, fail) | hold_rising.fall.0.0 (pass, fail) | "
             "402.4 to 617.5 | 1207 to 1852 | 2090 to 5698 | 15 to 16 | 190 | 231.4 |") in text
     assert f"| {INV} | D/hold_rising/rise | 3 x 3 |" in text and "| 190 | 200.0 |" in text
-    assert "Its 2 constraint tables add up to 431.4 s against 431.4 s for the constraints0 job." in text
+    assert "Its 2 constraint runs add up to 431.4 s against 431.4 s for the constraints0 job." in text
     assert "0.2 ps outward" in text and "2 ns earlier" in text and "is 3 clock-to-Q delays" in text
 
 

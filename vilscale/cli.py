@@ -65,18 +65,26 @@ def command_char(arguments):
     rows = pending_rows(arguments.pending)
     run = arguments.run or f"{datetime.date.today():%Y%m%d}-char"
     out = arguments.out or f"build/liberty/{arguments.corner}"
-    results = characterise(arguments.cells, arguments.corner, run, out, jobs=arguments.jobs, build=arguments.build)
-    items = []
+    committed = {name: value for name, value in (("constraints", arguments.constraints),
+                                                  ("constraints_out", arguments.constraints_out)) if value}
+    results = characterise(arguments.cells, arguments.corner, run, out, jobs=arguments.jobs, build=arguments.build,
+                           **committed)
+    items, gates = [], []
     for path, report in results:
         print(f"wrote {path}")
         items += left_out_items(report)
+        gates += report.get("gate_misses", [])
     missing = unlisted(items, rows)
     for item in items:
         listed = "not on" if item in missing else "on"
         print(f"left out {item['key']} ({listed} {arguments.pending}): {item['reason']}")
+    for item in gates:
+        print(f"vilscale char: accuracy gate {item['key']} failed: {item['reason']}", file=sys.stderr)
     if missing:
         print(f"vilscale char: left out and not on {arguments.pending}: "
               + ", ".join(item["key"] for item in missing), file=sys.stderr)
+        return 1
+    if gates:
         return 1
     return 1 if items and arguments.strict else 0
 
@@ -227,6 +235,10 @@ def parser():
     char.add_argument("--pending", default="signoff/pending",
                       help="pending list; a left-out cell or arc without a row there makes the exit status 1")
     char.add_argument("--strict", action="store_true", help="exit 1 when a cell or arc is left out, listed or not")
+    char.add_argument("--constraints", metavar="FILE",
+                      help="take the constraint tables from this committed file, after its hashes match the current "
+                           "inputs and a fixed subset of points is bisected again")
+    char.add_argument("--constraints-out", metavar="FILE", help="keep the refined constraint tables in this file")
     char.set_defaults(handler=command_char)
 
     pending = commands.add_parser("pending", help="print the pending list; fail on a row that waives an accuracy gate")

@@ -10,6 +10,8 @@ import math
 import os
 
 from vilscale.char.arcs import ABSOLUTE_TOLERANCE, MISS_SHARE, RELATIVE_TOLERANCE, Interval, describe_interval
+from vilscale.char.committed import CORNER_BOUND
+from vilscale.char.constraint_grid import BOUND, HALF_BOUND, MAX_ROUNDS, OFF_GRID_BOUND
 from vilscale.char.constraints import GAP_DELAYS, HISTORY_SHIFT, PROOF_SHIFT, STATES, VERDICT_NAMES
 from vilscale.files import FileError, read_text, write_text
 
@@ -165,8 +167,12 @@ def job_points(kind, result, inputs):
         if result is None:
             return 0, 0
         tables = list(result.tables.values())
-        return (sum(int((table == table).sum()) for table in tables),
-                sum(table.size for table in tables))
+        return (sum(sum((x, y) in table.values for x in table.index_1 for y in table.index_2) for table in tables),
+                sum(len(table.index_1) * len(table.index_2) for table in tables))
+    if kind == "committed":
+        if result is None:
+            return 0, 0
+        return sum("simulated_ps" in record for record in result.records), len(result.records)
     raise ReportError(f"no points for a job of kind {kind!r}")
 
 
@@ -263,10 +269,73 @@ def state_row(cell, name, proof):
     return f"| {cell} | {name} | {state.get('point', 'text')} | {' | '.join(values)} | {'yes' if both else 'no'} |"
 
 
+def ps(value):
+    return "none" if value is None else f"{value:.3f}"
+
+
+def refinement_rows(cell, name, table):
+    """A table's refinement row, its open intervals, and the CPU of each of its calls."""
+    refinement = table.part("refinement")
+    size = table.get("size", "size")
+    start = refinement.get("start_size", "size")
+    rounds = refinement.part("rounds")
+    for axis, count in zip(("index_1", "index_2"), size):
+        if len(refinement.get(axis, "list")) != count:
+            raise refinement.fail(axis, f"does not hold the {count} values of the table's size")
+    calls = refinement.parts("calls")
+    if not calls:
+        raise refinement.fail("calls", "is empty")
+    cpu = [call.get("cpu_s", "number") for call in calls]
+    if not within_rounding(cpu, table.get("cpu_s", "number")):
+        raise table.fail("cpu_s", f"is {table.get('cpu_s', 'number')} s, but its calls add up to {sum(cpu):.1f} s")
+    divisors = [call.get("divisor", "count") for call in calls]
+    off = refinement.part("off_grid")
+    point = off.get("point", "span")
+    if off.has("error"):
+        off_grid = f"not bisected: {off.get('error', 'text')} | | |"
+    else:
+        off_grid = (f"{ps(off.get('direct_ps', 'number'))} | {ps(off.get('interpolated_ps', 'number'))} | "
+                    f"{ps(off.get('deviation_ps', 'number'))} {'pass' if off.get('passed', 'flag') else 'miss'} |")
+    row = (f"| {cell} | {name} | {start[0]} x {start[1]} | {size[0]} x {size[1]} | "
+           f"{rounds.get('related', 'count')}, {rounds.get('constrained', 'count')} | "
+           f"{ps(refinement.get('worst_midpoint_ps', 'number'))} | {len(calls)} | {min(divisors)} to {max(divisors)} | "
+           f"{point[0] * 1e9:.4g}, {point[1] * 1e9:.4g} | {off_grid}")
+    opened = []
+    for item in refinement.parts("open_intervals"):
+        deviation = item.get("deviation_ps", "share")
+        figure = "untested" if deviation is None else f"{deviation:.3f} ps"
+        opened.append(f"- {cell} {name}, {item.get('axis', 'text')} slew {item.get('low', 'number') * 1e9:.4g} to "
+                      f"{item.get('high', 'number') * 1e9:.4g} ns: {figure}")
+    return row, opened, cpu
+
+
+def committed_rows(cell, entry):
+    """One row per subset point of a cell whose constraint tables came from a committed file."""
+    committed = entry.part("committed_constraints")
+    sizes = committed.part("sizes")
+    source = f"{committed.get('file', 'text')}, run {committed.get('run', 'text')} ({committed.get('commit', 'text')})"
+    rows = []
+    for record in committed.parts("subset"):
+        table = record.get("table", "text")
+        size = sizes.get(table, "size")
+        point = record.get("point", "span")
+        if record.has("error"):
+            simulated, verdict = "none", f"miss: {record.get('error', 'text')}"
+        else:
+            simulated = f"{record.get('simulated_ps', 'number'):.3f}"
+            verdict = (f"{record.get('difference_ps', 'number'):+.3f} ps, "
+                       f"{'pass' if record.get('passed', 'flag') else 'miss'}")
+        rows.append(f"| {cell} | {table} | {size[0]} x {size[1]} | {source} | {record.get('check', 'text')} "
+                    f"({point[0] * 1e9:.4g}, {point[1] * 1e9:.4g}) ns | {record.get('committed_ps', 'number'):.3f} | "
+                    f"{simulated} | {record.get('bound_ps', 'number'):g} | {verdict} |")
+    return rows
+
+
 def constraint_rows(cell, entry):
-    """One row per constraint table and one per hold table's state proof, and the tables' CPU by job."""
+    """Rows per constraint table (step and proofs, refinement), per hold state proof, the open intervals,
+    and the CPU of every call by job."""
     tables = entry.part("constraint_tables")
-    rows, states, by_job = [], [], {}
+    rows, states, refined, opened, by_job = [], [], [], [], {}
     for name in tables.keys():
         table = tables.part(name)
         size = table.get("size", "size")
@@ -281,7 +350,10 @@ def constraint_rows(cell, entry):
         if not all(is_count(value) for value in steps):
             raise table.fail("bisection_steps", "holds a value that is not a count")
         cpu = table.get("cpu_s", "number")
-        by_job.setdefault(table.get("job", "text"), []).append(cpu)
+        row, open_lines, calls = refinement_rows(cell, name, table)
+        refined.append(row)
+        opened += open_lines
+        by_job.setdefault(table.get("job", "text"), []).extend(calls)
         rows.append(
             f"| {cell} | {name} | {size[0]} x {size[1]} | {span(table.get('step_ps', 'span'))} | "
             f"{table.get('divisor', 'count')} | {proof.get('step_point', 'text')} ({attempts or 'not run'}) | "
@@ -290,7 +362,7 @@ def constraint_rows(cell, entry):
             f"{min(steps)} to {max(steps)} | {table.get('transients', 'count')} | {seconds(cpu)} |")
         if name.split("/")[1:2] == ["hold_rising"]:
             states.append(state_row(cell, name, proof))
-    return rows, states, by_job
+    return rows, states, refined, opened, by_job
 
 
 # cost of each job
@@ -324,12 +396,12 @@ def cost_lines(cell, entry, arcs, constraint_cpu):
 
     added = " + ".join(seconds(value) for value in cpu) or "no jobs"
     sentence = f"- {cell}: {added} = {seconds(sum(cpu))} s, against the cell's total of {seconds(total)} s."
-    for name, tables in constraint_cpu.items():
+    for name, calls in constraint_cpu.items():
         job_cpu = jobs.part(name).get("cpu_s", "number")
-        if not within_rounding(tables, job_cpu):
+        if not within_rounding(calls, job_cpu):
             raise jobs.part(name).fail("cpu_s", f"is {job_cpu} s, but its constraint tables add up to "
-                                                f"{sum(tables):.1f} s")
-        sentence += (f" Its {len(tables)} constraint tables add up to {seconds(sum(tables))} s against "
+                                                f"{sum(calls):.1f} s")
+        sentence += (f" Its {len(calls)} constraint runs add up to {seconds(sum(calls))} s against "
                      f"{seconds(job_cpu)} s for the {name} job.")
     return rows, sentence
 
@@ -391,6 +463,7 @@ def library_lines(library):
     ] + hash_lines(library, cells.keys())
 
     arc_lines, constrained, held, opened, job_rows, sums = [], [], [], [], [], []
+    refined, refined_open, committed = [], [], []
     for cell in cells.keys():
         entry = cells.part(cell)
         arcs, constraint_cpu = {}, {}
@@ -399,9 +472,13 @@ def library_lines(library):
             arc_lines += rows
             opened += open_lines
             if any(name.startswith("constraints") for name in entry.part("jobs").keys()):
-                rows, states, constraint_cpu = constraint_rows(cell, entry)
+                rows, states, refined_rows, open_rows, constraint_cpu = constraint_rows(cell, entry)
                 constrained += rows
                 held += states
+                refined += refined_rows
+                refined_open += open_rows
+            if any(name.startswith("committed") for name in entry.part("jobs").keys()):
+                committed += committed_rows(cell, entry)
         rows, sentence = cost_lines(cell, entry, arcs, constraint_cpu)
         job_rows += rows
         sums.append(sentence)
@@ -441,6 +518,37 @@ def library_lines(library):
             f"is {GAP_DELAYS} clock-to-Q delays. A table's CPU counts the ngspice runs of that table alone.",
             "",
         ]
+    if refined:
+        lines += [
+            "| cell | constraint table | start size | final size | rounds (related, constrained) | "
+            "worst midpoint (ps) | constraint runs | step divisors | off-grid point (ns) | direct (ps) | "
+            "interpolated (ps) | deviation (ps) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        ] + refined + [
+            "",
+            f"A midpoint joins its axis where any row lies more than {HALF_BOUND * 1e12:g} ps off the linear "
+            f"interpolation of its neighbours, for at most {MAX_ROUNDS} rounds per axis, and a midpoint still past "
+            f"{BOUND * 1e12:g} ps when the rounds run out leaves the cell out. Each constraint run proves its own "
+            "step and history, and the step divisors are those of every run of the table. The off-grid point is "
+            "the centre of the largest grid cell, bisected directly and held to "
+            f"{OFF_GRID_BOUND * 1e12:g} ps of the table's bilinear interpolation, which is an accuracy gate.",
+            "",
+        ]
+        if refined_open:
+            lines += ["Constraint intervals left open when the rounds ran out:", ""] + refined_open + [""]
+    if committed:
+        lines += [
+            "| cell | constraint table | size | committed file and run | point | committed (ps) | simulated (ps) | "
+            "bound (ps) | difference |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ] + committed + [
+            "",
+            "These constraint tables were written from the committed file, whose content hashes of the constraint "
+            "deck, the model copy and the netlist equal those of this run. One grid corner a table was bisected "
+            f"again and held to {CORNER_BOUND * 1e12:g} ps of the committed value, and the off-grid point to "
+            f"{OFF_GRID_BOUND * 1e12:g} ps of the committed table's interpolation.",
+            "",
+        ]
     if held:
         lines += [
             "| cell | hold table | state point | Q opposite before the edge (ps) | criterion | "
@@ -474,6 +582,11 @@ def library_lines(library):
             if not errors or not isinstance(errors[0], str):
                 raise left_out.fail(cell, "has no error message")
             lines.append(f"- {cell}: {errors[0]}")
+        lines.append("")
+    gates = library.parts("gate_misses")
+    if gates:
+        lines += ["Accuracy gates failed:", ""]
+        lines += [f"- {item.get('key', 'text')}: {item.get('reason', 'text')}" for item in gates]
         lines.append("")
     left_out_arcs = library.parts("left_out_arcs")
     if left_out_arcs:

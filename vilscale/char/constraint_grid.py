@@ -101,7 +101,7 @@ class Table:
     midpoints: dict = field(default_factory=dict)
     errors: list = field(default_factory=list)
     calls: list = field(default_factory=list)
-    steps: dict = field(default_factory=dict)
+    details: dict = field(default_factory=dict)
     off_grid: dict | None = None
 
     @property
@@ -192,6 +192,7 @@ def refine_table(table, simulate, max_rounds=MAX_ROUNDS, workers=1):
 
                 for found, errors, record in pool.map(call, intervals):
                     table.values.update(found)
+                    table.details.update(record.pop("details", {}))
                     table.errors += errors
                     table.calls.append(record)
                 if table.errors:
@@ -226,6 +227,7 @@ def check_off_grid(table, simulate):
     """Bisect the centre of the largest grid cell directly and compare it with the table's interpolation."""
     x, y = off_grid_point(table.index_1, table.index_2)
     found, errors, record = simulate(table.key, [x], [y], "offgrid")
+    record.pop("details", None)
     table.calls.append(record)
     entry = {"point": [x, y], "bound_ps": OFF_GRID_BOUND * 1e12}
     if errors or (x, y) not in found:
@@ -273,18 +275,43 @@ def finite_span(array, scale):
     return [round(min(finite), 4), round(max(finite), 4)] if finite else None
 
 
-def split_result(result, key, related, constrained):
-    """A call's values and errors keyed by slew pair, for one table."""
+def split_result(result, key, related, constrained, details=None):
+    """A call's values and errors keyed by slew pair, for one table; details, if given, gets each point's figures."""
     values, errors = {}, []
     table = result.tables[key]
     for row, x in enumerate(related):
         for column, y in enumerate(constrained):
             if table[row, column] == table[row, column]:
                 values[(x, y)] = float(table[row, column])
+            if details is not None:
+                figures = {name: float(array[row, column]) for name, array in result.details[key].items()}
+                figures["bisection_steps"] = int(result.steps[key][row, column])
+                details[(x, y)] = figures
     for error_key, (row, column), message in result.errors:
         if error_key == key:
             errors.append(((related[row], constrained[column]), message))
     return values, errors
+
+
+def table_simulation(cell, corner, thresholds, netlist, folder, load, run=None):
+    """simulate(key, related, constrained, name) for one table, each call in a folder of its own."""
+    run = run or characterise_constraints
+
+    def simulate(key, related, constrained, name):
+        _, _, kind, edge = key
+        result = run(cell, corner, thresholds, netlist, related, constrained,
+                     Path(folder) / table_name(key).replace("/", "_") / name, load=load, kinds=(kind,),
+                     edges=(edge,), workers=1)
+        if key not in result.tables:
+            raise GridError(f"{table_name(key)}: the constraint run returned "
+                            f"{', '.join(map(table_name, result.tables)) or 'no table'}")
+        details = {}
+        values, errors = split_result(result, key, related, constrained, details)
+        record = call_record(result, key, related, constrained, name)
+        record["details"] = details
+        return values, errors, record
+
+    return simulate
 
 
 def characterise_refined(cell, corner, thresholds, netlist, related_index, constrained_index, folder,
@@ -305,21 +332,13 @@ def characterise_refined(cell, corner, thresholds, netlist, related_index, const
     outcome = RefinedResult(cell.name, corner.name)
     for key in start.tables:
         table = Table(key, list(start.related_index), list(start.constrained_index))
-        values, errors = split_result(start, key, table.index_1, table.index_2)
+        values, errors = split_result(start, key, table.index_1, table.index_2, table.details)
         table.values.update(values)
         table.errors += errors
         table.calls.append(call_record(start, key, table.index_1, table.index_2, "start"))
         outcome.tables[key] = table
 
-    def simulate(key, related, constrained, name):
-        _, _, kind, edge = key
-        result = run(cell, corner, thresholds, netlist, related, constrained, folder / table_name(key).replace("/", "_")
-                     / name, load=load, kinds=(kind,), edges=(edge,), workers=1)
-        if key not in result.tables:
-            raise GridError(f"{table_name(key)}: the constraint run returned {', '.join(map(table_name, result.tables))}")
-        values, errors = split_result(result, key, related, constrained)
-        return values, errors, call_record(result, key, related, constrained, name)
-
+    simulate = table_simulation(cell, corner, thresholds, netlist, folder, load, run)
     def finish(table):
         if not table.errors:
             refine_table(table, simulate, max_rounds, workers)
@@ -347,30 +366,51 @@ def characterise_refined(cell, corner, thresholds, netlist, related_index, const
     return outcome
 
 
-def liberty_tables(result):
-    """Constraint tables by (pin, related pin, timing type), each edge with its own index."""
-    tables = {}
-    for (pin, related, kind, edge), table in result.tables.items():
-        tables.setdefault((pin, related, kind), {})[edge] = {
+def liberty_tables(tables):
+    """Constraint tables by (pin, related pin, timing type) from tables by key, each edge with its own index."""
+    grouped = {}
+    for (pin, related, kind, edge), table in tables.items():
+        grouped.setdefault((pin, related, kind), {})[edge] = {
             "index_1": list(table.index_1), "index_2": list(table.index_2), "values": table.rows()}
-    return tables
+    return grouped
+
+
+def detail_span(table, name, scale=1.0):
+    finite = [table.details[(x, y)][name] * scale for x in table.index_1 for y in table.index_2
+              if (x, y) in table.details and table.details[(x, y)][name] == table.details[(x, y)][name]]
+    return [round(min(finite), 4), round(max(finite), 4)] if finite else None
 
 
 def report_entry(table):
-    """The refinement figures of one table for the run's JSON report."""
+    """One table's entry in the run's JSON report: the start call's proofs, the final grid and the refinement."""
+    start = table.calls[0]
     return {
         "size": [len(table.index_1), len(table.index_2)],
-        "index_1": list(table.index_1),
-        "index_2": list(table.index_2),
-        "rounds": dict(table.rounds),
-        "worst_midpoint_ps": round(worst_midpoint(table) * 1e12, 4),
-        "open_intervals": [{"axis": interval.axis, "low": interval.low, "high": interval.high,
-                            "deviation_ps": None if interval.deviation is None else round(interval.deviation * 1e12, 4)}
-                           for interval in open_intervals(table)],
-        "off_grid": table.off_grid,
-        "calls": [{name: call[name] for name in ("name", "divisor", "transients", "cpu_s", "wall_s")}
-                  for call in table.calls],
-        "cpu_s": round(sum(call["cpu_s"] for call in table.calls), 1),
+        "divisor": start["divisor"],
+        "step_ps": detail_span(table, "step", 1e12),
+        "proof": start["proof"],
+        "clock_to_q_ps": detail_span(table, "clock_to_q", 1e12),
+        "q_edge_ps": detail_span(table, "q_edge", 1e12),
+        "gap_ps": detail_span(table, "gap", 1e12),
+        "window_ps": detail_span(table, "window", 1e12),
+        "bisection_steps": [[table.details.get((x, y), {}).get("bisection_steps", 0) for y in table.index_2]
+                            for x in table.index_1],
         "transients": sum(call["transients"] for call in table.calls),
+        "cpu_s": round(sum(call["cpu_s"] for call in table.calls), 1),
+        "wall_s": round(sum(call["wall_s"] for call in table.calls), 1),
+        "refinement": {
+            "start_size": [len(start["related"]), len(start["constrained"])],
+            "index_1": list(table.index_1),
+            "index_2": list(table.index_2),
+            "rounds": dict(table.rounds),
+            "worst_midpoint_ps": round(worst_midpoint(table) * 1e12, 4),
+            "open_intervals": [
+                {"axis": interval.axis, "low": interval.low, "high": interval.high,
+                 "deviation_ps": None if interval.deviation is None else round(interval.deviation * 1e12, 4)}
+                for interval in open_intervals(table)],
+            "off_grid": table.off_grid,
+            "calls": [{"name": call["name"], "points": len(call["related"]) * len(call["constrained"]),
+                       "divisor": call["divisor"], "transients": call["transients"], "cpu_s": call["cpu_s"]}
+                      for call in table.calls],
+        },
     }
-

@@ -18,9 +18,12 @@ from vilscale import kit
 from vilscale.char import arcs as arc_module
 from vilscale.char.capacitance import measure_capacitance
 from vilscale.char.cells import cell as describe, check_ports, netlist_ports
+from vilscale.char.committed import check_inputs, committed_text, read_committed
+from vilscale.char.constraint_grid import liberty_tables
 from vilscale.char.corner import Corner, Thresholds
 from vilscale.char.library import Writer
-from vilscale.files import check_folder, write_files
+from vilscale.check.bench import commit
+from vilscale.files import check_folder, write_files, write_text
 from vilscale.liberty.header import CellGrids, KitHeader
 from vilscale.liberty.parser import parse_file
 from vilscale.liberty.writer import write_file
@@ -30,8 +33,23 @@ from vilscale.spice.models import COPY_NAME, check_netlist, content_hash, copy_s
 from vilscale.spice.run import USAGE, reset_usage, use_slots
 
 
+ROOT = Path(__file__).resolve().parents[2]
+
+
 class FlowError(Exception):
     pass
+
+
+# the criterion of this release, which a committed constraint file must have been made with
+CRITERION = "pass_fail"
+PUSHOUT_FRACTION = None
+
+
+@dataclass
+class CommittedCheck:
+    tables: dict
+    records: list
+    misses: list
 
 
 @dataclass
@@ -70,43 +88,10 @@ def kit_grid(kit_tree, cell):
     return Grid(arcs, related, constrained, max(slews), loads)
 
 
-def constraint_tables(result):
-    """Constraint tables by (pin, related pin, timing type), each with its rise and fall table."""
-    tables = {}
-    for (pin, related, timing_type, edge), values in result.tables.items():
-        tables.setdefault((pin, related, timing_type), {})[edge] = {
-            "index_1": list(result.related_index),
-            "index_2": list(result.constrained_index),
-            "values": [list(row) for row in values],
-        }
-    return tables
-
-
 def constraint_report(result):
-    """Per constraint table: its size, step and proofs, and the ranges of what set them."""
-    tables = {}
-    for key, values in result.tables.items():
-        details = result.details[key]
-
-        def span(name, scale=1.0):
-            finite = [value * scale for value in details[name].ravel() if value == value]
-            return [round(min(finite), 4), round(max(finite), 4)] if finite else None
-
-        tables[f"{key[0]}/{key[2]}/{key[3]}"] = {
-            "size": list(values.shape),
-            "divisor": result.proofs[key]["divisor"],
-            "step_ps": span("step", 1e12),
-            "proof": result.proofs[key],
-            "clock_to_q_ps": span("clock_to_q", 1e12),
-            "q_edge_ps": span("q_edge", 1e12),
-            "gap_ps": span("gap", 1e12),
-            "window_ps": span("window", 1e12),
-            "bisection_steps": numpy_list(result.steps[key]),
-            "transients": int(result.simulations[key].sum()),
-            "cpu_s": result.proofs[key].get("cpu_s"),
-            "wall_s": round(result.seconds[key], 1),
-        }
-    return tables
+    """Per constraint table: its final grid, the start call's step and proofs, the refinement and the off-grid check."""
+    from vilscale.char.constraint_grid import report_entry
+    return {table.name: report_entry(table) for table in result.tables.values()}
 
 
 def start_worker(slots, models):
@@ -142,12 +127,21 @@ def run_job(job):
                                                  folder / "capacitance")
             errors = [f"capacitance of {pin}: {message}" for pin, message in failed.items()]
         elif kind == "constraints":
-            from vilscale.char.constraints import characterise_constraints
+            from vilscale.char.constraint_grid import characterise_refined
             loads = grid.arcs[0][1]
-            result = characterise_constraints(cell, corner, thresholds, netlist, grid.related, grid.constrained,
-                                              folder / "constraints", load=loads[len(loads) // 2],
-                                              progress=lambda line: print(line, flush=True))
-            errors = [f"{key}: at {point}: {message}" for key, point, message in result.errors]
+            result = characterise_refined(cell, corner, thresholds, netlist, grid.related, grid.constrained,
+                                          folder / "constraints", load=loads[len(loads) // 2],
+                                          progress=lambda line: print(line, flush=True))
+            errors = list(result.errors)
+        elif kind == "committed":
+            from vilscale.char.committed import check_subset
+            from vilscale.char.constraint_grid import table_simulation
+            loads = grid.arcs[0][1]
+            tables = context["committed"]
+            simulate = table_simulation(cell, corner, thresholds, netlist, folder / "committed",
+                                        loads[len(loads) // 2])
+            records, errors = check_subset(cell, tables, simulate)
+            result = CommittedCheck(tables, records, errors)
         else:
             raise FlowError(f"unknown job {kind}")
     except Exception as error:
@@ -201,19 +195,30 @@ def models_command(folder, sections, netlists):
     return f"vilscale models {options} --out {folder} {' '.join(str(path) for path in netlists)}"
 
 
-def characterise(cells, corner_name, run, out, jobs=None, build="build"):
+def characterise(cells, corner_name, run, out, jobs=None, build="build", constraints=None, constraints_out=None):
     """Characterise the cells with at most `jobs` ngspice processes at once (default: one a core we may use).
 
     Cells of several kit libraries share one pool, and each library is written
     on its own with its kit's header conventions; the result is a list of
     (path, report), one a library. Every input is checked before the first
-    ngspice run, and when every job fails nothing is written.
+    ngspice run, and when every job fails nothing is written. constraints
+    names a committed constraint file whose tables replace the constraint
+    jobs, and constraints_out a file to keep the refined tables in.
     """
     jobs = jobs or usable_cores()
     if jobs < 1:
         raise FlowError(f"--jobs must be at least 1, not {jobs}")
+    if constraints is not None and constraints_out is not None:
+        raise FlowError("--constraints and --constraints-out can't be given together")
     setups = prepare_all(cells, corner_name)
     check_folder(out)
+    committed = read_committed(constraints) if constraints is not None else None
+    made_at = None
+    if constraints_out is not None:
+        if Path(constraints_out).is_dir():
+            raise FlowError(f"{constraints_out}: is a folder, not a file")
+        check_folder(Path(constraints_out).parent)
+        made_at = commit(ROOT, "vilscale", "decks")
     folder = Path(build) / "runs" / run
     models = (Path(build) / "models" / COPY_NAME).resolve()
     if not models.is_file():
@@ -245,13 +250,19 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build"):
             "grid": kit_grid(setup.kit_tree, cell),
             "netlist": str(netlist.resolve()), "folder": str((folder / cell.name).resolve()),
         }
-        if cell.constraints:
+        if cell.constraints and committed is not None:
+            work.append(("committed", cell.name, 0, dict(context, committed=committed.cells.get(cell.name))))
+        elif cell.constraints:
             work.append(("constraints", cell.name, 0, context))
         work += [("arc", cell.name, index, context) for index in range(len(cell.arcs))]
         work.append(("capacitance", cell.name, 0, context))
+    flops = [cell for setup in setups for cell in setup.cells if cell.constraints]
+    if committed is not None:
+        check_inputs(committed, corner_name, CRITERION, PUSHOUT_FRACTION, hashes["models_sha256"],
+                     hashes["netlists_sha256"], flops)
 
     # the long jobs first, so the short ones fill the slots at the end
-    work.sort(key=lambda job: ("constraints", "arc", "capacitance").index(job[0]))
+    work.sort(key=lambda job: ("constraints", "committed", "arc", "capacitance").index(job[0]))
     print(f"{len(work)} jobs at {corner_name}, --jobs {jobs} on a CPU affinity of {usable_cores()}", flush=True)
     outcomes = {}
     slots = multiprocessing.BoundedSemaphore(jobs)
@@ -276,11 +287,23 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build"):
         own = {key: value for key, value in outcomes.items() if key[1] in names}
         own_hashes = dict(hashes, netlists_sha256={name: digest for name, digest in hashes["netlists_sha256"].items()
                                                    if name in names})
-        results.append(assemble(setup, own, run, out, own_hashes, jobs))
+        results.append(assemble(setup, own, run, out, own_hashes, jobs, committed))
+
+    if constraints_out is not None:
+        refined = {}
+        for cell in flops:
+            result, errors, _ = outcomes[("constraints", cell.name, 0)]
+            if errors or result is None:
+                raise FlowError(f"{constraints_out}: not written, because the constraint tables of {cell.name} "
+                                f"have errors: {errors[0] if errors else 'no result'}")
+            refined[cell.name] = result
+        write_text(constraints_out, committed_text(run, made_at, corner_name, CRITERION, PUSHOUT_FRACTION,
+                                                   hashes["models_sha256"], refined, hashes["netlists_sha256"]))
+        print(f"wrote {constraints_out}")
     return results
 
 
-def assemble(setup, outcomes, run, out, hashes=None, jobs=None):
+def assemble(setup, outcomes, run, out, hashes=None, jobs=None, committed=None):
     """Write the library of every cell whose jobs all ended without error, and the run's report.
 
     The report records the cores this process may run on, which the run report quotes.
@@ -290,13 +313,15 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None):
     lef = kit.kit_lef(setup.library)
     left_out = {}
     report = {"run": run, "library": library_name, "corner": setup.corner.name, **(hashes or {}),
-              "cores": usable_cores(), "jobs_at_once": jobs or usable_cores(), "cells": {}, "left_out_arcs": []}
+              "cores": usable_cores(), "jobs_at_once": jobs or usable_cores(), "cells": {}, "left_out_arcs": [],
+              "gate_misses": []}
     for cell in setup.cells:
         entry = {"cpu_s": 0.0, "peak_mb": 0.0, "ngspice_runs": 0, "jobs": {}, "errors": []}
         report["cells"][cell.name] = entry
         expected = [("arc", cell.name, index) for index in range(len(cell.arcs))] + [("capacitance", cell.name, 0)]
+        constraint_job = "committed" if committed is not None else "constraints"
         if cell.constraints:
-            expected.append(("constraints", cell.name, 0))
+            expected.append((constraint_job, cell.name, 0))
         for key in expected:
             if key not in outcomes:
                 entry["errors"].append(f"{key[0]}: the job never ran")
@@ -311,6 +336,7 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None):
                 "peak_mb": round(job_cost["peak_mb"], 1), "runs": job_cost["runs"]}
         # the total is rounded once, so it stays within rounding of the sum of the rounded job figures
         entry["cpu_s"] = round(entry["cpu_s"], 1)
+        report["gate_misses"] += gate_misses(cell, constraint_job, outcomes)
         if entry["errors"]:
             left_out[cell.name] = entry["errors"]
             continue
@@ -319,9 +345,16 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None):
         arc_results = [(arc, outcomes[("arc", cell.name, index)][0]) for index, arc in enumerate(cell.arcs)]
         capacitance = outcomes[("capacitance", cell.name, 0)][0]
         constraints = {}
-        if cell.constraints:
+        if cell.constraints and committed is not None:
+            check = outcomes[("committed", cell.name, 0)][0]
+            constraints = liberty_tables(check.tables)
+            entry["committed_constraints"] = {
+                "file": committed.path, "run": committed.run, "commit": committed.commit, "job": "committed0",
+                "sizes": {table.name: [len(table.index_1), len(table.index_2)] for table in check.tables.values()},
+                "subset": check.records}
+        elif cell.constraints:
             constraint_result = outcomes[("constraints", cell.name, 0)][0]
-            constraints = constraint_tables(constraint_result)
+            constraints = liberty_tables(constraint_result.tables)
             entry["constraint_tables"] = {name: dict(table, job="constraints0")
                                           for name, table in constraint_report(constraint_result).items()}
         entry["tables"] = {}
@@ -347,6 +380,16 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None):
     for name, errors in left_out.items():
         print(f"LEFT OUT {name}: {errors[0]}" + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
     return path, report
+
+
+def gate_misses(cell, job, outcomes):
+    """Accuracy-gate misses of a cell's constraint job, as {key, reason}; these fail the run whatever is pending."""
+    if (job, cell.name, 0) not in outcomes:
+        return []
+    result = outcomes[(job, cell.name, 0)][0]
+    if isinstance(result, CommittedCheck):
+        return [{"key": f"vilscale:gate:{cell.name}/committed", "reason": miss} for miss in result.misses]
+    return list(getattr(result, "gate_misses", []))
 
 
 def unlisted(left_out, rows):
