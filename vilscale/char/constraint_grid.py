@@ -60,12 +60,16 @@ def interpolate(index_1, index_2, values, x, y):
 
 
 def largest_cell(index_1, index_2):
-    """(i, j) of the grid cell of largest area; the first in row order where two are equal."""
+    """(i, j) of the grid cell of largest area; the first in row order where two are equal.
+
+    Areas within a part in 1e9 count as equal, because the differences of
+    index values such as 1.5 ns - 1 ns and 1 ns - 0.5 ns are rounded apart.
+    """
     best, found = -1.0, None
     for i in range(len(index_1) - 1):
         for j in range(len(index_2) - 1):
             area = (index_1[i + 1] - index_1[i]) * (index_2[j + 1] - index_2[j])
-            if area > best:
+            if area > best * (1 + 1e-9):
                 best, found = area, (i, j)
     if found is None:
         raise GridError(f"a {len(index_1)} x {len(index_2)} table has no grid cell")
