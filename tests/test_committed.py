@@ -208,3 +208,41 @@ def test_char_subset_miss_leaves_the_cell_out_and_fails_the_gate(tmp_path, monke
     assert FLOP in report["left_out"]
     assert len(report["gate_misses"]) == 4
     assert report["gate_misses"][0]["key"] == f"vilscale:gate:{FLOP}/committed"
+
+
+def refined_stand_in(job):
+    kind, name, index, context = job
+    if kind == "constraints":
+        return kind, name, index, refined(), [], {"cpu_s": 1.0, "wall_s": 1.0, "peak_mb": 30.0, "runs": 1}
+    return stand_in(0.0, job)
+
+
+def test_constraints_out_keeps_the_tables_with_the_hashes_of_the_run(tmp_path, monkeypatch):
+    build = stand_in_build(tmp_path / "build")
+    monkeypatch.setattr(flow, "run_job", refined_stand_in)
+    monkeypatch.setattr(flow, "assemble", lambda *arguments, **options: None)
+    flow.characterise([FLOP], CORNER, "20261221-campaign", tmp_path / "lib", jobs=1, build=build,
+                      constraints_out=tmp_path / "tables.json")
+    committed = read_committed(tmp_path / "tables.json")
+    check_inputs(committed, CORNER, "pass_fail", None, content_hash(build / "models" / COPY_NAME),
+                 {FLOP: content_hash(build / "extracted" / f"{FLOP}.spice")}, [cell(FLOP)])
+    assert committed.run == "20261221-campaign" and len(committed.commit) >= 40
+
+
+def failing_constraints(job):
+    kind, name, index, result, errors, cost = refined_stand_in(job)
+    if kind == "constraints":
+        errors = ["D/setup_rising/rise: at (0.01, 0.01) ns: no pass"]
+    return kind, name, index, result, errors, cost
+
+
+def test_constraints_out_is_not_written_when_a_table_has_errors(tmp_path, monkeypatch):
+    build = stand_in_build(tmp_path / "build")
+
+    monkeypatch.setattr(flow, "run_job", failing_constraints)
+    monkeypatch.setattr(flow, "assemble", lambda *arguments, **options: None)
+    with pytest.raises(flow.FlowError, match="tables.json: not written, because the constraint tables of "
+                                             f"{FLOP} have errors: D/setup_rising/rise"):
+        flow.characterise([FLOP], CORNER, "test", tmp_path / "lib", jobs=1, build=build,
+                          constraints_out=tmp_path / "tables.json")
+    assert not (tmp_path / "tables.json").exists()

@@ -210,9 +210,9 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build", constra
         raise FlowError(f"--jobs must be at least 1, not {jobs}")
     if constraints is not None and constraints_out is not None:
         raise FlowError("--constraints and --constraints-out can't be given together")
+    committed = read_committed(constraints) if constraints is not None else None
     setups = prepare_all(cells, corner_name)
     check_folder(out)
-    committed = read_committed(constraints) if constraints is not None else None
     made_at = None
     if constraints_out is not None:
         if Path(constraints_out).is_dir():
