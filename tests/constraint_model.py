@@ -37,5 +37,10 @@ class Model:
             result.seconds[key] = 1.0
             result.proofs[key] = {"divisor": 50, "step_point": "p", "step_attempts": [], "history_point": "p",
                                   "cpu_s": 2.0}
+            if key[2] == "hold_rising":
+                result.proofs[key]["state"] = {
+                    "point": "p", "both_ways": False,
+                    "opposite": {"value_ps": -100.0, "criterion": "Q within 10% of the kept rail at the end"},
+                    "held": {"value_ps": -110.0, "criterion": "Q within 10% of the kept rail throughout"}}
             result.details[key] = {name: np.full(shape, 1e-12) for name in DETAILS}
         return result

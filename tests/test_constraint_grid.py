@@ -154,3 +154,35 @@ def test_each_table_is_written_on_its_own_index():
         group = writer.table("constraint", f"{edge}_constraint", table["index_1"], table["index_2"], table["values"])
         assert group.args == [f"vilscale_constraint_{len(table['index_1'])}x3"]
     assert sorted(writer.templates) == ["vilscale_constraint_3x3", "vilscale_constraint_4x3"]
+
+
+def test_library_report_gives_the_refinement_and_the_off_grid_point(tmp_path):
+    from vilscale.char.arcs import TABLES, ArcResult
+    from vilscale.char.flow import assemble, prepare
+    from vilscale.report import read_json, render
+
+    model = Model(lambda kind, edge, x, y: plane(x, y) + (1.5 * PS if kind == "hold_rising" else 0.0)
+                  * tent(x, 1.0 * NS, 0.5 * NS))
+    result = characterise_refined(FLOP, CORNER, Thresholds(), "netlist", INDEX, INDEX, "unused", constraints=model)
+    setup = prepare([FLOP.name], CORNER.name)
+    cost = {"cpu_s": 1.0, "wall_s": 1.0, "peak_mb": 30.0, "runs": 1}
+    arc = ArcResult(FLOP.arcs[0], [1e-11, 1e-9], [1e-15, 1e-14])
+    arc.points = {(slew, load): {name: 3e-10 for name in TABLES} for slew in arc.slews for load in arc.loads}
+    arc.rounds = {"slew": 0, "load": 0}
+    arc.proof = {"point": [1e-11, 1e-15], "divisors": [50, 100], "steps": [1e-13, 5e-14], "difference": 1e-4,
+                 "table": "cell_rise"}
+    constraint_cost = dict(cost, cpu_s=sum(entry["cpu_s"] for table in result.tables.values()
+                                           for entry in table.calls))
+    outcomes = {("arc", FLOP.name, 0): (arc, [], cost),
+                ("capacitance", FLOP.name, 0): ({pin: (2e-15, 2e-15) for pin in FLOP.inputs}, [], cost),
+                ("constraints", FLOP.name, 0): (result, [], constraint_cost)}
+    hashes = {"models": "m", "models_sha256": "0123456789abcdef", "netlists_sha256": {FLOP.name: "fedcba9876543210"}}
+    path, _ = assemble(setup, outcomes, "test", tmp_path, hashes)
+
+    library = path.read_text()
+    assert "vilscale_constraint_4x3" in library and "vilscale_constraint_3x3" in library
+    text = render("test", read_json(path.with_suffix(".report.json")), [])
+    # the kept midpoint splits the 1.5 ps interval, so the final grid's worst is that of its halves
+    assert (f"| {FLOP.name} | D/hold_rising/rise | 3 x 3 | 4 x 3 | 2, 1 | 0.000 | 8 | 50 to 50 | 0.75, 1 | "
+            "118.250 | 118.250 |" in text)
+    assert f"| {FLOP.name} | D/setup_rising/rise | 3 x 3 | 3 x 3 | 1, 1 | 0.000 | 6 | 50 to 50 | 1, 1 | " in text
