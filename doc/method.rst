@@ -263,9 +263,78 @@ Setup is searched in the opposite state alone. Removal, once it is
 characterised, needs one prior state only, because the reset holds Q at its
 cleared value up to the edge under test.
 
+Constraint-table refinement
+---------------------------
+
+Every constraint table starts on the kit's 3 x 3 index and is refined on its
+own, so after refinement each table has its own index_1 (the related pin's
+slew) and index_2 (the constrained pin's slew), and the library writer picks
+a template by size. A round tests the midpoint of every untested interval of
+one axis at every value of the other axis. The midpoint is kept where any row
+lies more than 1 ps off the mean of its two neighbours, which is the linear
+interpolation there. The axes take turns, for at most three rounds per axis.
+
+New points are bisected by the same ``characterise_constraints`` as the start
+grid, one call per tested interval with the midpoint at every value of the
+other axis, so the calls of one round can run side by side. Each call proves
+its own step and history at its own proof points, and a hold call also
+searches its state point in both prior states of Q. That costs two
+transients at half the step and two with the earlier preparation per call,
+plus the held-state bisection of a hold call, and a call whose step proof
+fails runs again whole at the halved step. The step divisor is therefore
+decided per call, and the report gives the divisors of every call of a
+table.
+
+When the rounds run out, the report lists every interval still untested and
+every tested interval still past 1 ps, with its deviation. A tested midpoint
+past 2 ps after the last round makes the table a miss, and the cell is left
+out of the library with the deviation in its message. As with the delay
+tables, an interval tested in an earlier round is not tested again at rows
+of the other axis added later.
+
+The off-grid check then bisects, for every table, the centre of its grid cell
+of largest area (cells whose areas agree to a part in 1e9 count as equal, and
+the first in row order is taken). The value must lie within 2 ps of the
+table's bilinear interpolation, read as OpenSTA reads it, with the end
+intervals extrapolated past the axis. This is an accuracy gate. A miss, or a
+centre that gives no value, leaves the cell out and makes ``vilscale char``
+exit with status 1 whatever ``signoff/pending`` holds, under the key
+``vilscale:gate:CELL/PIN/KIND/EDGE``.
+
+Committed constraint tables
+---------------------------
+
+A refined flop is too costly to characterise afresh in CI, so its tables can
+be taken from a committed run. ``vilscale char --constraints-out FILE`` keeps
+every refined table of the run in a JSON file (kind, edge, pins, index_1,
+index_2 and values in seconds) with the criterion and push-out fraction, the
+run id, the commit, and the content hashes of the constraint deck template,
+the model copy and each cell's netlist. ``vilscale char --constraints FILE``
+reads that file in place of the constraint job. Every hash must equal that of
+the current file before the first ngspice run, and so must the corner and
+the criterion, and every table of the cell must be there. It then bisects a
+fixed subset again:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - held to
+   * - one grid corner per table, the four corners taken in turn over the
+       cell's tables in the order of its description
+     - 0.2 ps of the committed value
+   * - the off-grid point of each table, bisected directly
+     - 2 ps of the committed table's interpolation
+
+A subset point past its bound, or one that gives no value, leaves the cell out
+and fails the run in the same way as the off-grid check. The run report names
+the file, run and commit the tables came from and gives every subset point.
+Each subset point is a call of its own, so it proves its own step, which need
+not be the divisor that the committed run settled on.
+
 Not characterised in this release
 ---------------------------------
 
 Leakage and internal power, the clear arc, recovery, removal and minimum pulse
-width, the push-out criterion and constraint-table refinement. Each stands as
-a row in ``signoff/pending``.
+width and the push-out criterion. Each stands as a row in
+``signoff/pending``.
