@@ -9,6 +9,7 @@ those of the current inputs and the subset agrees with them.
 
 import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from vilscale.char.constraint_grid import OFF_GRID_BOUND, interpolate, off_grid_point, table_name
@@ -205,15 +206,18 @@ def subset(cell, tables):
     return points
 
 
-def check_subset(cell, tables, simulate):
+def check_subset(cell, tables, simulate, workers=2):
     """Bisect the subset again; returns (records, misses), a miss naming the table, point and both values.
 
     simulate(key, related, constrained, name) returns ({(x, y): seconds},
     [((x, y), message)], record). A point that gives no value is a miss.
     """
+    points = subset(cell, tables)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        outcomes = list(pool.map(lambda point: simulate(point[0], [point[2]], [point[3]], point[1].replace("-", "")),
+                                 points))
     records, missed = [], []
-    for key, check, x, y, committed, bound in subset(cell, tables):
-        found, errors, _ = simulate(key, [x], [y], check.replace("-", ""))
+    for (key, check, x, y, committed, bound), (found, errors, _) in zip(points, outcomes):
         where = f"{table_name(key)} {check} point ({x * 1e9:.4g}, {y * 1e9:.4g}) ns"
         record = {"table": table_name(key), "check": check, "point": [x, y], "committed_ps": round(committed * 1e12, 4),
                   "bound_ps": bound * 1e12}

@@ -19,7 +19,7 @@ from vilscale.char import arcs as arc_module
 from vilscale.char.capacitance import measure_capacitance
 from vilscale.char.cells import cell as describe, check_ports, netlist_ports
 from vilscale.char.committed import check_inputs, committed_text, read_committed
-from vilscale.char.constraint_grid import liberty_tables
+from vilscale.char.constraint_grid import liberty_tables, report_entry
 from vilscale.char.corner import Corner, Thresholds
 from vilscale.char.library import Writer
 from vilscale.check.bench import commit
@@ -90,7 +90,6 @@ def kit_grid(kit_tree, cell):
 
 def constraint_report(result):
     """Per constraint table: its final grid, the start call's step and proofs, the refinement and the off-grid check."""
-    from vilscale.char.constraint_grid import report_entry
     return {table.name: report_entry(table) for table in result.tables.values()}
 
 
