@@ -412,3 +412,29 @@ def test_second_signoff_report_without_a_verdict_fails(tmp_path):
     with pytest.raises(ReportError, match="second.json: no field verdict"):
         write_report(RUN, tmp_path / "lib.json", None, [tmp_path / "first.json", tmp_path / "second.json"],
                      tmp_path / "run.md")
+
+
+def test_gate_misses_are_listed():
+    changed = copy.deepcopy(LIBRARY)
+    changed["gate_misses"] = [{"key": f"vilscale:gate:{INV}/D/setup_rising/rise", "reason": "2.100 ps apart"}]
+    text = render(RUN, fields(changed), [], None)
+    assert f"Accuracy gates failed:\n\n- vilscale:gate:{INV}/D/setup_rising/rise: 2.100 ps apart\n" in text
+
+
+def test_library_report_without_its_gate_list_fails():
+    changed = copy.deepcopy(LIBRARY)
+    del changed["gate_misses"]
+    with pytest.raises(ReportError, match="no field gate_misses$"):
+        render(RUN, fields(changed), [], None)
+
+
+@pytest.mark.parametrize("missing", ["refinement", "off_grid", "calls"])
+def test_constraint_table_without_its_refinement_fails(missing):
+    changed = flop_library()
+    table = changed["cells"][INV]["constraint_tables"]["D/hold_rising/fall"]
+    if missing == "refinement":
+        del table["refinement"]
+    else:
+        del table["refinement"][missing]
+    with pytest.raises(ReportError, match=f"no field cells/{INV}/constraint_tables/D/hold_rising/fall/.*{missing}$"):
+        render(RUN, fields(changed), [], None)
