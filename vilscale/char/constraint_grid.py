@@ -188,6 +188,7 @@ def refine_table(table, simulate, max_rounds=MAX_ROUNDS, workers=1):
                     continue
                 table.rounds[axis] = round_number
 
+                # one call a tested interval, its midpoint at every value of the other axis
                 def call(interval, axis=axis, round_number=round_number):
                     middle = 0.5 * (interval[0] + interval[1])
                     related, constrained = ([middle], table.index_2) if axis == "related" else (table.index_1, [middle])
@@ -202,16 +203,16 @@ def refine_table(table, simulate, max_rounds=MAX_ROUNDS, workers=1):
                 if table.errors:
                     return table
 
+                # keep the midpoints past the half bound
                 added = []
                 others = table.index(AXES[1 - AXES.index(axis)])
+                place = (lambda value, other: (value, other)) if axis == "related" else \
+                    (lambda value, other: (other, value))
                 for low, high in intervals:
                     tested[axis].add((low, high))
                     middle = 0.5 * (low + high)
-                    place = (lambda value, other: (value, other)) if axis == "related" else \
-                        (lambda value, other: (other, value))
-                    ends = [tuple(table.values[place(value, other)] for value in (low, middle, high))
-                            for other in others]
-                    deviation = worst_row(ends)
+                    deviation = worst_row([tuple(table.values[place(value, other)] for value in (low, middle, high))
+                                           for other in others])
                     table.midpoints[(axis, low, high)] = deviation
                     if deviation > HALF_BOUND:
                         added.append(middle)
