@@ -292,6 +292,15 @@ out of the library with the deviation in its message. As with the delay
 tables, an interval tested in an earlier round is not tested again at rows
 of the other axis added later.
 
+In run 20261221-refine-probe the D rising setup table of hd dfrtp_1 grew
+from 3 x 3 to 11 x 12 in 30 calls, 4822 transients and 3464.5 CPU s (1948 s
+on two cores), and every call kept the divisor 50. The single-point call took
+27 transients against 19 to 21 per point in the larger calls, so the proofs
+of a call add about seven transients. The interval of CLK slew from 0.01 to
+0.1325 ns was still 3.233 ps off the interpolation after the third round, so
+the table is a miss, while its off-grid point (0.625, 0.875) ns lay 0.19 ps
+from the interpolation.
+
 The off-grid check then bisects, for every table, the centre of its grid cell
 of largest area (cells whose areas agree to a part in 1e9 count as equal, and
 the first in row order is taken). The value must lie within 2 ps of the
