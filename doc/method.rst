@@ -339,7 +339,11 @@ A subset point past its bound, or one that gives no value, leaves the cell out
 and fails the run in the same way as the off-grid check. The run report names
 the file, run and commit the tables came from and gives every subset point.
 Each subset point is a call of its own, so it proves its own step, which need
-not be the divisor that the committed run settled on.
+not be the divisor that the committed run settled on, and its bisection starts
+from its own bracket rather than a neighbour's. In run 20261221-subset-repeat
+the four corners of hd dfrtp_1's D rising setup table, bisected alone, lay
+within 0.060 ps of the values of the table's own run, every call at divisor
+50.
 
 Not characterised in this release
 ---------------------------------
