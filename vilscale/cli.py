@@ -95,6 +95,26 @@ def command_report(arguments):
     print(f"wrote {out}")
 
 
+def command_path(arguments):
+    from vilscale.check.paths import TOLERANCE, check_path, format_table, worst
+    from vilscale.spice.deck import use_models
+    use_models(arguments.models)
+    outcome = check_path(arguments.design, arguments.late, arguments.early, arguments.corner, arguments.extracted,
+                         arguments.out, jobs=arguments.jobs)
+    print(format_table(outcome.table))
+    criterion = outcome.criterion + (f" (f = {outcome.pushout:g})" if outcome.criterion == "push_out" else "")
+    print(f"constraint criterion {criterion}; sta {outcome.sta_seconds[0]:.1f} s wall, "
+          f"{outcome.sta_seconds[1]:.1f} s CPU; ngspice {outcome.spice_seconds[0]:.1f} s wall, "
+          f"{outcome.spice_seconds[1]:.1f} s CPU")
+    row = worst(outcome.table)
+    if not outcome.passed:
+        print(f"vilscale path: {row.figure} with data {row.edge} is {row.error:+.2%} off OpenSTA's, past the "
+              f"{TOLERANCE:.0%} bound", file=sys.stderr)
+        return 1
+    print(f"worst: {row.figure} with data {row.edge}, {row.error:+.2%}")
+    return 0
+
+
 def _write_library(library, out, twins=None, replacements=()):
     from vilscale.files import write_files
     from vilscale.liberty.twins import write_csv
@@ -241,6 +261,18 @@ def parser():
     report.add_argument("--signoff", nargs="+", default=[], help="report.json of each signoff run")
     report.add_argument("--out", help="default: runs/RUN.md")
     report.set_defaults(handler=command_report)
+
+    path = commands.add_parser("path", help="time the short path in OpenSTA and in ngspice and compare the figures")
+    path.add_argument("--late", required=True, help="library that OpenSTA reads with -max")
+    path.add_argument("--early", required=True, help="library that OpenSTA reads with -min")
+    path.add_argument("--design", default="designs/path_short.v", help="structural Verilog of the path")
+    path.add_argument("--corner", default="tt_025C_1v80", help="corner of both libraries and the decks")
+    path.add_argument("--extracted", default="build/extracted", help="folder of the extracted cell netlists")
+    path.add_argument("--models", default="build/models/sky130.lib.spice", help="the cut-down model copy")
+    path.add_argument("--out", default="build/path", help="folder of the SPEF, SDF, logs and run folders")
+    path.add_argument("--jobs", type=job_count, default=1, help="ngspice processes at once, at least 1")
+    path.set_defaults(handler=command_path)
+
     lib = commands.add_parser("lib", help="read, cut, edit and merge Liberty libraries")
     operations = lib.add_subparsers(dest="operation", required=True, metavar="OPERATION")
 
