@@ -17,7 +17,7 @@ STAGE := scripts/stage
 # one id a make run, so that scripts/stage starts build/stages.tsv afresh with each run
 export STAGE_RUN := $(shell echo "$$(date +%s%N)-$$PPID")
 
-.PHONY: setup netlists models sample-lib merge sample tests pending signoff-sample report check clean
+.PHONY: setup netlists models sample-lib merge sample tests pending signoff-sample report path check clean
 
 setup: $(BIN)/vilscale
 
@@ -52,6 +52,12 @@ report: setup
 	$(BIN)/vilscale report --run $(RUN) --library-report $(SAMPLE_REPORTS) \
 	  --stages build/stages.tsv --signoff build/signoff/sample/report.json build/signoff/sample_hd/report.json build/signoff/sample_hdll/report.json --out build/$(RUN).md
 	@cat build/$(RUN).md
+
+# the short timed path against the merged library; it needs the merge and the extracted hd cells
+PATH_LIBRARY := $(LIBRARIES)/vilscale_merged__$(CORNER).lib
+path: setup
+	$(STAGE) path $(BIN)/vilscale path --late $(PATH_LIBRARY) --early $(PATH_LIBRARY) --corner $(CORNER) \
+	  --jobs $(JOBS) --out build/path
 
 # the main job: the sample library and its sign-off
 sample: merge pending signoff-sample report

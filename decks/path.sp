@@ -19,11 +19,13 @@ V@data_port@ @data_port@ 0 @data_source@
 * The capture side of the clock has a source of its own, equal to the launch
 * clock except that its third rising edge is moved by shift. Its first edge,
 * a quarter period before the second launch edge, loads the capture flop with
-* the first data level, and its fall lies halfway to the edge under test.
+* the first data level, and its fall lies halfway to the edge under test. The
+* last fall never comes earlier than the launch clock's, so that the capture
+* flop's D pin sees the clock high while the data arrives, as with shift 0.
 V@clock@_capture @clock@_capture 0 pwl(0 0 {first-crise} 0 {first-crise+rramp} {vdd}
 + {(first+third+shift)/2-cfall} {vdd} {(first+third+shift)/2-cfall+framp} 0
 + {third+shift-crise} 0 {third+shift-crise+rramp} {vdd}
-+ {third+shift+period/2-cfall} {vdd} {third+shift+period/2-cfall+framp} 0)
++ {third+max(shift,0)+period/2-cfall} {vdd} {third+max(shift,0)+period/2-cfall+framp} 0)
 
 @instances@
 

@@ -326,6 +326,23 @@ def read_check(section, lines, name, endpoint):
     return values["data_arrival_time"], values["slack"]
 
 
+TOTAL = re.compile(r"^\s*(\d+)\s+(\d+)\s+(\d+)\s*$")
+
+
+def read_annotation(text, name):
+    """The SDF session's total of annotated arcs; an arc left without a delay is an error."""
+    sections = check_log(text, name, SDF_SECTIONS)
+    start, body = sections["sdf"]
+    totals = [TOTAL.match(line) for line in body]
+    totals = [match for match in totals if match]
+    if not totals:
+        raise PathError(f"{name}:{start}: section 'sdf' has no total of annotated arcs")
+    total, annotated, missing = (int(value) for value in totals[-1].groups())
+    if total == 0 or missing or annotated != total:
+        raise PathError(f"{name}:{start}: the SDF annotates {annotated} of {total} arcs")
+    return total
+
+
 def read_timing(text, name, endpoint):
     sections = check_log(text, name, SECTIONS)
     report = StaReport()
@@ -633,7 +650,7 @@ def format_table(table):
 
 # the whole check
 
-def prepare(design_path, late, early, corner_name, extracted):
+def prepare(design_path, late, early, corner_name):
     corner = Corner.parse(corner_name)
     design = read_verilog(design_path)
     for path in (late, early):
@@ -645,14 +662,17 @@ def prepare(design_path, late, early, corner_name, extracted):
         raise PathError(f"{early}: thresholds or time unit differ from those of {late}")
     directions = pin_directions(late, design.cells())
     pin_directions(early, design.cells())
+    return Setup(design, directions, corner, thresholds, time_unit, criterion, pushout)
+
+
+def find_netlists(design, extracted):
     netlists = {}
     for cell in design.cells():
         path = Path(extracted) / f"{cell}.spice"
         if not path.is_file():
             raise PathError(f"{path}: no extracted netlist; write it with `vilscale netlist {cell}`")
         netlists[cell] = path
-    setup = Setup(design, directions, corner, thresholds, time_unit, criterion, pushout)
-    return setup, netlists
+    return netlists
 
 
 def time_path(setup, design_path, late, early, folder):
@@ -684,7 +704,7 @@ def time_path(setup, design_path, late, early, folder):
         raise PathError(f"{sdf}: write_sdf wrote nothing")
     sdf_log = folder / "sta_sdf.log"
     text, wall_sdf, cpu_sdf = run_sta(settings, sdf_log, "sdf")
-    check_log(text, str(sdf_log), SDF_SECTIONS)
+    read_annotation(text, str(sdf_log))
     return report, wall + wall_sdf, cpu + cpu_sdf
 
 
@@ -703,7 +723,8 @@ class Outcome:
 
 def check_path(design_path, late, early, corner, extracted, folder, jobs=1):
     """Time the path in OpenSTA and simulate it in ngspice; the table says whether every figure agrees."""
-    setup, netlists = prepare(design_path, late, early, corner, extracted)
+    setup = prepare(design_path, late, early, corner)
+    netlists = find_netlists(setup.design, extracted)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     report, sta_wall, sta_cpu = time_path(setup, design_path, late, early, folder)

@@ -29,6 +29,7 @@ Both make a Python 3.11 virtual environment in build/venv and install the packag
 | `vilscale netlist CELL... [--config TOML] [--out FOLDER]` | runs `signoff extract` with `parasitics = "c"` and keeps FOLDER/CELL.spice (default build/extracted) | a cell of no installed kit library, or one missing from its library's LEF ("no such cell in sky130_fd_sc_hd"), and an --out that is a file, all before `signoff extract` runs |
 | `vilscale models NETLIST... [--device NAME] [--section NAME] [--out FOLDER]` | writes FOLDER/sky130.lib.spice (default build/models), a copy of each given section (default `tt`) of the kit's libs.tech/combined/sky130.lib.spice cut down to the devices the netlists use and the further devices given | a section that the kit's file does not hold or that is given twice |
 | `vilscale char CELL... [--corner CORNER] [--run RUN] [--out FOLDER] [--build FOLDER] [--jobs N] [--pending FILE] [--strict]` | characterises the cells at CORNER (default `tt_025C_1v80`) with at most N ngspice processes at once (default: the cores the process may run on, as `nproc` counts them) and writes FOLDER/vilscale_LIB__CORNER.lib (default build/liberty/CORNER) for each kit library among them, with a JSON report beside it, printing a line per job as it ends; exits 1 when it leaves out a cell or arc that does not stand in the pending list, or any with --strict | a corner whose process section the model copy lacks (the message gives the `vilscale models` command that writes it), a netlist whose `.subckt` line has no name or lacks a pin of the cell, and an --out that is a file, all before the first ngspice run; when every job fails, the first job's first error, with nothing written |
+| `vilscale path --late LIB --early LIB [--design VERILOG] [--corner CORNER] [--extracted FOLDER] [--models FILE] [--out FOLDER] [--jobs N]` | times designs/path_short.v in OpenSTA (tcl/path.tcl, the late library read with -max and the early one with -min, on-chip variation, 5 fF on every net as SPEF), reads the written SDF back in a second session, finds data arrival, setup slack and hold slack for both data edges in ngspice (decks/path.sp) and prints both side by side; exits 1 when any ngspice figure is more than 10% off OpenSTA's | a library without `vilscale_constraint_criterion`, a cell that a library or the extracted folder lacks, and a warning, an error or a missing section in either sta session |
 | `vilscale lib roundtrip FILE...` | parses, writes and parses again, and names the first node where the trees differ | |
 | `vilscale lib subset FILE --cells CELL... --out OUT` | keeps the listed cells and the templates, bus types and wire loads they use | a cell the library does not hold |
 | `vilscale lib edit FILE [--set PATH=VALUE] [--delete PATH] [--rename PATH=NAME] [--scale PATH=FACTOR] --out OUT` | edits by path through the tree, in the order given | a path that reaches nothing and a factor that is not a finite number |
