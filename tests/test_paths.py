@@ -230,3 +230,17 @@ def test_missing_sta_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(paths.shutil, "which", lambda name: None)
     with pytest.raises(PathError, match="sta .OpenSTA. is not on PATH"):
         paths.time_path(setup, DESIGN, SMALL, SMALL, tmp_path)
+
+
+def test_out_that_is_a_file_fails_before_any_run(tmp_path, capsys):
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    status = cli.main(["path", "--late", str(SMALL), "--early", str(SMALL), "--out", str(blocker)])
+    assert status == 2
+    assert "is a file, not a folder" in capsys.readouterr().err
+
+
+def test_table_csv_has_a_row_per_figure():
+    table = [Row("arrival max", "rise", 600e-12, 610e-12), Row("hold slack", "fall", 500e-12, 560e-12)]
+    assert paths.table_csv(table).splitlines()[1:] == ["arrival max,rise,600.0,610.0,0.0167,pass",
+                                                       "hold slack,fall,500.0,560.0,0.1200,miss"]

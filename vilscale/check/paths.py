@@ -22,7 +22,7 @@ from pathlib import Path
 from vilscale import __version__
 from vilscale.char.cells import netlist_ports
 from vilscale.char.corner import Corner, Thresholds
-from vilscale.files import read_text, write_text
+from vilscale.files import check_folder, read_text, write_text
 from vilscale.liberty.header import KitHeader
 from vilscale.liberty.parser import parse_file
 from vilscale.liberty.tree import LibertyError
@@ -639,6 +639,14 @@ def worst(table):
     return max(table, key=lambda row: abs(row.error))
 
 
+def table_csv(table):
+    lines = ["figure,edge,opensta_ps,ngspice_ps,error,verdict"]
+    for row in table:
+        lines.append(f"{row.figure},{row.edge},{row.sta * 1e12:.1f},{row.spice * 1e12:.1f},{row.error:.4f},"
+                     f"{'pass' if row.passed else 'miss'}")
+    return "\n".join(lines) + "\n"
+
+
 def format_table(table):
     lines = [f"{'figure':<12} {'data':<5} {'OpenSTA ps':>11} {'ngspice ps':>11} {'error':>8}  verdict"]
     for row in table:
@@ -723,11 +731,13 @@ class Outcome:
 
 def check_path(design_path, late, early, corner, extracted, folder, jobs=1):
     """Time the path in OpenSTA and simulate it in ngspice; the table says whether every figure agrees."""
+    check_folder(folder)
     setup = prepare(design_path, late, early, corner)
     netlists = find_netlists(setup.design, extracted)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     report, sta_wall, sta_cpu = time_path(setup, design_path, late, early, folder)
     results, spice_wall, spice_cpu = simulate(setup, netlists, folder, jobs)
-    return Outcome(rows(report, results), (sta_wall, sta_cpu), (spice_wall, spice_cpu), setup.criterion,
-                   setup.pushout)
+    table = rows(report, results)
+    write_text(folder / "path.csv", table_csv(table))
+    return Outcome(table, (sta_wall, sta_cpu), (spice_wall, spice_cpu), setup.criterion, setup.pushout)
