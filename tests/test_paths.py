@@ -244,3 +244,10 @@ def test_table_csv_has_a_row_per_figure():
     table = [Row("arrival max", "rise", 600e-12, 610e-12), Row("hold slack", "fall", 500e-12, 560e-12)]
     assert paths.table_csv(table).splitlines()[1:] == ["arrival max,rise,600.0,610.0,0.0167,pass",
                                                        "hold slack,fall,500.0,560.0,0.1200,miss"]
+
+
+def test_text_after_endmodule_fails(tmp_path):
+    path = tmp_path / "two.v"
+    path.write_text("module top (a);\n  input a;\nendmodule\nmodule other (b);\n")
+    with pytest.raises(PathError, match=r"two.v:4: unparsed text after the last statement"):
+        paths.read_verilog(path)

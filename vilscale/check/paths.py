@@ -57,7 +57,6 @@ SECTION = re.compile(r"^== vilscale section (.+)$")
 PROBLEM = re.compile(r"^\s*(Warning|Error)\b", re.IGNORECASE)
 
 TESTS = (("setup", "rise"), ("hold", "rise"), ("setup", "fall"), ("hold", "fall"))
-ANALYSIS = {"setup": "max", "hold": "min"}
 STATUS = {
     0: "",
     1: "the capture flop fails at the relaxed end",
@@ -101,7 +100,7 @@ class Design:
         return sorted({instance.cell for instance in self.instances})
 
 
-STATEMENT = re.compile(r"[^;]*;|\s*endmodule\b", re.DOTALL)
+STATEMENT = re.compile(r"\s*endmodule\b|[^;]*;", re.DOTALL)
 IDENTIFIER = r"[A-Za-z_][A-Za-z0-9_$]*"
 MODULE = re.compile(rf"^module\s+({IDENTIFIER})\s*\(([^)]*)\)$", re.DOTALL)
 DECLARATION = re.compile(rf"^(input|output|wire)\s+({IDENTIFIER}(?:\s*,\s*{IDENTIFIER})*)$", re.DOTALL)
