@@ -37,7 +37,7 @@ if {[setting VILSCALE_STEP] eq "sdf"} {
 }
 
 set_operating_conditions -analysis_type on_chip_variation
-read_spef [setting VILSCALE_SPEF]
+read_spef -pin_cap_included [setting VILSCALE_SPEF]
 
 # clock and inputs
 set clock [setting VILSCALE_CLOCK]

@@ -1,3 +1,5 @@
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -40,10 +42,26 @@ def test_spef_has_one_capacitance_per_net_on_its_driver():
     nets = [line.split()[1] for line in text.splitlines() if line.startswith("*D_NET")]
     assert sorted(nets) == sorted(paths.all_nets(design))
     assert text.count("*CAP\n") == len(nets)
-    assert "*D_NET launch_q 5\n*CONN\n*I launch:Q O *D sky130_fd_sc_hd__dfrtp_1\n" in text
-    assert "*CAP\n1 launch:Q 5\n*END" in text
-    assert "*CAP\n1 clk 5\n*END" in text
-    assert "*P q O" in text
+    # 5 fF and the pin capacitances of the loads (inv_8 A 20 fF, dfrtp_1 CLK 2 fF)
+    assert "*D_NET launch_q 25\n*CONN\n*I launch:Q O *D sky130_fd_sc_hd__dfrtp_1\n" in text
+    assert "*CAP\n1 launch:Q 25\n*END" in text
+    assert "*CAP\n1 clk 27\n*END" in text
+    assert "*P q O\n*CAP\n1 capture:Q 5\n*END" in text
+
+
+def test_sta_sees_five_femtofarads_of_wire_on_every_net(tmp_path):
+    design = paths.read_verilog(DESIGN)
+    spef = tmp_path / "path.spef"
+    spef.write_text(paths.spef_text(design, paths.pin_directions(SMALL, design.cells()), 5e-15))
+    script = tmp_path / "nets.tcl"
+    nets = paths.all_nets(design)
+    script.write_text(f"read_liberty {SMALL}\nread_verilog {DESIGN}\nlink_design path_short\n"
+                      f"read_spef -pin_cap_included {spef}\n"
+                      + "".join(f"report_net -digits 5 {net}\n" for net in nets))
+    completed = subprocess.run([paths.sta_binary(), "-no_init", "-no_splash", "-exit", str(script)],
+                               capture_output=True, text=True)
+    wires = re.findall(r"Wire capacitance: (\S+)", completed.stdout)
+    assert wires == ["0.00500"] * len(nets), completed.stdout
 
 
 # OpenSTA

@@ -176,10 +176,17 @@ def all_nets(design):
 
 # cells from the Liberty library
 
+@dataclass(frozen=True)
+class Pin:
+    direction: str
+    capacitance: float
+
+
 def pin_directions(library_path, cells):
-    """{cell: {pin: direction}} for the design's cells, read from the library."""
+    """{cell: {pin: Pin}} for the design's cells, read from the library, capacitance in farads."""
     try:
         library = parse_file(library_path, cells=set(cells))
+        units = KitHeader.from_library(library, str(library_path)).units
     except LibertyError as error:
         raise PathError(str(error)) from None
     directions = {}
@@ -189,7 +196,15 @@ def pin_directions(library_path, cells):
             direction = pin.attr("direction")
             if direction not in ("input", "output"):
                 raise PathError(f"{library_path}: {group.args[0]}/{pin.args[0]} has direction {direction!r}")
-            pins[pin.args[0]] = direction
+            capacitance = 0.0
+            if direction == "input":
+                try:
+                    capacitance = pin.number("capacitance")
+                except LibertyError as error:
+                    raise PathError(str(error)) from None
+                if capacitance is None or not capacitance >= 0:
+                    raise PathError(f"{library_path}: {group.args[0]}/{pin.args[0]} has no capacitance")
+            pins[pin.args[0]] = Pin(direction, capacitance * units.capacitance)
         directions[group.args[0]] = pins
     missing = [cell for cell in cells if cell not in directions]
     if missing:
@@ -211,7 +226,7 @@ def connections(design, directions):
             if pin not in pins:
                 raise PathError(f"{design.path}: {instance.cell} has no pin {pin}")
             end = ("pin", pin, instance.name, instance.cell)
-            if pins[pin] == "output":
+            if pins[pin].direction == "output":
                 if nets[net][0] is not None:
                     raise PathError(f"{design.path}: net {net} has two drivers")
                 nets[net][0] = end
@@ -234,7 +249,14 @@ def spef_name(end):
 
 
 def spef_text(design, directions, capacitance=NET_CAPACITANCE):
-    femtofarads = f"{capacitance * 1e15:.6g}"
+    """SPEF with the capacitance on every net, lumped on its driver pin.
+
+    The OpenSTA on this machine takes a net's SPEF capacitance as already
+    holding the pin capacitances of its loads, whether or not -pin_cap_included
+    is given, and keeps only what is left above them as wire. So every net gets
+    the fixed value plus its loads' pin capacitances from the library, and
+    tcl/path.tcl reads the file with -pin_cap_included.
+    """
     lines = [
         '*SPEF "IEEE 1481-1998"',
         f'*DESIGN "{design.name}"',
@@ -253,6 +275,8 @@ def spef_text(design, directions, capacitance=NET_CAPACITANCE):
         "",
     ]
     for net, (driver, loads) in connections(design, directions).items():
+        pins = sum(directions[end[3]][end[1]].capacitance for end in loads if end[0] == "pin")
+        femtofarads = f"{(capacitance + pins) * 1e15:.6g}"
         lines += [f"*D_NET {net} {femtofarads}", "*CONN"]
         for end in (driver, *loads):
             kind, _, _, cell = end
