@@ -17,7 +17,7 @@ STAGE := scripts/stage
 # one id a make run, so that scripts/stage starts build/stages.tsv afresh with each run
 export STAGE_RUN := $(shell echo "$$(date +%s%N)-$$PPID")
 
-.PHONY: setup netlists models sample-lib merge sample tests pending signoff-sample report map check clean
+.PHONY: setup netlists models sample-lib merge sample tests pending signoff-sample report map path check clean
 
 setup: $(BIN)/vilscale
 
@@ -56,6 +56,12 @@ report: setup
 # designs/counter.v mapped onto the merged library by Yosys and timed in OpenSTA
 map: setup
 	$(STAGE) map $(BIN)/vilscale map $(LIBRARIES)/vilscale_merged__$(CORNER).lib --out build/map
+
+# the short timed path against the merged library; it needs the merge and the extracted hd cells
+PATH_LIBRARY := $(LIBRARIES)/vilscale_merged__$(CORNER).lib
+path: setup
+	$(STAGE) path $(BIN)/vilscale path --late $(PATH_LIBRARY) --early $(PATH_LIBRARY) --corner $(CORNER) \
+	  --jobs $(JOBS) --out build/path
 
 # the main job: the sample library and its sign-off
 sample: merge pending signoff-sample report
