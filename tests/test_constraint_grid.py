@@ -83,19 +83,27 @@ def test_midpoint_joins_its_axis_only_past_one_picosecond(bump, size):
 
 
 @pytest.mark.parametrize("bump, missed", [(2.0 * PS, False), (2.001 * PS, True)])
-def test_midpoint_past_two_picoseconds_after_the_last_round_is_a_miss(bump, missed):
-    result, table, _ = refine(lambda x, y: plane(x, y) + bump * tent(x, 1.0 * NS, 0.5 * NS), max_rounds=1)
+def test_closing_midpoint_past_two_picoseconds_is_a_miss(bump, missed):
+    # the first round splits 0.5 to 1.5 ns at 1 ns, and the closing test finds the second bump at 0.75 ns,
+    # which is zero at 0.5, 1 and 1.5 ns and so unseen by the round
+    formula = lambda x, y: plane(x, y) + 3 * PS * tent(x, 1.0 * NS, 0.5 * NS) + bump * tent(x, 0.75 * NS, 0.25 * NS)
+    result, table, model = refine(formula, max_rounds=1)
+    assert len(table.index_1) == 4
     [opened] = [interval for interval in open_intervals(table) if interval.deviation is not None]
+    assert (opened.low, opened.high) == pytest.approx((0.5 * NS, 1.0 * NS))
     assert opened.deviation == pytest.approx(bump)
     assert bool(misses(table)) == missed
     assert any("past the 2 ps bound" in error for error in result.errors) == missed
 
 
-def test_open_intervals_list_the_untested_halves():
-    _, table, _ = refine(lambda x, y: plane(x, y) + 3 * PS * tent(x, 1.0 * NS, 0.5 * NS), max_rounds=1)
-    untested = [end for interval in open_intervals(table) if interval.deviation is None
-                for end in (interval.low, interval.high)]
-    assert untested == pytest.approx([0.5 * NS, 1.0 * NS, 1.0 * NS, 1.5 * NS])
+def test_closing_test_measures_the_halves_of_the_last_split_and_adds_no_point():
+    result, table, model = refine(lambda x, y: plane(x, y) + 3 * PS * tent(x, 1.0 * NS, 0.5 * NS), max_rounds=1)
+    assert table.index_1 == pytest.approx([0.01 * NS, 0.5 * NS, 1.0 * NS, 1.5 * NS]) and table.index_2 == INDEX
+    for middle in (0.75 * NS, 1.25 * NS):
+        assert ((middle,), tuple(INDEX), (SETUP_RISE,)) in model.calls
+    assert [interval for interval in open_intervals(table) if interval.deviation is None] == []
+    # the split interval's own 3 ps no longer counts, because both its halves were measured
+    assert worst_midpoint(table) == pytest.approx(0.0, abs=1e-18) and result.errors == []
 
 
 def test_rounds_stop_at_three_per_axis():

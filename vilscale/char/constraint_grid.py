@@ -4,7 +4,10 @@ Every table starts on the kit's index and is refined on its own from then on.
 A round tests the midpoint of every untested interval of one axis at every
 value of the other axis, and keeps it where any row lies more than 1 ps off
 the linear interpolation of its neighbours; the axes take turns for at most
-three rounds each. The off-grid check then bisects the centre of the table's
+three rounds each. When the rounds run out, a closing test measures the
+midpoints of the intervals the last round made, at every row, and adds no
+point, so every interval of the written table has a measured deviation and
+one past 2 ps makes the table a miss. The off-grid check then bisects the centre of the table's
 largest grid cell directly and holds it to 2 ps of the table's bilinear
 interpolation.
 """
@@ -107,6 +110,7 @@ class Table:
     calls: list = field(default_factory=list)
     details: dict = field(default_factory=dict)
     off_grid: dict | None = None
+    closing: set = field(default_factory=set)
 
     @property
     def name(self):
@@ -224,7 +228,37 @@ def refine_table(table, simulate, max_rounds=MAX_ROUNDS, workers=1):
                     else:
                         table.index_2 = merged
             if not inserted:
-                break
+                return table
+
+        # closing test of the intervals the last round made, measured but never split
+        for axis in AXES:
+            values = table.index(axis)
+            intervals = [(low, high) for low, high in zip(values, values[1:]) if (low, high) not in tested[axis]]
+            if not intervals:
+                continue
+
+            def close(interval, axis=axis):
+                middle = 0.5 * (interval[0] + interval[1])
+                related, constrained = ([middle], table.index_2) if axis == "related" else (table.index_1, [middle])
+                return simulate(table.key, list(related), list(constrained),
+                                f"{axis}_closing_{interval[0] * 1e12:.1f}ps")
+
+            closing = {}
+            for interval, (found, errors, record) in zip(intervals, pool.map(close, intervals)):
+                closing[interval] = found
+                table.details.update(record.pop("details", {}))
+                table.errors += errors
+                table.calls.append(record)
+            if table.errors:
+                return table
+            others = table.index(AXES[1 - AXES.index(axis)])
+            place = (lambda value, other: (value, other)) if axis == "related" else (lambda value, other: (other, value))
+            for (low, high), found in closing.items():
+                middle = 0.5 * (low + high)
+                known = {**table.values, **found}
+                table.midpoints[(axis, low, high)] = worst_row(
+                    [tuple(known[place(value, other)] for value in (low, middle, high)) for other in others])
+                table.closing.add((axis, low, high))
     return table
 
 
