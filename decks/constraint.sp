@@ -1,4 +1,4 @@
-* vilscale setup and hold deck for @cell@ at @corner@: @kind@, data @edge@
+* vilscale constraint deck for @cell@ at @corner@: @kind@, @constrained@ @edge@
 .lib "@models@" @section@
 .include "@netlist@"
 .temp @temp@
@@ -7,7 +7,7 @@
 .param vdd=@vdd@ skew=0 tclk=1n
 .param rclk=10p rdata=10p rprep=10p cfrac=@cfrac@ dfrac=@dfrac@
 .param dprep=@dprep@ dbefore=@dbefore@ dafter=@dafter@
-.param release=10p capture=20p drop=30p move=40p
+.param release=10p rrelease=10p capture=20p drop=30p move=40p
 
 * supplies and idle inputs
 VVPWR VPWR 0 {vdd}
@@ -16,8 +16,8 @@ VVGND VGND 0 0
 VVNB VNB 0 0
 @idle@
 
-* reset pulse, capture of the prepared state, edge under test
-V@reset@ @reset@ 0 pwl(0 0 {release} 0 {release+rprep} {vdd})
+* reset release, capture of the prepared state, edge under test
+V@reset@ @reset@ 0 pwl(0 0 {release} 0 {release+rrelease} {vdd})
 V@clock@ @clock@ 0 pwl(0 0 {capture} 0 {capture+rprep} {vdd} {drop} {vdd} {drop+rprep} 0
 + {tclk-cfrac*rclk} 0 {tclk+(1-cfrac)*rclk} {vdd})
 V@data@ @data@ 0 pwl(0 {dprep*vdd} {move} {dprep*vdd} {move+rprep} {dbefore*vdd}
@@ -40,6 +40,12 @@ Cload @output@ 0 @load@
 * correct capture makes no edge on Q, so a transient fails when Q leaves its
 * rail by more than the settle fraction anywhere from the start of the clock
 * ramp under test to the end of the window.
+* For recovery and removal the constrained edge is the release of the reset,
+* D stays high, and the reset holds Q low until that edge. Removal passes
+* where Q stays low, so it is judged over the whole window from the start, and
+* its scout runs at recovery's relaxed skew, where Q rises at the clock.
+* Under push-out a transient whose Q makes its move passes only when its
+* clock-to-Q is at most 1 + pushout times the scout's.
 .control
 save v(@output@)
 
@@ -48,6 +54,11 @@ let vdd = @vdd@
 let direction = @direction@
 let target = @target@
 let prepared = @prepared@
+let first_rule = @rule@
+let on_reset = @on_reset@
+let scout_sign = @scout_sign@
+let scout_target = @scout_target@
+let pushout = @pushout@
 let both = @both@
 let settle = @settle@
 let cfrac = @cfrac@
@@ -102,6 +113,9 @@ let qend = 0
 let tend = 0
 let qbefore = 0
 let verdict = 0
+let rule = 0
+let aim = 0
+let whole = 0
 let delay = 0
 let edge = 0
 let qtime = 0
@@ -181,6 +195,7 @@ while i lt npoints
   let state = 0
   let states = 1
   let level = prepared
+  let rule = first_rule
   let held_skew = 0
   let held_width = 0
   let held_steps = 0
@@ -202,7 +217,7 @@ while i lt npoints
     let shift = 0
     let tstep = step
     if phase eq 10
-      let skew = -direction * (3 * slew_all[i] + allowance)
+      let skew = scout_sign * (3 * slew_all[i] + allowance)
     end
     if phase eq 20
       let skew = passing
@@ -250,6 +265,12 @@ while i lt npoints
     alterparam skew = $&skew
     alterparam tclk = $&tclk
     alterparam release = $&start
+    alterparam rrelease = $&rprep
+    if on_reset eq 1
+      let tdata = tclk + skew - dfrac * rdata
+      alterparam release = $&tdata
+      alterparam rrelease = $&rdata
+    end
     let tdata = start + rprep + gap
     alterparam capture = $&tdata
     let tdata = start + 2 * (rprep + gap)
@@ -269,14 +290,21 @@ while i lt npoints
     let qend = v(@output@)[length(v(@output@)) - 1]
     let tend = time[length(time) - 1]
 
-    * Q's largest distance from the kept rail over the window
-    let excursion = abs(qend - target * vdd)
-    if state eq 1 and tend gt tpre
+    * Q's distance from the rail it must reach, at the end of the window or
+    * over all of it
+    let aim = target
+    let whole = rule
+    if phase eq 10
+      let aim = scout_target
+      let whole = 0
+    end
+    let excursion = abs(qend - aim * vdd)
+    if whole eq 1 and tend gt tpre
       meas tran qhigh max v(@output@) from=$&tpre to=$&tend
       meas tran qlow min v(@output@) from=$&tpre to=$&tend
-      let excursion = qhigh - target * vdd
-      if target * vdd - qlow gt excursion
-        let excursion = target * vdd - qlow
+      let excursion = qhigh - aim * vdd
+      if aim * vdd - qlow gt excursion
+        let excursion = aim * vdd - qlow
       end
     end
 
@@ -295,13 +323,22 @@ while i lt npoints
 
     * clock-to-Q and Q's edge where Q made its move
     if verdict eq 1 and (phase eq 10 or phase eq 40)
-      meas tran qmid when v(@output@)=@q_mid@ @q_move@=1 td=$&tpre
       meas tran qfirst when v(@output@)=@q_first@ @q_move@=1 td=$&tpre
       meas tran qlast when v(@output@)=@q_last@ @q_move@=1 td=$&tpre
-      let qtime = qmid - tclk
       let edge = (qlast - qfirst) / span
     end
+    if verdict eq 1 and whole eq 0
+      meas tran qmid when v(@output@)=@q_mid@ @q_move@=1 td=$&tpre
+      let qtime = qmid - tclk
+    end
     destroy all
+
+    * push-out against the scout's clock-to-Q
+    if verdict eq 1 and whole eq 0 and pushout gt 0 and phase ne 10
+      if qtime gt (1 + pushout) * delay
+        let verdict = 0
+      end
+    end
 
     let next = phase
     let width = abs(failing - passing)
@@ -474,6 +511,7 @@ while i lt npoints
         let state = 1
         let states = 2
         let level = target
+        let rule = 1
         let next = 61
       end
     end

@@ -71,7 +71,7 @@ CELLS = {
         clocks=("CLK",),
         flop=Flop(clocked_on="CLK", next_state="D", clear="!RESET_B"),
         arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", sequence="flop"),),
-        constraints=(Constraint("D", "CLK"),),
+        constraints=(Constraint("D", "CLK"), Constraint("RESET_B", "CLK", kinds=("recovery_rising", "removal_rising"))),
         idle={"RESET_B": 1},
     ),
 }

@@ -1,13 +1,16 @@
-"""Setup and hold of a flop's data pin against its clock, found by bisection.
+"""Setup, hold, recovery and removal of a flop against its clock, found by bisection.
 
 The search lives in decks/constraint.sp: one ngspice process walks the points
-of one table, and each point bisects the skew (data edge minus clock edge,
-both at the input threshold) between a passing and a failing end. A transient
-passes when Q ends its window within 10% of the rail of the value it must
-hold. Python fills the deck's vectors, reads the results and decides the
-table's step, which halves at most twice until the step proof holds. A hold
-table also searches one point with Q already at the value it must keep, and
-where that needs the longer hold the whole table runs in both prior states.
+of one table, and each point bisects the skew (constrained edge minus clock
+edge, both at the input threshold) between a passing and a failing end. Under
+pass-fail a transient passes when Q ends its window within 10% of the rail it
+must reach, and under push-out its clock-to-Q must also stay within 1 + f
+times the relaxed value. Where a correct capture makes no edge on Q, Q must
+stay within 10% of its rail over the whole window instead. Python fills the
+deck's vectors, reads the results and decides the table's step, which halves
+at most twice until the step proof holds. A hold table also searches one point
+with Q already at the value it must keep, and where that needs the longer hold
+the whole table runs in both prior states.
 """
 
 import math
@@ -24,7 +27,17 @@ from vilscale.spice.run import NgspiceError, run_points, thread_cpu
 
 DEFAULT_LOAD = 0.0093508e-12
 KINDS = ("setup_rising", "hold_rising")
+RESET_KINDS = ("recovery_rising", "removal_rising")
 EDGES = ("rise", "fall")
+
+# Only the release of the reset is constrained, so its tables have one edge.
+RESET_EDGES = ("rise",)
+
+# kinds that pass at very negative skew and are written as minus the skew
+EARLY_KINDS = ("setup_rising", "recovery_rising")
+
+CRITERION_NAMES = ("push_out", "pass_fail")
+PUSHOUT_FRACTION = 0.10
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 # pass-fail criterion and stimulus
@@ -67,11 +80,29 @@ VERDICTS = ("step_passing", "step_failing", "history_passing", "history_failing"
 NOT_RUN = -9
 
 # prior states of Q before the edge under test, and what each must do to pass
+# under pass-fail
 STATES = ("opposite", "held")
 CRITERIA = {
     "opposite": f"Q within {SETTLE:.0%} of the kept rail at the end of the window",
     "held": f"Q within {SETTLE:.0%} of the kept rail over the whole window",
 }
+
+
+def check_criterion(criterion, fraction):
+    if criterion not in CRITERION_NAMES:
+        raise ConstraintError(f"criterion {criterion!r}: not one of {', '.join(CRITERION_NAMES)}")
+    if criterion == "push_out" and not (isinstance(fraction, (int, float)) and 0 < fraction < 1):
+        raise ConstraintError(f"push-out fraction {fraction!r}: must be a number above 0 and below 1")
+
+
+def criterion_text(criterion, fraction, whole):
+    """What a transient must do to pass, for a search where Q moves (whole False) or must stay (whole True)."""
+    if whole:
+        return CRITERIA["held"]
+    if criterion == "push_out":
+        return (f"push-out: {CRITERIA['opposite']}, clock-to-Q at most {1 + fraction:g} times its value "
+                "at the relaxed skew")
+    return CRITERIA["opposite"]
 HELD = "with Q already at the value it must keep"
 
 STATUS = {
@@ -141,13 +172,17 @@ class Limits:
 class Levels:
     """Levels and threshold fractions of one table, shared by all its points."""
 
-    def __init__(self, kind, edge, corner, thresholds):
-        if kind not in KINDS:
-            raise ConstraintError(f"{kind}: not one of {', '.join(KINDS)}")
-        if edge not in EDGES:
-            raise ConstraintError(f"{edge}: not one of {', '.join(EDGES)}")
+    def __init__(self, kind, edge, corner, thresholds, criterion="pass_fail", fraction=PUSHOUT_FRACTION):
+        if kind not in KINDS + RESET_KINDS:
+            raise ConstraintError(f"{kind}: not one of {', '.join(KINDS + RESET_KINDS)}")
+        edges = RESET_EDGES if kind in RESET_KINDS else EDGES
+        if edge not in edges:
+            raise ConstraintError(f"{edge}: not one of {', '.join(edges)} for {kind}")
+        check_criterion(criterion, fraction)
         self.kind = kind
         self.edge = edge
+        self.criterion = criterion
+        self.fraction = fraction
         self.vdd = corner.vdd
         self.thresholds = thresholds
         self.clock_fraction = thresholds.input_rise / 100.0
@@ -156,14 +191,31 @@ class Levels:
         else:
             self.data_fraction = 1.0 - thresholds.input_fall / 100.0
 
-        # levels in units of vdd; Q always moves from prepared to target
-        self.data_after = 1 if edge == "rise" else 0
-        self.data_before = 1 - self.data_after
-        self.target = self.data_after if kind == "setup_rising" else self.data_before
-        self.prepared = 1 - self.target
+        # levels in units of vdd; the scout's Q moves from prepared to its target
+        self.on_reset = kind in RESET_KINDS
+        if self.on_reset:
+            self.data_prepared = self.data_before = self.data_after = 1
+            self.prepared = 0
+            self.target = 1 if kind == "recovery_rising" else 0
+            self.scout_target = 1
+        else:
+            self.data_after = 1 if edge == "rise" else 0
+            self.data_before = 1 - self.data_after
+            self.target = self.data_after if kind == "setup_rising" else self.data_before
+            self.prepared = 1 - self.target
+            self.data_prepared = self.prepared
+            self.scout_target = self.target
 
-        # setup passes below the boundary, hold above it
-        self.direction = 1 if kind == "setup_rising" else -1
+        # setup and recovery pass below the boundary, hold and removal above it
+        self.direction = 1 if kind in EARLY_KINDS else -1
+
+        # Removal passes where Q stays low through the clock edge, so its
+        # scout runs at recovery's relaxed skew to see Q move.
+        self.scout_sign = -1 if self.on_reset else -self.direction
+        self.whole = kind == "removal_rising"
+
+    def criterion_text(self, held=False):
+        return criterion_text(self.criterion, self.fraction, self.whole or held)
 
     def ramps(self, point):
         for slew in (point.related_slew, point.constrained_slew):
@@ -175,7 +227,7 @@ class Levels:
         """Q's delay threshold, its first and last slew threshold, and the move's direction."""
         vdd = self.vdd
         t = self.thresholds
-        if self.target:
+        if self.scout_target:
             return (t.output_rise / 100 * vdd, t.slew_lower_rise / 100 * vdd, t.slew_upper_rise / 100 * vdd,
                     "rise", (t.slew_upper_rise - t.slew_lower_rise) / 100)
         return (t.output_fall / 100 * vdd, t.slew_upper_fall / 100 * vdd, t.slew_lower_fall / 100 * vdd,
@@ -279,6 +331,7 @@ def deck_values(cell, pins, corner, thresholds, netlist, load, levels, points, d
     return {
         **cell_values(cell, corner, netlist),
         "kind": levels.kind,
+        "constrained": pins.reset if levels.on_reset else pins.data,
         "edge": levels.edge,
         "idle": idle,
         "reset": pins.reset,
@@ -289,12 +342,17 @@ def deck_values(cell, pins, corner, thresholds, netlist, load, levels, points, d
         "load": number(load),
         "cfrac": number(levels.clock_fraction),
         "dfrac": number(levels.data_fraction),
-        "dprep": levels.prepared,
+        "dprep": levels.data_prepared,
         "dbefore": levels.data_before,
         "dafter": levels.data_after,
         "direction": levels.direction,
         "target": levels.target,
         "prepared": levels.prepared,
+        "rule": int(levels.whole),
+        "on_reset": int(levels.on_reset),
+        "scout_sign": levels.scout_sign,
+        "scout_target": levels.scout_target,
+        "pushout": number(levels.fraction if levels.criterion == "push_out" else 0.0),
         "both": int(both),
         "settle": SETTLE,
         "span": number(span),
@@ -442,7 +500,7 @@ def run_table(deck, folder, points, limits, name="constraint"):
     return results
 
 
-def prove_table(simulate, points, limits):
+def prove_table(simulate, points, limits, criteria=None):
     """Simulate a table at the step divisor that its step proof accepts, in both prior states where needed.
 
     simulate(divisor, both) returns {point: PointResult}. The table starts at
@@ -451,7 +509,8 @@ def prove_table(simulate, points, limits):
     is an error. A hold table whose state point needs the longer hold with Q
     already at its value is run again at the same divisor in both states, and
     every point takes the worse. The history proof has no second chance: a
-    failure is an error of its point. Returns (results, divisor, proof record).
+    failure is an error of its point. criteria, if given, names the rule of
+    each prior state in the record. Returns (results, divisor, proof record).
     """
     step_point, history_point = proof_points(points)
     probe = state_point(points)
@@ -482,7 +541,7 @@ def prove_table(simulate, points, limits):
     record = {"divisor": divisor, "step_point": step_point.name, "step_attempts": attempts,
               "history_point": history_point.name}
     if probe is not None:
-        record["state"] = state_record(results, probe, both)
+        record["state"] = state_record(results, probe, both, criteria)
     if both:
         for point, result in results.items():
             if result.message:
@@ -503,7 +562,7 @@ def prove_table(simulate, points, limits):
     return results, divisor, record
 
 
-def state_record(results, probe, both):
+def state_record(results, probe, both, criteria=None):
     """Both states' values at the state point, with the criterion of each.
 
     A state point without both values leaves the table's prior state
@@ -520,7 +579,7 @@ def state_record(results, probe, both):
                 other.skew = math.nan
         return record
     for state, skew in zip(STATES, (result.skew, result.held)):
-        record[state] = {"value_ps": round(skew * 1e12, 3), "criterion": CRITERIA[state]}
+        record[state] = {"value_ps": round(skew * 1e12, 3), "criterion": (criteria or CRITERIA)[state]}
     return record
 
 
@@ -550,27 +609,42 @@ DETAILS = ("clock_to_q", "q_edge", "gap", "window", "step", "steps", "coarse_ste
 
 
 def characterise_constraints(cell, corner, thresholds, netlist, related_index, constrained_index, folder,
-                             load=DEFAULT_LOAD, limits=None, bracket=None, kinds=KINDS, edges=EDGES, workers=2,
-                             simulate=None, progress=None):
-    """Setup and hold tables of the cell's constraint pair, in seconds and signed as Liberty wants.
+                             load=DEFAULT_LOAD, limits=None, bracket=None, kinds=KINDS, edges=None, workers=2,
+                             simulate=None, progress=None, pin=None, criterion="pass_fail",
+                             fraction=PUSHOUT_FRACTION):
+    """Constraint tables of one constrained pin of the cell, in seconds and signed as Liberty wants.
 
-    bracket, if given, is a (passing end, failing end) skew pair that every
-    point starts from instead of its own bracket or its neighbour's result.
-    simulate, if given, stands in for ngspice: simulate(kind, edge, points,
-    divisor, both) returns {point: PointResult}. progress, if given, gets a
-    line as each table ends.
+    pin is the constrained pin (default the data pin); for the reset pin,
+    kinds must be recovery and removal, whose tables have the rising edge
+    only. edges defaults to the edges the pin's kinds allow. criterion is
+    "pass_fail" or "push_out", with fraction f of the latter. bracket, if
+    given, is a (passing end, failing end) skew pair that every point starts
+    from instead of its own bracket or its neighbour's result. simulate, if
+    given, stands in for ngspice: simulate(kind, edge, points, divisor, both)
+    returns {point: PointResult}. progress, if given, gets a line as each
+    table ends.
     """
     pins = FlopPins.of(cell)
     limits = limits or Limits()
+    check_criterion(criterion, fraction)
+    pin = pin or pins.data
+    pairs = [constraint for constraint in cell.constraints if constraint.pin == pin]
+    if not pairs or pairs[0].related != pins.clock:
+        raise ConstraintError(f"{cell.name}: no constraint of {pin} against {pins.clock}")
+    if pin not in (pins.data, pins.reset):
+        raise ConstraintError(f"{cell.name}: the deck drives {pins.data} or {pins.reset} as the constrained pin, "
+                              f"not {pin}")
     related_index = [float(value) for value in related_index]
     constrained_index = [float(value) for value in constrained_index]
 
     jobs = []
     for kind in kinds:
-        if kind not in cell.constraints[0].kinds:
-            raise ConstraintError(f"{cell.name}: {kind} is not a constraint of {pins.data}")
-        for edge in edges:
-            levels = Levels(kind, edge, corner, thresholds)
+        if kind not in pairs[0].kinds:
+            raise ConstraintError(f"{cell.name}: {kind} is not a constraint of {pin}")
+        if (kind in RESET_KINDS) != (pin == pins.reset):
+            raise ConstraintError(f"{cell.name}: {kind} is not searched on {pin} by the deck")
+        for edge in edges or (RESET_EDGES if kind in RESET_KINDS else EDGES):
+            levels = Levels(kind, edge, corner, thresholds, criterion, fraction)
             points = table_points(kind, edge, related_index, constrained_index)
             for point in points:
                 levels.ramps(point)
@@ -591,8 +665,13 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
             return run_table(deck, table_folder, points, limits, name=name)
 
         began, cpu = time.monotonic(), thread_cpu()
-        results, _, record = prove_table(one, points, limits)
+        criteria = {"opposite": levels.criterion_text(), "held": levels.criterion_text(held=True)}
+        results, _, record = prove_table(one, points, limits, criteria)
         record["cpu_s"] = round(thread_cpu() - cpu, 1)
+        record["criterion"] = levels.criterion
+        if levels.criterion == "push_out":
+            record["pushout_fraction"] = levels.fraction
+        record["rule"] = levels.criterion_text()
         if progress is not None:
             failed = sum(1 for result in results.values() if result.message)
             progress(f"{cell.name} constraints: {kind} {edge} table done, {len(results) - failed} of {len(points)} "
@@ -605,7 +684,7 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
     result = ConstraintResult(cell.name, corner.name, related_index, constrained_index)
     shape = (len(related_index), len(constrained_index))
     for kind, edge, outcome, record, seconds in finished:
-        key = (pins.data, pins.clock, kind, edge)
+        key = (pin, pins.clock, kind, edge)
         table = np.full(shape, math.nan)
         steps = np.zeros(shape, dtype=int)
         simulations = np.zeros(shape, dtype=int)
@@ -623,7 +702,7 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
                 result.errors.append((key, where, point_result.message))
             else:
                 skew = point_result.skew
-                table[where] = -skew if kind == "setup_rising" else skew
+                table[where] = -skew if kind in EARLY_KINDS else skew
         result.tables[key] = table
         result.steps[key] = steps
         result.simulations[key] = simulations
@@ -633,6 +712,40 @@ def characterise_constraints(cell, corner, thresholds, netlist, related_index, c
     return result
 
 
+def sweep_verdicts(cell, corner, thresholds, netlist, point, skews, folder, load=DEFAULT_LOAD, limits=None,
+                   criterion="pass_fail", fraction=PUSHOUT_FRACTION):
+    """(verdict, clock-to-Q) at each skew from plain transients after the point's scout, in seconds.
+
+    The verdict is 1 for pass and 0 for fail under the given criterion;
+    clock-to-Q is -1 where the transient did not pass. Any other verdict, or a
+    scout that failed, is an error.
+    """
+    pins = FlopPins.of(cell)
+    limits = limits or Limits()
+    levels = Levels(point.kind, point.edge, corner, thresholds, criterion, fraction)
+    skews = [float(skew) for skew in skews]
+    if not skews:
+        raise ConstraintError(f"{point.name}: no skew to sweep")
+    deck = render("constraint.sp", deck_values(cell, pins, corner, thresholds, netlist, load, levels, [point],
+                                               DIVISOR, limits, sweep=skews, prove=False))
+    names = [f"{figure}_{index}" for index in range(len(skews)) for figure in ("verdict", "clock_to_q")]
+    outcome = run_points(deck, folder, {0: (*FIGURES, *names)}, name="sweep")
+    figures, errors = outcome[0]
+    if errors:
+        raise ConstraintError(f"{point.name}: {'; '.join(errors)}")
+    status = int(figures["status"])
+    if status:
+        raise ConstraintError(f"{point.name}: {STATUS.get(status, status)}")
+    verdicts = []
+    for index, skew in enumerate(skews):
+        verdict = figures[f"verdict_{index}"]
+        if verdict not in (0, 1):
+            raise ConstraintError(f"{point.name}: at skew {skew:.4e} s the transient gave "
+                                  f"{VERDICT_NAMES.get(verdict, verdict)}")
+        verdicts.append((int(verdict), figures[f"clock_to_q_{index}"]))
+    return verdicts
+
+
 def clock_to_q(cell, corner, thresholds, netlist, point, skews, folder, load=DEFAULT_LOAD, limits=None):
     """Clock-to-Q delay of the edge under test at each skew, in seconds, from plain transients.
 
@@ -640,27 +753,13 @@ def clock_to_q(cell, corner, thresholds, netlist, point, skews, folder, load=DEF
     the direction Q must move. A skew at which Q does not make that move is an
     error, because no delay exists there.
     """
-    pins = FlopPins.of(cell)
-    limits = limits or Limits()
     if point.kind != "setup_rising":
         raise ConstraintError(f"{point.name}: clock-to-Q is taken on setup points, where Q moves to the new value")
-    levels = Levels(point.kind, point.edge, corner, thresholds)
-    skews = [float(skew) for skew in skews]
-    deck = render("constraint.sp", deck_values(cell, pins, corner, thresholds, netlist, load, levels, [point],
-                                               DIVISOR, limits, sweep=skews, prove=False))
-    names = [f"{figure}_{index}" for index in range(len(skews)) for figure in ("verdict", "clock_to_q")]
-    outcome = run_points(deck, folder, {0: (*FIGURES, *names)}, name="clock_to_q")
-    figures, errors = outcome[0]
-    if errors:
-        raise ConstraintError(f"{point.name}: {'; '.join(errors)}")
-    status = int(figures["status"])
-    if status:
-        raise ConstraintError(f"{point.name}: {STATUS.get(status, status)}")
     delays = []
-    for index, skew in enumerate(skews):
-        verdict = int(figures[f"verdict_{index}"])
+    for skew, (verdict, delay) in zip(skews, sweep_verdicts(cell, corner, thresholds, netlist, point, skews, folder,
+                                                            load, limits)):
         if verdict != 1:
-            raise ConstraintError(f"{point.name}: at skew {skew:.4e} s Q gave {VERDICT_NAMES.get(verdict, verdict)}, "
+            raise ConstraintError(f"{point.name}: at skew {skew:.4e} s Q gave {VERDICT_NAMES[verdict]}, "
                                   "so no clock-to-Q delay exists")
-        delays.append(figures[f"clock_to_q_{index}"])
+        delays.append(delay)
     return delays
