@@ -228,8 +228,9 @@ def test_libraries_go_to_build_liberty(monkeypatch, tmp_path):
     import vilscale.char.flow
     seen = {}
 
-    def characterise(cells, corner, run, out, jobs=None, build="build"):
+    def characterise(cells, corner, run, out, jobs=None, build="build", criterion="push_out", fraction=0.10):
         seen["out"] = out
+        seen["criterion"] = criterion, fraction
         return [(Path(out) / "library.lib", {"left_out": {}, "left_out_arcs": []})]
 
     monkeypatch.setattr(vilscale.char.flow, "characterise", characterise)
@@ -237,6 +238,7 @@ def test_libraries_go_to_build_liberty(monkeypatch, tmp_path):
     pending.write_text("")
     assert main(["char", "sky130_fd_sc_hd__inv_8", "--pending", str(pending)]) == 0
     assert seen["out"] == "build/liberty/tt_025C_1v80"
+    assert seen["criterion"] == ("push_out", 0.10)
 
     sample = tomllib.loads((ROOT / "signoff" / "sample.toml").read_text())["corner"][0]
     corner = sample["name"]

@@ -25,6 +25,17 @@ def command_models(arguments):
     print(f"wrote {path} (sha256 {content_hash(path)}): {', '.join(sorted(devices))}")
 
 
+def fraction(text):
+    """An argparse type: a push-out fraction above 0 and below 1."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+    if not 0 < value < 1:
+        raise argparse.ArgumentTypeError(f"must lie above 0 and below 1, not {text}")
+    return value
+
+
 def job_count(text):
     """An argparse type: a whole number of ngspice processes, at least 1."""
     try:
@@ -65,7 +76,8 @@ def command_char(arguments):
     rows = pending_rows(arguments.pending)
     run = arguments.run or f"{datetime.date.today():%Y%m%d}-char"
     out = arguments.out or f"build/liberty/{arguments.corner}"
-    results = characterise(arguments.cells, arguments.corner, run, out, jobs=arguments.jobs, build=arguments.build)
+    results = characterise(arguments.cells, arguments.corner, run, out, jobs=arguments.jobs, build=arguments.build,
+                           criterion=arguments.criterion, fraction=arguments.pushout_fraction)
     items = []
     for path, report in results:
         print(f"wrote {path}")
@@ -227,6 +239,10 @@ def parser():
     char.add_argument("--pending", default="signoff/pending",
                       help="pending list; a left-out cell or arc without a row there makes the exit status 1")
     char.add_argument("--strict", action="store_true", help="exit 1 when a cell or arc is left out, listed or not")
+    char.add_argument("--criterion", choices=("push_out", "pass_fail"), default="push_out",
+                      help="constraint criterion of the library (default push_out; pass_fail is for diagnosis)")
+    char.add_argument("--pushout-fraction", type=fraction, default=0.10, metavar="F",
+                      help="push-out limit: clock-to-Q at most 1 + F times its relaxed value (default 0.10)")
     char.set_defaults(handler=command_char)
 
     pending = commands.add_parser("pending", help="print the pending list; fail on a row that waives an accuracy gate")

@@ -41,6 +41,7 @@ class Grid:
     constrained: list = field(default_factory=list)
     max_transition: float = 0.0
     max_capacitance: dict = field(default_factory=dict)
+    constraints: list = field(default_factory=list)
 
 
 def kit_grid(kit_tree, cell):
@@ -61,13 +62,16 @@ def kit_grid(kit_tree, cell):
             slews += grid.index_1
             loads[arc.output] = max(loads.get(arc.output, 0.0), max(grid.index_2))
         related = constrained = []
+        pairs = []
         for constraint in cell.constraints:
             grid = grids.grid(constraint.pin, constraint.related, "rise_constraint", timing_type=constraint.kinds[0])
-            related, constrained = list(grid.index_1), list(grid.index_2)
+            pairs.append((list(grid.index_1), list(grid.index_2)))
+        if pairs:
+            related, constrained = pairs[0]
     except LookupError as error:
         raise FlowError(f"{cell.name}: no kit grid to start from: {error}") from None
     # the limits are the ends of our own tables
-    return Grid(arcs, related, constrained, max(slews), loads)
+    return Grid(arcs, related, constrained, max(slews), loads, pairs)
 
 
 def constraint_tables(result):
@@ -144,8 +148,13 @@ def run_job(job):
         elif kind == "constraints":
             from vilscale.char.constraints import characterise_constraints
             loads = grid.arcs[0][1]
-            result = characterise_constraints(cell, corner, thresholds, netlist, grid.related, grid.constrained,
-                                              folder / "constraints", load=loads[len(loads) // 2],
+            constraint = cell.constraints[index]
+            related, constrained = grid.constraints[index]
+            name = "constraints" if index == 0 else f"constraints{index}"
+            result = characterise_constraints(cell, corner, thresholds, netlist, related, constrained,
+                                              folder / name, load=loads[len(loads) // 2],
+                                              kinds=constraint.kinds, pin=constraint.pin,
+                                              criterion=context["criterion"], fraction=context["fraction"],
                                               progress=lambda line: print(line, flush=True))
             errors = [f"{key}: at {point}: {message}" for key, point, message in result.errors]
         else:
@@ -165,6 +174,8 @@ class Setup:
     kit_path: Path
     kit_tree: object
     cells: list
+    criterion: str = "pass_fail"
+    fraction: float | None = None
 
 
 def prepare(cells, corner_name):
@@ -201,7 +212,7 @@ def models_command(folder, sections, netlists):
     return f"vilscale models {options} --out {folder} {' '.join(str(path) for path in netlists)}"
 
 
-def characterise(cells, corner_name, run, out, jobs=None, build="build"):
+def characterise(cells, corner_name, run, out, jobs=None, build="build", criterion="push_out", fraction=0.10):
     """Characterise the cells with at most `jobs` ngspice processes at once (default: one a core we may use).
 
     Cells of several kit libraries share one pool, and each library is written
@@ -212,7 +223,13 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build"):
     jobs = jobs or usable_cores()
     if jobs < 1:
         raise FlowError(f"--jobs must be at least 1, not {jobs}")
+    if criterion not in ("push_out", "pass_fail"):
+        raise FlowError(f"--criterion must be push_out or pass_fail, not {criterion!r}")
+    if not 0 < fraction < 1:
+        raise FlowError(f"--pushout-fraction must lie above 0 and below 1, not {fraction!r}")
     setups = prepare_all(cells, corner_name)
+    for setup in setups:
+        setup.criterion, setup.fraction = criterion, fraction
     check_folder(out)
     folder = Path(build) / "runs" / run
     models = (Path(build) / "models" / COPY_NAME).resolve()
@@ -244,9 +261,9 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build"):
             "corner": setup.corner, "thresholds": setup.thresholds,
             "grid": kit_grid(setup.kit_tree, cell),
             "netlist": str(netlist.resolve()), "folder": str((folder / cell.name).resolve()),
+            "criterion": criterion, "fraction": fraction,
         }
-        if cell.constraints:
-            work.append(("constraints", cell.name, 0, context))
+        work += [("constraints", cell.name, index, context) for index in range(len(cell.constraints))]
         work += [("arc", cell.name, index, context) for index in range(len(cell.arcs))]
         work.append(("capacitance", cell.name, 0, context))
 
@@ -286,17 +303,18 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None):
     The report records the cores this process may run on, which the run report quotes.
     """
     library_name = f"vilscale_{setup.library}__{setup.corner.name}"
-    writer = Writer(library_name, setup.corner, setup.header.units, setup.kit_tree, setup.kit_path.name, run)
+    writer = Writer(library_name, setup.corner, setup.header.units, setup.kit_tree, setup.kit_path.name, run,
+                    setup.criterion, setup.fraction if setup.criterion == "push_out" else None)
     lef = kit.kit_lef(setup.library)
     left_out = {}
-    report = {"run": run, "library": library_name, "corner": setup.corner.name, **(hashes or {}),
+    report = {"run": run, "library": library_name, "corner": setup.corner.name, "constraint_criterion": setup.criterion,
+              **({"pushout_fraction": setup.fraction} if setup.criterion == "push_out" else {}), **(hashes or {}),
               "cores": usable_cores(), "jobs_at_once": jobs or usable_cores(), "cells": {}, "left_out_arcs": []}
     for cell in setup.cells:
         entry = {"cpu_s": 0.0, "peak_mb": 0.0, "ngspice_runs": 0, "jobs": {}, "errors": []}
         report["cells"][cell.name] = entry
         expected = [("arc", cell.name, index) for index in range(len(cell.arcs))] + [("capacitance", cell.name, 0)]
-        if cell.constraints:
-            expected.append(("constraints", cell.name, 0))
+        expected += [("constraints", cell.name, index) for index in range(len(cell.constraints))]
         for key in expected:
             if key not in outcomes:
                 entry["errors"].append(f"{key[0]}: the job never ran")
@@ -320,10 +338,12 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None):
         capacitance = outcomes[("capacitance", cell.name, 0)][0]
         constraints = {}
         if cell.constraints:
-            constraint_result = outcomes[("constraints", cell.name, 0)][0]
-            constraints = constraint_tables(constraint_result)
-            entry["constraint_tables"] = {name: dict(table, job="constraints0")
-                                          for name, table in constraint_report(constraint_result).items()}
+            entry["constraint_tables"] = {}
+        for index in range(len(cell.constraints)):
+            constraint_result = outcomes[("constraints", cell.name, index)][0]
+            constraints.update(constraint_tables(constraint_result))
+            entry["constraint_tables"].update({name: dict(table, job=f"constraints{index}")
+                                               for name, table in constraint_report(constraint_result).items()})
         entry["tables"] = {}
         kept = []
         for index, (arc, result) in enumerate(arc_results):

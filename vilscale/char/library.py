@@ -20,7 +20,9 @@ HEADER_ATTRIBUTES = (
 DEFINES = (
     ("vilscale_kit_header", "library", "string"),
     ("vilscale_constraint_criterion", "library", "string"),
+    ("vilscale_pushout_fraction", "library", "float"),
 )
+CRITERIA = ("push_out", "pass_fail")
 
 
 class LibraryError(Exception):
@@ -50,7 +52,11 @@ class LibertyHeaderMissing(LibraryError):
 
 
 class Writer:
-    def __init__(self, name, corner, units, kit_tree, kit_path, run, criterion="pass_fail"):
+    def __init__(self, name, corner, units, kit_tree, kit_path, run, criterion="pass_fail", fraction=None):
+        if criterion not in CRITERIA:
+            raise LibraryError(f"constraint criterion {criterion!r}: not one of {', '.join(CRITERIA)}")
+        if criterion == "push_out" and not (isinstance(fraction, (int, float)) and 0 < fraction < 1):
+            raise LibraryError(f"push-out fraction {fraction!r}: must be a number above 0 and below 1")
         self.units = units
         self.corner = corner
         self.templates = {}
@@ -71,6 +77,9 @@ class Writer:
         add(Attribute("default_operating_conditions", quote(corner.name)))
         add(Attribute.quoted("vilscale_kit_header", str(kit_path)))
         add(Attribute.quoted("vilscale_constraint_criterion", criterion))
+        # a pass-fail library has no fraction, so it states none
+        if criterion == "push_out":
+            add(Attribute("vilscale_pushout_fraction", format_number(fraction)))
         add(Group("operating_conditions", [corner.name], [
             Attribute("process", format_number(1.0)),
             Attribute("voltage", format_number(corner.vdd)),
@@ -161,7 +170,10 @@ class Writer:
                     Attribute("related_pin", quote(related)),
                     Attribute("timing_type", timing_type),
                 ])
+                # recovery and removal constrain the reset's rising edge alone
                 for edge in ("rise", "fall"):
+                    if edge not in result:
+                        continue
                     table = result[edge]
                     timing.append(self.table(
                         "constraint", f"{edge}_constraint",

@@ -27,6 +27,7 @@ from .twins import Replacement, TwinError, resolve
 
 # Library attributes that the merge must find equal, beyond the thresholds
 CRITERION = "vilscale_constraint_criterion"
+FRACTION = "vilscale_pushout_fraction"
 DIE = "vilscale_die"
 TWINS = "vilscale_twins"
 RANGES = {"rise_capacitance_range": "capacitance", "fall_capacitance_range": "capacitance",
@@ -184,6 +185,12 @@ def _refuse_differences(first: Group, second: Group, head_1: KitHeader, head_2: 
         if one != two:
             differ(name, _shown(one), _shown(two), second.attribute(name))
 
+    # A pass-fail library states no push-out fraction, and one that does is not read.
+    if first.attr(CRITERION) == "push_out":
+        one, two = _fraction(first), _fraction(second)
+        if not _same(one, two):
+            differ(FRACTION, _shown(one), _shown(two), second.attribute(FRACTION) or second.attribute(CRITERION))
+
     voltages_1 = voltage_map_si(head_1.units, first)
     nodes = {node.strings[0]: node for node in second.complex_all("voltage_map")}
     for supply, level in voltage_map_si(head_2.units, second).items():
@@ -191,6 +198,22 @@ def _refuse_differences(first: Group, second: Group, head_1: KitHeader, head_2: 
             differ(f"voltage_map {supply}", "not defined", f"{_shown(level)} V", nodes[supply])
         if not math.isclose(voltages_1[supply], level, rel_tol=1e-9, abs_tol=1e-12):
             differ(f"voltage_map {supply}", f"{_shown(voltages_1[supply])} V", f"{_shown(level)} V", nodes[supply])
+
+
+def _fraction(library: Group):
+    """The push-out fraction a push-out library states; a missing or garbled one is an error naming it."""
+    node = library.attribute(FRACTION)
+    if node is None:
+        where = library.attribute(CRITERION) or library
+        raise MergeError(f"library {library.name} uses push_out but states no {FRACTION}", where.file, where.line)
+    try:
+        value = float(node.string)
+    except (TypeError, ValueError):
+        value = math.nan
+    if not 0 < value < 1:
+        raise MergeError(f"library {library.name}: {FRACTION} {node.value!r} is not a number above 0 and below 1",
+                         node.file, node.line)
+    return value
 
 
 def _default_conditions(library: Group, head: KitHeader):
