@@ -239,8 +239,15 @@ def number(value):
 
 
 def compose(name, values):
-    """A vector of the values; a trailing zero keeps one-point tables from becoming scalars, which can't be indexed."""
-    return f"compose {name} values " + " ".join(number(value) for value in [*values, 0.0]) + "\n"
+    """A vector of the values; a trailing zero keeps one-point tables from becoming scalars, which can't be indexed.
+
+    Each entry is set on a line of its own, because ngspice reads a list such
+    as `compose v values -2e-09 -2.2e-10` as one difference.
+    """
+    values = [*values, 0.0]
+    lines = [f"let {name} = vector({len(values)}) * 0"]
+    lines += [f"let {name}[{index}] = {number(value)}" for index, value in enumerate(values)]
+    return "\n".join(lines) + "\n"
 
 
 def neighbour(row, column):
