@@ -35,6 +35,14 @@ foreach start @starts@
   let final = v(@output@)[length(time) - 1]
   let reached = time[length(time) - 1]
   let steps = length(time)
+
+  * clock-to-Q crossing, measured only where Q ended at its rail
+  let crossing = -1
+  if @crossing_wanted@ eq 1 and abs(final - @target_level@) le @margin_level@
+    meas tran qcross when v(@output@)=@half@ @q_move@=1 td=@clock_start@
+    let crossing = qcross
+  end
+  echo "vs.{$&point}.crossing = $&crossing"
   echo "vs.{$&point}.prepared = $&prepared"
   echo "vs.{$&point}.final = $&final"
   echo "vs.{$&point}.reached = $&reached"

@@ -223,7 +223,7 @@ def test_pass_needs_q_within_ten_percent_of_its_rail():
 # bad arguments
 
 @pytest.mark.parametrize("change, message", [
-    ({"kind": "removal_rising"}, "not a constraint kind"),
+    ({"kind": "nochange_rising"}, "not a constraint kind"),
     ({"edge": "high"}, "not a data edge"),
     ({"clock_slew": 0.0}, "clock slew"),
     ({"data_slew": -0.01e-9}, "data slew"),

@@ -1,12 +1,15 @@
-"""Setup and hold of a flip-flop by a plain skew sweep, as a second simulation.
+"""Setup, hold, recovery and removal of a flip-flop by a plain skew sweep, as a second simulation.
 
 We sweep the skew of one constraint point on a fixed grid, first every 100 ps
 over a span wide enough for any boundary of the cell, then every 10 ps and
 every 1 ps inside the pass-to-fail interval of the level above. Each level is
 one ngspice run of our own deck, which walks its skews by altering only the
-data move, with the same fine maximum time step at every level. A level must
-turn from pass to fail exactly once, and every transient must prepare Q, reach
-its stop time and print all its figures, or the point is an error.
+constrained move (D, or the release of the reset), with the same fine maximum
+time step at every level. A level must turn from pass to fail exactly once,
+and every transient must prepare Q, reach its stop time and print all its
+figures, or the point is an error. Under push-out a transient whose Q moves
+also needs a clock-to-Q within 1 + f times that of the sweep's most relaxed
+skew, and removal needs Q within 10% of its rail over the whole window.
 
 The pins, their levels and the port order come from our own stimulus table
 (STIMULI), and a netlist whose ports are not in that order is refused. The
@@ -32,9 +35,13 @@ from typing import NamedTuple
 from vilscale.spice.run import NgspiceError, run_points, thread_cpu
 
 TEMPLATE = "second_constraint.sp"
-KINDS = ("setup_rising", "hold_rising")
+RESET_TEMPLATE = "second_recovery.sp"
+KINDS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising")
+RESET_KINDS = ("recovery_rising", "removal_rising")
+EARLY_KINDS = ("setup_rising", "recovery_rising")
 EDGES = ("rise", "fall")
 FIGURES = ("prepared", "final", "reached", "steps")
+CRITERIA = ("pass_fail", "push_out")
 
 PICO = 1e-12
 PITCHES = (100, 10, 1)
@@ -166,7 +173,10 @@ def subcircuit(netlist):
 
 @dataclass(frozen=True)
 class Layout:
-    """Times and levels of one constraint point, in seconds and volts."""
+    """Times and levels of one constraint point, in seconds and volts.
+
+    For recovery and removal the data ramp is the reset's release.
+    """
 
     kind: str
     edge: str
@@ -175,13 +185,19 @@ class Layout:
     data_ramp: float
     span: int
     max_step: float
+    criterion: str = "pass_fail"
+    fraction: float = 0.0
 
     @classmethod
-    def of(cls, kind, edge, corner, clock_slew, data_slew, max_step):
+    def of(cls, kind, edge, corner, clock_slew, data_slew, max_step, criterion="pass_fail", fraction=0.1):
         if kind not in KINDS:
             raise SecondError(f"{kind}: not a constraint kind ({', '.join(KINDS)})")
-        if edge not in EDGES:
-            raise SecondError(f"{edge}: not a data edge ({', '.join(EDGES)})")
+        if edge not in EDGES or (kind in RESET_KINDS and edge != "rise"):
+            raise SecondError(f"{edge}: not a data edge ({', '.join(EDGES)}; rise alone for {kind})")
+        if criterion not in CRITERIA:
+            raise SecondError(f"{criterion}: not a criterion ({', '.join(CRITERIA)})")
+        if criterion == "push_out" and not (isinstance(fraction, float) and 0 < fraction < 1):
+            raise SecondError(f"push-out fraction {fraction!r}: must lie above 0 and below 1")
         for name, slew in (("clock slew", clock_slew), ("data slew", data_slew)):
             if not (math.isfinite(slew) and slew > 0):
                 raise SecondError(f"{name} {slew!r}: must be a positive number of seconds")
@@ -192,20 +208,41 @@ class Layout:
         data_ramp = data_slew / SLEW_SPAN
         reach = (clock_ramp + data_ramp) / 2 + SPAN_MARGIN
         span = PITCHES[0] * math.ceil(round(reach / PICO, 3) / PITCHES[0])
-        return cls(kind, edge, corner.vdd, clock_ramp, data_ramp, span, max_step)
+        return cls(kind, edge, corner.vdd, clock_ramp, data_ramp, span, max_step, criterion,
+                   fraction if criterion == "push_out" else 0.0)
 
-    # logic values of D after its move, of Q at the end and of Q before the edge
+    @property
+    def on_reset(self):
+        return self.kind in RESET_KINDS
+
+    @property
+    def whole(self):
+        """Removal passes where Q stays at its rail, so it is judged over the whole window."""
+        return self.kind == "removal_rising"
+
+    @property
+    def figures(self):
+        extra = ()
+        if self.whole:
+            extra = ("highest", "lowest")
+        elif self.criterion == "push_out":
+            extra = ("crossing",)
+        return FIGURES + extra
+
+    # logic values of the constrained pin after its move, of Q at the end and of Q before the edge
     @property
     def new(self):
         return 1 if self.edge == "rise" else 0
 
     @property
     def target(self):
+        if self.on_reset:
+            return 1 if self.kind == "recovery_rising" else 0
         return self.new if self.kind == "setup_rising" else 1 - self.new
 
     @property
     def before(self):
-        return 1 - self.target
+        return 0 if self.on_reset else 1 - self.target
 
     @property
     def preparation_end(self):
@@ -232,6 +269,10 @@ class Layout:
     def passes(self, final):
         return abs(final - self.target * self.vdd) <= MARGIN * self.vdd
 
+    def stays(self, highest, lowest):
+        level = self.target * self.vdd
+        return max(highest - level, level - lowest) <= MARGIN * self.vdd
+
     def judge(self, skew, values, cpu):
         prepared, final, reached, steps = (values[name] for name in FIGURES)
         if steps != int(steps) or steps < self.stop / self.max_step:
@@ -242,7 +283,17 @@ class Layout:
         if abs(prepared - self.before * self.vdd) > MARGIN * self.vdd:
             raise PreparationError(f"skew {skew} ps: Q is {prepared:.4g} V before the clock edge, "
                                    f"not within {MARGIN:.0%} of {self.before * self.vdd:g} V")
-        return Simulation(skew, self.passes(final), cpu, int(steps))
+        if self.whole:
+            return Simulation(skew, self.stays(values["highest"], values["lowest"]), cpu, int(steps))
+        passed = self.passes(final)
+        delay = None
+        if self.criterion == "push_out" and passed:
+            crossing = values["crossing"]
+            if not crossing > self.clock_start:
+                raise TransientError(f"skew {skew} ps: Q reached its rail but no crossing after the clock edge "
+                                     f"was measured ({crossing!r})")
+            delay = crossing - self.clock_mid
+        return Simulation(skew, passed, cpu, int(steps), delay)
 
 
 @dataclass(frozen=True)
@@ -251,6 +302,7 @@ class Simulation:
     passed: bool
     cpu: float
     steps: int
+    delay: float | None = None
 
 
 class Level(NamedTuple):
@@ -281,7 +333,7 @@ class Boundary:
 
     @property
     def value(self):
-        return -self.middle if self.kind == "setup_rising" else self.middle
+        return -self.middle if self.kind in EARLY_KINDS else self.middle
 
 
 def number(value):
@@ -339,6 +391,54 @@ def deck_values(pins, corner, netlist, layout, load, skews):
         "starts": " ".join(starts),
         "stop": number(layout.stop),
         "max_step": number(layout.max_step),
+        **q_values(layout),
+    }
+
+
+def q_values(layout):
+    """Q's rail at the end, the margin around it and the crossing that gives clock-to-Q, in volts."""
+    vdd = layout.vdd
+    return {
+        "target_level": layout.target * vdd,
+        "margin_level": MARGIN * vdd,
+        "half": vdd / 2,
+        "q_move": "rise" if layout.target else "fall",
+        "crossing_wanted": 0 if layout.whole else 1,
+    }
+
+
+def reset_deck_values(pins, corner, netlist, layout, load, skews):
+    """Values of the recovery and removal deck: D high, the reset asserted until its release under test."""
+    vdd = layout.vdd
+    starts = [number(layout.data_start(skew)) for skew in skews]
+    return {
+        "cell": pins.cell,
+        "kind": layout.kind,
+        "corner": corner.name,
+        "models": models_path(),
+        "section": corner.section,
+        "netlist": Path(netlist).resolve(),
+        "temp": corner.temp,
+        "vdd": vdd,
+        "ports": " ".join(pins.ports),
+        "clock": pins.clock,
+        "clock_idle": pins.clock_idle * vdd,
+        "clock_active": pins.clock_active * vdd,
+        "data": pins.data,
+        "data_level": vdd,
+        "reset": pins.reset,
+        "reset_active": pins.reset_active * vdd,
+        "reset_swing": (pins.reset_idle - pins.reset_active) * vdd,
+        "output": pins.output,
+        "load": number(load),
+        "clock_start": number(layout.clock_start),
+        "clock_end": number(layout.clock_start + layout.clock_ramp),
+        "reset_ramp": number(layout.data_ramp),
+        "first_start": starts[0],
+        "starts": " ".join(starts),
+        "stop": number(layout.stop),
+        "max_step": number(layout.max_step),
+        **q_values(layout),
     }
 
 
@@ -394,7 +494,7 @@ def transient_cpu(text, count):
 
 def read_level(deck, folder, skews, layout, name):
     """Run one level's deck and judge each of its skews (ps) in order."""
-    expected = {index: FIGURES for index in range(len(skews))}
+    expected = {index: layout.figures for index in range(len(skews))}
     began = thread_cpu()
     try:
         results = run_points(deck, folder, expected, name=name)
@@ -425,12 +525,26 @@ def first_failure(skews, verdicts):
 
 
 def sweep(layout, simulate):
-    """Last passing and first failing skew (ps) and every simulation, from simulate(skews, pitch)."""
-    direction = 1 if layout.kind == "setup_rising" else -1
+    """Last passing and first failing skew (ps) and every simulation, from simulate(skews, pitch).
+
+    Under push-out the most relaxed skew of the first level gives the
+    clock-to-Q that every other passing transient is held to.
+    """
+    direction = 1 if layout.kind in EARLY_KINDS else -1
     count = layout.span // PITCHES[0]
     skews = [direction * PITCHES[0] * index for index in range(-count, count + 1)]
     simulations = list(simulate(skews, PITCHES[0]))
-    failing = first_failure(skews, [simulation.passed for simulation in simulations])
+    limit = None
+    if layout.criterion == "push_out" and not layout.whole:
+        relaxed = simulations[0].delay
+        if relaxed is None:
+            raise SecondError(f"the most relaxed skew {skews[0]} ps fails, so there is no clock-to-Q to push out")
+        limit = (1 + layout.fraction) * relaxed
+
+    def verdicts(level):
+        return [simulation.passed and (limit is None or simulation.delay <= limit) for simulation in level]
+
+    failing = first_failure(skews, verdicts(simulations))
     passing, failing = skews[failing - 1], skews[failing]
 
     for pitch in PITCHES[1:]:
@@ -438,24 +552,31 @@ def sweep(layout, simulate):
         level = list(simulate(inner, pitch))
         simulations += level
         skews = [passing, *inner, failing]
-        index = first_failure(skews, [True, *(simulation.passed for simulation in level), False])
+        index = first_failure(skews, [True, *verdicts(level), False])
         passing, failing = skews[index - 1], skews[index]
     return passing, failing, simulations
 
 
 def boundary(netlist, kind, edge, clock_slew, data_slew, folder, load=LOAD, corner="tt_025C_1v80",
-             max_step=MAX_STEP):
-    """Boundary of one setup_rising or hold_rising point of the data pin against the clock, by a skew sweep."""
+             max_step=MAX_STEP, criterion="pass_fail", fraction=0.1):
+    """Boundary of one point against the clock by a skew sweep: D for setup and hold, the reset otherwise.
+
+    data_slew is the slew of the constrained pin, which is the reset for
+    recovery and removal.
+    """
     pins = Pins.of(netlist)
     corner = Corner.parse(corner)
-    layout = Layout.of(kind, edge, corner, clock_slew, data_slew, max_step)
+    layout = Layout.of(kind, edge, corner, clock_slew, data_slew, max_step, criterion, fraction)
     if not (math.isfinite(load) and load >= 0):
         raise SecondError(f"load {load!r}: must be a capacitance of zero or more farads")
 
     cpu = []
 
     def simulate(skews, pitch):
-        deck = render_deck(deck_values(pins, corner, netlist, layout, load, skews))
+        if layout.on_reset:
+            deck = render_deck(reset_deck_values(pins, corner, netlist, layout, load, skews), RESET_TEMPLATE)
+        else:
+            deck = render_deck(deck_values(pins, corner, netlist, layout, load, skews))
         level = read_level(deck, folder, skews, layout, name=f"level{pitch}ps")
         cpu.append(level.cpu)
         return level.simulations
