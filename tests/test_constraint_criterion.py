@@ -285,3 +285,15 @@ def test_char_refuses_a_bad_criterion_or_fraction(options, capsys):
         main(["char", "sky130_fd_sc_hd__inv_8", *options])
     assert stopped.value.code == 2
     assert options[0] in capsys.readouterr().err
+
+
+def test_kit_grid_has_a_grid_for_each_constraint_pair(kit):
+    from vilscale.char import flow
+    setup = flow.prepare([CELL], "tt_025C_1v80")
+    grid = flow.kit_grid(setup.kit_tree, setup.cells[0])
+    assert [constraint.pin for constraint in setup.cells[0].constraints] == ["D", "RESET_B"]
+    assert len(grid.constraints) == 2
+    for related, constrained in grid.constraints:
+        assert related == pytest.approx([0.01e-9, 0.5e-9, 1.5e-9])
+        assert constrained == pytest.approx([0.01e-9, 0.5e-9, 1.5e-9])
+    assert (grid.related, grid.constrained) == grid.constraints[0]
