@@ -488,7 +488,7 @@ while i lt npoints
 
     * fixed skews of a sweep
     if phase eq 40
-      if verdict ne 1
+      if verdict ne 1 or whole eq 1
         let qtime = -1
       end
       echo "vs.{$&i}.verdict_{$&sweep_index} = $&verdict"

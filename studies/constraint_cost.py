@@ -52,6 +52,7 @@ def main(run):
     loads = grid.arcs[0][1]
     load = loads[len(loads) // 2]
     folder = Path("build/runs") / run
+    made_at = commit(ROOT, "vilscale", "decks", "studies")
 
     rows, values, errors, tables = [], [], [], []
     for pin, kind, criterion in TABLES:
@@ -68,7 +69,6 @@ def main(run):
         errors += result.errors
         tables.append(result.tables[key])
 
-    made_at = commit(ROOT, "vilscale", "decks", "studies")
     lines = [
         f"# Run {run}",
         "",
