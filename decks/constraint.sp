@@ -322,7 +322,7 @@ while i lt npoints
     end
 
     * clock-to-Q and Q's edge where Q made its move
-    if verdict eq 1 and (phase eq 10 or phase eq 40)
+    if verdict eq 1 and whole eq 0 and (phase eq 10 or phase eq 40)
       meas tran qfirst when v(@output@)=@q_first@ @q_move@=1 td=$&tpre
       meas tran qlast when v(@output@)=@q_last@ @q_move@=1 td=$&tpre
       let edge = (qlast - qfirst) / span

@@ -9,7 +9,7 @@ VVGND VGND 0 0
 VVNB VNB 0 0
 
 Vdata @data@ 0 @data_level@
-Vclock @clock@ 0 PWL(0 @clock_idle@ @clock_start@ @clock_idle@ @clock_end@ @clock_active@)
+Vclock @clock@ 0 PWL(0 @clock_idle@ @clock_pulse@@clock_start@ @clock_idle@ @clock_end@ @clock_active@)
 
 * The reset is asserted from the operating point, so Q starts low. As in the
 * setup and hold sweep, only the release (a step of one swing in series with

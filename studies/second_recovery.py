@@ -27,19 +27,22 @@ FLOP = "sky130_fd_sc_hd__dfrtp_1"
 NETLIST = Path("build/extracted") / f"{FLOP}.spice"
 FRACTION = 0.1
 BOUND = 1e-12
+# The last field gives the sweep's clock a pulse while the reset is asserted,
+# as the bisection's preparation does.
 POINTS = [
-    ("recovery_rising", "RESET_B", "rise", 1.5e-9, 1.5e-9),
-    ("removal_rising", "RESET_B", "rise", 1.5e-9, 1.5e-9),
-    ("setup_rising", "D", "rise", 1.5e-9, 1.5e-9),
+    ("recovery_rising", "RESET_B", "rise", 1.5e-9, 1.5e-9, False),
+    ("removal_rising", "RESET_B", "rise", 1.5e-9, 1.5e-9, False),
+    ("removal_rising", "RESET_B", "rise", 1.5e-9, 1.5e-9, True),
+    ("setup_rising", "D", "rise", 1.5e-9, 1.5e-9, False),
 ]
 
 
 def compare(point, folder):
-    kind, pin, edge, clock_slew, data_slew = point
-    name = f"{kind}_{edge}_{clock_slew * 1e9:g}_{data_slew * 1e9:g}"
+    kind, pin, edge, clock_slew, data_slew, pulse = point
+    name = f"{kind}_{edge}_{clock_slew * 1e9:g}_{data_slew * 1e9:g}" + ("_pulse" if pulse else "")
     try:
         sweep = boundary(NETLIST, kind, edge, clock_slew, data_slew, folder / name / "sweep",
-                         criterion="push_out", fraction=FRACTION)
+                         criterion="push_out", fraction=FRACTION, pulse=pulse)
     except SecondError as error:
         raise SystemExit(f"{name}: sweep failed: {error}") from None
 
@@ -61,7 +64,7 @@ def main(run):
     cores = ",".join(str(core) for core in sorted(os.sched_getaffinity(0)))
     at = commit(ROOT, "vilscale", "decks", "studies")
     began = time.monotonic()
-    with ProcessPoolExecutor(max_workers=3) as pool:
+    with ProcessPoolExecutor(max_workers=len(POINTS)) as pool:
         rows = list(pool.map(compare, POINTS, [folder] * len(POINTS)))
     lines = [
         f"# Run {run}",
@@ -70,19 +73,22 @@ def main(run):
         "removal of RESET_B and of one setup point against the independent skew sweep (vilscale/check/second.py, "
         "decks/second_recovery.sp and decks/second_constraint.sp) at tt_025C_1v80, both under push-out with "
         f"f = {FRACTION:g}, extracted netlist, Q loaded with {LOAD * 1e15:.4g} fF, one ngspice thread a run, "
-        f"three points side by side on CPUs {cores} of an {os.cpu_count()}-processor machine.",
+        f"{len(POINTS)} sweeps side by side on CPUs {cores} of an {os.cpu_count()}-processor machine.",
         "",
-        "| table | CLK, constrained slew (ns) | sweep relaxed clock-to-Q (ps) | sweep last pass (ps) "
+        "| table | CLK, constrained slew (ns) | sweep clock before the edge | sweep relaxed clock-to-Q (ps) "
+        "| sweep last pass (ps) "
         "| sweep first fail (ps) | bisection skew (ps) | bisection minus sweep middle (ps) | sweep CPU (s) "
         "| bisection CPU (s) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     worst = 0.0
-    for (kind, pin, edge, clock_slew, data_slew), passing, failing, skew, relaxed, sweep_cpu, bisection_cpu in rows:
+    for (kind, pin, edge, clock_slew, data_slew, pulse), passing, failing, skew, relaxed, sweep_cpu, bisection_cpu \
+            in rows:
         difference = skew - (passing + failing) / 2
         worst = max(worst, abs(difference))
         shown = "none (Q stays low)" if relaxed is None else f"{relaxed * 1e12:.1f}"
-        lines.append(f"| {kind}, {pin} {edge} | {clock_slew * 1e9:g}, {data_slew * 1e9:g} | {shown} | "
+        history = "one pulse under reset" if pulse else "low since the start" if pin == "RESET_B" else "prepares Q"
+        lines.append(f"| {kind}, {pin} {edge} | {clock_slew * 1e9:g}, {data_slew * 1e9:g} | {history} | {shown} | "
                      f"{passing * 1e12:.1f} | {failing * 1e12:.1f} | {skew * 1e12:.2f} | {difference * 1e12:+.2f} | "
                      f"{sweep_cpu:.0f} | {bisection_cpu:.0f} |")
     lines += ["", f"Largest difference {worst * 1e12:.2f} ps against a bound of {BOUND * 1e12:g} ps; "

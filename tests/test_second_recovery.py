@@ -149,3 +149,8 @@ def test_reset_deck_holds_d_high_and_releases_the_reset(tmp_path, monkeypatch):
         assert "Vdata D 0 1.8\n" in deck and "Vlevel level 0 0.0\n" in deck
         assert "Vmove RESET_B level PULSE(0 1.8 " in deck
         assert f"Xdut {PORTS} {CELL}" in deck
+        assert "Vclock CLK 0 PWL(0 0.0 " + values["clock_start"] in deck
+
+    pulsed = reset_deck_values(Pins.of(netlist), CORNER, netlist, layout("removal_rising"), LOAD, [0], pulse=True)
+    assert render_deck(pulsed, RESET_TEMPLATE).count("Vclock CLK 0 PWL(0 0.0 8.000000000e-10 0.0 8.500000000e-10 1.8 "
+                                                     "1.400000000e-09 1.8 1.450000000e-09 0.0 ") == 1

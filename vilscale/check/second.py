@@ -407,10 +407,18 @@ def q_values(layout):
     }
 
 
-def reset_deck_values(pins, corner, netlist, layout, load, skews):
-    """Values of the recovery and removal deck: D high, the reset asserted until its release under test."""
+def reset_deck_values(pins, corner, netlist, layout, load, skews, pulse=False):
+    """Values of the recovery and removal deck: D high, the reset asserted until its release under test.
+
+    With pulse, the clock makes one pulse while the reset is asserted, at the
+    times of the setup and hold deck's capture edge.
+    """
     vdd = layout.vdd
     starts = [number(layout.data_start(skew)) for skew in skews]
+    idle, active = pins.clock_idle * vdd, pins.clock_active * vdd
+    times = (CAPTURE, CAPTURE + PREP_RAMP, REOPEN, REOPEN + PREP_RAMP)
+    levels = (idle, active, active, idle)
+    clock_pulse = "".join(f"{number(at)} {level} " for at, level in zip(times, levels)) if pulse else ""
     return {
         "cell": pins.cell,
         "kind": layout.kind,
@@ -433,6 +441,7 @@ def reset_deck_values(pins, corner, netlist, layout, load, skews):
         "load": number(load),
         "clock_start": number(layout.clock_start),
         "clock_end": number(layout.clock_start + layout.clock_ramp),
+        "clock_pulse": clock_pulse,
         "reset_ramp": number(layout.data_ramp),
         "first_start": starts[0],
         "starts": " ".join(starts),
@@ -558,11 +567,12 @@ def sweep(layout, simulate):
 
 
 def boundary(netlist, kind, edge, clock_slew, data_slew, folder, load=LOAD, corner="tt_025C_1v80",
-             max_step=MAX_STEP, criterion="pass_fail", fraction=0.1):
+             max_step=MAX_STEP, criterion="pass_fail", fraction=0.1, pulse=False):
     """Boundary of one point against the clock by a skew sweep: D for setup and hold, the reset otherwise.
 
     data_slew is the slew of the constrained pin, which is the reset for
-    recovery and removal.
+    recovery and removal. pulse gives the clock one pulse while the reset is
+    asserted, for recovery and removal.
     """
     pins = Pins.of(netlist)
     corner = Corner.parse(corner)
@@ -574,7 +584,8 @@ def boundary(netlist, kind, edge, clock_slew, data_slew, folder, load=LOAD, corn
 
     def simulate(skews, pitch):
         if layout.on_reset:
-            deck = render_deck(reset_deck_values(pins, corner, netlist, layout, load, skews), RESET_TEMPLATE)
+            deck = render_deck(reset_deck_values(pins, corner, netlist, layout, load, skews, pulse),
+                               RESET_TEMPLATE)
         else:
             deck = render_deck(deck_values(pins, corner, netlist, layout, load, skews))
         level = read_level(deck, folder, skews, layout, name=f"level{pitch}ps")
