@@ -5,7 +5,8 @@ import numpy as np
 from vilscale.char.constraints import DETAILS, ConstraintResult
 
 KEYS = (("D", "CLK", "setup_rising", "rise"), ("D", "CLK", "setup_rising", "fall"),
-        ("D", "CLK", "hold_rising", "rise"), ("D", "CLK", "hold_rising", "fall"))
+        ("D", "CLK", "hold_rising", "rise"), ("D", "CLK", "hold_rising", "fall"),
+        ("RESET_B", "CLK", "recovery_rising", "rise"), ("RESET_B", "CLK", "removal_rising", "rise"))
 
 
 class Model:

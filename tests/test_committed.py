@@ -22,7 +22,7 @@ INDEX_2 = [0.01 * NS, 0.5 * NS, 1.5 * NS]
 
 
 def value(kind, edge, x, y):
-    offset = KEYS.index(("D", "CLK", kind, edge)) * 10 * PS
+    offset = [key[2:] for key in KEYS].index((kind, edge)) * 10 * PS
     return 100 * PS + offset + 50 * PS * x / NS - 20 * PS * y / NS
 
 
@@ -35,7 +35,7 @@ def refined():
 
 
 def write(path, models="0123456789abcdef", netlist="fedcba9876543210", edit=None):
-    text = committed_text("20261221-campaign", "0" * 40, CORNER, "pass_fail", None, models,
+    text = committed_text("20261221-campaign", "0" * 40, CORNER, "push_out", 0.1, models,
                           {FLOP: refined()}, {FLOP: netlist})
     if edit is not None:
         data = json.loads(text)
@@ -46,7 +46,7 @@ def write(path, models="0123456789abcdef", netlist="fedcba9876543210", edit=None
 
 
 def check(committed, models="0123456789abcdef", netlist="fedcba9876543210"):
-    check_inputs(committed, CORNER, "pass_fail", None, models, {FLOP: netlist}, [cell(FLOP)])
+    check_inputs(committed, CORNER, "push_out", 0.1, models, {FLOP: netlist}, [cell(FLOP)])
 
 
 def simulation(shift=0.0, failing=()):
@@ -113,8 +113,9 @@ def test_subset_takes_the_corners_in_turn_and_each_off_grid_point(tmp_path):
     committed = read_committed(write(tmp_path / "tables.json"))
     points = subset(cell(FLOP), committed.cells[FLOP])
     corners = [(x, y) for _, check_kind, x, y, _, _ in points if check_kind == "corner"]
+    # six tables: D setup and hold, rise and fall, then RESET_B recovery and removal
     assert corners == [(INDEX_1[0], INDEX_2[0]), (INDEX_1[0], INDEX_2[-1]), (INDEX_1[-1], INDEX_2[0]),
-                       (INDEX_1[-1], INDEX_2[-1])]
+                       (INDEX_1[-1], INDEX_2[-1]), (INDEX_1[0], INDEX_2[0]), (INDEX_1[0], INDEX_2[-1])]
     off_grid = {(x, y) for _, check_kind, x, y, _, _ in points if check_kind == "off-grid"}
     # the two widest related intervals have the same width, so the first is taken
     assert off_grid == {(0.75 * NS, 1.0 * NS)}
@@ -125,9 +126,9 @@ def test_subset_takes_the_corners_in_turn_and_each_off_grid_point(tmp_path):
 def test_subset_point_past_a_fifth_of_a_picosecond_is_a_miss(tmp_path, shift, missed):
     committed = read_committed(write(tmp_path / "tables.json"))
     records, misses = check_subset(cell(FLOP), committed.cells[FLOP], simulation(shift))
-    assert len(records) == 8
+    assert len(records) == 12
     corner_misses = [miss for miss in misses if " corner point " in miss]
-    assert len(corner_misses) == (4 if missed else 0)
+    assert len(corner_misses) == (6 if missed else 0)
     # the off-grid points are held to 2 ps, which every shift here meets
     assert all(" off-grid point " not in miss for miss in misses)
     if shift == 0.3 * PS:
@@ -206,7 +207,7 @@ def test_char_writes_the_committed_tables_and_reports_their_run(tmp_path, monkey
 def test_char_subset_miss_leaves_the_cell_out_and_fails_the_gate(tmp_path, monkeypatch):
     [(_, report)] = flow_run(tmp_path, monkeypatch, shift=0.3 * PS)
     assert FLOP in report["left_out"]
-    assert len(report["gate_misses"]) == 4
+    assert len(report["gate_misses"]) == 6
     assert report["gate_misses"][0]["key"] == f"vilscale:gate:{FLOP}/committed"
 
 
@@ -224,7 +225,7 @@ def test_constraints_out_keeps_the_tables_with_the_hashes_of_the_run(tmp_path, m
     flow.characterise([FLOP], CORNER, "20261221-campaign", tmp_path / "lib", jobs=1, build=build,
                       constraints_out=tmp_path / "tables.json")
     committed = read_committed(tmp_path / "tables.json")
-    check_inputs(committed, CORNER, "pass_fail", None, content_hash(build / "models" / COPY_NAME),
+    check_inputs(committed, CORNER, "push_out", 0.1, content_hash(build / "models" / COPY_NAME),
                  {FLOP: content_hash(build / "extracted" / f"{FLOP}.spice")}, [cell(FLOP)])
     assert committed.run == "20261221-campaign" and len(committed.commit) >= 40
 

@@ -10,7 +10,7 @@ KEY = f"vilscale:gate:{CELL}/D/setup_rising/rise"
 @pytest.fixture
 def gate_missed(monkeypatch, tmp_path):
     """char with a stub flow whose off-grid check missed on the flop; returns the pending list path."""
-    def characterise(cells, corner, run, out, jobs=None, build="build"):
+    def characterise(cells, corner, run, out, jobs=None, build="build", **options):
         reason = "D/setup_rising/rise: off-grid point (1, 1) ns bisected 2.100 ps apart, past 2 ps"
         report = {"left_out": {CELL: [reason]}, "left_out_arcs": [], "gate_misses": [{"key": KEY, "reason": reason}]}
         return [(tmp_path / "library.lib", report)]

@@ -25,6 +25,17 @@ def command_models(arguments):
     print(f"wrote {path} (sha256 {content_hash(path)}): {', '.join(sorted(devices))}")
 
 
+def fraction(text):
+    """An argparse type: a push-out fraction above 0 and below 1."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+    if not 0 < value < 1:
+        raise argparse.ArgumentTypeError(f"must lie above 0 and below 1, not {text}")
+    return value
+
+
 def job_count(text):
     """An argparse type: a whole number of ngspice processes, at least 1."""
     try:
@@ -68,7 +79,7 @@ def command_char(arguments):
     committed = {name: value for name, value in (("constraints", arguments.constraints),
                                                   ("constraints_out", arguments.constraints_out)) if value}
     results = characterise(arguments.cells, arguments.corner, run, out, jobs=arguments.jobs, build=arguments.build,
-                           **committed)
+                           criterion=arguments.criterion, fraction=arguments.pushout_fraction, **committed)
     items, gates = [], []
     for path, report in results:
         print(f"wrote {path}")
@@ -281,6 +292,10 @@ def parser():
                       help="take the constraint tables from this committed file, after its hashes match the current "
                            "inputs and a fixed subset of points is bisected again")
     char.add_argument("--constraints-out", metavar="FILE", help="keep the refined constraint tables in this file")
+    char.add_argument("--criterion", choices=("push_out", "pass_fail"), default="push_out",
+                      help="constraint criterion of the library (default push_out; pass_fail is for diagnosis)")
+    char.add_argument("--pushout-fraction", type=fraction, default=0.10, metavar="F",
+                      help="push-out limit: clock-to-Q at most 1 + F times its relaxed value (default 0.10)")
     char.set_defaults(handler=command_char)
 
     pending = commands.add_parser("pending", help="print the pending list; fail on a row that waives an accuracy gate")

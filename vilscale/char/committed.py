@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from vilscale.char.constraint_grid import OFF_GRID_BOUND, interpolate, off_grid_point, table_name
-from vilscale.char.constraints import EDGES
+from vilscale.char.constraints import EDGES, RESET_EDGES, RESET_KINDS
 from vilscale.files import FileError, read_text
 from vilscale.spice.deck import DECKS
 from vilscale.spice.models import content_hash
@@ -38,7 +38,8 @@ def deck_hash():
 def expected_keys(cell):
     """Every constraint table the cell's description asks for, in a fixed order."""
     return [(constraint.pin, constraint.related, kind, edge)
-            for constraint in cell.constraints for kind in constraint.kinds for edge in EDGES]
+            for constraint in cell.constraints for kind in constraint.kinds
+            for edge in (RESET_EDGES if kind in RESET_KINDS else EDGES)]
 
 
 def table_entry(key, table):

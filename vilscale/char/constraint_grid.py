@@ -332,15 +332,16 @@ def split_result(result, key, related, constrained, details=None):
     return values, errors
 
 
-def table_simulation(cell, corner, thresholds, netlist, folder, load, run=None):
+def table_simulation(cell, corner, thresholds, netlist, folder, load, run=None, criterion=None, fraction=None):
     """simulate(key, related, constrained, name) for one table, each call in a folder of its own."""
     run = run or characterise_constraints
+    judged = {name: value for name, value in (("criterion", criterion), ("fraction", fraction)) if value is not None}
 
     def simulate(key, related, constrained, name):
-        _, _, kind, edge = key
+        pin, _, kind, edge = key
         result = run(cell, corner, thresholds, netlist, related, constrained,
                      Path(folder) / table_name(key).replace("/", "_") / name, load=load, kinds=(kind,),
-                     edges=(edge,), workers=1)
+                     edges=(edge,), workers=1, pin=pin, **judged)
         if key not in result.tables:
             raise GridError(f"{table_name(key)}: the constraint run returned "
                             f"{', '.join(map(table_name, result.tables)) or 'no table'}")
@@ -355,7 +356,7 @@ def table_simulation(cell, corner, thresholds, netlist, folder, load, run=None):
 
 def characterise_refined(cell, corner, thresholds, netlist, related_index, constrained_index, folder,
                          load=DEFAULT_LOAD, workers=2, max_rounds=MAX_ROUNDS, progress=None, constraints=None,
-                         kinds=None, edges=None):
+                         kinds=None, edges=None, pin=None, criterion=None, fraction=None):
     """Every constraint table of the cell on the kit's index, refined, then checked off the grid.
 
     constraints, if given, stands in for characterise_constraints with the same
@@ -365,7 +366,8 @@ def characterise_refined(cell, corner, thresholds, netlist, related_index, const
     run = constraints or characterise_constraints
     folder = Path(folder)
     began = time.monotonic()
-    narrowed = {name: value for name, value in (("kinds", kinds), ("edges", edges)) if value is not None}
+    narrowed = {name: value for name, value in (("kinds", kinds), ("edges", edges), ("pin", pin),
+                                                ("criterion", criterion), ("fraction", fraction)) if value is not None}
     start = run(cell, corner, thresholds, netlist, related_index, constrained_index, folder / "start", load=load,
                 workers=workers, progress=progress, **narrowed)
     outcome = RefinedResult(cell.name, corner.name)
@@ -377,7 +379,7 @@ def characterise_refined(cell, corner, thresholds, netlist, related_index, const
         table.calls.append(call_record(start, key, table.index_1, table.index_2, "start"))
         outcome.tables[key] = table
 
-    simulate = table_simulation(cell, corner, thresholds, netlist, folder, load, run)
+    simulate = table_simulation(cell, corner, thresholds, netlist, folder, load, run, criterion, fraction)
     def finish(table):
         if not table.errors:
             refine_table(table, simulate, max_rounds, workers)

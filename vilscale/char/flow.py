@@ -19,7 +19,7 @@ from vilscale.char import arcs as arc_module
 from vilscale.char.capacitance import measure_capacitance
 from vilscale.char.cells import cell as describe, check_ports, netlist_ports
 from vilscale.char.committed import check_inputs, committed_text, read_committed
-from vilscale.char.constraint_grid import liberty_tables, report_entry
+from vilscale.char.constraint_grid import RefinedResult, liberty_tables, report_entry
 from vilscale.char.corner import Corner, Thresholds
 from vilscale.char.library import Writer
 from vilscale.check.bench import commit
@@ -40,11 +40,6 @@ class FlowError(Exception):
     pass
 
 
-# the criterion of this release, which a committed constraint file must have been made with
-CRITERION = "pass_fail"
-PUSHOUT_FRACTION = None
-
-
 @dataclass
 class CommittedCheck:
     tables: dict
@@ -59,6 +54,7 @@ class Grid:
     constrained: list = field(default_factory=list)
     max_transition: float = 0.0
     max_capacitance: dict = field(default_factory=dict)
+    constraints: list = field(default_factory=list)
 
 
 def kit_grid(kit_tree, cell):
@@ -79,13 +75,16 @@ def kit_grid(kit_tree, cell):
             slews += grid.index_1
             loads[arc.output] = max(loads.get(arc.output, 0.0), max(grid.index_2))
         related = constrained = []
+        pairs = []
         for constraint in cell.constraints:
             grid = grids.grid(constraint.pin, constraint.related, "rise_constraint", timing_type=constraint.kinds[0])
-            related, constrained = list(grid.index_1), list(grid.index_2)
+            pairs.append((list(grid.index_1), list(grid.index_2)))
+        if pairs:
+            related, constrained = pairs[0]
     except LookupError as error:
         raise FlowError(f"{cell.name}: no kit grid to start from: {error}") from None
     # the limits are the ends of our own tables
-    return Grid(arcs, related, constrained, max(slews), loads)
+    return Grid(arcs, related, constrained, max(slews), loads, pairs)
 
 
 def constraint_report(result):
@@ -128,9 +127,13 @@ def run_job(job):
         elif kind == "constraints":
             from vilscale.char.constraint_grid import characterise_refined
             loads = grid.arcs[0][1]
-            result = characterise_refined(cell, corner, thresholds, netlist, grid.related, grid.constrained,
-                                          folder / "constraints", load=loads[len(loads) // 2],
-                                          progress=lambda line: print(line, flush=True))
+            constraint = cell.constraints[index]
+            related, constrained = grid.constraints[index]
+            name = "constraints" if index == 0 else f"constraints{index}"
+            result = characterise_refined(cell, corner, thresholds, netlist, related, constrained,
+                                          folder / name, load=loads[len(loads) // 2], kinds=constraint.kinds,
+                                          pin=constraint.pin, criterion=context["criterion"],
+                                          fraction=context["fraction"], progress=lambda line: print(line, flush=True))
             errors = list(result.errors)
         elif kind == "committed":
             from vilscale.char.committed import check_subset
@@ -138,7 +141,8 @@ def run_job(job):
             loads = grid.arcs[0][1]
             tables = context["committed"]
             simulate = table_simulation(cell, corner, thresholds, netlist, folder / "committed",
-                                        loads[len(loads) // 2])
+                                        loads[len(loads) // 2], criterion=context["criterion"],
+                                        fraction=context["fraction"])
             records, errors = check_subset(cell, tables, simulate)
             result = CommittedCheck(tables, records, errors)
         else:
@@ -158,6 +162,8 @@ class Setup:
     kit_path: Path
     kit_tree: object
     cells: list
+    criterion: str = "pass_fail"
+    fraction: float | None = None
 
 
 def prepare(cells, corner_name):
@@ -194,7 +200,8 @@ def models_command(folder, sections, netlists):
     return f"vilscale models {options} --out {folder} {' '.join(str(path) for path in netlists)}"
 
 
-def characterise(cells, corner_name, run, out, jobs=None, build="build", constraints=None, constraints_out=None):
+def characterise(cells, corner_name, run, out, jobs=None, build="build", criterion="push_out", fraction=0.10,
+                 constraints=None, constraints_out=None):
     """Characterise the cells with at most `jobs` ngspice processes at once (default: one a core we may use).
 
     Cells of several kit libraries share one pool, and each library is written
@@ -207,10 +214,16 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build", constra
     jobs = jobs or usable_cores()
     if jobs < 1:
         raise FlowError(f"--jobs must be at least 1, not {jobs}")
+    if criterion not in ("push_out", "pass_fail"):
+        raise FlowError(f"--criterion must be push_out or pass_fail, not {criterion!r}")
+    if not 0 < fraction < 1:
+        raise FlowError(f"--pushout-fraction must lie above 0 and below 1, not {fraction!r}")
     if constraints is not None and constraints_out is not None:
         raise FlowError("--constraints and --constraints-out can't be given together")
     committed = read_committed(constraints) if constraints is not None else None
     setups = prepare_all(cells, corner_name)
+    for setup in setups:
+        setup.criterion, setup.fraction = criterion, fraction
     check_folder(out)
     made_at = None
     if constraints_out is not None:
@@ -248,16 +261,18 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build", constra
             "corner": setup.corner, "thresholds": setup.thresholds,
             "grid": kit_grid(setup.kit_tree, cell),
             "netlist": str(netlist.resolve()), "folder": str((folder / cell.name).resolve()),
+            "criterion": criterion, "fraction": fraction,
         }
         if cell.constraints and committed is not None:
             work.append(("committed", cell.name, 0, dict(context, committed=committed.cells.get(cell.name))))
-        elif cell.constraints:
-            work.append(("constraints", cell.name, 0, context))
+        else:
+            work += [("constraints", cell.name, index, context) for index in range(len(cell.constraints))]
         work += [("arc", cell.name, index, context) for index in range(len(cell.arcs))]
         work.append(("capacitance", cell.name, 0, context))
     flops = [cell for setup in setups for cell in setup.cells if cell.constraints]
     if committed is not None:
-        check_inputs(committed, corner_name, CRITERION, PUSHOUT_FRACTION, hashes["models_sha256"],
+        check_inputs(committed, corner_name, criterion, fraction if criterion == "push_out" else None,
+                     hashes["models_sha256"],
                      hashes["netlists_sha256"], flops)
 
     # the long jobs first, so the short ones fill the slots at the end
@@ -291,12 +306,16 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build", constra
     if constraints_out is not None:
         refined = {}
         for cell in flops:
-            result, errors, _ = outcomes[("constraints", cell.name, 0)]
-            if errors or result is None:
-                raise FlowError(f"{constraints_out}: not written, because the constraint tables of {cell.name} "
-                                f"have errors: {errors[0] if errors else 'no result'}")
-            refined[cell.name] = result
-        write_text(constraints_out, committed_text(run, made_at, corner_name, CRITERION, PUSHOUT_FRACTION,
+            tables = {}
+            for index in range(len(cell.constraints)):
+                result, errors, _ = outcomes[("constraints", cell.name, index)]
+                if errors or result is None:
+                    raise FlowError(f"{constraints_out}: not written, because the constraint tables of {cell.name} "
+                                    f"have errors: {errors[0] if errors else 'no result'}")
+                tables.update(result.tables)
+            refined[cell.name] = RefinedResult(cell.name, corner_name, tables)
+        write_text(constraints_out, committed_text(run, made_at, corner_name, criterion,
+                                                   fraction if criterion == "push_out" else None,
                                                    hashes["models_sha256"], refined, hashes["netlists_sha256"]))
         print(f"wrote {constraints_out}")
     return results
@@ -308,19 +327,22 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None, committed=None):
     The report records the cores this process may run on, which the run report quotes.
     """
     library_name = f"vilscale_{setup.library}__{setup.corner.name}"
-    writer = Writer(library_name, setup.corner, setup.header.units, setup.kit_tree, setup.kit_path.name, run)
+    writer = Writer(library_name, setup.corner, setup.header.units, setup.kit_tree, setup.kit_path.name, run,
+                    setup.criterion, setup.fraction if setup.criterion == "push_out" else None)
     lef = kit.kit_lef(setup.library)
     left_out = {}
-    report = {"run": run, "library": library_name, "corner": setup.corner.name, **(hashes or {}),
+    report = {"run": run, "library": library_name, "corner": setup.corner.name, "constraint_criterion": setup.criterion,
+              **({"pushout_fraction": setup.fraction} if setup.criterion == "push_out" else {}), **(hashes or {}),
               "cores": usable_cores(), "jobs_at_once": jobs or usable_cores(), "cells": {}, "left_out_arcs": [],
               "gate_misses": []}
     for cell in setup.cells:
         entry = {"cpu_s": 0.0, "peak_mb": 0.0, "ngspice_runs": 0, "jobs": {}, "errors": []}
         report["cells"][cell.name] = entry
         expected = [("arc", cell.name, index) for index in range(len(cell.arcs))] + [("capacitance", cell.name, 0)]
-        constraint_job = "committed" if committed is not None else "constraints"
-        if cell.constraints:
-            expected.append((constraint_job, cell.name, 0))
+        if cell.constraints and committed is not None:
+            expected.append(("committed", cell.name, 0))
+        else:
+            expected += [("constraints", cell.name, index) for index in range(len(cell.constraints))]
         for key in expected:
             if key not in outcomes:
                 entry["errors"].append(f"{key[0]}: the job never ran")
@@ -335,7 +357,7 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None, committed=None):
                 "peak_mb": round(job_cost["peak_mb"], 1), "runs": job_cost["runs"]}
         # the total is rounded once, so it stays within rounding of the sum of the rounded job figures
         entry["cpu_s"] = round(entry["cpu_s"], 1)
-        report["gate_misses"] += gate_misses(cell, constraint_job, outcomes)
+        report["gate_misses"] += gate_misses(cell, outcomes)
         if entry["errors"]:
             left_out[cell.name] = entry["errors"]
             continue
@@ -352,10 +374,12 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None, committed=None):
                 "sizes": {table.name: [len(table.index_1), len(table.index_2)] for table in check.tables.values()},
                 "subset": check.records}
         elif cell.constraints:
-            constraint_result = outcomes[("constraints", cell.name, 0)][0]
-            constraints = liberty_tables(constraint_result.tables)
-            entry["constraint_tables"] = {name: dict(table, job="constraints0")
-                                          for name, table in constraint_report(constraint_result).items()}
+            entry["constraint_tables"] = {}
+            for index in range(len(cell.constraints)):
+                constraint_result = outcomes[("constraints", cell.name, index)][0]
+                constraints.update(liberty_tables(constraint_result.tables))
+                entry["constraint_tables"].update({name: dict(table, job=f"constraints{index}")
+                                                   for name, table in constraint_report(constraint_result).items()})
         entry["tables"] = {}
         kept = []
         for index, (arc, result) in enumerate(arc_results):
@@ -381,14 +405,19 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None, committed=None):
     return path, report
 
 
-def gate_misses(cell, job, outcomes):
-    """Accuracy-gate misses of a cell's constraint job, as {key, reason}; these fail the run whatever is pending."""
-    if (job, cell.name, 0) not in outcomes:
-        return []
-    result = outcomes[(job, cell.name, 0)][0]
-    if isinstance(result, CommittedCheck):
-        return [{"key": f"vilscale:gate:{cell.name}/committed", "reason": miss} for miss in result.misses]
-    return list(getattr(result, "gate_misses", []))
+def gate_misses(cell, outcomes):
+    """Accuracy-gate misses of a cell's constraint jobs, as {key, reason}; these fail the run whatever is pending."""
+    found = []
+    keys = [("committed", cell.name, 0)] + [("constraints", cell.name, index) for index in range(len(cell.constraints))]
+    for key in keys:
+        if key not in outcomes:
+            continue
+        result = outcomes[key][0]
+        if isinstance(result, CommittedCheck):
+            found += [{"key": f"vilscale:gate:{cell.name}/committed", "reason": miss} for miss in result.misses]
+        else:
+            found += list(getattr(result, "gate_misses", []))
+    return found
 
 
 def unlisted(left_out, rows):
