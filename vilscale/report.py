@@ -11,6 +11,7 @@ import os
 
 from vilscale.char.arcs import ABSOLUTE_TOLERANCE, MISS_SHARE, RELATIVE_TOLERANCE, Interval, describe_interval
 from vilscale.char.constraints import GAP_DELAYS, HISTORY_SHIFT, PROOF_SHIFT, STATES, VERDICT_NAMES
+from vilscale.char.pulse_width import PROOF_SHIFT as PULSE_PROOF_SHIFT
 from vilscale.files import FileError, read_text, write_text
 
 # every CPU figure of the report JSON is rounded to 0.1 s, so each is off by at most this much
@@ -167,6 +168,11 @@ def job_points(kind, result, inputs):
         tables = list(result.tables.values())
         return (sum(int((table == table).sum()) for table in tables),
                 sum(table.size for table in tables))
+    if kind == "pulse_width":
+        if result is None:
+            return 0, 0
+        tables = list(result.tables.values())
+        return sum(int((table == table).sum()) for table in tables), sum(table.size for table in tables)
     raise ReportError(f"no points for a job of kind {kind!r}")
 
 
@@ -293,6 +299,49 @@ def constraint_rows(cell, entry):
     return rows, states, by_job
 
 
+# minimum pulse width
+
+def proof_text(proof):
+    """The points that carried a kind's step proof at its final divisor, with their verdicts."""
+    attempts = proof.parts("attempts")
+    if not attempts:
+        raise proof.fail("attempts", "is empty")
+    proven = attempts[-1].parts("proven")
+    texts = []
+    for item in proven:
+        failing = item.get("failing", "verdict")
+        text = f"{item.get('point', 'text')}: {VERDICT_NAMES[item.get('passing', 'verdict')]}"
+        texts.append(text + ("" if item.get("ramp_limited", "flag") else f", {VERDICT_NAMES[failing]}"))
+    return "; ".join(texts) or "no point"
+
+
+def pulse_rows(cell, entry):
+    """One row per pulse-width point and one per kind, and the kinds' CPU by job."""
+    tables = entry.part("pulse_width_tables")
+    points, kinds, by_job = [], [], {}
+    for kind in tables.keys():
+        table = tables.part(kind)
+        slews = table.get("slews_ps", "list")
+        columns = {name: table.get(name, "list") for name in ("widths_ps", "ramp_limited", "step_ps",
+                                                              "bisection_steps")}
+        for name, values in columns.items():
+            if len(values) != len(slews):
+                raise table.fail(name, f"has {len(values)} entries for {len(slews)} slews")
+        for row, slew in enumerate(slews):
+            width, limited = columns["widths_ps"][row], columns["ramp_limited"][row]
+            if not is_number(slew) or not is_number(width) or not isinstance(limited, bool):
+                raise table.fail("widths_ps", f"row {row} is not a slew, a width and a ramp limited flag")
+            points.append(f"| {cell} | {kind} | {table.get('pin', 'text')} | {table.get('table', 'text')} | "
+                          f"{slew:g} | {width:.3f} | {'ramp_limited' if limited else 'no'} | "
+                          f"{columns['step_ps'][row]} | {columns['bisection_steps'][row]} |")
+        proof = table.part("proof")
+        cpu = table.get("cpu_s", "number")
+        by_job.setdefault(table.get("job", "text"), []).append(cpu)
+        kinds.append(f"| {cell} | {kind} | {table.get('rule', 'text')} | {table.get('divisor', 'count')} | "
+                     f"{proof_text(proof)} | {table.get('transients', 'count')} | {seconds(cpu)} |")
+    return points, kinds, by_job
+
+
 # cost of each job
 
 def within_rounding(parts, total):
@@ -325,11 +374,11 @@ def cost_lines(cell, entry, arcs, constraint_cpu):
     added = " + ".join(seconds(value) for value in cpu) or "no jobs"
     sentence = f"- {cell}: {added} = {seconds(sum(cpu))} s, against the cell's total of {seconds(total)} s."
     for name, tables in constraint_cpu.items():
+        what = "pulse-width kinds" if name.startswith("pulse_width") else "constraint tables"
         job_cpu = jobs.part(name).get("cpu_s", "number")
         if not within_rounding(tables, job_cpu):
-            raise jobs.part(name).fail("cpu_s", f"is {job_cpu} s, but its constraint tables add up to "
-                                                f"{sum(tables):.1f} s")
-        sentence += (f" Its {len(tables)} constraint tables add up to {seconds(sum(tables))} s against "
+            raise jobs.part(name).fail("cpu_s", f"is {job_cpu} s, but its {what} add up to {sum(tables):.1f} s")
+        sentence += (f" Its {len(tables)} {what} add up to {seconds(sum(tables))} s against "
                      f"{seconds(job_cpu)} s for the {name} job.")
     return rows, sentence
 
@@ -391,6 +440,7 @@ def library_lines(library):
     ] + hash_lines(library, cells.keys())
 
     arc_lines, constrained, held, opened, job_rows, sums = [], [], [], [], [], []
+    pulse_points, pulse_kinds = [], []
     for cell in cells.keys():
         entry = cells.part(cell)
         arcs, constraint_cpu = {}, {}
@@ -402,6 +452,11 @@ def library_lines(library):
                 rows, states, constraint_cpu = constraint_rows(cell, entry)
                 constrained += rows
                 held += states
+            if any(name.startswith("pulse_width") for name in entry.part("jobs").keys()):
+                rows, kinds, pulse_cpu = pulse_rows(cell, entry)
+                pulse_points += rows
+                pulse_kinds += kinds
+                constraint_cpu = {**constraint_cpu, **pulse_cpu}
         rows, sentence = cost_lines(cell, entry, arcs, constraint_cpu)
         job_rows += rows
         sums.append(sentence)
@@ -452,6 +507,25 @@ def library_lines(library):
             "and with Q already there. Where the second needs the longer hold, every point of the table is "
             "searched both ways, the larger hold is written, and the step and history proofs hold for both "
             "states (\"and Q held\" above).",
+            "",
+        ]
+    if pulse_points:
+        lines += [
+            "| cell | pulse | pin | table | slew (ps) | minimum width (ps) | ramp limited | step (ps) | "
+            "bisection steps |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ] + pulse_points + [
+            "",
+            "| cell | pulse | a transient passes when | step divisor | step proof | transients | CPU (s) |",
+            "|---|---|---|---|---|---|---|",
+        ] + pulse_kinds + [
+            "",
+            "The width runs between the input's two threshold crossings. A ramp limited point still works at "
+            "the shortest full-swing pulse, where the first ramp ends as the second begins, so that width is "
+            "written and no failing width exists. The step proof runs the result "
+            f"{PULSE_PROOF_SHIFT * 1e12:g} ps wider and the failing end as much narrower at half the step "
+            "(pass and fail), and a ramp limited point runs its width alone (pass) and hands the proof on to "
+            "the next slower point.",
             "",
         ]
     lines += [

@@ -16,6 +16,7 @@ from pathlib import Path
 
 from vilscale import kit
 from vilscale.char import arcs as arc_module
+from vilscale.char import pulse_width
 from vilscale.char.capacitance import measure_capacitance
 from vilscale.char.cells import cell as describe, check_ports, netlist_ports
 from vilscale.char.corner import Corner, Thresholds
@@ -68,6 +69,13 @@ def kit_grid(kit_tree, cell):
         raise FlowError(f"{cell.name}: no kit grid to start from: {error}") from None
     # the limits are the ends of our own tables
     return Grid(arcs, related, constrained, max(slews), loads)
+
+
+def pulse_index(kit_tree, cell):
+    try:
+        return pulse_width.kit_index(kit_tree, cell)
+    except pulse_width.PulseWidthError as error:
+        raise FlowError(str(error)) from None
 
 
 def constraint_tables(result):
@@ -148,6 +156,12 @@ def run_job(job):
                                               folder / "constraints", load=loads[len(loads) // 2],
                                               progress=lambda line: print(line, flush=True))
             errors = [f"{key}: at {point}: {message}" for key, point, message in result.errors]
+        elif kind == "pulse_width":
+            loads = grid.arcs[0][1]
+            result = pulse_width.characterise_pulse_width(cell, corner, thresholds, netlist, context["pulse_index"],
+                                              folder / "pulse_width", load=loads[len(loads) // 2],
+                                              progress=lambda line: print(line, flush=True))
+            errors = [f"pulse width {kind_name} at row {row}: {message}" for kind_name, row, message in result.errors]
         else:
             raise FlowError(f"unknown job {kind}")
     except Exception as error:
@@ -247,11 +261,13 @@ def characterise(cells, corner_name, run, out, jobs=None, build="build"):
         }
         if cell.constraints:
             work.append(("constraints", cell.name, 0, context))
+        if cell.flop:
+            work.append(("pulse_width", cell.name, 0, dict(context, pulse_index=pulse_index(setup.kit_tree, cell))))
         work += [("arc", cell.name, index, context) for index in range(len(cell.arcs))]
         work.append(("capacitance", cell.name, 0, context))
 
     # the long jobs first, so the short ones fill the slots at the end
-    work.sort(key=lambda job: ("constraints", "arc", "capacitance").index(job[0]))
+    work.sort(key=lambda job: ("constraints", "pulse_width", "arc", "capacitance").index(job[0]))
     print(f"{len(work)} jobs at {corner_name}, --jobs {jobs} on a CPU affinity of {usable_cores()}", flush=True)
     outcomes = {}
     slots = multiprocessing.BoundedSemaphore(jobs)
@@ -297,6 +313,8 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None):
         expected = [("arc", cell.name, index) for index in range(len(cell.arcs))] + [("capacitance", cell.name, 0)]
         if cell.constraints:
             expected.append(("constraints", cell.name, 0))
+        if cell.flop:
+            expected.append(("pulse_width", cell.name, 0))
         for key in expected:
             if key not in outcomes:
                 entry["errors"].append(f"{key[0]}: the job never ran")
@@ -335,8 +353,13 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None):
                 report["left_out_arcs"].append(
                     {"key": f"vilscale:arc:{cell.name}/{arc.related}-{arc.output}", "reason": reason})
         arc_results = kept
-        writer.add_cell(cell, kit.lef_area(lef, cell.name), capacitance, arc_results, constraints,
-                        grid.max_transition, grid.max_capacitance)
+        cell_group = writer.add_cell(cell, kit.lef_area(lef, cell.name), capacitance, arc_results, constraints,
+                                     grid.max_transition, grid.max_capacitance)
+        if cell.flop:
+            pulse_result = outcomes[("pulse_width", cell.name, 0)][0]
+            writer.add_min_pulse_width(cell_group, pulse_width.tables(pulse_result))
+            entry["pulse_width_tables"] = {kind: dict(table, job="pulse_width0")
+                                           for kind, table in pulse_width.report(pulse_result).items()}
 
     out = Path(out)
     path = out / f"{library_name}.lib"

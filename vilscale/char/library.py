@@ -196,3 +196,44 @@ class Writer:
             group.append(Group("pin", [output], body))
         self.library.append(group)
         return group
+
+    # minimum pulse width
+
+    def pulse_template(self, rows):
+        name = f"vilscale_pulse_width_{rows}"
+        if name not in self.templates:
+            group = Group("lu_table_template", [name], [
+                Attribute("variable_1", "related_pin_transition"),
+                ComplexAttribute("index_1", [float_list(range(1, rows + 1))]),
+            ])
+            self.library.children.insert(self.template_anchor + len(self.templates), group)
+            self.templates[name] = group
+        return name
+
+    def add_min_pulse_width(self, group, tables):
+        """A min_pulse_width timing group on each pulsed pin of a cell group, related to the pin itself.
+
+        tables maps (pin, table kind) to (index, widths) in seconds, the table
+        kind being rise_constraint for a high pulse and fall_constraint for a
+        low one.
+        """
+        by_pin = {}
+        for (pin, kind), table in sorted(tables.items()):
+            by_pin.setdefault(pin, []).append((kind, table))
+        for pin, entries in by_pin.items():
+            pin_group = group.find("pin", pin)
+            if pin_group is None:
+                raise LibraryError(f"{group.name}: no pin {pin} for its min_pulse_width group")
+            timing = Group("timing", [], [
+                Attribute("related_pin", quote(pin)),
+                Attribute("timing_type", "min_pulse_width"),
+            ])
+            for kind, (index, widths) in sorted(entries, reverse=True):
+                if len(index) != len(widths):
+                    raise LibraryError(f"{group.name}/{pin} {kind}: {len(widths)} widths on {len(index)} slews")
+                timing.append(Group(kind, [self.pulse_template(len(index))], [
+                    ComplexAttribute("index_1", [float_list(self.time(value) for value in index)]),
+                    ComplexAttribute("values", [float_list(self.time(value) for value in widths)]),
+                ]))
+            pin_group.append(timing)
+        return group
