@@ -19,6 +19,7 @@ import numpy as np
 
 from vilscale.char.cells import netlist_ports
 from vilscale.liberty.header import CellGrids
+from vilscale.liberty.tree import LibertyError
 from vilscale.spice.deck import cell_values, render
 from vilscale.spice.run import NgspiceError, run_points, thread_cpu
 
@@ -61,7 +62,7 @@ STATUS = {
     3: "Q was not at its prepared level when the pulse started",
     4: "Q at the end of the window is not a number or the transient stopped early",
     5: "the bracket is still wider than the resolution after the last bisection step",
-    6: "Q never made its move at the relaxed width after the last doubling of the scout window",
+    6: "the relaxed width still failed after the last doubling of the scout window",
 }
 
 END_RULE = f"Q within {SETTLE:.0%} of the rail it must reach at the end of the window"
@@ -170,7 +171,10 @@ def pulse(kind, slew, thresholds):
 def kit_index(kit_tree, cell):
     """{kind: slews} in seconds, the index of each of the cell's own min_pulse_width tables in the kit."""
     pins = Pins.of(cell)
-    grids = CellGrids.from_library(kit_tree, cell.name)
+    try:
+        grids = CellGrids.from_library(kit_tree, cell.name)
+    except LibertyError as error:
+        raise PulseWidthError(f"{cell.name}: no kit index: {error}") from None
     index = {}
     for kind, description in KINDS.items():
         pin = pins.pin(kind)

@@ -1,0 +1,301 @@
+import math
+import os
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from vilscale.char.cells import cell
+from vilscale.char.corner import Corner, Thresholds
+from vilscale.char.library import LibraryError, Writer
+from vilscale.char.pulse_width import (
+    END_RULE, HOLD_RULE, KINDS, NOT_RUN, Limits, Point, PointResult, PulseWidthError,
+    characterise_pulse_width, kit_index, prove_table, pulse, read_point, run_table, walk_order,
+)
+from vilscale.liberty.header import KitHeader
+from vilscale.liberty.parser import parse_file, parse_text
+from vilscale.liberty.tree import Group
+from vilscale.liberty.writer import write
+
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+CORNER = Corner.parse("tt_025C_1v80")
+THRESHOLDS = Thresholds()
+FAST, SLOW = 0.01e-9, 1.5e-9
+CASES = Path(__file__).parent / "cases" / "pulse_width"
+
+
+def flop(folder, glitch=0.0):
+    """The stand-in flop of controlled sources, with a glitch of glitch times the supply after each clock fall."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "flop.spice"
+    text = (CASES / "flop.spice").read_text()
+    assert ".param glitch=0\n" in text
+    path.write_text(text.replace(".param glitch=0\n", f".param glitch={glitch}\n"))
+    return path
+
+
+def characterise(netlist, folder, kind, slews, **options):
+    return characterise_pulse_width(cell(CELL), CORNER, THRESHOLDS, netlist, {kind: slews}, folder, kinds=(kind,),
+                                    **options)
+
+
+def limit(kind, slew):
+    return pulse(kind, slew, THRESHOLDS).limit
+
+
+# The stand-in runs side by side, two ngspice processes at a time. Every
+# case that needs a result at the fast slew first takes it from "high".
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory, extracted):
+    folder = tmp_path_factory.mktemp("pulse_width")
+    netlist = flop(folder / "plain")
+    todo = {
+        "high": (netlist, "clock_high", [SLOW, FAST], {}),
+        "low": (flop(folder / "glitch_09", 0.09), "clock_low", [FAST], {}),
+        "low_glitch": (flop(folder / "glitch_11", 0.11), "clock_low", [FAST], dict(limits=Limits(
+            max_scout_doublings=0))),
+        "high_glitch": (flop(folder / "glitch_30", 0.3), "clock_high", [FAST], dict(limits=Limits(
+            resolution=2e-12))),
+        "reset": (netlist, "reset_low", [FAST], {}),
+        "cell": (extracted[CELL], "clock_high", [SLOW], {}),
+    }
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(characterise, path, folder / name, kind, slews, workers=1, **options)
+                   for name, (path, kind, slews, options) in todo.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    # brackets whose passing end reaches the width on the fourth doubling: from the
+    # shortest full-swing width, it moves out by 1, 2, 4 and 8 times the first bracket
+    width = results["high"].tables["clock_high"][1]
+    shortest = limit("clock_high", FAST)
+    first = (width - shortest) / 12
+    more = {f"doublings_{count}": (netlist, "clock_high", [FAST], dict(
+        fixed=(shortest + first, shortest), limits=Limits(max_doublings=count, resolution=5e-12)))
+        for count in (3, 4)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(characterise, path, folder / name, kind, slews, workers=1, **options)
+                   for name, (path, kind, slews, options) in more.items()}
+        results.update({name: future.result() for name, future in futures.items()})
+    return results
+
+
+# the stand-in flop
+
+def test_slow_point_is_ramp_limited(runs):
+    result = runs["high"]
+    assert result.errors == []
+    assert result.tables["clock_high"][0] == pytest.approx(limit("clock_high", SLOW), rel=1e-5)
+    assert result.ramp_limited["clock_high"] == [True, False]
+
+
+def test_fast_point_has_a_failing_width_above_the_shortest_pulse(runs):
+    result = runs["high"]
+    width = result.tables["clock_high"][1]
+    assert width > limit("clock_high", FAST) + 20e-12
+    # the slow point proves its width alone and hands the proof on to the fast one
+    proven = result.proofs["clock_high"]["attempts"][-1]["proven"]
+    assert [(item["point"], item["passing"], item["failing"]) for item in proven] == [
+        ("clock_high.0", 1, NOT_RUN), ("clock_high.1", 1, 0)]
+    assert result.details["clock_high"]["step"][1] == pytest.approx(limit("clock_high", FAST) / 50, rel=1e-4)
+
+
+def test_reset_pulse_has_a_failing_width(runs):
+    result = runs["reset"]
+    assert result.errors == []
+    assert result.tables["reset_low"][0] > limit("reset_low", FAST) + 20e-12
+    assert result.ramp_limited["reset_low"] == [False]
+
+
+def test_clock_low_fails_past_a_tenth_of_the_rail_between_its_edges(runs):
+    # The glitch follows every fast clock fall, so at 0.11 of the supply no
+    # width passes and the scout fails; at 0.09 the search ends as usual.
+    assert KINDS["clock_low"].rule == HOLD_RULE
+    assert runs["low"].errors == []
+    assert runs["low"].tables["clock_low"][0] > limit("clock_low", FAST)
+    (_, _, message), = runs["low_glitch"].errors
+    assert "the relaxed width still failed after the last doubling of the scout window" in message
+    assert math.isnan(runs["low_glitch"].tables["clock_low"][0])
+
+
+def test_clock_high_judges_the_end_of_the_window_alone(runs):
+    # A glitch of 0.3 of the supply after the clock's fall recovers before the end.
+    assert KINDS["clock_high"].rule == KINDS["reset_low"].rule == END_RULE
+    assert runs["high_glitch"].errors == []
+    assert runs["high_glitch"].tables["clock_high"][0] > limit("clock_high", FAST) + 20e-12
+
+
+def test_bracket_that_never_straddles_is_an_error(runs):
+    (_, _, message), = runs["doublings_3"].errors
+    assert "the passing end still fails after the last doubling" in message
+    assert math.isnan(runs["doublings_3"].tables["clock_high"][0])
+    assert runs["doublings_4"].errors == []
+    assert runs["doublings_4"].tables["clock_high"][0] == pytest.approx(runs["high"].tables["clock_high"][1],
+                                                                        abs=5e-12)
+
+
+def test_extracted_cell_is_ramp_limited_at_the_slowest_slew(runs):
+    result = runs["cell"]
+    assert result.errors == []
+    assert result.ramp_limited["clock_high"] == [True]
+    assert result.tables["clock_high"][0] == pytest.approx(limit("clock_high", SLOW), rel=1e-5)
+
+
+# deck output
+
+def figures(**changes):
+    values = dict(width=1.5e-10, bracket=0.08e-12, limit=1.6667e-11, ramp_limited=0, steps=14, simulations=19,
+                  doublings=0, scout_doublings=0, status=0, delay=3.8e-10, q_edge=2e-10, gap=1.1e-9, window=2.3e-9,
+                  step=3.3e-13, proved=1, step_passing=1, step_failing=0)
+    values.update(changes)
+    return values
+
+
+POINT = Point("clock_high", 0, FAST)
+
+
+def test_point_reads_its_figures():
+    result = read_point(figures(), POINT, Limits())
+    assert result.width == 1.5e-10 and not result.ramp_limited
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(steps=25), "25 steps is past the limit of 24"),
+    (dict(doublings=4), "4 doublings is past the limit of 3"),
+    (dict(status=7), "no status 7"),
+    (dict(ramp_limited=2), "is not a flag"),
+    (dict(step_failing=3), "is not a verdict"),
+    (dict(steps=1.5), "is not a count"),
+    (dict(bracket=0.11e-12), "is not within the resolution"),
+    (dict(width=1e-11), "below the shortest full-swing width"),
+    (dict(ramp_limited=1), "not its limit"),
+    (dict(delay=0.0), "delay 0.0 is not positive"),
+])
+def test_garbled_figures_are_errors(changes, message):
+    with pytest.raises(PulseWidthError, match=message):
+        read_point(figures(**changes), POINT, Limits())
+
+
+def test_missing_figure_is_an_error():
+    values = figures()
+    del values["q_edge"]
+    with pytest.raises(PulseWidthError, match="no q_edge line"):
+        read_point(values, POINT, Limits())
+
+
+def test_search_error_is_the_point_error():
+    result = read_point(figures(status=1, width=0.0), POINT, Limits())
+    assert result.message == "clock_high.0: the passing end still fails after the last doubling"
+    assert math.isnan(result.width)
+
+
+def test_garbled_deck_output_is_an_error_of_the_point(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    shutil.copy(CASES / "ngspice_garbled", folder / "ngspice")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    results = run_table("* stand-in\n.end\n", tmp_path / "deck", [POINT], Limits())
+    assert "vs.0.width is not a number: '1.5e-10ps'" in results[POINT].message
+    assert math.isnan(results[POINT].width)
+
+
+# step proof and point order
+
+def proven_result(point, width, ramp_limited, proved, verdicts):
+    values = figures(width=width, limit=limit(point.kind, point.slew), ramp_limited=int(ramp_limited),
+                     proved=int(proved), step_passing=verdicts[0], step_failing=verdicts[1])
+    return PointResult(width, values)
+
+
+def stand_in(verdicts):
+    """A simulator whose fast point carries the step proof with verdicts[divisor]."""
+    calls = []
+
+    def simulate(divisor):
+        calls.append(divisor)
+        slow, fast = walk_order([Point("clock_high", 0, FAST), Point("clock_high", 1, SLOW)])
+        return {slow: proven_result(slow, limit("clock_high", SLOW), True, True, (1, NOT_RUN)),
+                fast: proven_result(fast, 1.5e-10, False, True, verdicts.get(divisor, (1, 0)))}
+
+    return simulate, calls
+
+
+def test_walk_starts_at_the_slowest_slew_in_either_order():
+    for slews in ([FAST, SLOW], [SLOW, FAST]):
+        points = [Point("clock_high", row, slew) for row, slew in enumerate(slews)]
+        assert walk_order(points)[0].slew == SLOW
+
+
+def test_failed_step_proof_halves_the_step():
+    simulate, calls = stand_in({50: (1, 1)})
+    points = walk_order([Point("clock_high", 0, FAST), Point("clock_high", 1, SLOW)])
+    results, record = prove_table(simulate, points, Limits())
+    assert calls == [50, 100]
+    assert record["divisor"] == 100 and "error" not in record
+    assert all(not result.message for result in results.values())
+
+
+def test_step_not_proven_after_two_halvings_is_an_error_of_every_point():
+    simulate, calls = stand_in({50: (1, 1), 100: (0, 0), 200: (1, 1)})
+    points = walk_order([Point("clock_high", 0, FAST), Point("clock_high", 1, SLOW)])
+    results, record = prove_table(simulate, points, Limits())
+    assert calls == [50, 100, 200]
+    for result in results.values():
+        assert "step not proven at divisor 200" in result.message and math.isnan(result.width)
+
+
+def test_bracket_below_the_shortest_pulse_is_refused(extracted, tmp_path):
+    shortest = limit("clock_high", FAST)
+    with pytest.raises(PulseWidthError, match="shortest full-swing width"):
+        characterise(extracted[CELL], tmp_path, "clock_high", [FAST], fixed=(shortest + 1e-12, shortest - 1e-13))
+
+
+# kit index and Liberty
+
+def test_kit_index_is_the_three_slews_of_each_group(kit):
+    from kit_files import KIT_FILES
+    path = next(path for path in KIT_FILES if "sky130_fd_sc_hd__tt_025C_1v80" in path.name)
+    index = kit_index(parse_file(path, cells={CELL}), cell(CELL))
+    assert index == {kind: pytest.approx([0.01e-9, 0.5e-9, 1.5e-9]) for kind in KINDS}
+
+
+def test_kit_without_a_min_pulse_width_group_is_an_error():
+    library = parse_text('library (nokit) { time_unit : "1ns"; leakage_power_unit : "1nW"; '
+                         'capacitive_load_unit (1, pf); '
+                         f'cell ("{CELL}") {{ pin (CLK) {{ direction : input; }} }} }}')
+    with pytest.raises(PulseWidthError, match="no kit index for clock_high"):
+        kit_index(library, cell(CELL))
+
+
+def test_library_holds_a_min_pulse_width_group_on_each_pulsed_pin():
+    header_path = Path(__file__).parent / "cases" / "library" / "header_ps.lib"
+    header = KitHeader.read(header_path)
+    writer = Writer("vilscale_test", CORNER, header.units, parse_file(header_path, cells=set()), header_path.name,
+                    "test")
+    group = Group("cell", [CELL], [Group("pin", ["CLK"]), Group("pin", ["RESET_B"])])
+    writer.library.append(group)
+    slews = [0.01e-9, 1.5e-9]
+    writer.add_min_pulse_width(group, {("CLK", "rise_constraint"): (slews, [151e-12, 2.5e-9]),
+                                       ("CLK", "fall_constraint"): (slews, [175e-12, 2.5e-9]),
+                                       ("RESET_B", "fall_constraint"): (slews, [173e-12, 2.5e-9])})
+    tree = parse_text(write(writer.library))
+    template = tree.find("lu_table_template", "vilscale_pulse_width_2")
+    assert template.attr("variable_1") == "related_pin_transition" and template.attr("variable_2") is None
+    clock = tree.find("cell", CELL).find("pin", "CLK").find("timing")
+    assert clock.attr("related_pin") == "CLK" and clock.attr("timing_type") == "min_pulse_width"
+    assert clock.find("rise_constraint").complex("values").floats() == pytest.approx([151, 2500])
+    assert clock.find("fall_constraint").complex("values").floats() == pytest.approx([175, 2500])
+    reset = tree.find("cell", CELL).find("pin", "RESET_B").find("timing")
+    assert reset.attr("related_pin") == "RESET_B" and reset.find("rise_constraint") is None
+    assert reset.find("fall_constraint").complex("index_1").floats() == pytest.approx([10, 1500])
+
+
+def test_pulse_on_a_pin_the_cell_lacks_is_an_error():
+    header_path = Path(__file__).parent / "cases" / "library" / "header_ps.lib"
+    header = KitHeader.read(header_path)
+    writer = Writer("vilscale_test", CORNER, header.units, parse_file(header_path, cells=set()), header_path.name,
+                    "test")
+    group = Group("cell", [CELL], [Group("pin", ["CLK"])])
+    with pytest.raises(LibraryError, match="no pin RESET_B"):
+        writer.add_min_pulse_width(group, {("RESET_B", "fall_constraint"): ([1e-11], [1.7e-10])})
