@@ -299,3 +299,65 @@ def test_pulse_on_a_pin_the_cell_lacks_is_an_error():
     group = Group("cell", [CELL], [Group("pin", ["CLK"])])
     with pytest.raises(LibraryError, match="no pin RESET_B"):
         writer.add_min_pulse_width(group, {("RESET_B", "fall_constraint"): ([1e-11], [1.7e-10])})
+
+
+# run report
+
+def pulse_entry():
+    import numpy as np
+    from vilscale.char import pulse_width
+    result = pulse_width.PulseWidthResult(CELL, CORNER.name)
+    for kind in KINDS:
+        result.pins[kind] = "CLK" if kind.startswith("clock") else "RESET_B"
+        result.index[kind] = [FAST, SLOW]
+        result.tables[kind] = np.array([151e-12, limit(kind, SLOW)])
+        result.ramp_limited[kind] = [False, True]
+        result.details[kind] = {name: np.array([1e-12, 4e-12]) for name in pulse_width.DETAILS}
+        result.details[kind].update(steps=np.array([14.0, 0.0]), simulations=np.array([19.0, 3.0]))
+        result.proofs[kind] = {"divisor": 50, "cpu_s": 10.0, "attempts": [{"divisor": 50, "proven": [
+            {"point": f"{kind}.1", "ramp_limited": True, "passing": 1, "failing": NOT_RUN},
+            {"point": f"{kind}.0", "ramp_limited": False, "passing": 1, "failing": 0}]}]}
+        result.seconds[kind] = 12.0
+    tables = {kind: dict(table, job="pulse_width0") for kind, table in pulse_width.report(result).items()}
+    return {"cpu_s": 30.0, "peak_mb": 50.0, "ngspice_runs": 3, "errors": [], "pulse_width_tables": tables,
+            "jobs": {"pulse_width0": {"cpu_s": 30.0, "wall_s": 36.0, "peak_mb": 50.0, "runs": 3}}}
+
+
+def pulse_rows_of(entry):
+    import json
+    from vilscale.report import Fields, pulse_rows
+    return pulse_rows(CELL, Fields(json.loads(json.dumps(entry)), "lib.json", ("cells", CELL)))
+
+
+def test_run_report_marks_the_ramp_limited_points():
+    points, kinds, by_job = pulse_rows_of(pulse_entry())
+    assert len(points) == 6 and len(kinds) == 3
+    assert points[0] == f"| {CELL} | clock_high | CLK | rise_constraint | 10 | 151.000 | no | 1.0 | 14 |"
+    assert points[1] == f"| {CELL} | clock_high | CLK | rise_constraint | 1500 | 2500.000 | ramp_limited | 4.0 | 0 |"
+    assert "clock_high.1: pass; clock_high.0: pass, fail" in kinds[0]
+    assert by_job == {"pulse_width0": [10.0, 10.0, 10.0]}
+
+
+def test_run_report_without_its_pulse_width_section_fails():
+    from vilscale.report import ReportError
+    entry = pulse_entry()
+    del entry["pulse_width_tables"]
+    with pytest.raises(ReportError, match="no field cells/sky130_fd_sc_hd__dfrtp_1/pulse_width_tables"):
+        pulse_rows_of(entry)
+
+
+def test_run_report_with_a_short_width_list_fails():
+    from vilscale.report import ReportError
+    entry = pulse_entry()
+    entry["pulse_width_tables"]["reset_low"]["widths_ps"].pop()
+    with pytest.raises(ReportError, match="widths_ps has 1 entries for 2 slews"):
+        pulse_rows_of(entry)
+
+
+def test_progress_line_counts_the_widths():
+    from types import SimpleNamespace
+    import numpy as np
+    from vilscale.report import progress_line
+    result = SimpleNamespace(tables={kind: np.array([1e-10, math.nan, 2e-10]) for kind in KINDS})
+    line = progress_line(("pulse_width", CELL, 0, result, ["a point failed"], {"cpu_s": 180.6, "runs": 3}), 3, 2, 4)
+    assert line == f"{CELL} pulse_width: error, 6 points finished, 180.6 s CPU, 3 ngspice runs; job 2 of 4"
