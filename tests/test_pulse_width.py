@@ -57,6 +57,7 @@ def runs(tmp_path_factory, extracted):
             max_scout_doublings=0))),
         "high_glitch": (flop(folder / "glitch_30", 0.3), "clock_high", [FAST], dict(limits=Limits(
             resolution=2e-12))),
+        "steps_8": (netlist, "clock_high", [FAST], dict(limits=Limits(resolution=2e-12, max_steps=8))),
         "reset": (netlist, "reset_low", [FAST], {}),
         "cell": (extracted[CELL], "clock_high", [SLOW], {}),
     }
@@ -132,6 +133,13 @@ def test_bracket_that_never_straddles_is_an_error(runs):
     assert runs["doublings_4"].errors == []
     assert runs["doublings_4"].tables["clock_high"][0] == pytest.approx(runs["high"].tables["clock_high"][1],
                                                                         abs=5e-12)
+
+
+def test_bisection_past_its_step_limit_is_an_error(runs):
+    # 1 ns from the scout's width down to the shortest pulse takes 9 halvings to 2 ps
+    assert runs["high_glitch"].details["clock_high"]["steps"][0] == 9
+    (_, _, message), = runs["steps_8"].errors
+    assert "the bracket is still wider than the resolution after the last bisection step" in message
 
 
 def test_extracted_cell_is_ramp_limited_at_the_slowest_slew(runs):
