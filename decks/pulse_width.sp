@@ -25,7 +25,7 @@ V@data@ @data@ 0 pwl(0 {dstart*vdd} {dmove} {dstart*vdd} {dmove+rprep} {dend*vdd
 Xdut @ports@ @cell@
 Cload @output@ 0 @load@
 
-* The three kinds, each a pulse whose width runs between the input's two
+* The four kinds, each a pulse whose width runs between the input's two
 * threshold crossings:
 *   1 clock_high  a reset clears Q, D is high, and a high pulse on the clock
 *                 must capture it (Q rises)
@@ -34,6 +34,9 @@ Cload @output@ 0 @load@
 *                 it (Q rises)
 *   3 reset_low   a reset release and a clock edge with D high set Q, the
 *                 clock falls, and a low pulse on the reset must clear Q
+*   4 reset_low_clock_high
+*                 as kind 3 with the clock left high, so the reset must clear
+*                 the closed master latch as well as the open slave
 * Every kind passes when Q ends the window within the settle fraction of the
 * rail it must reach. Kind 2 must also leave Q at its prepared rail from the
 * start of the clock's fall to the start of its second rise, so it fails when
@@ -241,10 +244,13 @@ while i lt npoints
       let moment = start + 2 * slot
       alterparam dmove = $&moment
     end
-    if kind eq 3
+    if kind ge 3
       alterparam c1 = $&moment
       alterparam c1r = $&rprep
       let moment = start + 2 * slot
+      if kind eq 4
+        let moment = far
+      end
       alterparam c2 = $&moment
       alterparam c2r = $&rprep
       let moment = far + 2

@@ -174,7 +174,8 @@ def stand_in(job):
     elif kind == "capacitance":
         result = {pin: (1e-15, 1e-15) for pin in describe(name).inputs}
     elif kind == "pulse_width":
-        result = SimpleNamespace(tables={kind: np.full(3, 1e-10) for kind in ("clock_high", "clock_low", "reset_low")})
+        result = SimpleNamespace(tables={kind: np.full(3, 1e-10) for kind in ("clock_high", "clock_low", "reset_low",
+                                                                 "reset_low_clock_high")})
     else:
         result = constraint_result()
     return kind, name, index, result, [], dict(COST, cpu_s=DELAYS[kind] + 0.25)
@@ -203,7 +204,7 @@ def test_progress_lines_come_in_the_order_the_jobs_end(tmp_path, monkeypatch, ca
         f"4 jobs at tt_025C_1v80, --jobs 4 on a CPU affinity of {len(os.sched_getaffinity(0))}",
         f"{FLOP} capacitance: done, 6 of 6 points, 0.2 s CPU, 1 ngspice runs; job 1 of 4",
         f"{FLOP} arc0: done, 49 of 49 points, 0.8 s CPU, 1 ngspice runs; job 2 of 4",
-        f"{FLOP} pulse_width: done, 9 of 9 points, 1.0 s CPU, 1 ngspice runs; job 3 of 4",
+        f"{FLOP} pulse_width: done, 12 of 12 points, 1.0 s CPU, 1 ngspice runs; job 3 of 4",
         f"{FLOP} constraints: done, 36 of 36 points, 1.2 s CPU, 1 ngspice runs; job 4 of 4",
     ]
 

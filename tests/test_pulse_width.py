@@ -327,8 +327,8 @@ def pulse_entry():
             {"point": f"{kind}.0", "ramp_limited": False, "passing": 1, "failing": 0}]}]}
         result.seconds[kind] = 12.0
     tables = {kind: dict(table, job="pulse_width0") for kind, table in pulse_width.report(result).items()}
-    return {"cpu_s": 30.0, "peak_mb": 50.0, "ngspice_runs": 3, "errors": [], "pulse_width_tables": tables,
-            "jobs": {"pulse_width0": {"cpu_s": 30.0, "wall_s": 36.0, "peak_mb": 50.0, "runs": 3}}}
+    return {"cpu_s": 40.0, "peak_mb": 50.0, "ngspice_runs": 3, "errors": [], "pulse_width_tables": tables,
+            "jobs": {"pulse_width0": {"cpu_s": 40.0, "wall_s": 36.0, "peak_mb": 50.0, "runs": 3}}}
 
 
 def pulse_rows_of(entry):
@@ -339,11 +339,11 @@ def pulse_rows_of(entry):
 
 def test_run_report_marks_the_ramp_limited_points():
     points, kinds, by_job = pulse_rows_of(pulse_entry())
-    assert len(points) == 6 and len(kinds) == 3
+    assert len(points) == 8 and len(kinds) == 4
     assert points[0] == f"| {CELL} | clock_high | CLK | rise_constraint | 10 | 151.000 | no | 1.0 | 14 |"
     assert points[1] == f"| {CELL} | clock_high | CLK | rise_constraint | 1500 | 2500.000 | ramp_limited | 4.0 | 0 |"
     assert "clock_high.1: pass; clock_high.0: pass, fail" in kinds[0]
-    assert by_job == {"pulse_width0": [10.0, 10.0, 10.0]}
+    assert by_job == {"pulse_width0": [10.0] * 4}
 
 
 def test_run_report_without_its_pulse_width_section_fails():
@@ -368,4 +368,18 @@ def test_progress_line_counts_the_widths():
     from vilscale.report import progress_line
     result = SimpleNamespace(tables={kind: np.array([1e-10, math.nan, 2e-10]) for kind in KINDS})
     line = progress_line(("pulse_width", CELL, 0, result, ["a point failed"], {"cpu_s": 180.6, "runs": 3}), 3, 2, 4)
-    assert line == f"{CELL} pulse_width: error, 6 points finished, 180.6 s CPU, 3 ngspice runs; job 2 of 4"
+    assert line == f"{CELL} pulse_width: error, 8 points finished, 180.6 s CPU, 3 ngspice runs; job 2 of 4"
+
+
+@pytest.mark.parametrize("clock_low, clock_high", [(173e-12, 299e-12), (299e-12, 173e-12)])
+def test_reset_table_takes_the_larger_width_of_the_two_clock_levels(clock_low, clock_high):
+    import numpy as np
+    from vilscale.char import pulse_width
+    result = pulse_width.PulseWidthResult(CELL, CORNER.name)
+    for kind, first in (("reset_low", clock_low), ("reset_low_clock_high", clock_high)):
+        result.pins[kind] = "RESET_B"
+        result.index[kind] = [FAST, SLOW]
+        result.tables[kind] = np.array([first, 2.5e-9])
+    assert pulse_width.tables(result) == {("RESET_B", "fall_constraint"): ([FAST, SLOW], [299e-12, 2.5e-9])}
+    result.tables["reset_low"][1] = math.nan
+    assert math.isnan(pulse_width.tables(result)[("RESET_B", "fall_constraint")][1][1])

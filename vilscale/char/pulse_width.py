@@ -92,6 +92,7 @@ KINDS = {
     "clock_high": Kind("clock_high", 1, "clock", 1, 0, 1, END_RULE, "rise_constraint"),
     "clock_low": Kind("clock_low", 2, "clock", 0, 0, 1, HOLD_RULE, "fall_constraint"),
     "reset_low": Kind("reset_low", 3, "reset", 0, 1, 0, END_RULE, "fall_constraint"),
+    "reset_low_clock_high": Kind("reset_low_clock_high", 4, "reset", 0, 1, 0, END_RULE, "fall_constraint"),
 }
 
 
@@ -190,9 +191,22 @@ def kit_index(kit_tree, cell):
 
 
 def tables(result):
-    """{(pin, table kind): (slews, widths)} for the library writer."""
-    return {(result.pins[kind], KINDS[kind].table): (result.index[kind], list(result.tables[kind]))
-            for kind in result.tables}
+    """{(pin, table kind): (slews, widths)} for the library writer.
+
+    Where two kinds fill one table (the reset's low pulse with the clock low
+    and with it high), each slew takes the larger width.
+    """
+    written = {}
+    for kind, widths in result.tables.items():
+        key = (result.pins[kind], KINDS[kind].table)
+        slews = result.index[kind]
+        if key in written:
+            if written[key][0] != slews:
+                raise PulseWidthError(f"{kind}: its slews differ from those of the other kind of {key[0]} "
+                                      f"{key[1]}")
+            widths = np.maximum(written[key][1], widths)
+        written[key] = (slews, np.asarray(widths, dtype=float))
+    return {key: (slews, [float(width) for width in widths]) for key, (slews, widths) in written.items()}
 
 
 def report(result):
