@@ -59,6 +59,7 @@ def runs(tmp_path_factory, extracted):
             resolution=2e-12))),
         "steps_8": (netlist, "clock_high", [FAST], dict(limits=Limits(resolution=2e-12, max_steps=8))),
         "reset": (netlist, "reset_low", [FAST], {}),
+        "reset_high": (netlist, "reset_low_clock_high", [FAST], {}),
         "cell": (extracted[CELL], "clock_high", [SLOW], {}),
     }
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -106,6 +107,12 @@ def test_reset_pulse_has_a_failing_width(runs):
     assert result.errors == []
     assert result.tables["reset_low"][0] > limit("reset_low", FAST) + 20e-12
     assert result.ramp_limited["reset_low"] == [False]
+
+
+def test_reset_pulse_with_the_clock_high_has_a_failing_width(runs):
+    result = runs["reset_high"]
+    assert result.errors == []
+    assert result.tables["reset_low_clock_high"][0] > limit("reset_low_clock_high", FAST) + 20e-12
 
 
 def test_clock_low_fails_past_a_tenth_of_the_rail_between_its_edges(runs):

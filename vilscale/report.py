@@ -525,7 +525,7 @@ def library_lines(library):
             "written and no failing width exists. The step proof runs the result "
             f"{PULSE_PROOF_SHIFT * 1e12:g} ps wider and the failing end as much narrower at half the step "
             "(pass and fail), and a ramp limited point runs its width alone (pass) and hands the proof on to "
-            "the next slower point. Where two pulses fill one table (the reset's low pulse with the clock low and "
+            "the next faster point. Where two pulses fill one table (the reset's low pulse with the clock low and "
             "with it high), each slew takes the larger width.",
             "",
         ]
