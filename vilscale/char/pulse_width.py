@@ -5,8 +5,10 @@ of one kind, and each point bisects the pulse width (the time between the
 input's two threshold crossings) from a passing wide pulse down toward the
 shortest full-swing pulse. A point whose shortest full-swing pulse still works
 has no failing width, so that width is written and the point is marked ramp
-limited. Python fills the deck's vectors, reads the results and halves the
-step, at most twice, until the step proof holds.
+limited. The reset's low pulse is searched with the clock low and with it
+high, and its table takes the larger width. Python fills the deck's vectors,
+reads the results and halves the step, at most twice, until the step proof
+holds.
 """
 
 import math
@@ -430,7 +432,7 @@ def proof_record(points, results):
         proven.append(entry)
         wanted = (1, NOT_RUN) if result.ramp_limited else (1, 0)
         if (entry["passing"], entry["failing"]) != wanted:
-            problems.append(f"{point.name}: the bracket ends {PROOF_SHIFT * 1e12:g} ps outward at half the step gave "
+            problems.append(f"{point.name}: the proof at half the step gave "
                             f"{VERDICT_NAMES[entry['passing']]} and {VERDICT_NAMES[entry['failing']]} where "
                             f"{' and '.join(VERDICT_NAMES[verdict] for verdict in wanted)} were needed")
         if not result.ramp_limited:
