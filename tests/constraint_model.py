@@ -45,3 +45,19 @@ class Model:
                     "held": {"value_ps": -110.0, "criterion": "Q within 10% of the kept rail throughout"}}
             result.details[key] = {name: np.full(shape, 1e-12) for name in DETAILS}
         return result
+
+
+def pulse_result(cell_name, corner_name, index):
+    """A pulse-width result of every kind on the given index, each point bisected and none ramp-limited."""
+    from vilscale.char import pulse_width
+    result = pulse_width.PulseWidthResult(cell_name, corner_name)
+    for kind in pulse_width.KINDS:
+        result.pins[kind] = "CLK" if kind.startswith("clock") else "RESET_B"
+        result.index[kind] = list(index)
+        result.tables[kind] = np.full(len(index), 1.5e-10)
+        result.ramp_limited[kind] = [False] * len(index)
+        result.details[kind] = {name: np.full(len(index), 1e-12) for name in pulse_width.DETAILS}
+        result.proofs[kind] = {"divisor": 50, "cpu_s": 0.25, "attempts": [{"divisor": 50, "proven": [
+            {"point": f"{kind}.0", "ramp_limited": False, "passing": 1, "failing": 0}]}]}
+        result.seconds[kind] = 0.1
+    return result

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from constraint_model import KEYS, Model
+from constraint_model import KEYS, Model, pulse_result
 from vilscale.char import flow
 from vilscale.char.cells import cell
 from vilscale.char.committed import (
@@ -166,6 +166,8 @@ def stand_in(shift, job):
         return kind, name, index, flow.CommittedCheck(context["committed"], records, misses), misses, cost
     if kind == "capacitance":
         return kind, name, index, {pin: (2e-15, 2e-15) for pin in flop.inputs}, [], cost
+    if kind == "pulse_width":
+        return kind, name, index, pulse_result(name, CORNER, INDEX_2), [], cost
     from vilscale.char.arcs import TABLES, ArcResult
     slews, loads = context["grid"].arcs[index]
     result = ArcResult(flop.arcs[index], slews, loads)

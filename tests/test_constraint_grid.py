@@ -175,7 +175,7 @@ def test_library_report_gives_the_refinement_and_the_off_grid_point(tmp_path):
     result = characterise_refined(FLOP, CORNER, Thresholds(), "netlist", INDEX, INDEX, "unused", constraints=model)
     setup = prepare([FLOP.name], CORNER.name)
     # the description narrowed to the clock arc and the D pair, whose jobs this case stands in for
-    setup.cells = [replace(setup.cells[0], arcs=FLOP.arcs[:1], constraints=FLOP.constraints[:1])]
+    setup.cells = [replace(setup.cells[0], arcs=FLOP.arcs[:1], constraints=FLOP.constraints[:1], flop=None)]
     cost = {"cpu_s": 1.0, "wall_s": 1.0, "peak_mb": 30.0, "runs": 1}
     arc = ArcResult(FLOP.arcs[0], [1e-11, 1e-9], [1e-15, 1e-14])
     arc.points = {(slew, load): {name: 3e-10 for name in TABLES} for slew in arc.slews for load in arc.loads}
