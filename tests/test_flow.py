@@ -168,14 +168,15 @@ DELAYS = {"constraints": 1.0, "arc": 0.5, "capacitance": 0.0}
 def stand_in(job):
     """A job without ngspice, as run_job returns it."""
     kind, name, index, context = job
-    time.sleep(DELAYS[kind])
+    delay = DELAYS[kind] + (0.2 * index if kind == "arc" else 0.0)
+    time.sleep(delay)
     if kind == "arc":
         result = arc_result(name, index, context["grid"].arcs[index])
     elif kind == "capacitance":
         result = {pin: (1e-15, 1e-15) for pin in describe(name).inputs}
     else:
         result = constraint_result()
-    return kind, name, index, result, [], dict(COST, cpu_s=DELAYS[kind] + 0.25)
+    return kind, name, index, result, [], dict(COST, cpu_s=delay + 0.25)
 
 
 def stand_in_build(tmp_path):
@@ -193,14 +194,16 @@ def test_progress_lines_come_in_the_order_the_jobs_end(tmp_path, monkeypatch, ca
     monkeypatch.setattr(flow, "run_job", stand_in)
     monkeypatch.setattr(flow, "assemble", lambda setup, outcomes, run, out, hashes=None, jobs=None: outcomes)
 
-    [outcomes] = flow.characterise([FLOP], "tt_025C_1v80", "test", tmp_path / "lib", jobs=3, build=build)
-    assert sorted(outcomes) == [("arc", FLOP, 0), ("capacitance", FLOP, 0), ("constraints", FLOP, 0)]
+    [outcomes] = flow.characterise([FLOP], "tt_025C_1v80", "test", tmp_path / "lib", jobs=4, build=build)
+    assert sorted(outcomes) == [("arc", FLOP, 0), ("arc", FLOP, 1), ("capacitance", FLOP, 0),
+                                ("constraints", FLOP, 0)]
     lines = capsys.readouterr().out.splitlines()
     assert lines == [
-        f"3 jobs at tt_025C_1v80, --jobs 3 on a CPU affinity of {len(os.sched_getaffinity(0))}",
-        f"{FLOP} capacitance: done, 6 of 6 points, 0.2 s CPU, 1 ngspice runs; job 1 of 3",
-        f"{FLOP} arc0: done, 49 of 49 points, 0.8 s CPU, 1 ngspice runs; job 2 of 3",
-        f"{FLOP} constraints: done, 36 of 36 points, 1.2 s CPU, 1 ngspice runs; job 3 of 3",
+        f"4 jobs at tt_025C_1v80, --jobs 4 on a CPU affinity of {len(os.sched_getaffinity(0))}",
+        f"{FLOP} capacitance: done, 6 of 6 points, 0.2 s CPU, 1 ngspice runs; job 1 of 4",
+        f"{FLOP} arc0: done, 49 of 49 points, 0.8 s CPU, 1 ngspice runs; job 2 of 4",
+        f"{FLOP} arc1: done, 49 of 49 points, 0.9 s CPU, 1 ngspice runs; job 3 of 4",
+        f"{FLOP} constraints: done, 36 of 36 points, 1.2 s CPU, 1 ngspice runs; job 4 of 4",
     ]
 
 
@@ -212,7 +215,7 @@ def failing(job):
 def test_every_job_failing_writes_no_library(tmp_path, monkeypatch):
     build = stand_in_build(tmp_path)
     monkeypatch.setattr(flow, "run_job", failing)
-    with pytest.raises(FlowError, match=f"every one of the 3 jobs failed, so no library was written; "
+    with pytest.raises(FlowError, match=f"every one of the 4 jobs failed, so no library was written; "
                                         f"the first, {FLOP} constraints0: constraints: NgspiceError: stand-in$"):
         flow.characterise([FLOP], "tt_025C_1v80", "test", tmp_path / "lib", jobs=1, build=build)
     assert not (tmp_path / "lib").exists()

@@ -88,6 +88,13 @@ class Schedule:
             second = f"{clock_fall}+ramp+{prepare}"
             return {"first": first, "clock_fall": clock_fall, "second": second,
                     "first_end": clock_fall, "second_end": f"{second}+ramp+tail"}
+        if self.arc.sequence == "clear":
+            # the final tail is at least 1.2 times clock-to-Q plus Q's edge, so three
+            # tails keep RESET_B's fall more than three clock-to-Q delays after the clock
+            prepare = f"{self.prepare:.4e}"
+            first = f"{start}+ramp+{prepare}"
+            second = f"{first}+ramp+3*tail"
+            return {"first": first, "second": second, "first_end": second, "second_end": f"{second}+ramp+tail"}
         second = f"{start}+ramp+tail"
         return {"first": start, "second": second, "first_end": second, "second_end": f"{second}+ramp+tail"}
 
@@ -109,6 +116,18 @@ class Schedule:
             ]
             clear = flop.clear.lstrip("!")
             lines.append(f"V{clear} {clear} 0 pwl(0 0 {self.start:.4e} 0 '{self.start:.4e}+ramp' {{vdd}})")
+            moving = {clock, data, clear}
+        elif self.arc.sequence == "clear":
+            # reset low at the start clears Q, the clock edge captures a one, and
+            # the reset's fall under test clears Q again
+            flop = self.cell.flop
+            clock, data, clear = flop.clocked_on, flop.next_state, self.arc.related
+            lines += [
+                f"V{clock} {clock} 0 pwl(0 0 '{edges['first']}' 0 '{edges['first']}+ramp' {{vdd}})",
+                f"V{data} {data} 0 {vdd}",
+                f"V{clear} {clear} 0 pwl(0 0 {self.start:.4e} 0 '{self.start:.4e}+ramp' {{vdd}} "
+                f"'{edges['second']}' {{vdd}} '{edges['second']}+ramp' 0)",
+            ]
             moving = {clock, data, clear}
         else:
             related = self.arc.related
@@ -197,6 +216,13 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail, divis
     if arc.sequence == "flop":
         trigger_rise = f"trig v({related}) val={level['in_rise']:.6g} rise=1"
         trigger_fall = f"trig v({related}) val={level['in_rise']:.6g} rise=2"
+        high_at, low_at = edges["first_end"], edges["second_end"]
+    elif arc.sequence == "clear":
+        # Q's rise after the preparing clock edge is measured too, because its
+        # edge and delay set the step and the tail like any other
+        clock = schedule.cell.flop.clocked_on
+        trigger_rise = f"trig v({clock}) val={level['in_rise']:.6g} rise=1"
+        trigger_fall = f"trig v({related}) val={level['in_fall']:.6g} fall=1"
         high_at, low_at = edges["first_end"], edges["second_end"]
     elif arc.timing_sense == "negative_unate":
         trigger_rise = f"trig v({related}) val={level['in_fall']:.6g} fall=1"
@@ -376,7 +402,8 @@ def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folde
         "sources": schedule.sources(),
         "ports": " ".join(ports),
         "output": arc.output,
-        "saved": " ".join(sorted({arc.related, arc.output})),
+        "saved": " ".join(sorted({arc.related, arc.output}
+                                 | ({cell.flop.clocked_on} if arc.sequence == "clear" else set()))),
         "points": script,
     })
     outcome = run_points(deck, folder, {index: FIGURES for index in range(len(points))}, name=name)
@@ -420,10 +447,10 @@ def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folde
     return values, errors
 
 
-def off_linear(low, middle, high):
+def off_linear(low, middle, high, tables=TABLES):
     """Each table's midpoint deviation from the linear interpolation as a share of its bound, and whether one is over."""
     ratios = {}
-    for name in TABLES:
+    for name in tables:
         expected = 0.5 * (low[name] + high[name])
         bound = max(RELATIVE_TOLERANCE * abs(middle[name]), ABSOLUTE_TOLERANCE)
         ratios[name] = abs(middle[name] - expected) / bound
@@ -514,6 +541,11 @@ def report_entry(result):
     }
 
 
+def arc_tables(arc):
+    """The tables that judge an arc's step and grid, which are the ones its timing group holds."""
+    return getattr(arc, "tables", TABLES)
+
+
 def difference(coarse, fine):
     """Relative difference of a value at the coarse step from the value at the fine step."""
     if fine == 0:
@@ -540,7 +572,7 @@ def prove_step(result, simulate, divisor=STEP_DIVISOR, halvings=MAX_HALVINGS):
             runs[step_divisor] = values[point]
 
         coarse, fine = runs[divisor], runs[2 * divisor]
-        differences = {name: difference(coarse[name], fine[name]) for name in TABLES}
+        differences = {name: difference(coarse[name], fine[name]) for name in arc_tables(result.arc)}
         worst = max(differences, key=differences.get)
         proof = {"point": list(point), "divisors": [divisor, 2 * divisor], "steps": [coarse["step"], fine["step"]],
                  "difference": differences[worst], "table": worst}
@@ -603,7 +635,8 @@ def characterise_arc(cell, arc, corner, thresholds, netlist, ports, slews, loads
             values, full = result.points.get(key(middle)), True
             if values is None:
                 values, full = result.trials[key(middle)], False
-            ratios, over = off_linear(result.points[key(low)], values, result.points[key(high)])
+            ratios, over = off_linear(result.points[key(low)], values, result.points[key(high)],
+                                      arc_tables(result.arc))
             found.append((key(middle), max(ratios.values()), over, full))
         return found
 

@@ -23,6 +23,39 @@ class Arc:
     states: tuple = ()
     sequence: str = "combinational"
 
+    @property
+    def tables(self):
+        """The tables the arc's timing group holds; a clear arc only makes its output fall."""
+        if self.sequence == "clear":
+            return ("cell_fall", "fall_transition")
+        return ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+    @property
+    def when(self):
+        """The side state as a Liberty Boolean expression ("A2&!B1"), or None without one."""
+        if not self.states:
+            return None
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.states)
+
+    @property
+    def sdf_cond(self):
+        """The side state in the kit's SDF spelling ("A2==1'b1&&B1==1'b0"), or None without one."""
+        if not self.states:
+            return None
+        return "&&".join(f"{pin}==1'b{1 if level else 0}" for pin, level in self.states)
+
+    @property
+    def label(self):
+        """Related pin, output and side state, e.g. "B1->Y when !A1&A2"."""
+        text = f"{self.related}->{self.output}"
+        return text if self.when is None else f"{text} when {self.when}"
+
+    @property
+    def key(self):
+        """The arc's part of a pending key, e.g. "B1-Y/!A1&A2"."""
+        text = f"{self.related}-{self.output}"
+        return text if self.when is None else f"{text}/{self.when}"
+
 
 @dataclass(frozen=True)
 class Constraint:
@@ -64,13 +97,28 @@ CELLS = {
         outputs={"Y": "(!A)"},
         arcs=(Arc("A", "Y", "combinational", "negative_unate"),),
     ),
+    "sky130_fd_sc_hd__a21oi_2": Cell(
+        name="sky130_fd_sc_hd__a21oi_2",
+        inputs=("A1", "A2", "B1"),
+        outputs={"Y": "(!((A1&A2)|B1))"},
+        arcs=(
+            Arc("A1", "Y", "combinational", "negative_unate", states=(("A2", 1), ("B1", 0))),
+            Arc("A2", "Y", "combinational", "negative_unate", states=(("A1", 1), ("B1", 0))),
+            Arc("B1", "Y", "combinational", "negative_unate", states=(("A1", 0), ("A2", 0))),
+            Arc("B1", "Y", "combinational", "negative_unate", states=(("A1", 0), ("A2", 1))),
+            Arc("B1", "Y", "combinational", "negative_unate", states=(("A1", 1), ("A2", 0))),
+        ),
+    ),
     "sky130_fd_sc_hd__dfrtp_1": Cell(
         name="sky130_fd_sc_hd__dfrtp_1",
         inputs=("CLK", "D", "RESET_B"),
         outputs={"Q": "IQ"},
         clocks=("CLK",),
         flop=Flop(clocked_on="CLK", next_state="D", clear="!RESET_B"),
-        arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", sequence="flop"),),
+        arcs=(
+            Arc("CLK", "Q", "rising_edge", "non_unate", sequence="flop"),
+            Arc("RESET_B", "Q", "clear", "positive_unate", sequence="clear"),
+        ),
         constraints=(Constraint("D", "CLK"),),
         idle={"RESET_B": 1},
     ),

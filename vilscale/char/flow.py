@@ -54,8 +54,9 @@ def kit_grid(kit_tree, cell):
     slews = []
     loads = {}
     try:
+        # the kit has one timing group per related pin and no when, so side states share its grid
         for arc in cell.arcs:
-            grid = grids.grid(arc.output, arc.related, "cell_rise", timing_type=arc.timing_type,
+            grid = grids.grid(arc.output, arc.related, arc.tables[0], timing_type=arc.timing_type,
                               timing_sense=arc.timing_sense if arc.sequence != "flop" else None)
             arcs.append((list(grid.index_1), list(grid.index_2)))
             slews += grid.index_1
@@ -132,7 +133,7 @@ def run_job(job):
             slews, loads = grid.arcs[index]
             result = arc_module.characterise_arc(
                 cell, arc, corner, thresholds, netlist, ports, slews, loads, folder / f"arc{index}")
-            errors = [f"{arc.related}->{arc.output} at slew {slew:.4g} s, load {load:.4g} F: {message}"
+            errors = [f"{arc.label} at slew {slew:.4g} s, load {load:.4g} F: {message}"
                       for (slew, load), message in result.errors]
         elif kind == "capacitance":
             slews, loads = grid.arcs[0]
@@ -327,13 +328,13 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None):
         entry["tables"] = {}
         kept = []
         for index, (arc, result) in enumerate(arc_results):
-            entry["tables"][f"{arc.related}->{arc.output}"] = dict(arc_module.report_entry(result), job=f"arc{index}")
+            entry["tables"][arc.label] = dict(arc_module.report_entry(result), job=f"arc{index}")
             reason = arc_module.miss_reason(result)
             if reason is None:
                 kept.append((arc, result))
             else:
                 report["left_out_arcs"].append(
-                    {"key": f"vilscale:arc:{cell.name}/{arc.related}-{arc.output}", "reason": reason})
+                    {"key": f"vilscale:arc:{cell.name}/{arc.key}", "reason": reason})
         arc_results = kept
         writer.add_cell(cell, kit.lef_area(lef, cell.name), capacitance, arc_results, constraints,
                         grid.max_transition, grid.max_capacitance)

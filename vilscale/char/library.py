@@ -7,6 +7,9 @@ that the reader found. Tables are written on their own index, and each size
 gets a template of its own.
 """
 
+import itertools
+import re
+
 from vilscale.char.cells import SUPPLIES
 from vilscale.liberty.tree import Attribute, Comment, ComplexAttribute, Define, Group, float_list, format_number, quote
 
@@ -187,12 +190,189 @@ class Writer:
                 timing = Group("timing", [], [Attribute("related_pin", quote(arc.related))])
                 timing.append(Attribute("timing_sense", arc.timing_sense))
                 timing.append(Attribute("timing_type", arc.timing_type))
+                if arc.when is not None:
+                    timing.append(Attribute.quoted("when", arc.when))
+                    timing.append(Attribute.quoted("sdf_cond", arc.sdf_cond))
                 slews = [self.time(value) for value in result.slews]
                 loads = [self.capacitance(value) for value in result.loads]
                 for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    if name not in arc.tables:
+                        continue
                     values = [[self.time(value) for value in row] for row in result.table(name)]
                     timing.append(self.table("delay", name, slews, loads, values))
                 body.append(timing)
             group.append(Group("pin", [output], body))
+        check_side_states(cell, group, [result.arc for _, result in arcs])
         self.library.append(group)
         return group
+
+
+# side states
+
+_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<constant>[01])|(?P<operator>[!'&*|+^()]))")
+_SDF_TERM = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*==\s*1'[bB]([01])\s*$")
+
+
+class Expression:
+    """A Liberty Boolean expression of the operators our descriptions use, evaluated on pin levels."""
+
+    def __init__(self, text):
+        self.text = text
+        self.tokens = []
+        position = 0
+        while position < len(text):
+            match = _TOKEN.match(text, position)
+            if match is None or match.end() == position:
+                if text[position:].strip():
+                    raise LibraryError(f"expression \"{text}\": unexpected {text[position:].strip()[0]!r} "
+                                       f"at character {position + 1}")
+                break
+            self.tokens.append(match.group(match.lastgroup))
+            position = match.end()
+        self.names = {token for token in self.tokens if token[0].isalpha() or token[0] == "_"}
+
+    def value(self, levels):
+        self.position = 0
+        result = self._or(levels)
+        if self.position != len(self.tokens):
+            raise LibraryError(f"expression \"{self.text}\": unexpected {self.tokens[self.position]!r}")
+        return result
+
+    def _peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
+
+    def _or(self, levels):
+        result = self._xor(levels)
+        while self._peek() in ("|", "+"):
+            self.position += 1
+            result = self._xor(levels) | result
+        return result
+
+    def _xor(self, levels):
+        result = self._and(levels)
+        while self._peek() == "^":
+            self.position += 1
+            result ^= self._and(levels)
+        return result
+
+    def _and(self, levels):
+        result = self._unary(levels)
+        while self._peek() not in (None, "|", "+", "^", ")"):
+            if self._peek() in ("&", "*"):
+                self.position += 1
+            result = self._unary(levels) & result
+        return result
+
+    def _unary(self, levels):
+        token = self._peek()
+        if token == "!":
+            self.position += 1
+            return 1 - self._unary(levels)
+        if token == "(":
+            self.position += 1
+            result = self._or(levels)
+            if self._peek() != ")":
+                raise LibraryError(f"expression \"{self.text}\": '(' is never closed")
+            self.position += 1
+        elif token in ("0", "1"):
+            self.position += 1
+            result = int(token)
+        elif token is not None and (token[0].isalpha() or token[0] == "_"):
+            self.position += 1
+            if token not in levels:
+                raise LibraryError(f"expression \"{self.text}\" names {token}, which is not a side input here")
+            result = levels[token]
+        else:
+            raise LibraryError(f"expression \"{self.text}\": an operand is missing")
+        while self._peek() == "'":
+            self.position += 1
+            result = 1 - result
+        return result
+
+
+def sdf_state(text):
+    """The pin levels of an sdf_cond of the form "A2==1'b1&&B1==1'b0"."""
+    state = {}
+    for term in text.split("&&"):
+        match = _SDF_TERM.match(term)
+        if match is None:
+            raise LibraryError(f"sdf_cond \"{text}\": {term.strip()!r} is not of the form PIN==1'b0 or PIN==1'b1")
+        if match.group(1) in state:
+            raise LibraryError(f"sdf_cond \"{text}\" names {match.group(1)} twice")
+        state[match.group(1)] = int(match.group(2))
+    return state
+
+
+def when_states(text, pins):
+    """Every assignment of the given pins that satisfies a when, as a set of sorted (pin, level) tuples."""
+    expression = Expression(text)
+    found = set()
+    for levels in itertools.product((0, 1), repeat=len(pins)):
+        assignment = dict(zip(pins, levels))
+        if expression.value(assignment):
+            found.add(tuple(sorted(assignment.items())))
+    return found
+
+
+def sensitised(cell, arc):
+    """Whether the arc's side state lets its related pin move the output in the arc's sense."""
+    levels = {pin: 0 for pin in cell.inputs}
+    levels.update(dict(arc.states))
+    function = Expression(cell.outputs[arc.output])
+    low = function.value({**levels, arc.related: 0})
+    high = function.value({**levels, arc.related: 1})
+    if arc.timing_sense == "negative_unate":
+        return (low, high) == (1, 0)
+    if arc.timing_sense == "positive_unate":
+        return (low, high) == (0, 1)
+    return low != high
+
+
+def check_side_states(cell, group, simulated):
+    """Refuse a cell group whose timing groups do not state the side states that were simulated.
+
+    The output pins' timing groups are taken in order against the simulated
+    arcs. Each when must allow exactly the side inputs' levels that the arc's
+    deck held, its sdf_cond must name the same levels, and the state must let
+    the related pin move the output in the arc's timing sense. An arc without
+    side states must have neither attribute.
+    """
+    written = [(pin.args[0], timing) for pin in group.findall("pin") for timing in pin.findall("timing")
+               if pin.attr("direction") == "output"]
+    if len(written) != len(simulated):
+        raise LibraryError(f"{cell.name}: {len(written)} timing groups on the outputs, but "
+                           f"{len(simulated)} arcs were simulated")
+    seen = {}
+    for (output, timing), arc in zip(written, simulated):
+        label = f"{cell.name} {output} timing group related to {timing.attr('related_pin')}"
+        if (timing.attr("related_pin"), output) != (arc.related, arc.output):
+            raise LibraryError(f"{label}: the arc simulated in its place is {arc.label}")
+        when, sdf_cond = timing.attr("when"), timing.attr("sdf_cond")
+        if not arc.states:
+            if when is not None or sdf_cond is not None:
+                raise LibraryError(f"{label}: has a when or sdf_cond, but {arc.label} was simulated without "
+                                   "side states")
+            continue
+        if when is None or sdf_cond is None:
+            raise LibraryError(f"{label}: lacks its when or sdf_cond; {arc.label} was simulated")
+        if arc.sequence == "combinational" and cell.outputs.get(output) and not sensitised(cell, arc):
+            raise LibraryError(f"{label}: the state of {arc.label} does not let {arc.related} move {output} "
+                               f"as {arc.timing_sense}")
+        side = [pin for pin in cell.inputs if pin != arc.related]
+        held = dict(arc.states)
+        expected = {tuple(sorted(assignment.items()))
+                    for assignment in (dict(zip(side, levels)) for levels in itertools.product((0, 1), repeat=len(side)))
+                    if all(assignment[pin] == level for pin, level in held.items())}
+        allowed = when_states(when, side)
+        if allowed != expected:
+            states = "; ".join("&".join(pin if level else f"!{pin}" for pin, level in state)
+                               for state in sorted(allowed)) or "none"
+            raise LibraryError(f"{label}: when \"{when}\" allows {states}, but the deck held "
+                               f"{arc.when} ({arc.label})")
+        if sdf_state(sdf_cond) != held:
+            raise LibraryError(f"{label}: sdf_cond \"{sdf_cond}\" does not name the levels held in the deck, "
+                               f"{arc.when}")
+        key = (arc.related, output, tuple(sorted(held.items())))
+        if key in seen:
+            raise LibraryError(f"{label}: the state {arc.when} is written twice")
+        seen[key] = True
