@@ -8,7 +8,7 @@ RUN ?= $(shell date +%Y%m%d)-sample
 # expanded once, so the char stage and the report name the same run across midnight
 RUN := $(RUN)
 JOBS ?= $(shell nproc)
-SAMPLE_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hdll__inv_8
+SAMPLE_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hdll__inv_8
 LIBRARIES := build/liberty/$(CORNER)
 SAMPLE_REPORTS := $(LIBRARIES)/vilscale_sky130_fd_sc_hd__$(CORNER).report.json \
 	$(LIBRARIES)/vilscale_sky130_fd_sc_hdll__$(CORNER).report.json

@@ -13,7 +13,7 @@ def extracted(tmp_path_factory):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     folder = tmp_path_factory.mktemp("extracted")
-    cells = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__dfrtp_1"]
+    cells = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__dfrtp_1"]
     completed = subprocess.run(["signoff", "extract", str(ROOT / "signoff" / "sample.toml"), *cells,
                                 "--to", str(folder)], capture_output=True, text=True, cwd=ROOT)
     assert completed.returncode == 0, completed.stdout + completed.stderr

@@ -10,7 +10,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./\[\]-]+){1,2}$")
+KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./\[\]!&-]+){1,2}$")
 GATES = ("reference", "arcs")
 PROJECT_GATES = ("vilscale:gate:",)
 

@@ -318,6 +318,7 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail, divis
         f"echo \"vs.{index}.scout_tail = $scout_tail\"\n"
         f"echo \"vs.{index}.scout_edge = $scout_edge\"\n"
         f"echo \"vs.{index}.reruns = $reruns\"\n"
+        f"echo \"vs.{index}.tail = $final_tail\"\n"
     )
     if hint is not None:
         return (
@@ -343,7 +344,7 @@ def point_script(index, slew, load, schedule, thresholds, vdd, scout_tail, divis
 
 
 FIGURES = ("cell_rise", "cell_fall", "rise_slew", "fall_slew", "high_end", "low_end", "edge", "step", "scout_tail",
-           "scout_edge", "reruns")
+           "scout_edge", "reruns", "tail")
 
 
 def settled(high_end, low_end, vdd):
@@ -363,6 +364,21 @@ def step_error(figures, ramp, divisor):
         return f"fastest edge {edge:.6g} s is not between zero and the input ramp {ramp:.6g} s"
     if not 0 < step <= edge / divisor * (1 + 2e-5):
         return f"step {step:.6g} s is not between zero and the fastest edge {edge:.6g} s over {divisor}"
+    return None
+
+
+def preparation_error(schedule, ramp, tail, clock_to_q, crossing):
+    """Why a clear arc's reset falls too soon after the clock edge that set Q, or None.
+
+    The gap runs from the clock's delay-threshold crossing (`crossing` is that
+    threshold as a share of the swing) to the start of the reset's fall, and
+    it must be at least three clock-to-Q delays.
+    """
+    edges = {name: expression.replace("ramp", repr(ramp)) for name, expression in schedule.edges().items()}
+    gap = _at(edges["second"], tail) - (_at(edges["first"], tail) + crossing * ramp)
+    if gap < 3 * clock_to_q:
+        return (f"the reset falls {gap:.4g} s after the clock edge that set Q, less than three clock-to-Q "
+                f"delays ({3 * clock_to_q:.4g} s)")
     return None
 
 
@@ -427,6 +443,9 @@ def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folde
         message = step_error(figures, thresholds.ramp(point[0], "rise"), divisor)
         if message is None and mode == "trial":
             message = own_step_error(figures, thresholds.ramp(point[0], "rise"), divisor, spans)
+        if message is None and arc.sequence == "clear":
+            message = preparation_error(schedule, thresholds.ramp(point[0], "rise"), figures["tail"],
+                                        figures["cell_rise"], thresholds.input_rise / 100)
         if message:
             errors[point] = message
             continue
@@ -442,6 +461,7 @@ def simulate_points(cell, arc, corner, thresholds, netlist, ports, points, folde
             "settle": max(figures["cell_rise"] + figures["rise_slew"] / spans[0],
                           figures["cell_fall"] + figures["fall_slew"] / spans[1]),
             "reruns": int(figures["reruns"]),
+            "tail": figures["tail"],
             "mode": mode,
         }
     return values, errors
