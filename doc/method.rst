@@ -59,6 +59,49 @@ a clock edge that captures a one (Q rises) and a second that captures a zero
 (Q falls), with fixed gaps before each edge so that recovery and setup never
 push the clock-to-Q delay out.
 
+Where more than one state of the side inputs lets the related pin move the
+output, each state is an arc of its own, simulated with the side inputs held
+at its levels and written as its own timing group with ``when`` and
+``sdf_cond``. For hd a21oi_2 (Y = !((A1&A2)|B1)) that makes five groups:
+
+.. list-table::
+   :header-rows: 1
+
+   * - related pin
+     - when
+     - sdf_cond
+   * - A1
+     - ``A2&!B1``
+     - ``A2==1'b1&&B1==1'b0``
+   * - A2
+     - ``A1&!B1``
+     - ``A1==1'b1&&B1==1'b0``
+   * - B1
+     - ``!A1&!A2``, ``!A1&A2``, ``A1&!A2``
+     - ``A1==1'b0&&A2==1'b0`` and so on
+
+The ``sdf_cond`` takes the hdll kit's spelling, because the hd kit writes
+none. Every group starts on the kit's grid for its related pin, since the kit
+has one group per related pin and no ``when``. Before the library is written,
+each group's ``when`` is evaluated over the side inputs and must allow
+exactly the levels that its deck held, its ``sdf_cond`` must name the same
+levels, and the state must let the related pin move the output in the arc's
+sense. A library that breaks any of these is refused. Flip-flop arcs have no
+side states. The report keys each group by related pin, output and state (for
+example ``B1->Y when !A1&A2``), and a group left out is listed as
+``vilscale:arc:CELL/B1-Y/!A1&A2``.
+
+The clear arc of a flip-flop (hd dfrtp_1, RESET_B to Q) starts with the reset
+asserted, releases it, and lets a clock edge capture a one with D held high.
+RESET_B then falls with the point's ramp, three tails after the clock edge.
+Since the tail is at least 1.2 times clock-to-Q plus Q's full edge, the reset
+falls more than three clock-to-Q delays after the clock, and the deck checks
+that at every point. RESET_B is the related pin and its ramp the slew index.
+The group holds ``cell_fall`` and ``fall_transition`` only, on the kit's clear
+grid. Q's rise after the clock edge is measured too, because its delay and
+edge set the tail and the step like any other edge, but the step proof and
+the refinement judge the two fall tables alone.
+
 Each point is simulated twice. A scout run with a step of a tenth of the ramp
 and a 4 ns tail finds the delays and output edges. If the output has not
 settled within 10 percent of its rails at the end of either phase, the

@@ -70,9 +70,8 @@ def test_preparation_of_three_clock_to_q_delays(factor, fails):
     setup = kit_setup()
     schedule = Schedule(setup.cells[0], clear_arc(), setup.corner, setup.thresholds)
     ramp, tail = 1e-10, 1e-9
-    # the clock starts at start + ramp + prepare and crosses half way up its ramp, and the reset falls
-    # a ramp and three tails after the clock's start
-    gap = 0.5 * ramp + 3 * tail
+    # the clock crosses half way up its ramp, and the reset falls two ramps and three tails after the clock's start
+    gap = 1.5 * ramp + 3 * tail
     message = preparation_error(schedule, ramp, tail, factor * gap / 3, 0.5)
     assert (message is not None) == fails
     if fails:

@@ -89,12 +89,15 @@ class Schedule:
             return {"first": first, "clock_fall": clock_fall, "second": second,
                     "first_end": clock_fall, "second_end": f"{second}+ramp+tail"}
         if self.arc.sequence == "clear":
-            # the final tail is at least 1.2 times clock-to-Q plus Q's edge, so three
-            # tails keep RESET_B's fall more than three clock-to-Q delays after the clock
+            # The clock is low again when RESET_B falls, because Q then falls later than
+            # with the clock high. The final tail is at least 1.2 times clock-to-Q plus Q's
+            # edge, so three tails keep the fall more than three clock-to-Q delays after the clock.
             prepare = f"{self.prepare:.4e}"
             first = f"{start}+ramp+{prepare}"
-            second = f"{first}+ramp+3*tail"
-            return {"first": first, "second": second, "first_end": second, "second_end": f"{second}+ramp+tail"}
+            clock_fall = f"{first}+ramp+tail"
+            second = f"{clock_fall}+ramp+2*tail"
+            return {"first": first, "clock_fall": clock_fall, "second": second, "first_end": second,
+                    "second_end": f"{second}+ramp+tail"}
         second = f"{start}+ramp+tail"
         return {"first": start, "second": second, "first_end": second, "second_end": f"{second}+ramp+tail"}
 
@@ -123,7 +126,8 @@ class Schedule:
             flop = self.cell.flop
             clock, data, clear = flop.clocked_on, flop.next_state, self.arc.related
             lines += [
-                f"V{clock} {clock} 0 pwl(0 0 '{edges['first']}' 0 '{edges['first']}+ramp' {{vdd}})",
+                f"V{clock} {clock} 0 pwl(0 0 '{edges['first']}' 0 '{edges['first']}+ramp' {{vdd}} "
+                f"'{edges['clock_fall']}' {{vdd}} '{edges['clock_fall']}+ramp' 0)",
                 f"V{data} {data} 0 {vdd}",
                 f"V{clear} {clear} 0 pwl(0 0 {self.start:.4e} 0 '{self.start:.4e}+ramp' {{vdd}} "
                 f"'{edges['second']}' {{vdd}} '{edges['second']}+ramp' 0)",
