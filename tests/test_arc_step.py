@@ -135,6 +135,7 @@ vs.0.step = 1.55501E-13
 vs.0.scout_tail = 4.000000e-09
 vs.0.scout_edge = 9.1E-12
 vs.0.reruns = 1
+vs.0.tail = 3.5e-10
 """
 
 

@@ -38,7 +38,7 @@ def test_clear_arc_starts_on_the_kit_s_clear_grid():
         grids.grid("Q", "RESET_B", "cell_rise", timing_type="clear")
 
 
-def test_reset_falls_at_the_point_s_ramp_after_q_is_set(tmp_path, extracted):
+def test_reset_falls_at_the_point_s_ramp_after_q_is_set(tmp_path, extracted, monkeypatch):
     setup = kit_setup()
     flop = setup.cells[0]
     arc = clear_arc()
@@ -59,10 +59,24 @@ def test_reset_falls_at_the_point_s_ramp_after_q_is_set(tmp_path, extracted):
                              setup.thresholds.input_rise / 100) is None
 
     sources = schedule.sources().splitlines()
-    second = schedule.edges()["second"]
+    edges = schedule.edges()
     assert [line for line in sources if line.startswith("VRESET_B ")][0].endswith(
-        f"'{second}' {{vdd}} '{second}+ramp' 0)")
+        f"'{edges['second']}' {{vdd}} '{edges['second']}+ramp' 0)")
+    assert [line for line in sources if line.startswith("VCLK ")][0].endswith(
+        f"'{edges['clock_fall']}' {{vdd}} '{edges['clock_fall']}+ramp' 0)")
     assert "VD D 0 1.8" in sources
+
+    # with the clock still high Q falls sooner, so the deck's clock-low state is the slower one
+    def clock_high(self):
+        lines = original(self).splitlines()
+        return "\n".join(f"VCLK CLK 0 pwl(0 0 '{edges['first']}' 0 '{edges['first']}+ramp' {{vdd}})"
+                         if line.startswith("VCLK ") else line for line in lines)
+    original = Schedule.sources
+    monkeypatch.setattr(Schedule, "sources", clock_high)
+    values, errors = simulate_points(flop, arc, setup.corner, setup.thresholds, extracted[FLOP], ports, [point],
+                                     tmp_path / "high", "high")
+    assert not errors, errors
+    assert figures["cell_fall"] > values[point]["cell_fall"] * 1.002
 
 
 @pytest.mark.parametrize("factor, fails", [(0.999, False), (1.001, True)])

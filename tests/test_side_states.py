@@ -9,6 +9,7 @@ from vilscale.char.cells import Arc, cell, netlist_ports
 from vilscale.char.flow import assemble, kit_grid, prepare
 from vilscale.char.library import LibraryError, Writer, check_side_states, sdf_state, when_states
 from vilscale.liberty.conditions import check_tree
+from vilscale.liberty.header import CellGrids
 from vilscale.liberty.parser import parse_file, parse_text
 from vilscale.liberty.tree import Attribute
 from vilscale.liberty.writer import write
@@ -57,6 +58,16 @@ def write_cell(aoi, arc_results, slews, loads):
 
 def output_groups(library):
     return library.find("cell", AOI).find("pin", "Y").findall("timing")
+
+
+def test_every_group_starts_on_the_kit_s_grid_of_its_related_pin():
+    setup = kit_setup()
+    aoi = setup.cells[0]
+    grids = CellGrids.from_library(setup.kit_tree, AOI)
+    for arc, (slews, loads) in zip(aoi.arcs, kit_grid(setup.kit_tree, aoi).arcs):
+        kit = grids.grid("Y", arc.related, "cell_rise")
+        assert (slews, loads) == (list(kit.index_1), list(kit.index_2))
+    assert all(key.when is None for key in grids.tables)
 
 
 # one point of every state
