@@ -161,7 +161,7 @@ def test_description_that_disagrees_with_the_simulated_state_is_refused():
     arc_results = results(aoi, SLEWS, LOADS)
     # the description of the second B1 group written with the first group's results
     arc_results[3] = (arc_results[3][0], arc_results[2][1])
-    with pytest.raises(LibraryError, match=r"when \"!A1&A2\" allows A1=0 A2=1|when \"!A1&A2\" allows"):
+    with pytest.raises(LibraryError, match=r"when \"!A1&A2\" allows !A1&A2, but the deck held !A1&!A2"):
         write_cell(aoi, arc_results, SLEWS, LOADS)
 
 
@@ -185,7 +185,7 @@ def set_value(name, text, index=0):
 
 
 @pytest.mark.parametrize("name, text, match", [
-    ("when", "A2", r"when \"A2\" allows !A2&!B1|allows .*A2&B1"),
+    ("when", "A2", r"when \"A2\" allows A2&!B1; A2&B1, but the deck held A2&!B1"),
     ("when", "A2&!B1&A1", r"names A1, which is not a side input"),
     ("when", "A2&&!B1", r"an operand is missing"),
     ("when", "A2&(!B1", r"never closed"),

@@ -229,7 +229,6 @@ class Expression:
                 break
             self.tokens.append(match.group(match.lastgroup))
             position = match.end()
-        self.names = {token for token in self.tokens if token[0].isalpha() or token[0] == "_"}
 
     def value(self, levels):
         self.position = 0
