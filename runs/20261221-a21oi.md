@@ -109,3 +109,5 @@ The char run was made at commit 974efd0, on a machine shared with other work, pi
 The two configurations are copies of signoff/sample_hd.toml and signoff/sample.toml with the cells of this run and without their `[[rebuilt]]` and `[[fault]]` entries, because examples/ does not hold a21oi_2 or the clear arc yet. The merge listed hdll a21oi_2, whose layout `signoff extract` refuses, as replaced by its twin hd a21oi_2 in twins.csv.
 
 In `signoff` arcs every a21oi_2 group passed at its own state (items such as `delay/B1-Y@!A1&A2/rise`), and so did the clear arc RESET_B to Q. The clear arc was first run with the clock still high when RESET_B fell, and `signoff` then found our delay and transition 1 to 2 ps below its own ngspice range (178 ps against 180.3 to 180.4 ps at 16.53 ps and 2.425 fF). With the clock low, the slower of the two levels, the same point gave 179.5 ps.
+
+A third copy, of signoff/sample.toml with its two `[[fault]]` entries and without `[[rebuilt]]` (`taskset -c 0,1 signoff run build/scratch/a21oi_faults.toml`), ended in `SIGNOFF PASS`, so the time-unit fault and the twin swap are still caught with hd a21oi_2 in the merged sample (faults 2 of 2 passed, 212 s, 224 s for the whole run).
