@@ -8,11 +8,13 @@ RUN ?= $(shell date +%Y%m%d)-sample
 # expanded once, so the char stage and the report name the same run across midnight
 RUN := $(RUN)
 JOBS ?= $(shell nproc)
-SAMPLE_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hdll__inv_8
+SAMPLE_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hdll__inv_8
 LIBRARIES := build/liberty/$(CORNER)
 SAMPLE_REPORTS := $(LIBRARIES)/vilscale_sky130_fd_sc_hd__$(CORNER).report.json \
 	$(LIBRARIES)/vilscale_sky130_fd_sc_hdll__$(CORNER).report.json
 STAGE := scripts/stage
+# the refined constraint tables of the flop, from a campaign run, with their hashes and a subset bisected again
+CONSTRAINTS := campaign/$(CORNER)_constraints.json
 
 # one id a make run, so that scripts/stage starts build/stages.tsv afresh with each run
 export STAGE_RUN := $(shell echo "$$(date +%s%N)-$$PPID")
@@ -33,7 +35,8 @@ models: netlists
 	$(STAGE) models $(BIN)/vilscale models $(SAMPLE_CELLS:%=build/extracted/%.spice)
 
 sample-lib: models
-	$(STAGE) characterise $(BIN)/vilscale char --corner $(CORNER) --run $(RUN) --jobs $(JOBS) $(SAMPLE_CELLS)
+	$(STAGE) characterise $(BIN)/vilscale char --corner $(CORNER) --run $(RUN) --jobs $(JOBS) \
+	  --constraints $(CONSTRAINTS) $(SAMPLE_CELLS)
 
 # the hd and hdll sample libraries merged into one, with twins.csv beside it
 merge: sample-lib
@@ -63,8 +66,8 @@ path: setup
 	$(STAGE) path $(BIN)/vilscale path --late $(PATH_LIBRARY) --early $(PATH_LIBRARY) --corner $(CORNER) \
 	  --jobs $(JOBS) --out build/path
 
-# the main job: the sample library and its sign-off
-sample: merge pending signoff-sample report
+# the main job: the sample library, its mapping and timed path, and its sign-off
+sample: merge map path pending signoff-sample report
 
 tests: setup
 	$(STAGE) pytest $(BIN)/python -m pytest -q --durations=12

@@ -109,6 +109,21 @@ CELLS = {
             Arc("B1", "Y", "combinational", "negative_unate", states=(("A1", 1), ("A2", 0))),
         ),
     ),
+    "sky130_fd_sc_hd__nand2_1": Cell(
+        name="sky130_fd_sc_hd__nand2_1",
+        inputs=("A", "B"),
+        outputs={"Y": "(!(A&B))"},
+        arcs=(
+            Arc("A", "Y", "combinational", "negative_unate", states=(("B", 1),)),
+            Arc("B", "Y", "combinational", "negative_unate", states=(("A", 1),)),
+        ),
+    ),
+    "sky130_fd_sc_hd__buf_1": Cell(
+        name="sky130_fd_sc_hd__buf_1",
+        inputs=("A",),
+        outputs={"X": "(A)"},
+        arcs=(Arc("A", "X", "combinational", "positive_unate"),),
+    ),
     "sky130_fd_sc_hd__dfrtp_1": Cell(
         name="sky130_fd_sc_hd__dfrtp_1",
         inputs=("CLK", "D", "RESET_B"),
