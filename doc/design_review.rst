@@ -54,8 +54,11 @@ covered when that part is built.
      - ``tests/test_second_simulation.py`` (setup and hold at three points of
        hd dfrtp_1 against a skew sweep in a second deck) and
        ``tests/test_constraints.py`` (a bracket on one side that does not
-       straddle). The planted fault stands in
-       ``vilscale:fault:setup-direction``.
+       straddle). The planted fault is built: signoff/sample.toml plants
+       tests/faults/setup_direction.patch, which makes setup search in
+       hold's direction, and its command runs
+       ``tests/test_setup_direction.py`` (one setup point bisected against a
+       skew sweep every 10 ps), which must fail.
    * - R4
      - At CL = 3 the pessimism alone exceeds the 5 percent bound near
        threshold, so no late library could pass.
@@ -87,8 +90,11 @@ covered when that part is built.
      - high
      - The sample is hd inv_8, a21oi_2 and dfrtp_1 plus hdll inv_8, and CI's
        path uses only those.
-     - Not built yet: ``vilscale:map:counter``, ``vilscale:paths:short``,
-       ``vilscale:cell:sky130_fd_sc_hd__a21oi_2``.
+     - Built: the sample holds hd a21oi_2, and CI maps designs/counter.v
+       (``make map``) and times the short path (``make path``) with the
+       merged sample library. Yosys's ``abc -liberty`` needs more than two
+       cell classes and a buffer, so the sample also holds hd nand2_1 and
+       buf_1 (R32).
    * - R8
      - At slow slews the kit's minimum pulse width equals the full-swing ramp
        time, so no failing width exists, and the bracket error withheld the
@@ -96,10 +102,11 @@ covered when that part is built.
      - high
      - A ramp-limited width is written as that width and marked. An error
        point drops its cell, not the library.
-     - The second half is built: a cell with an error point is left out and
-       the library is written for the others (``tests/test_flow.py``). The
-       pulse width stands in
-       ``vilscale:arc:sky130_fd_sc_hd__dfrtp_1/min_pulse_width``.
+     - Built: a cell with an error point is left out and the library is
+       written for the others (``tests/test_flow.py``), and a pulse that still
+       works at the shortest full-swing pulse is written as that width and
+       marked ramp-limited (``tests/test_pulse_width.py``, a ramp-limited
+       point on a stand-in flop and on the extracted cell at 1.5 ns).
    * - R9
      - 3 x 3 constraint tables miss 2 ps between points at 1.8 V. The
        scripts of the runs that showed it were not kept, so no figure of
@@ -107,7 +114,11 @@ covered when that part is built.
      - high
      - Constraint tables are refined with a 1 ps midpoint rule, up to three
        rounds.
-     - Not built yet: ``vilscale:method:constraint-refinement``.
+     - Built: ``tests/test_constraint_grid.py`` (a midpoint just past 1 ps
+       joins its axis, a closing midpoint just past 2 ps is a miss, three
+       rounds at most, the off-grid point at 1.999 and 2.001 ps) and the
+       committed campaign run of hd dfrtp_1 (``campaign/``), whose subset CI
+       bisects again.
    * - R10
      - The budgets were measured at 1.8 V. At 0.9 V a dfrtp_1 transient is
        many times longer, and CI came to hours of CPU. The scripts of the
@@ -144,7 +155,10 @@ covered when that part is built.
      - OpenSTA reads the late library with ``-max`` and the early one with
        ``-min`` under on-chip variation, on a path with a two-stage capture
        clock.
-     - Not built yet: ``vilscale:paths:short``.
+     - Built for the short path: tcl/path.tcl reads the late library with
+       ``-max`` and the early one with ``-min`` under on-chip variation with a
+       propagated clock (R33), and ``make path`` compares data arrival, setup
+       slack and hold slack with ngspice in every CI run.
 
 Second review
 -------------
@@ -461,3 +475,94 @@ and are recorded with them.
        and the run report's criterion columns. Removal is not characterised
        yet (``vilscale:arc:sky130_fd_sc_hd__dfrtp_1/removal_rising``), and
        the held-out truth stands in ``vilscale:study:holdout``.
+
+Review of the plan for the complete nominal sample
+--------------------------------------------------
+
+The plan that completes the nominal sample (side states of a21oi_2, the
+clear arc, recovery, removal, pulse width, push-out, constraint refinement
+and committed constraint tables for CI, the setup-direction fault, mapping
+and the short timed path) was given with the requirements alone to one
+reviewer, who worked cases through it with ngspice, Yosys and OpenSTA on the
+kit's files. The figures below are the reviewer's runs, which kept no
+report under runs/; where our own run measured the case again, it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R31
+     - The written minimum pulse width is the larger of the bisected width
+       and the full ramp time, so the table has a corner where the two meet
+       (near 0.046 ns for CLK high with 5 fF on Q). Plain midpoint halving
+       from the kit's 0.01, 0.5 and 1.5 ns left a midpoint 20.3 ps off after
+       three rounds, which makes the table a miss and drops the flop.
+     - high
+     - The crossover slew is found by bisection on the ramp-limited verdict
+       and joins the index, intervals whose ends are both ramp-limited are
+       exactly linear and never tested, and the off-grid point lies in the
+       widest interval that is not ramp-limited.
+     - See the pulse-width rows of ``signoff/pending``.
+   * - R32
+     - Yosys's ``abc -liberty`` refused the merged sample ("Library with only
+       2 cell classes cannot be used."), because hd and hdll inv_8 count as
+       one class and a21oi_2 is the second. With buf_1 added ABC failed an
+       assertion, with nand2_1 it crashed, and with both it mapped.
+     - high
+     - The sample gains hd nand2_1 and hd buf_1.
+     - Run 20261221-map (the refusal on our own library with a21oi_2 and on
+       kit cuts), and the CI map stage on the merged sample library.
+   * - R33
+     - With ideal clocks OpenSTA leaves out the two capture-clock inv_8 and
+       the clock slew that ngspice sees, so a correct library missed the hold
+       comparison by 10.1 percent and setup at a 1 ns period by 14.7 percent.
+     - high
+     - tcl/path.tcl propagates the clock and gives every input port the
+       deck's slew.
+     - ``tests/test_paths.py`` and the CI path stage.
+   * - R34
+     - Every ABC run on a design whose flops stay in Yosys prints "The
+       network is combinational" from ``scorr``, and Yosys's Liberty cache on
+       a shared temporary folder printed a rename warning, so a check that
+       fails on any warning failed every correct mapping.
+     - medium
+     - tcl/map.tcl runs ``synth -noabc`` and gives ``abc -liberty`` a script
+       without ``scorr``, and each run has a temporary folder of its own.
+     - ``tests/test_mapping.py`` and the CI map stage, whose logs must hold
+       no warning.
+   * - R35
+     - The B1 side states of a21oi_2 differ by 0.25 ps in ``cell_fall``
+       ((0, 1) against (1, 0) at 0.05 ns and 5 fF), so a swapped ``when`` on
+       that table alone passes any tolerance of 0.5 ps or 1 percent, and the
+       A1 and A2 groups have no other sensitising state to compare with.
+     - medium
+     - The writer evaluates each group's ``when`` and ``sdf_cond`` against
+       the state the deck held and refuses the cell otherwise, and the test
+       compares all four tables, where ``cell_rise`` separates the B1 states
+       by 20 percent or more.
+     - ``tests/test_side_states.py`` (the state test at the kit's first slew
+       and load, a swapped ``when`` in both orders, a state that does not
+       sensitise its arc).
+   * - R36
+     - The setup-direction fault was not placed or headed as a planted
+       fault must be, and a sweep over the whole bracket costs 100 to 200
+       transients a run.
+     - low
+     - tests/faults/setup_direction.patch opens with the lines that say it
+       is a deliberate test bug, and its test sweeps the point's own bracket
+       every 10 ps on one cheap point.
+     - signoff/sample.toml's ``[[fault]]`` entry, whose command
+       ``tests/test_setup_direction.py`` must fail with the patch.
+   * - R37
+     - The committed constraint file holds no ngspice version and no hash of
+       the kit Liberty that gives the index, thresholds and derate, and CI
+       simulates only two points per table again.
+     - low
+     - Both belong in the committed file and must be refused when they
+       differ.
+     - Not built yet: ``vilscale:review4:committed-hashes``.

@@ -180,8 +180,22 @@ of each point, its neighbour and the limits), reads the printed results and
 decides the table's step. Skew is the data edge minus the clock edge, each at
 its 50 percent crossing. Setup passes at very negative skew and hold at very
 positive skew, and both searches move from the passing end toward the clock.
-The criterion in this release is pass-fail: Q must settle within 10 percent of
-the rail it must hold before the end of the window. Before the edge under
+Two criteria are built, and one is chosen per library with ``vilscale char
+--criterion``. Under pass-fail, Q must settle within 10 percent of the rail it
+must hold before the end of the window. Under push-out, which is the default
+and the one every released library uses, Q must also make its move with a
+clock-to-Q (clock at the input threshold to Q at the output threshold) of at
+most (1 + f) times the clock-to-Q of the same point at its relaxed skew, with
+f = 0.10 unless ``--pushout-fraction`` says otherwise. The header names both
+as defined library attributes (``vilscale_constraint_criterion`` and, for
+push-out, ``vilscale_pushout_fraction``), and the merge refuses two libraries
+that differ in either. Where a correct capture makes no edge on Q (hold with
+Q already at the value it must keep, and removal) push-out can't judge, so
+the rule that Q stays within 10 percent of its rail over the whole window
+decides there, and each table's proof in the JSON report names the rule it
+used. At the 1.5 ns corner of hd dfrtp_1's D rising setup table push-out
+needs 149.8 ps against 125.2 ps for pass-fail (run
+20261221-constraint-cost). Before the edge under
 test, a reset and an earlier clock edge bring Q to the opposite value, so
 every passing case shows a transition, and Q must be within 10 percent of
 that prepared rail when the clock ramp starts.
@@ -302,9 +316,46 @@ each state there, the criterion each state was judged by and whether the table
 was run both ways. The JSON report holds the same figures as ``state`` in the
 table's proof, with the values in ps.
 
-Setup is searched in the opposite state alone. Removal, once it is
-characterised, needs one prior state only, because the reset holds Q at its
-cleared value up to the edge under test.
+Setup is searched in the opposite state alone. Removal needs one prior state
+only, because the reset holds Q at its cleared value up to the edge under
+test.
+
+Recovery and removal
+--------------------
+
+Recovery and removal of RESET_B against CLK use the same deck and search. D is
+held high and RESET_B holds Q low until its rising edge, which is the
+constrained edge, at a signed skew against CLK's rising edge. Recovery passes
+at very negative skew (the reset is released long before the clock, so Q
+rises at the clock and push-out judges that edge). Removal passes at very
+positive skew (the reset is released long after the clock, so Q stays low
+through the edge and the whole-window rule judges it). Only RESET_B's rising
+edge is constrained, so both groups hold a ``rise_constraint`` alone. The
+second simulation (decks/second_recovery.sp) agrees with recovery within
+0.56 ps at (1.5, 1.5) ns, but its removal lies 10.7 ps from ours with one
+clock pulse under reset and 125 ps with the clock low from the start (run
+20261221-second-recovery), so removal depends on the clock's history before
+the edge, which the history proof does not vary. That stands in
+``signoff/pending`` as ``vilscale:method:removal-history``.
+
+Minimum pulse width
+-------------------
+
+The minimum pulse width of CLK high, CLK low and RESET_B low is bisected in
+decks/pulse_width.sp, one control script per kind. The width is the time
+between the input's two threshold crossings, with both edges straight ramps
+of the point's slew. CLK high must capture a new D, CLK low must let the next
+rising edge capture a new D without Q moving before it, and RESET_B low must
+clear Q from 1. The reset pulse is searched with CLK low and with CLK high,
+and the larger width is written. The shortest full-swing pulse of a slew is
+one full ramp time, so each point first runs that width, and where the cell
+still works no failing width exists: that width is written and the point is
+marked ramp-limited in the report. Otherwise the width is bisected from a
+passing wide pulse to 0.1 ps, with the step, doubling and proof rules of the
+constraint deck. The second simulation (studies/pulse_width_second.py, a
+width sweep every 2 ps with a flop copy per width and the kit's full section)
+puts CLK high at 0.01 ns between 150 and 152 ps, where the bisection gives
+151.01 ps (run 20261221-pulse-second).
 
 Constraint-table refinement
 ---------------------------
@@ -328,10 +379,12 @@ fails runs again whole at the halved step. The step divisor is therefore
 decided per call, and the report gives the divisors of every call of a
 table.
 
-When the rounds run out, the report lists every interval still untested and
-every tested interval still past 1 ps, with its deviation. A tested midpoint
-past 2 ps after the last round makes the table a miss, and the cell is left
-out of the library with the deviation in its message. As with the delay
+When the rounds run out, a closing test measures the midpoint of every
+interval that the last round made, at every row, and adds no point. Every
+interval of the written table then has a measured deviation, and one past
+2 ps makes the table a miss: the cell is left out of the library with the
+deviation in its message. The report lists every tested interval still past
+1 ps with its deviation. As with the delay
 tables, an interval tested in an earlier round is not tested again at rows
 of the other axis added later.
 
@@ -339,10 +392,11 @@ In run 20261221-refine-probe the D rising setup table of hd dfrtp_1 grew
 from 3 x 3 to 11 x 12 in 30 calls, 4822 transients and 3464.5 CPU s (1948 s
 on two cores), and every call kept the divisor 50. The single-point call took
 27 transients against 19 to 21 per point in the larger calls, so the proofs
-of a call add about seven transients. The interval of CLK slew from 0.01 to
-0.1325 ns was still 3.233 ps off the interpolation after the third round, so
-the table is a miss, while its off-grid point (0.625, 0.875) ns lay 0.19 ps
-from the interpolation.
+of a call add about seven transients. That probe ran before the closing test
+was built: the interval of CLK slew from 0.01 to 0.1325 ns was 3.233 ps off
+the interpolation in the third round, whose midpoint then joined the grid, and
+its halves were left unmeasured. Its off-grid point (0.625, 0.875) ns lay
+0.19 ps from the interpolation.
 
 The off-grid check then bisects, for every table, the centre of its grid cell
 of largest area (cells whose areas agree to a part in 1e9 count as equal, and
@@ -391,6 +445,4 @@ within 0.060 ps of the values of the table's own run, every call at divisor
 Not characterised in this release
 ---------------------------------
 
-Leakage and internal power, the clear arc, recovery, removal and minimum pulse
-width and the push-out criterion. Each stands as a row in
-``signoff/pending``.
+Leakage and internal power. Each stands as a row in ``signoff/pending``.

@@ -1,12 +1,12 @@
 # vilscale
 
-vilscale characterises sky130 standard cells in ngspice and writes Liberty for them. The goal is per-die libraries for parts under adaptive voltage scaling: ring-oscillator readings of a die give a MAP estimate of its global process parameters, and the scale command writes late and early libraries for that die at a near-threshold supply. This release holds the first slice of that method: hd `inv_8`, hd `dfrtp_1` and hdll `inv_8` characterised at `tt_025C_1v80`, each library written with its own kit's header conventions, merged into one library and signed off in CI. What is not built yet is listed, a row each, in `signoff/pending`.
+vilscale characterises sky130 standard cells in ngspice and writes Liberty for them. The goal is per-die libraries for parts under adaptive voltage scaling: ring-oscillator readings of a die give a MAP estimate of its global process parameters, and the scale command writes late and early libraries for that die at a near-threshold supply. This release holds the nominal sample of that method: hd `inv_8`, `a21oi_2`, `nand2_1`, `buf_1` and `dfrtp_1` and hdll `inv_8` characterised at `tt_025C_1v80`, each library written with its own kit's header conventions, merged into one library, mapped onto by Yosys, timed on a short path in OpenSTA against ngspice, and signed off in CI. The hdll `a21oi_2` layout is refused by `signoff extract`, so the merge takes its hd twin. What is not built yet is listed, a row each, in `signoff/pending`.
 
 ## Set up and run
 
 On a fresh machine with the kits, ngspice, OpenSTA, Yosys and `signoff` installed (PDK_ROOT defaults to /opt/pdk in CI):
 
-    make sample     # the main job: extract, characterise the sample, merge hd and hdll, print the pending list, run signoff
+    make sample     # the main job: extract, characterise the sample, merge hd and hdll, map the counter, time the short path, print the pending list, run signoff
     make check      # the tests: pytest, then the main job
 
 Both make a Python 3.11 virtual environment in build/venv and install the package with its test extras into it. `.ci/run` installs any missing Debian packages and calls `make check`.
@@ -17,7 +17,7 @@ Both make a Python 3.11 virtual environment in build/venv and install the packag
 |---|---|
 | ngspice 45 | every simulation |
 | `signoff` | extraction of the kit layouts (`signoff extract`) and the sign-off of our libraries (`signoff run`) |
-| OpenSTA (`sta`) and Yosys | read our libraries inside `signoff run` |
+| OpenSTA (`sta`) and Yosys | read our libraries inside `signoff run`, map designs/counter.v (`vilscale map`) and time designs/path_short.v (`vilscale path`) |
 | Python 3.11 with numpy and scipy | the package; pytest for the tests |
 
 `signoff run` judges every library the sample writes: signoff/sample.toml the merge, with the planted faults, and signoff/sample_hd.toml and signoff/sample_hdll.toml the hd and hdll libraries as `vilscale char` wrote them. Each run checks logic, Liberty (OpenSTA and Yosys read it), arcs against fresh ngspice runs and the median against the kit's own tables, and its `[[rebuilt]]` entries hold the libraries in examples/ to the ones just built, within 1% or 0.5 ps. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
@@ -50,9 +50,14 @@ Every cell is simulated on the netlist that `signoff extract` writes from the ki
 |---|---|
 | delay, transition | straight input ramps on the kit's index values, 7 x 7 to start, refined by axis midpoints, each tested first by a trial run and run in full where it comes near the bound; a step of a fiftieth of the fastest edge, proven at one point per table against half of it |
 | input capacitance | charge over swing during a full-swing ramp, rise and fall apart |
-| setup, hold | bisection on signed skew inside the deck's control script, pass-fail criterion; a step of a fiftieth of the fastest edge, Q's included, and a preparation three clock-to-Q delays before the edge under test, both proven at one point per table; hold searched at that point with Q already at the value it must keep too, and the whole table in both prior states of Q where that one needs the longer hold |
+| delay of side states | one timing group per sensitising state of the side inputs, with `when` and `sdf_cond`, checked against the state the deck held before the library is written |
+| clear arc | RESET_B to Q of the flop, `cell_fall` and `fall_transition`, Q first set high by a clock edge three clock-to-Q delays earlier |
+| setup, hold, recovery, removal | bisection on signed skew inside the deck's control script, push-out criterion (clock-to-Q at most 1.1 times its relaxed value; pass-fail is kept for diagnosis); a step of a fiftieth of the fastest edge, Q's included, and a preparation three clock-to-Q delays before the edge under test, both proven at one point per table; hold searched at that point with Q already at the value it must keep too; each table refined by axis midpoints with a 1 ps rule and checked off the grid against a direct bisection within 2 ps |
+| minimum pulse width | CLK high, CLK low and RESET_B low bisected on the width; a pulse that still works at the shortest full-swing pulse is written as that width and marked ramp-limited |
 
 The delay and transition step does not yet meet its rule at every point. The delay deck reruns a full run once at a finer step when its output edges turn out faster than the edge its step was set from, and it does not check the rerun's edges again, so the last rerun can leave the step slightly above a fiftieth of that run's own fastest edge. Over the kit's grids of the three sample arcs the step ended at most 0.63% above that (hd dfrtp_1 CLK to Q at 1.5 ns and 1.327 fF, run 20261221-arc-rerun-step), and the row `vilscale:method:arc-rerun-step` of `signoff/pending` stands for it.
+
+Refining the flop's six constraint tables costs hours of CPU, more than CI on two cores can afford, so CI takes them from the committed file campaign/tt_025C_1v80_constraints.json, which `vilscale char --constraints-out` wrote in campaign run 20261221-campaign. `vilscale char --constraints` refuses the file unless the hashes of the constraint deck, the model copy and the netlist equal the current ones, and then bisects a fixed subset again: one grid corner of each table, held to 0.2 ps of the committed value, and each table's off-grid point, held to 2 ps of its interpolation. The rest of the sample, the flop's clock and clear arcs and pulse widths included, is characterised afresh in every CI run.
 
 Leakage and internal power are not characterised in this release. The flip-flops contain `sky130_fd_pr__special_nfet_01v8` devices, a legacy model that does not read the continuous model's global parameters, so they stay at their typical values on every die.
 
@@ -70,6 +75,8 @@ On 2 cores, `.ci/run` took 2147 s in run 20261221-repair. Its stages took 23 s t
 | vilscale/check | the second simulation of setup and hold, a skew sweep with its own stimulus table, deck and renderer, which shares only the extracted netlist, the device models, ngspice, the runner, the slew thresholds, the load and the pass rule (Q within 10% of its rail) with the bisection; the comparison of two runs' libraries digit for digit, which `[[rebuilt]]` does not do |
 | decks | SPICE deck templates, shipped in the package as `vilscale.decks` |
 | signoff | the sample configurations (the merge, hd and hdll) and the pending list |
+| campaign | results of campaign runs that CI checks by a subset instead of making them afresh |
+| designs, tcl | the counter and the short timed path, and the Yosys and OpenSTA scripts that map and time them |
 | scripts | stage timing, the merge of the sample, and the rebuild of one cell that the time-unit fault uses |
 | studies | probes and measurements whose figures the documents quote, each with its run report in runs/ |
 | tests, tests/cases | short tests and their own inputs |
