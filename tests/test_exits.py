@@ -129,7 +129,7 @@ def test_point_that_never_ran_names_the_cause_that_stopped_the_run(tmp_path, mon
 @pytest.fixture
 def left_out(monkeypatch, tmp_path):
     """char with a stub flow that leaves inv_8 out; returns the pending list path."""
-    def characterise(cells, corner, run, out, jobs=None, build="build"):
+    def characterise(cells, corner, run, out, jobs=None, build="build", **options):
         report = {"left_out": {CELL: ["arc: NgspiceError: no simulation was run"]}, "left_out_arcs": []}
         return [(tmp_path / "library.lib", report)]
 
