@@ -484,6 +484,10 @@ class PulseWidthResult:
     proofs: dict = field(default_factory=dict)
     details: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
+    refinement: dict = field(default_factory=dict)
+    off_grid: dict = field(default_factory=dict)
+    gate_misses: list = field(default_factory=list)
+    seconds_total: float = 0.0
 
 
 DETAILS = ("delay", "q_edge", "gap", "window", "step", "steps", "simulations", "doublings", "scout_doublings")
