@@ -30,7 +30,7 @@ def table_lines(result):
             f"{', '.join('-' if width is None else f'{width:.2f}' for width in entry['widths_ps'])} | "
             f"{', '.join('yes' if flag else 'no' for flag in entry['ramp_limited'])} | "
             f"{'none' if crossover is None else str(crossover['low']) + ' to ' + str(crossover['high'])} | "
-            f"{'none' if worst is None else f'{worst['deviation_ps']:.3f}'} | {entry['cpu_s']} |")
+            f"{'none' if worst is None else worst['deviation_ps']} | {entry['cpu_s']} |")
     lines += ["", "| table | kinds | slew (ps) | direct (ps) | interpolated (ps) | deviation (ps) | result |",
               "|---|---|---|---|---|---|---|"]
     for name, entry in result.off_grid.items():
