@@ -333,6 +333,13 @@ def pulse_entry():
             {"point": f"{kind}.1", "ramp_limited": True, "passing": 1, "failing": NOT_RUN},
             {"point": f"{kind}.0", "ramp_limited": False, "passing": 1, "failing": 0}]}]}
         result.seconds[kind] = 12.0
+        result.refinement[kind] = {
+            "start_ps": [10.0, 500.0, 1500.0], "size": 2, "rounds": 1,
+            "crossover_ps": {"low": 94.2188, "high": 96.1328, "halvings": 8},
+            "worst_midpoint": {"low_ps": 10.0, "high_ps": 94.2188, "deviation_ps": 0.412}}
+    for name in ("CLK/rise_constraint", "CLK/fall_constraint", "RESET_B/fall_constraint"):
+        result.off_grid[name] = {"point": 52.1e-12, "bound_ps": 2.0, "direct_ps": 155.2, "interpolated_ps": 155.6,
+                                 "deviation_ps": -0.4, "passed": True}
     tables = {kind: dict(table, job="pulse_width0") for kind, table in pulse_width.report(result).items()}
     return {"cpu_s": 40.0, "peak_mb": 50.0, "ngspice_runs": 3, "errors": [], "pulse_width_tables": tables,
             "jobs": {"pulse_width0": {"cpu_s": 40.0, "wall_s": 36.0, "peak_mb": 50.0, "runs": 3}}}
@@ -345,12 +352,46 @@ def pulse_rows_of(entry):
 
 
 def test_run_report_marks_the_ramp_limited_points():
-    points, kinds, by_job = pulse_rows_of(pulse_entry())
+    points, kinds, refined, by_job = pulse_rows_of(pulse_entry())
     assert len(points) == 8 and len(kinds) == 4
     assert points[0] == f"| {CELL} | clock_high | CLK | rise_constraint | 10 | 151.000 | no | 1.0 | 14 |"
     assert points[1] == f"| {CELL} | clock_high | CLK | rise_constraint | 1500 | 2500.000 | ramp_limited | 4.0 | 0 |"
     assert "clock_high.1: pass; clock_high.0: pass, fail" in kinds[0]
     assert by_job == {"pulse_width0": [10.0] * 4}
+
+
+def test_run_report_gives_the_refinement_and_the_off_grid_check():
+    refined = pulse_rows_of(pulse_entry())[2]
+    assert refined[0] == (f"| {CELL} | clock_high | 3 | 2 | 94.2188 to 96.1328 (8 halvings) | 1 | 0.412 at 10 to "
+                          "94.2188 | CLK/rise_constraint | 52.100 | 155.200 | 155.600 | -0.400 (pass) |")
+    assert "RESET_B/fall_constraint" in refined[3]
+
+
+def test_run_report_of_a_table_without_an_interval_to_check_says_so():
+    entry = pulse_entry()
+    table = entry["pulse_width_tables"]["clock_low"]
+    table["off_grid"] = {"point": None, "bound_ps": 2.0, "skipped": "every interval has both ends ramp limited",
+                         "table": "CLK/fall_constraint"}
+    table["refinement"].update(crossover_ps=None, worst_midpoint=None)
+    row = pulse_rows_of(entry)[2][1]
+    assert "| none | 1 | none tested |" in row and "not needed, every interval has both ends ramp limited" in row
+
+
+@pytest.mark.parametrize("field", ["refinement", "off_grid"])
+def test_run_report_without_the_refinement_or_off_grid_fails(field):
+    from vilscale.report import ReportError
+    entry = pulse_entry()
+    del entry["pulse_width_tables"]["clock_high"][field]
+    with pytest.raises(ReportError, match=f"no field cells/{CELL}/pulse_width_tables/clock_high/{field}"):
+        pulse_rows_of(entry)
+
+
+def test_run_report_with_a_garbled_off_grid_deviation_fails():
+    from vilscale.report import ReportError
+    entry = pulse_entry()
+    entry["pulse_width_tables"]["reset_low"]["off_grid"]["deviation_ps"] = "small"
+    with pytest.raises(ReportError, match="deviation_ps is 'small', not a number"):
+        pulse_rows_of(entry)
 
 
 def test_run_report_without_its_pulse_width_section_fails():

@@ -13,6 +13,11 @@ from vilscale.char.arcs import ABSOLUTE_TOLERANCE, MISS_SHARE, RELATIVE_TOLERANC
 from vilscale.char.committed import CORNER_BOUND
 from vilscale.char.constraint_grid import BOUND, HALF_BOUND, MAX_ROUNDS, OFF_GRID_BOUND
 from vilscale.char.constraints import GAP_DELAYS, HISTORY_SHIFT, PROOF_SHIFT, STATES, VERDICT_NAMES
+from vilscale.char.pulse_grid import BOUND as PULSE_BOUND
+from vilscale.char.pulse_grid import HALF_BOUND as PULSE_HALF_BOUND
+from vilscale.char.pulse_grid import MAX_ROUNDS as PULSE_MAX_ROUNDS
+from vilscale.char.pulse_grid import OFF_GRID_BOUND as PULSE_OFF_GRID_BOUND
+from vilscale.char.pulse_grid import SLEW_RESOLUTION as PULSE_SLEW_RESOLUTION
 from vilscale.char.pulse_width import PROOF_SHIFT as PULSE_PROOF_SHIFT
 from vilscale.files import FileError, read_text, write_text
 
@@ -387,10 +392,45 @@ def proof_text(proof):
     return "; ".join(texts) or "no point"
 
 
+def optional_part(fields, key):
+    """The mapping of a field that must be present and may be null."""
+    if fields.has(key) and fields.data[key] is None:
+        return None
+    return fields.part(key)
+
+
+def pulse_refinement_row(cell, kind, table):
+    """A kind's refinement and the off-grid check of the table it fills."""
+    refinement = table.part("refinement")
+    crossover = "none"
+    bracket = optional_part(refinement, "crossover_ps")
+    if bracket is not None:
+        crossover = (f"{bracket.get('low', 'number'):g} to {bracket.get('high', 'number'):g} "
+                     f"({bracket.get('halvings', 'count')} halvings)")
+    worst = "none tested"
+    midpoint = optional_part(refinement, "worst_midpoint")
+    if midpoint is not None:
+        worst = (f"{midpoint.get('deviation_ps', 'number'):.3f} at {midpoint.get('low_ps', 'number'):g} to "
+                 f"{midpoint.get('high_ps', 'number'):g}")
+
+    check = table.part("off_grid")
+    if check.get("point", "share") is None:
+        off_grid = f"not needed, {check.get('skipped', 'text')} | | | "
+    else:
+        direct, interpolated, deviation = (check.get(name, "number")
+                                           for name in ("direct_ps", "interpolated_ps", "deviation_ps"))
+        verdict = "pass" if check.get("passed", "flag") else "miss"
+        off_grid = (f"{check.get('point', 'number') * 1e12:.3f} | {direct:.3f} | {interpolated:.3f} | "
+                    f"{deviation:.3f} ({verdict})")
+    return (f"| {cell} | {kind} | {len(refinement.get('start_ps', 'list'))} | {refinement.get('size', 'count')} | "
+            f"{crossover} | {refinement.get('rounds', 'count')} | {worst} | {check.get('table', 'text')} | "
+            f"{off_grid} |")
+
+
 def pulse_rows(cell, entry):
-    """One row per pulse-width point and one per kind, and the kinds' CPU by job."""
+    """One row per pulse-width point, one per kind and one per kind's refinement, and the kinds' CPU by job."""
     tables = entry.part("pulse_width_tables")
-    points, kinds, by_job = [], [], {}
+    points, kinds, refined, by_job = [], [], [], {}
     for kind in tables.keys():
         table = tables.part(kind)
         slews = table.get("slews_ps", "list")
@@ -411,7 +451,8 @@ def pulse_rows(cell, entry):
         by_job.setdefault(table.get("job", "text"), []).append(cpu)
         kinds.append(f"| {cell} | {kind} | {table.get('rule', 'text')} | {table.get('divisor', 'count')} | "
                      f"{proof_text(proof)} | {table.get('transients', 'count')} | {seconds(cpu)} |")
-    return points, kinds, by_job
+        refined.append(pulse_refinement_row(cell, kind, table))
+    return points, kinds, refined, by_job
 
 
 # cost of each job
@@ -516,7 +557,7 @@ def library_lines(library):
 
     arc_lines, constrained, held, opened, job_rows, sums = [], [], [], [], [], []
     refined, refined_open, committed = [], [], []
-    pulse_points, pulse_kinds = [], []
+    pulse_points, pulse_kinds, pulse_refined = [], [], []
     for cell in cells.keys():
         entry = cells.part(cell)
         arcs, constraint_cpu = {}, {}
@@ -533,9 +574,10 @@ def library_lines(library):
             if any(name.startswith("committed") for name in entry.part("jobs").keys()):
                 committed += committed_rows(cell, entry)
             if any(name.startswith("pulse_width") for name in entry.part("jobs").keys()):
-                rows, kinds, pulse_cpu = pulse_rows(cell, entry)
+                rows, kinds, refined_kinds, pulse_cpu = pulse_rows(cell, entry)
                 pulse_points += rows
                 pulse_kinds += kinds
+                pulse_refined += refined_kinds
                 constraint_cpu = {**constraint_cpu, **pulse_cpu}
         rows, sentence = cost_lines(cell, entry, arcs, constraint_cpu)
         job_rows += rows
@@ -638,6 +680,21 @@ def library_lines(library):
             "(pass and fail), and a ramp limited point runs its width alone (pass) and hands the proof on to "
             "the next faster point. Where two pulses fill one table (the reset's low pulse with the clock low and "
             "with it high), each slew takes the larger width.",
+            "",
+            "| cell | pulse | kit slews | final slews | crossover bracket (ps) | rounds | worst midpoint (ps) | "
+            "table | off-grid slew (ps) | direct (ps) | interpolated (ps) | deviation (ps) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        ] + pulse_refined + [
+            "",
+            "Where a kind turns from bisected to ramp limited between two kit slews, the slew is bisected on that "
+            f"verdict down to a bracket of {PULSE_SLEW_RESOLUTION * 1e12:g} ps, and both ends join the index. "
+            f"An interval then gains its midpoint where the midpoint lies more than {PULSE_HALF_BOUND * 1e12:g} ps "
+            f"off the line of its ends, for at most {PULSE_MAX_ROUNDS} rounds, and a closing test holds the "
+            f"intervals of the last round to {PULSE_BOUND * 1e12:g} ps. Intervals whose ends are both ramp limited "
+            "are the full ramp time, which is linear in slew, so they are never tested. The two reset pulses are "
+            "run on the union of their indices. The off-grid slew is the centre of the table's widest interval "
+            f"whose ends are not both ramp limited, and it must lie within {PULSE_OFF_GRID_BOUND * 1e12:g} ps of "
+            "the interpolation.",
             "",
         ]
     lines += [

@@ -156,10 +156,11 @@ def run_job(job):
             result = CommittedCheck(tables, records, errors)
         elif kind == "pulse_width":
             loads = grid.arcs[0][1]
-            result = pulse_width.characterise_pulse_width(cell, corner, thresholds, netlist, context["pulse_index"],
-                                              folder / "pulse_width", load=loads[len(loads) // 2],
-                                              progress=lambda line: print(line, flush=True))
-            errors = [f"pulse width {kind_name} at row {row}: {message}" for kind_name, row, message in result.errors]
+            from vilscale.char.pulse_grid import characterise_refined_pulse_width
+            result = characterise_refined_pulse_width(cell, corner, thresholds, netlist, context["pulse_index"],
+                                                      folder / "pulse_width", load=loads[len(loads) // 2],
+                                                      progress=lambda line: print(line, flush=True))
+            errors = [f"pulse width {kind_name} at {where}: {message}" for kind_name, where, message in result.errors]
         else:
             raise FlowError(f"unknown job {kind}")
     except Exception as error:
@@ -430,9 +431,10 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None, committed=None):
 
 
 def gate_misses(cell, outcomes):
-    """Accuracy-gate misses of a cell's constraint jobs, as {key, reason}; these fail the run whatever is pending."""
+    """Accuracy-gate misses of a cell's constraint and pulse-width jobs, as {key, reason}; these fail the run whatever is pending."""
     found = []
     keys = [("committed", cell.name, 0)] + [("constraints", cell.name, index) for index in range(len(cell.constraints))]
+    keys.append(("pulse_width", cell.name, 0))
     for key in keys:
         if key not in outcomes:
             continue

@@ -233,6 +233,11 @@ def report(result):
             "cpu_s": record.get("cpu_s"),
             "wall_s": round(result.seconds[kind], 1),
         }
+        if kind in result.refinement:
+            entries[kind]["refinement"] = result.refinement[kind]
+        name = f"{result.pins[kind]}/{KINDS[kind].table}"
+        if name in result.off_grid:
+            entries[kind]["off_grid"] = dict(result.off_grid[name], table=name)
     return entries
 
 
