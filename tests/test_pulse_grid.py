@@ -194,6 +194,12 @@ def test_off_grid_of_a_fully_ramp_limited_table_is_recorded_as_not_needed():
     assert not simulate.calls
 
 
+def test_off_grid_of_a_one_slew_table_is_an_error():
+    table, simulate = start_table(lambda kind, slew, name, table: (ramp(slew), True), slews=[0.5e-9])
+    with pytest.raises(GridError, match="1 slews has no interval"):
+        check_off_grid("CLK/rise_constraint", [table], simulate)
+
+
 def test_off_grid_point_that_fails_is_a_gate_miss():
     def model(kind, slew, name, table):
         return (math.nan, False) if name == "offgrid" else (150e-12 + 0.1 * slew, False)

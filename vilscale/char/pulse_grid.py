@@ -255,6 +255,8 @@ def check_off_grid(name, tables, simulate):
     Returns (entry, gate), gate being None on a pass and the reason otherwise.
     """
     index, widths, limited = written_table(tables)
+    if len(index) < 2:
+        raise GridError(f"{name}: a table of {len(index)} slews has no interval to check")
     interval = widest_interval(index, limited)
     if interval is None:
         return {"point": None, "bound_ps": OFF_GRID_BOUND * 1e12,
