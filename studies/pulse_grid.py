@@ -79,7 +79,8 @@ def main():
              "index.", ""] + table_lines(result) + [""]
     lines += [f"Errors: {'; '.join(f'{kind} at {where}: {message}' for kind, where, message in result.errors)}"
               if result.errors else "No kind reported an error.", "",
-              f"The run was made with `{' '.join(['python', *sys.argv])}` on CPUs {cores} in {result.seconds_total:.0f} s wall time."]
+              f"The run was made with `{' '.join(['python', *sys.argv])}` on CPUs {cores} in "
+              f"{result.seconds_total:.0f} s wall time."]
     Path("runs", f"{options.run}.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 1 if result.errors else 0

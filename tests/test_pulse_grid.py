@@ -221,12 +221,9 @@ def test_off_grid_point_that_fails_is_a_gate_miss():
 
 def job(model, index=None, **options):
     simulate = StandIn(model)
-
-    def tracked(kind, slews, name):
-        return simulate(kind, slews, name)
-
-    result = characterise_refined_pulse_width(cell(CELL), CORNER, THRESHOLDS, None, index or {kind: KIT for kind in KINDS},
-                                              "unused", simulate=tracked, workers=1, **options)
+    result = characterise_refined_pulse_width(cell(CELL), CORNER, THRESHOLDS, None,
+                                              index or {kind: KIT for kind in KINDS}, "unused", simulate=simulate,
+                                              workers=1, **options)
     return result, simulate
 
 
@@ -277,6 +274,19 @@ def test_point_error_is_an_error_of_its_kind_alone():
                                               "unused", simulate=failing, workers=1)
     assert {kind for kind, _, _ in result.errors} == {"clock_low"}
     assert "CLK/fall_constraint" not in result.off_grid and "CLK/rise_constraint" in result.off_grid
+
+
+def test_call_that_returns_no_result_for_a_slew_is_an_error():
+    simulate = StandIn(lambda kind, slew, name, table: flop_width(slew))
+
+    def short(kind, slews, name):
+        found, record = simulate(kind, slews, name)
+        return ({} if name == "round1" else found), record
+
+    result = characterise_refined_pulse_width(cell(CELL), CORNER, THRESHOLDS, None, {"clock_high": KIT}, "unused",
+                                              kinds=("clock_high",), simulate=short, workers=1)
+    assert result.errors and all(message == "no result" for _, _, message in result.errors)
+    assert not result.off_grid
 
 
 def test_flow_counts_pulse_width_gate_misses():

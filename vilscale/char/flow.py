@@ -431,7 +431,10 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None, committed=None):
 
 
 def gate_misses(cell, outcomes):
-    """Accuracy-gate misses of a cell's constraint and pulse-width jobs, as {key, reason}; these fail the run whatever is pending."""
+    """Accuracy-gate misses of a cell's constraint and pulse-width jobs, as {key, reason}.
+
+    These fail the run whatever is pending.
+    """
     found = []
     keys = [("committed", cell.name, 0)] + [("constraints", cell.name, index) for index in range(len(cell.constraints))]
     keys.append(("pulse_width", cell.name, 0))

@@ -239,7 +239,7 @@ def widest_interval(index, limited):
 
 
 def written_table(tables):
-    """(index, widths, limited) of a table filled by one or more kinds of a common index, the larger width at each slew."""
+    """(index, widths, limited) of a table filled by kinds of one index, the larger width at each slew."""
     index = tables[0].index
     for table in tables[1:]:
         if table.index != index:
