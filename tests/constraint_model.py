@@ -60,4 +60,9 @@ def pulse_result(cell_name, corner_name, index):
         result.proofs[kind] = {"divisor": 50, "cpu_s": 0.25, "attempts": [{"divisor": 50, "proven": [
             {"point": f"{kind}.0", "ramp_limited": False, "passing": 1, "failing": 0}]}]}
         result.seconds[kind] = 0.1
+        result.refinement[kind] = {"start_ps": [slew * 1e12 for slew in index], "size": len(index), "rounds": 1,
+                                   "crossover_ps": None, "worst_midpoint": None}
+        name = f"{result.pins[kind]}/{pulse_width.KINDS[kind].table}"
+        result.off_grid[name] = {"point": 0.5 * (index[0] + index[1]), "bound_ps": 2.0, "direct_ps": 150.0,
+                                 "interpolated_ps": 150.0, "deviation_ps": 0.0, "passed": True}
     return result
