@@ -233,6 +233,11 @@ def report(result):
             "cpu_s": record.get("cpu_s"),
             "wall_s": round(result.seconds[kind], 1),
         }
+        if kind in result.refinement:
+            entries[kind]["refinement"] = result.refinement[kind]
+        name = f"{result.pins[kind]}/{KINDS[kind].table}"
+        if name in result.off_grid:
+            entries[kind]["off_grid"] = dict(result.off_grid[name], table=name)
     return entries
 
 
@@ -484,6 +489,10 @@ class PulseWidthResult:
     proofs: dict = field(default_factory=dict)
     details: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
+    refinement: dict = field(default_factory=dict)
+    off_grid: dict = field(default_factory=dict)
+    gate_misses: list = field(default_factory=list)
+    seconds_total: float = 0.0
 
 
 DETAILS = ("delay", "q_edge", "gap", "window", "step", "steps", "simulations", "doublings", "scout_doublings")
