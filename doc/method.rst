@@ -357,6 +357,24 @@ width sweep every 2 ps with a flop copy per width and the kit's full section)
 puts CLK high at 0.01 ns between 150 and 152 ps, where the bisection gives
 151.01 ps (run 20261221-pulse-second).
 
+The written width is the larger of the bisected width and the full ramp, so
+a table has a corner at the slew where the two meet, which midpoint halving
+from the kit's three slews can't bring within 2 ps in three rounds. Each kind
+therefore first finds that crossover: between the two neighbouring slews
+whose ramp-limited verdicts differ, the slew is bisected on the verdict until
+the bracket is at most 2 ps wide (at most 10 halvings, and running out is an
+error), and both ends join the index with their own results. Intervals whose
+ends are both ramp-limited are exactly linear in slew and are never tested.
+The others are refined with the constraint tables' rule (a midpoint more than
+1 ps off the line joins, at most three rounds, a closing test, and a miss past
+2 ps), and the two reset kinds share one index, so that RESET_B's table can
+take the larger width at every slew. The off-grid check bisects the centre of
+the widest interval whose ends are not both ramp-limited and holds it to
+2 ps of the written table. In run 20261221-pulse-grid the crossover of CLK
+high lay between 98.05 and 99.96 ps of slew, the worst midpoint of any kind
+was 0.82 ps, and the three written tables lay 0.489, 0.824 and 0.244 ps from
+their off-grid points.
+
 Constraint-table refinement
 ---------------------------
 
