@@ -178,12 +178,12 @@ def stand_in(shift, job):
     return kind, name, index, result, [], cost
 
 
-def flow_run(tmp_path, monkeypatch, shift=0.0, netlist=None):
+def flow_run(tmp_path, monkeypatch, shift=0.0, netlist=None, edit=None):
     import functools
     build = stand_in_build(tmp_path / "build")
     hashes = (content_hash(build / "models" / COPY_NAME),
               netlist or content_hash(build / "extracted" / f"{FLOP}.spice"))
-    path = write(tmp_path / "tables.json", *hashes)
+    path = write(tmp_path / "tables.json", *hashes, edit=edit)
     monkeypatch.setattr(flow, "run_job", functools.partial(stand_in, shift))
     return flow.characterise([FLOP], CORNER, "test", tmp_path / "lib", jobs=1, build=build, constraints=path)
 
@@ -249,3 +249,32 @@ def test_constraints_out_is_not_written_when_a_table_has_errors(tmp_path, monkey
         flow.characterise([FLOP], CORNER, "test", tmp_path / "lib", jobs=1, build=build,
                           constraints_out=tmp_path / "tables.json")
     assert not (tmp_path / "tables.json").exists()
+
+
+def miss_removal(data):
+    tables = data["cells"][FLOP]["tables"]
+    [removal] = [table for table in tables if table["kind"] == "removal_rising"]
+    tables.remove(removal)
+    data["cells"][FLOP]["missed"] = [{key: removal[key] for key in ("kind", "edge", "pin", "related_pin")}
+                                     | {"reason": "constrained slew 0.01 to 0.07125 ns midpoint 2.531 ps off"}]
+
+
+def test_missed_table_leaves_its_group_out_and_lists_it(tmp_path, monkeypatch):
+    [(library, report)] = flow_run(tmp_path, monkeypatch, edit=miss_removal)
+    text = library.read_text()
+    assert "removal_rising" not in text and "recovery_rising" in text and "hold_rising" in text
+    [item] = report["left_out_arcs"]
+    assert item["key"] == f"vilscale:arc:{FLOP}/removal_rising"
+    assert item["reason"] == ("RESET_B/removal_rising/rise in run 20261221-campaign: constrained slew 0.01 to "
+                              "0.07125 ns midpoint 2.531 ps off")
+    # the subset skips the missed table and keeps the other five
+    assert len(report["cells"][FLOP]["committed_constraints"]["subset"]) == 10
+
+
+def test_table_both_missed_and_written_is_refused(tmp_path):
+    def both(data):
+        miss_removal(data)
+        data["cells"][FLOP]["missed"][0].update(kind="setup_rising", pin="D")
+    path = write(tmp_path / "tables.json", edit=both)
+    with pytest.raises(CommittedError, match="missed/0/ repeats table D/setup_rising/rise"):
+        read_committed(path)

@@ -48,8 +48,14 @@ def table_entry(key, table):
             "index_1": list(table.index_1), "index_2": list(table.index_2), "values": table.rows()}
 
 
-def committed_text(run, commit, corner, criterion, pushout_fraction, models_hash, results, netlist_hashes):
-    """The JSON text of a run's refined tables, results being {cell: RefinedResult}."""
+def committed_text(run, commit, corner, criterion, pushout_fraction, models_hash, results, netlist_hashes,
+                   missed=None):
+    """The JSON text of a run's refined tables, results being {cell: RefinedResult}.
+
+    missed, if given, maps a cell to {key: reason} for tables that missed their
+    bound; they are kept by key and reason only, so the library leaves them out.
+    """
+    missed = missed or {}
     data = {
         "format": FORMAT,
         "run": run,
@@ -60,7 +66,10 @@ def committed_text(run, commit, corner, criterion, pushout_fraction, models_hash
         "deck_sha256": deck_hash(),
         "models_sha256": models_hash,
         "cells": {name: {"netlist_sha256": netlist_hashes[name],
-                         "tables": [table_entry(key, table) for key, table in result.tables.items()]}
+                         "tables": [table_entry(key, table) for key, table in result.tables.items()
+                                    if key not in missed.get(name, {})],
+                         "missed": [{"kind": key[2], "edge": key[3], "pin": key[0], "related_pin": key[1],
+                                     "reason": reason} for key, reason in missed.get(name, {}).items()]}
                   for name, result in results.items()},
     }
     return json.dumps(data, indent=1) + "\n"
@@ -93,6 +102,7 @@ class Committed:
     models_sha256: str
     cells: dict = field(default_factory=dict)
     netlists: dict = field(default_factory=dict)
+    missed: dict = field(default_factory=dict)
 
 
 def field_of(data, name, where, path, test, description):
@@ -162,6 +172,14 @@ def read_committed(path):
             if table.key in committed.cells[cell]:
                 raise CommittedError(f"{path}: {where}tables/{number} repeats table {table.name}")
             committed.cells[cell][table.key] = table
+        committed.missed[cell] = {}
+        for number, item in enumerate(field_of(entry, "missed", where, path, lambda value: isinstance(value, list),
+                                               "a list") if "missed" in entry else []):
+            at = f"{where}missed/{number}/"
+            key = tuple(field_of(item, name, at, path, is_text, "text") for name in ("pin", "related_pin", "kind", "edge"))
+            if key in committed.cells[cell] or key in committed.missed[cell]:
+                raise CommittedError(f"{path}: {at} repeats table {table_name(key)}")
+            committed.missed[cell][key] = field_of(item, "reason", at, path, is_text, "text")
     return committed
 
 
@@ -184,7 +202,7 @@ def check_inputs(committed, corner, criterion, pushout_fraction, models_hash, ne
             raise CommittedError(f"{path}: the {name} has changed: committed sha256 {held}, current {current}")
     for cell in cells:
         for key in expected_keys(cell):
-            if key not in committed.cells[cell.name]:
+            if key not in committed.cells[cell.name] and key not in committed.missed.get(cell.name, {}):
                 raise CommittedError(f"{path}: no table {table_name(key)} of {cell.name}")
 
 
@@ -197,6 +215,8 @@ def subset(cell, tables):
     """
     points = []
     for number, key in enumerate(expected_keys(cell)):
+        if key not in tables:
+            continue
         table = tables[key]
         row, column = CORNERS[number % len(CORNERS)]
         points.append((key, "corner", table.index_1[row], table.index_2[column], table.values[row][column],

@@ -20,7 +20,7 @@ from vilscale.char import pulse_width
 from vilscale.char.capacitance import measure_capacitance
 from vilscale.char.cells import cell as describe, check_ports, netlist_ports
 from vilscale.char.committed import check_inputs, committed_text, read_committed
-from vilscale.char.constraint_grid import RefinedResult, liberty_tables, report_entry
+from vilscale.char.constraint_grid import RefinedResult, liberty_tables, report_entry, table_name
 from vilscale.char.corner import Corner, Thresholds
 from vilscale.char.library import Writer
 from vilscale.check.bench import commit
@@ -389,9 +389,16 @@ def assemble(setup, outcomes, run, out, hashes=None, jobs=None, committed=None):
         if cell.constraints and committed is not None:
             check = outcomes[("committed", cell.name, 0)][0]
             constraints = liberty_tables(check.tables)
+            # a table that missed its bound in the committed run takes its whole timing group out
+            missed = committed.missed.get(cell.name, {})
+            for (pin, related, kind, edge), reason in missed.items():
+                constraints.pop((pin, related, kind), None)
+                report["left_out_arcs"].append({"key": f"vilscale:arc:{cell.name}/{kind}",
+                                                "reason": f"{pin}/{kind}/{edge} in run {committed.run}: {reason}"})
             entry["committed_constraints"] = {
                 "file": committed.path, "run": committed.run, "commit": committed.commit, "job": "committed0",
                 "sizes": {table.name: [len(table.index_1), len(table.index_2)] for table in check.tables.values()},
+                "missed": {table_name(key): reason for key, reason in missed.items()},
                 "subset": check.records}
         elif cell.constraints:
             entry["constraint_tables"] = {}
