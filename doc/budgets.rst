@@ -134,6 +134,22 @@ already at the value it must keep. Every table's step was proven at the
 first divisor (50), and neither hold table had to be searched both ways, so
 no table was simulated again.
 
+Campaign work
+-------------
+
+Refining the flop's constraint tables is campaign work, and CI takes its
+result from campaign/. Run 20261221-campaign refined the six tables of hd
+dfrtp_1 on 8 shared cores in 89 minutes: 24631.8 s of ngspice CPU for the
+four setup and hold tables and 10506.1 s for recovery and removal, about
+5900 s a table, against 241 to 281 s for a 3 x 3 start grid. CI bisects a
+subset again instead, one grid corner and the off-grid point of each written
+table, which took 499.5 s of CPU for ten points in run 20261221-examples.
+
+In the same run the refined pulse-width job took 877 s of CPU (135.6 s for
+CLK high, 262.4 s for CLK low, 231.2 s and 247.7 s for the two reset kinds),
+most of it in the crossover bisections and the reset kinds' shared index, and
+the clear arc of hd dfrtp_1 took 409.6 s on a 9 x 9 grid.
+
 Tests
 -----
 

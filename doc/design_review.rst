@@ -507,7 +507,14 @@ report under runs/; where our own run measured the case again, it is named.
        and joins the index, intervals whose ends are both ramp-limited are
        exactly linear and never tested, and the off-grid point lies in the
        widest interval that is not ramp-limited.
-     - See the pulse-width rows of ``signoff/pending``.
+     - Built: ``tests/test_pulse_grid.py`` (the crossover found in both
+       orders, ten halvings that run out, a closing midpoint at 1.999 and
+       2.001 ps, the off-grid point at 1.999 and 2.001 ps). In run
+       20261221-pulse-grid every kind found its crossover, the worst
+       midpoint was 0.82 ps and the three written tables lay within 0.824 ps
+       of their off-grid points. The off-grid point of a one-variable table
+       repeats a tested midpoint, which stands in
+       ``vilscale:method:pulse-width-off-grid``.
    * - R32
      - Yosys's ``abc -liberty`` refused the merged sample ("Library with only
        2 cell classes cannot be used."), because hd and hdll inv_8 count as
