@@ -31,6 +31,9 @@ def compare(committed_tables, result):
     """Rows (table, related, constrained, push-out, pass-fail, difference) in ps, in table order."""
     rows = []
     for key, values in result.tables.items():
+        # a table that missed in the campaign has no push-out values to compare with
+        if key not in committed_tables:
+            continue
         table = committed_tables[key]
         for row, related in enumerate(result.related_index):
             for column, constrained in enumerate(result.constrained_index):
@@ -85,6 +88,9 @@ def main():
              "|---|---|---|---|---|---|"]
     lines += [f"| {name} | {related * 1e9:g} | {constrained * 1e9:g} | {pushout:.3f} | {passfail:.3f} | "
               f"{difference:+.3f} |" for name, related, constrained, pushout, passfail, difference in rows]
+    missed = [f"{pin}/{kind}/{edge}" for pin, _, kind, edge in committed.missed.get(FLOP, {})]
+    lines += ["", "Tables without push-out values, because they missed in the campaign run: "
+              + (", ".join(missed) if missed else "none") + "."]
     lines += ["", "Errors: " + ("; ".join(errors) if errors else "none") + "."]
     Path("runs").mkdir(exist_ok=True)
     Path("runs", f"{arguments.run}.md").write_text("\n".join(lines) + "\n")

@@ -34,3 +34,9 @@ def test_start_point_missing_from_the_refined_table_fails():
     start.tables[KEY] = np.array([[46 * PS], [-14 * PS]])
     with pytest.raises(ValueError):
         study.compare({KEY: refined}, start)
+
+
+def test_table_missed_in_the_campaign_is_left_out_of_the_rows():
+    start = ConstraintResult("flop", "tt", [1e-11], [1e-11])
+    start.tables[KEY] = np.array([[46 * PS]])
+    assert study.compare({}, start) == []

@@ -15,6 +15,13 @@ SMALL = CASES / "small.lib"
 CELLS = ["sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_8"]
 
 
+@pytest.fixture(autouse=True)
+def model_copy_kept(monkeypatch):
+    """`vilscale path` points the decks at its --models copy; the session's copy is restored after each test."""
+    from vilscale.spice import deck
+    monkeypatch.setattr(deck, "MODELS", deck.MODELS)
+
+
 def timing_log():
     return (CASES / "timing.log").read_text()
 
