@@ -193,9 +193,11 @@ that differ in either. Where a correct capture makes no edge on Q (hold with
 Q already at the value it must keep, and removal) push-out can't judge, so
 the rule that Q stays within 10 percent of its rail over the whole window
 decides there, and each table's proof in the JSON report names the rule it
-used. At the 1.5 ns corner of hd dfrtp_1's D rising setup table push-out
-needs 149.8 ps against 125.2 ps for pass-fail (run
-20261221-constraint-cost). Before the edge under
+used. Run 20261221-criteria set the two criteria side by side at every
+start-grid point of hd dfrtp_1: push-out needs 14.5 to 46.4 ps more setup
+than pass-fail with D rising, and up to 826.8 ps more recovery at the slowest
+RESET_B slew, where pass-fail accepts a release long after the clock edge
+because Q still creeps to its rail before the window ends. Before the edge under
 test, a reset and an earlier clock edge bring Q to the opposite value, so
 every passing case shows a transition, and Q must be within 10 percent of
 that prepared rail when the clock ramp starts.
