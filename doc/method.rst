@@ -196,8 +196,8 @@ decides there, and each table's proof in the JSON report names the rule it
 used. Run 20261221-criteria set the two criteria side by side at every
 start-grid point of hd dfrtp_1: push-out needs 14.5 to 46.4 ps more setup
 than pass-fail with D rising, and up to 826.8 ps more recovery at the slowest
-RESET_B slew, where pass-fail accepts a release long after the clock edge
-because Q still creeps to its rail before the window ends. Before the edge under
+RESET_B slew, where pass-fail accepts the reset's release up to 773 ps after
+the clock edge. Why Q still reaches its rail there was not examined. Before the edge under
 test, a reset and an earlier clock edge bring Q to the opposite value, so
 every passing case shows a transition, and Q must be within 10 percent of
 that prepared rail when the clock ramp starts.
