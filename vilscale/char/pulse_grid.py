@@ -300,7 +300,8 @@ def kind_simulation(cell, corner, thresholds, netlist, folder, load, limits=None
         proof = result.proofs[kind]
         record = {"name": name, "slews": list(slews), "divisor": proof["divisor"], "proof": proof,
                   "transients": int(np.nansum(result.details[kind]["simulations"])),
-                  "cpu_s": proof.get("cpu_s", 0.0), "wall_s": round(result.seconds[kind], 1)}
+                  "cpu_s": proof.get("cpu_s", 0.0), "cpu_unrounded_s": proof.get("cpu_unrounded_s", proof.get("cpu_s", 0.0)),
+                  "wall_s": round(result.seconds[kind], 1)}
         return outcome, record
 
     return simulate
@@ -415,6 +416,6 @@ def fill(result, table, pin):
     result.ramp_limited[kind] = [point.ramp_limited for point in points]
     result.details[kind] = {name: np.array([point.figures.get(name, math.nan)
                                             for point in points], dtype=float) for name in DETAILS}
-    result.proofs[kind] = dict(table.calls[0]["proof"], cpu_s=round(sum(call["cpu_s"] for call in table.calls), 1))
+    result.proofs[kind] = dict(table.calls[0]["proof"], cpu_s=round(sum(call.get("cpu_unrounded_s", call["cpu_s"]) for call in table.calls), 1))
     result.seconds[kind] = sum(call["wall_s"] for call in table.calls)
     result.refinement[kind] = refinement_entry(table)

@@ -533,7 +533,9 @@ def characterise_pulse_width(cell, corner, thresholds, netlist, index, folder, l
 
         began, cpu = time.monotonic(), thread_cpu()
         results, record = prove_table(one, points, limits)
-        record["cpu_s"] = round(thread_cpu() - cpu, 1)
+        # the unrounded figure lets the refined job add its calls up and round once
+        record["cpu_unrounded_s"] = thread_cpu() - cpu
+        record["cpu_s"] = round(record["cpu_unrounded_s"], 1)
         if progress is not None:
             failed = sum(1 for result in results.values() if result.message)
             progress(f"{cell.name} pulse width: {kind} done, {len(results) - failed} of {len(points)} points, "
