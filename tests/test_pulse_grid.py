@@ -295,3 +295,22 @@ def test_flow_counts_pulse_width_gate_misses():
     miss = {"key": f"vilscale:gate:{CELL}/CLK/rise_constraint/min_pulse_width", "reason": "off"}
     outcomes = {("pulse_width", CELL, 0): (SimpleNamespace(gate_misses=[miss]), ["off"], {})}
     assert gate_misses(cell(CELL), outcomes) == [miss]
+
+
+class UnroundedStandIn(StandIn):
+    def __call__(self, kind, slews, name):
+        found, record = super().__call__(kind, slews, name)
+        # each call rounds to 0.0 s, while its ngspice CPU was 0.04 s
+        return found, dict(record, cpu_s=0.0, cpu_unrounded_s=0.04)
+
+
+def test_kind_cpu_adds_its_calls_before_rounding():
+    def model(kind, slew, name, table):
+        return flop_width(slew, 150e-12)
+
+    simulate = UnroundedStandIn(model)
+    result = characterise_refined_pulse_width(cell(CELL), CORNER, THRESHOLDS, None, {"clock_high": KIT}, "unused",
+                                              simulate=simulate, workers=1, kinds=("clock_high",))
+    calls = [entry for entry in simulate.calls if entry[0] == "clock_high"]
+    assert len(calls) > 2
+    assert result.proofs["clock_high"]["cpu_s"] == round(0.04 * len(calls), 1)
