@@ -1,4 +1,6 @@
+import dataclasses
 import functools
+import re
 
 import pytest
 
@@ -22,26 +24,44 @@ def kit_setup():
     return prepare([FLOP], "tt_025C_1v80")
 
 
-def clear_arc():
-    [arc] = [arc for arc in cell(FLOP).arcs if arc.timing_type == "clear"]
+def clear_arcs():
+    """The clear arcs of the flop, the clock low at the reset's fall first."""
+    return [arc for arc in cell(FLOP).arcs if arc.timing_type == "clear"]
+
+
+def clear_arc(clock=0):
+    [arc] = [arc for arc in clear_arcs() if dict(arc.states) == {"CLK": clock}]
     return arc
 
 
-def test_clear_arc_starts_on_the_kit_s_clear_grid():
+def test_one_clear_arc_per_clock_level():
+    arcs = clear_arcs()
+    assert [(arc.when, arc.sdf_cond) for arc in arcs] == [("!CLK", "CLK==1'b0"), ("CLK", "CLK==1'b1")]
+    assert [arc.label for arc in arcs] == ["RESET_B->Q when !CLK", "RESET_B->Q when CLK"]
+
+
+@pytest.mark.parametrize("clock", [0, 1])
+def test_clear_arc_starts_on_the_kit_s_clear_grid(clock):
     setup = kit_setup()
     flop = setup.cells[0]
     grids = CellGrids.from_library(setup.kit_tree, FLOP)
     kit = grids.grid("Q", "RESET_B", "cell_fall", timing_type="clear")
-    assert kit_grid(setup.kit_tree, flop).arcs[flop.arcs.index(clear_arc())] == (list(kit.index_1),
-                                                                                  list(kit.index_2))
+    assert kit_grid(setup.kit_tree, flop).arcs[flop.arcs.index(clear_arc(clock))] == (list(kit.index_1),
+                                                                                       list(kit.index_2))
     with pytest.raises(KeyError):
         grids.grid("Q", "RESET_B", "cell_rise", timing_type="clear")
 
 
-def test_reset_falls_at_the_point_s_ramp_after_q_is_set(tmp_path, extracted, monkeypatch):
+def source(schedule, pin):
+    [line] = [line for line in schedule.sources().splitlines() if line.startswith(f"V{pin} ")]
+    return line
+
+
+@pytest.mark.parametrize("clock", [0, 1])
+def test_reset_falls_at_the_point_s_ramp_after_q_is_set(clock, tmp_path, extracted):
     setup = kit_setup()
     flop = setup.cells[0]
-    arc = clear_arc()
+    arc = clear_arc(clock)
     slews, loads = kit_grid(setup.kit_tree, flop).arcs[flop.arcs.index(arc)]
     _, ports = netlist_ports(extracted[FLOP])
     point = (slews[0], loads[0])
@@ -58,25 +78,27 @@ def test_reset_falls_at_the_point_s_ramp_after_q_is_set(tmp_path, extracted, mon
     assert preparation_error(schedule, ramp, figures["tail"], figures["cell_rise"],
                              setup.thresholds.input_rise / 100) is None
 
-    sources = schedule.sources().splitlines()
     edges = schedule.edges()
-    assert [line for line in sources if line.startswith("VRESET_B ")][0].endswith(
-        f"'{edges['second']}' {{vdd}} '{edges['second']}+ramp' 0)")
-    assert [line for line in sources if line.startswith("VCLK ")][0].endswith(
-        f"'{edges['clock_fall']}' {{vdd}} '{edges['clock_fall']}+ramp' 0)")
-    assert "VD D 0 1.8" in sources
+    assert source(schedule, "RESET_B").endswith(f"'{edges['second']}' {{vdd}} '{edges['second']}+ramp' 0)")
+    assert source(schedule, "D") == "VD D 0 1.8"
 
-    # with the clock still high Q falls sooner, so the deck's clock-low state is the slower one
-    def clock_high(self):
-        lines = original(self).splitlines()
-        return "\n".join(f"VCLK CLK 0 pwl(0 0 '{edges['first']}' 0 '{edges['first']}+ramp' {{vdd}})"
-                         if line.startswith("VCLK ") else line for line in lines)
-    original = Schedule.sources
-    monkeypatch.setattr(Schedule, "sources", clock_high)
-    values, errors = simulate_points(flop, arc, setup.corner, setup.thresholds, extracted[FLOP], ports, [point],
-                                     tmp_path / "high", "high")
-    assert not errors, errors
-    assert figures["cell_fall"] > values[point]["cell_fall"] * 1.002
+
+def test_clock_holds_its_state_s_level_when_the_reset_falls():
+    setup = kit_setup()
+    flop = setup.cells[0]
+    low, high = (Schedule(flop, clear_arc(clock), setup.corner, setup.thresholds) for clock in (0, 1))
+    edges = low.edges()
+    rise = f"VCLK CLK 0 pwl(0 0 '{edges['first']}' 0 '{edges['first']}+ramp' {{vdd}}"
+    assert source(low, "CLK") == rise + f" '{edges['clock_fall']}' {{vdd}} '{edges['clock_fall']}+ramp' 0)"
+    assert source(high, "CLK") == rise + ")"
+    assert high.edges() == edges
+
+
+def test_clear_arc_without_a_clock_level_is_refused():
+    setup = kit_setup()
+    arc = dataclasses.replace(clear_arc(), states=())
+    with pytest.raises(ValueError, match="must give the level of CLK"):
+        Schedule(setup.cells[0], arc, setup.corner, setup.thresholds).sources()
 
 
 @pytest.mark.parametrize("factor, fails", [(0.999, False), (1.001, True)])
@@ -112,24 +134,44 @@ def write_flop():
     return writer.library, arc_results
 
 
-def test_clear_group_holds_only_its_fall_tables():
+def test_clear_groups_hold_only_their_fall_tables_and_their_clock_level():
     library, _ = write_flop()
     pin = parse_text(write(library)).find("cell", FLOP).find("pin", "Q")
-    [clock, clear] = pin.findall("timing")
+    [clock, *clears] = pin.findall("timing")
     assert clock.attr("timing_type") == "rising_edge"
     assert [group.kind for group in clock.groups()] == ["cell_rise", "rise_transition", "cell_fall",
                                                         "fall_transition"]
-    assert (clear.attr("related_pin"), clear.attr("timing_type"), clear.attr("timing_sense")) == (
-        "RESET_B", "clear", "positive_unate")
-    assert [group.kind for group in clear.groups()] == ["cell_fall", "fall_transition"]
-    assert clear.attr("when") is None and clear.attr("sdf_cond") is None
+    assert clock.attr("when") is None and clock.attr("sdf_cond") is None
+    for clear in clears:
+        assert (clear.attr("related_pin"), clear.attr("timing_type"), clear.attr("timing_sense")) == (
+            "RESET_B", "clear", "positive_unate")
+        assert [group.kind for group in clear.groups()] == ["cell_fall", "fall_transition"]
+    assert [(clear.attr("when"), clear.attr("sdf_cond")) for clear in clears] == [
+        ("!CLK", "CLK==1'b0"), ("CLK", "CLK==1'b1")]
 
 
-def test_flop_group_with_a_when_is_refused():
+def test_clock_arc_with_a_when_is_refused():
     library, arc_results = write_flop()
     group = library.find("cell", FLOP)
-    group.find("pin", "Q").findall("timing")[1].append(Attribute.quoted("when", "D"))
-    with pytest.raises(LibraryError, match="has a when or sdf_cond, but RESET_B->Q was simulated without side"):
+    group.find("pin", "Q").findall("timing")[0].append(Attribute.quoted("when", "D"))
+    with pytest.raises(LibraryError, match="has a when or sdf_cond, but CLK->Q was simulated without side"):
+        check_side_states(cell(FLOP), group, [result.arc for _, result in arc_results])
+
+
+@pytest.mark.parametrize("index, when, sdf_cond, message", [
+    (1, "CLK", "CLK==1'b0", "when \"CLK\" allows CLK&!D; CLK&D, but the deck held !CLK"),
+    (2, "!CLK", "CLK==1'b1", "when \"!CLK\" allows !CLK&!D; !CLK&D, but the deck held CLK"),
+    (2, "CLK", "CLK==1'b0", "sdf_cond \"CLK==1'b0\" does not name the levels held in the deck, CLK"),
+    (2, "CLK&D", "CLK==1'b1", "when \"CLK&D\" allows CLK&D, but the deck held CLK"),
+])
+def test_clear_group_with_the_other_clock_level_is_refused(index, when, sdf_cond, message):
+    library, arc_results = write_flop()
+    group = library.find("cell", FLOP)
+    timing = group.find("pin", "Q").findall("timing")[index]
+    for name, value in (("when", when), ("sdf_cond", sdf_cond)):
+        timing.children = [child for child in timing.children if getattr(child, "name", None) != name]
+        timing.append(Attribute.quoted(name, value))
+    with pytest.raises(LibraryError, match=re.escape(message)):
         check_side_states(cell(FLOP), group, [result.arc for _, result in arc_results])
 
 

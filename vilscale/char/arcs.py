@@ -89,9 +89,8 @@ class Schedule:
             return {"first": first, "clock_fall": clock_fall, "second": second,
                     "first_end": clock_fall, "second_end": f"{second}+ramp+tail"}
         if self.arc.sequence == "clear":
-            # The clock is low again when RESET_B falls, because Q then falls later than
-            # with the clock high. The final tail is at least 1.2 times clock-to-Q plus Q's
-            # edge, so three tails keep the fall more than three clock-to-Q delays after the clock.
+            # The final tail is at least 1.2 times clock-to-Q plus Q's edge, so three tails
+            # keep the reset's fall more than three clock-to-Q delays after the clock edge.
             prepare = f"{self.prepare:.4e}"
             first = f"{start}+ramp+{prepare}"
             clock_fall = f"{first}+ramp+tail"
@@ -122,12 +121,16 @@ class Schedule:
             moving = {clock, data, clear}
         elif self.arc.sequence == "clear":
             # reset low at the start clears Q, the clock edge captures a one, and
-            # the reset's fall under test clears Q again
+            # the reset's fall under test clears Q again with the clock at its state's level
             flop = self.cell.flop
             clock, data, clear = flop.clocked_on, flop.next_state, self.arc.related
+            if fixed.get(clock) not in (0, 1):
+                raise ValueError(f"{self.arc.label}: a clear arc's state must give the level of {clock}")
+            clock_line = f"V{clock} {clock} 0 pwl(0 0 '{edges['first']}' 0 '{edges['first']}+ramp' {{vdd}}"
+            if fixed[clock] == 0:
+                clock_line += f" '{edges['clock_fall']}' {{vdd}} '{edges['clock_fall']}+ramp' 0"
             lines += [
-                f"V{clock} {clock} 0 pwl(0 0 '{edges['first']}' 0 '{edges['first']}+ramp' {{vdd}} "
-                f"'{edges['clock_fall']}' {{vdd}} '{edges['clock_fall']}+ramp' 0)",
+                clock_line + ")",
                 f"V{data} {data} 0 {vdd}",
                 f"V{clear} {clear} 0 pwl(0 0 {self.start:.4e} 0 '{self.start:.4e}+ramp' {{vdd}} "
                 f"'{edges['second']}' {{vdd}} '{edges['second']}+ramp' 0)",

@@ -132,7 +132,8 @@ CELLS = {
         flop=Flop(clocked_on="CLK", next_state="D", clear="!RESET_B"),
         arcs=(
             Arc("CLK", "Q", "rising_edge", "non_unate", sequence="flop"),
-            Arc("RESET_B", "Q", "clear", "positive_unate", sequence="clear"),
+            Arc("RESET_B", "Q", "clear", "positive_unate", states=(("CLK", 0),), sequence="clear"),
+            Arc("RESET_B", "Q", "clear", "positive_unate", states=(("CLK", 1),), sequence="clear"),
         ),
         constraints=(Constraint("D", "CLK"), Constraint("RESET_B", "CLK", kinds=("recovery_rising", "removal_rising"))),
         idle={"RESET_B": 1},
