@@ -88,10 +88,16 @@ def test_clock_holds_its_state_s_level_when_the_reset_falls():
     flop = setup.cells[0]
     low, high = (Schedule(flop, clear_arc(clock), setup.corner, setup.thresholds) for clock in (0, 1))
     edges = low.edges()
-    rise = f"VCLK CLK 0 pwl(0 0 '{edges['first']}' 0 '{edges['first']}+ramp' {{vdd}}"
-    assert source(low, "CLK") == rise + f" '{edges['clock_fall']}' {{vdd}} '{edges['clock_fall']}+ramp' 0)"
-    assert source(high, "CLK") == rise + ")"
-    assert high.edges() == edges
+    pulse = (f"VCLK CLK 0 pwl(0 0 '{edges['first']}' 0 '{edges['first']}+ramp' {{vdd}} "
+             f"'{edges['clock_fall']}' {{vdd}} '{edges['clock_fall']}+ramp' 0")
+    assert source(low, "CLK") == pulse + ")"
+    assert edges["capture"] == edges["first"]
+
+    # with the clock high, Q is already high at the clock's last edge
+    again = high.edges()
+    assert again["capture"] == f"{edges['clock_fall']}+ramp+tail"
+    assert source(high, "CLK") == pulse + f" '{again['capture']}' 0 '{again['capture']}+ramp' {{vdd}})"
+    assert again["second"] == f"{again['capture']}+ramp+3*tail"
 
 
 def test_clear_arc_without_a_clock_level_is_refused():
@@ -101,13 +107,15 @@ def test_clear_arc_without_a_clock_level_is_refused():
         Schedule(setup.cells[0], arc, setup.corner, setup.thresholds).sources()
 
 
+@pytest.mark.parametrize("clock, gap_in_ramps, gap_in_tails", [(0, 1.5, 3), (1, 0.5, 3)])
 @pytest.mark.parametrize("factor, fails", [(0.999, False), (1.001, True)])
-def test_preparation_of_three_clock_to_q_delays(factor, fails):
+def test_preparation_of_three_clock_to_q_delays(clock, gap_in_ramps, gap_in_tails, factor, fails):
     setup = kit_setup()
-    schedule = Schedule(setup.cells[0], clear_arc(), setup.corner, setup.thresholds)
+    schedule = Schedule(setup.cells[0], clear_arc(clock), setup.corner, setup.thresholds)
     ramp, tail = 1e-10, 1e-9
-    # the clock crosses half way up its ramp, and the reset falls two ramps and three tails after the clock's start
-    gap = 1.5 * ramp + 3 * tail
+    # the clock crosses half way up its last rising ramp; with the clock low the reset falls two
+    # ramps and three tails after that ramp starts, and with it high one ramp and three tails
+    gap = gap_in_ramps * ramp + gap_in_tails * tail
     message = preparation_error(schedule, ramp, tail, factor * gap / 3, 0.5)
     assert (message is not None) == fails
     if fails:

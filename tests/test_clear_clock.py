@@ -28,9 +28,9 @@ LEVELS = {"high": 1, "low": 0}
 # the specification's accuracy rule: 5% or 2 ps, whichever is larger
 RELATIVE, ABSOLUTE = 0.05, 2e-12
 
-# edge times of the deck in seconds
-CAPTURE = 0.55e-9
-RESET_FALL = CAPTURE + 1.5e-9
+# the deck's last rising clock edge and the reset's fall, in seconds
+LAST_EDGE = 1.55e-9
+RESET_FALL = LAST_EDGE + 1.5e-9
 
 
 def rows():
@@ -67,7 +67,7 @@ def simulate(folder, netlist, models, clock, data, slew, load, header):
         "cell": FLOP, "clock_state": "high" if clock else "low", "data_state": "high" if data else "low",
         "models": models, "netlist": netlist, "ports": " ".join(ports), "load": f"{load:.6e}",
         "reset_fall": f"{RESET_FALL:.6e}", "reset_low": f"{RESET_FALL + ramp:.6e}",
-        "clock_fall": "1.1e-09", "clock_low": "1.2e-09", "clock_end": f"{VDD * clock}",
+        "clock_end": f"{VDD * clock}",
         "data_end": f"{VDD * data}", "stop": f"{RESET_FALL + ramp + 2e-9:.6e}",
         "delay_level": f"{header['input_threshold_pct_fall'] / 100 * VDD:.6g}",
         "upper_level": f"{header['slew_upper_threshold_pct_fall'] / 100 * VDD:.6g}",

@@ -167,7 +167,7 @@ def test_progress_line_of_an_unknown_job_fails():
 
 
 # the job submitted first ends last
-DELAYS = {"constraints": 1.1, "pulse_width": 0.85, "arc": 0.5, "capacitance": 0.0}
+DELAYS = {"constraints": 1.1, "pulse_width": 0.8, "arc": 0.5, "capacitance": 0.0}
 
 
 def stand_in(job):
@@ -202,18 +202,19 @@ def test_progress_lines_come_in_the_order_the_jobs_end(tmp_path, monkeypatch, ca
     monkeypatch.setattr(flow, "run_job", stand_in)
     monkeypatch.setattr(flow, "assemble", lambda setup, outcomes, *arguments: outcomes)
 
-    [outcomes] = flow.characterise([FLOP], "tt_025C_1v80", "test", tmp_path / "lib", jobs=6, build=build)
-    assert sorted(outcomes) == [("arc", FLOP, 0), ("arc", FLOP, 1), ("capacitance", FLOP, 0), ("constraints", FLOP, 0),
-                                ("constraints", FLOP, 1), ("pulse_width", FLOP, 0)]
+    [outcomes] = flow.characterise([FLOP], "tt_025C_1v80", "test", tmp_path / "lib", jobs=7, build=build)
+    assert sorted(outcomes) == [("arc", FLOP, 0), ("arc", FLOP, 1), ("arc", FLOP, 2), ("capacitance", FLOP, 0),
+                                ("constraints", FLOP, 0), ("constraints", FLOP, 1), ("pulse_width", FLOP, 0)]
     lines = capsys.readouterr().out.splitlines()
     assert lines == [
-        f"6 jobs at tt_025C_1v80, --jobs 6 on a CPU affinity of {len(os.sched_getaffinity(0))}",
-        f"{FLOP} capacitance: done, 6 of 6 points, 0.2 s CPU, 1 ngspice runs; job 1 of 6",
-        f"{FLOP} arc0: done, 49 of 49 points, 0.8 s CPU, 1 ngspice runs; job 2 of 6",
-        f"{FLOP} arc1: done, 49 of 49 points, 0.9 s CPU, 1 ngspice runs; job 3 of 6",
-        f"{FLOP} pulse_width: done, 12 of 12 points, 1.1 s CPU, 1 ngspice runs; job 4 of 6",
-        f"{FLOP} constraints: done, 36 of 36 points, 1.4 s CPU, 1 ngspice runs; job 5 of 6",
-        f"{FLOP} constraints: done, 36 of 36 points, 1.4 s CPU, 1 ngspice runs; job 6 of 6",
+        f"7 jobs at tt_025C_1v80, --jobs 7 on a CPU affinity of {len(os.sched_getaffinity(0))}",
+        f"{FLOP} capacitance: done, 6 of 6 points, 0.2 s CPU, 1 ngspice runs; job 1 of 7",
+        f"{FLOP} arc0: done, 49 of 49 points, 0.8 s CPU, 1 ngspice runs; job 2 of 7",
+        f"{FLOP} arc1: done, 49 of 49 points, 0.9 s CPU, 1 ngspice runs; job 3 of 7",
+        f"{FLOP} pulse_width: done, 12 of 12 points, 1.1 s CPU, 1 ngspice runs; job 4 of 7",
+        f"{FLOP} arc2: done, 49 of 49 points, 1.1 s CPU, 1 ngspice runs; job 5 of 7",
+        f"{FLOP} constraints: done, 36 of 36 points, 1.4 s CPU, 1 ngspice runs; job 6 of 7",
+        f"{FLOP} constraints: done, 36 of 36 points, 1.4 s CPU, 1 ngspice runs; job 7 of 7",
     ]
 
 
@@ -225,7 +226,7 @@ def failing(job):
 def test_every_job_failing_writes_no_library(tmp_path, monkeypatch):
     build = stand_in_build(tmp_path)
     monkeypatch.setattr(flow, "run_job", failing)
-    with pytest.raises(FlowError, match=f"every one of the 6 jobs failed, so no library was written; "
+    with pytest.raises(FlowError, match=f"every one of the 7 jobs failed, so no library was written; "
                                         f"the first, {FLOP} constraints0: constraints: NgspiceError: stand-in$"):
         flow.characterise([FLOP], "tt_025C_1v80", "test", tmp_path / "lib", jobs=1, build=build)
     assert not (tmp_path / "lib").exists()

@@ -90,13 +90,20 @@ class Schedule:
                     "first_end": clock_fall, "second_end": f"{second}+ramp+tail"}
         if self.arc.sequence == "clear":
             # The final tail is at least 1.2 times clock-to-Q plus Q's edge, so three tails
-            # keep the reset's fall more than three clock-to-Q delays after the clock edge.
+            # keep the reset's fall more than three clock-to-Q delays after the capturing edge.
+            # With the clock high, Q's fall depends on whether Q rose at the clock's last edge
+            # (2.3 ps faster at 1.075 ns and 0.91 fF), so Q is held high through a second edge.
             prepare = f"{self.prepare:.4e}"
             first = f"{start}+ramp+{prepare}"
             clock_fall = f"{first}+ramp+tail"
-            second = f"{clock_fall}+ramp+2*tail"
-            return {"first": first, "clock_fall": clock_fall, "second": second, "first_end": second,
-                    "second_end": f"{second}+ramp+tail"}
+            if dict(self.arc.states).get(self.cell.flop.clocked_on) == 1:
+                capture = f"{clock_fall}+ramp+tail"
+                second = f"{capture}+ramp+3*tail"
+            else:
+                capture = first
+                second = f"{clock_fall}+ramp+2*tail"
+            return {"first": first, "clock_fall": clock_fall, "capture": capture, "second": second,
+                    "first_end": second, "second_end": f"{second}+ramp+tail"}
         second = f"{start}+ramp+tail"
         return {"first": start, "second": second, "first_end": second, "second_end": f"{second}+ramp+tail"}
 
@@ -126,9 +133,10 @@ class Schedule:
             clock, data, clear = flop.clocked_on, flop.next_state, self.arc.related
             if fixed.get(clock) not in (0, 1):
                 raise ValueError(f"{self.arc.label}: a clear arc's state must give the level of {clock}")
-            clock_line = f"V{clock} {clock} 0 pwl(0 0 '{edges['first']}' 0 '{edges['first']}+ramp' {{vdd}}"
-            if fixed[clock] == 0:
-                clock_line += f" '{edges['clock_fall']}' {{vdd}} '{edges['clock_fall']}+ramp' 0"
+            clock_line = (f"V{clock} {clock} 0 pwl(0 0 '{edges['first']}' 0 '{edges['first']}+ramp' {{vdd}} "
+                          f"'{edges['clock_fall']}' {{vdd}} '{edges['clock_fall']}+ramp' 0")
+            if fixed[clock] == 1:
+                clock_line += f" '{edges['capture']}' 0 '{edges['capture']}+ramp' {{vdd}}"
             lines += [
                 clock_line + ")",
                 f"V{data} {data} 0 {vdd}",
@@ -375,16 +383,16 @@ def step_error(figures, ramp, divisor):
 
 
 def preparation_error(schedule, ramp, tail, clock_to_q, crossing):
-    """Why a clear arc's reset falls too soon after the clock edge that set Q, or None.
+    """Why a clear arc's reset falls too soon after the last rising clock edge, or None.
 
     The gap runs from the clock's delay-threshold crossing (`crossing` is that
     threshold as a share of the swing) to the start of the reset's fall, and
     it must be at least three clock-to-Q delays.
     """
     edges = {name: expression.replace("ramp", repr(ramp)) for name, expression in schedule.edges().items()}
-    gap = _at(edges["second"], tail) - (_at(edges["first"], tail) + crossing * ramp)
+    gap = _at(edges["second"], tail) - (_at(edges["capture"], tail) + crossing * ramp)
     if gap < 3 * clock_to_q:
-        return (f"the reset falls {gap:.4g} s after the clock edge that set Q, less than three clock-to-Q "
+        return (f"the reset falls {gap:.4g} s after the last rising clock edge, less than three clock-to-Q "
                 f"delays ({3 * clock_to_q:.4g} s)")
     return None
 

@@ -10,10 +10,11 @@ VVGND VGND 0 0
 VVNB VNB 0 0
 
 * Q is cleared from the start, captures a one on the clock edge at 0.5 ns,
-* and is cleared again by the reset's fall 1.5 ns after that edge
+* keeps it through the edge at 1.5 ns, and is cleared again by the reset's
+* fall 1.5 ns after that edge, with the clock high or low again
 VRESET_B RESET_B 0 pwl(0 0 0.1n 0 0.2n 1.8 @reset_fall@ 1.8 @reset_low@ 0)
-VCLK CLK 0 pwl(0 0 0.5n 0 0.6n 1.8 @clock_fall@ 1.8 @clock_low@ @clock_end@)
-VD D 0 pwl(0 1.8 1.0n 1.8 1.1n @data_end@)
+VCLK CLK 0 pwl(0 0 0.5n 0 0.6n 1.8 1.1n 1.8 1.2n 0 1.5n 0 1.6n 1.8 2.1n 1.8 2.2n @clock_end@)
+VD D 0 pwl(0 1.8 1.7n 1.8 1.8n @data_end@)
 
 Xdut @ports@ @cell@
 Cload Q 0 @load@
