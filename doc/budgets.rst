@@ -147,8 +147,9 @@ table, which took 499.5 s of CPU for ten points in run 20261221-examples.
 
 In the same run the refined pulse-width job took 877 s of CPU (135.6 s for
 CLK high, 262.4 s for CLK low, 231.2 s and 247.7 s for the two reset kinds),
-most of it in the crossover bisections and the reset kinds' shared index, and
-the clear arc of hd dfrtp_1 took 409.6 s on a 9 x 9 grid.
+most of it in the crossover bisections and the reset kinds' shared index. In
+run 20261221-clear, on 6 cores, the two clear groups of hd dfrtp_1 took
+284.8 s (clock low, 9 x 9) and 314.9 s (clock high, 8 x 7).
 
 Tests
 -----

@@ -573,3 +573,77 @@ report under runs/; where our own run measured the case again, it is named.
      - Both belong in the committed file and must be refused when they
        differ.
      - Not built yet: ``vilscale:review4:committed-hashes``.
+
+Review of the plan for the clear arc in both clock levels
+---------------------------------------------------------
+
+The clear group of hd dfrtp_1 was characterised with the clock low alone and
+written with no ``when``, so with the clock high its ``fall_transition`` was
+8.8 percent optimistic at 1.5 ns and 35.09 fF (``tests/test_clear_clock.py``).
+
+The plan of the repair (one group per clock level with ``when`` and
+``sdf_cond``) was given with the requirement alone to one reviewer, who
+worked cases through it with ngspice and OpenSTA. Its figures are in run
+20261221-clear-states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R38
+     - The plan said that every clock-high row at a heavy load fails on the
+       old library, but 1.5 ns and 66.8 fF passes by 0.54 ps (309.89 against
+       294.94 ps).
+     - medium
+     - That row stays as a guard, and rows at 1.3 ns and 35.09 fF and at
+       1.0754 ns and 50 fF, which fail by 8.0 and 6.1 percent, are added.
+     - ``tests/cases/clear_clock/cases.csv``
+   * - R39
+     - The examples run on 8 cores breaks a limit of 3 ngspice processes at
+       once.
+     - medium
+     - Not taken. That limit was a rule of the reviewer's brief for sharing
+       the machine, not the project's. The examples run used 4 cores, beside
+       pytest on the other 4.
+     - Run 20261221-clear
+   * - R40
+     - At 0.8 ns and 5 fF the old table is 6.9 percent pessimistic with the
+       clock high, which the plan did not say.
+     - low
+     - The ``CLK`` group holds it.
+     - The row at 0.8 ns and 5 fF of ``tests/cases/clear_clock/cases.csv``
+   * - R41
+     - The plan rejected one group with the slower of the two levels because
+       it mixes levels, but OpenSTA mixes them too: ``-max`` took the delay
+       from ``!CLK`` and the slew from ``CLK``.
+     - low
+     - The reason is that each group is one level that one deck simulated
+       and that the sign-off simulates again. The method states how OpenSTA
+       picks.
+     - Characterisation method, Delay and transition
+   * - R42
+     - Q does not always fall later with the clock low, as the schedule's
+       comment and a test said (998.55 against 990.10 ps at 1.5 ns and
+       66.8 fF).
+     - low
+     - The comment and that test are gone, and the method says that neither
+       level is slower everywhere.
+     - ``tests/test_clear_arc.py``
+   * - R43
+     - The clock-high group costs about 210 s of CPU, not the plan's 410 s.
+     - low
+     - The figure of the sample run is the one documented.
+     - Run 20261221-clear
+   * - R44
+     - A clock edge during the reset's fall lengthens ``fall_transition`` by
+       up to 2.58 percent over the slower level, which neither group holds.
+     - low
+     - Within the bound, so it is not characterised, and the method says so
+       with the figure.
+     - Run 20261221-clear-states
+

@@ -51,7 +51,7 @@ Every cell is simulated on the netlist that `signoff extract` writes from the ki
 | delay, transition | straight input ramps on the kit's index values, 7 x 7 to start, refined by axis midpoints, each tested first by a trial run and run in full where it comes near the bound; a step of a fiftieth of the fastest edge, proven at one point per table against half of it |
 | input capacitance | charge over swing during a full-swing ramp, rise and fall apart |
 | delay of side states | one timing group per sensitising state of the side inputs, with `when` and `sdf_cond`, checked against the state the deck held before the library is written |
-| clear arc | RESET_B to Q of the flop, `cell_fall` and `fall_transition`, Q first set high by a clock edge three clock-to-Q delays earlier |
+| clear arc | RESET_B to Q of the flop, `cell_fall` and `fall_transition`, one timing group with the clock low and one with it high while the reset falls (`when` `!CLK` and `CLK`), Q set high by a clock edge and, with the clock high, held through one more edge, at least three clock-to-Q delays before the reset falls |
 | setup, hold, recovery, removal | bisection on signed skew inside the deck's control script, push-out criterion (clock-to-Q at most 1.1 times its relaxed value; pass-fail is kept for diagnosis); a step of a fiftieth of the fastest edge, Q's included, and a preparation three clock-to-Q delays before the edge under test, both proven at one point per table; hold searched at that point with Q already at the value it must keep too; each table refined by axis midpoints with a 1 ps rule and checked off the grid against a direct bisection within 2 ps |
 | minimum pulse width | CLK high, CLK low and RESET_B low bisected on the width; a pulse that still works at the shortest full-swing pulse is written as that width and marked ramp-limited |
 

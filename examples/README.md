@@ -1,6 +1,6 @@
 # Sample libraries
 
-The libraries and reports here were written in run 20261221-examples, the sample flow (`make merge map path`) on a fresh clone, on 8 cores, after the sample had grown by hd a21oi_2, nand2_1 and buf_1, the clear arc, recovery, removal and pulse width of hd dfrtp_1, and the committed constraint tables of campaign run 20261221-campaign. They are copied here unchanged so that the format can be read without running the flow, and every CI run since holds its libraries to them.
+The libraries and reports here were written in run 20261221-clear, the sample flow (`make merge map path`) on a fresh clone, on 6 cores, after hd dfrtp_1's clear arc gained a timing group for each clock level. The constraint tables are the committed ones of campaign run 20261221-campaign. They are copied here unchanged so that the format can be read without running the flow, and every CI run since holds its libraries to them.
 
 | file | written by |
 |---|---|
