@@ -83,39 +83,41 @@ at its levels and written as its own timing group with ``when`` and
 The ``sdf_cond`` takes the hdll kit's spelling, because the hd kit writes
 none. Every group starts on the kit's grid for its related pin, since the kit
 has one group per related pin and no ``when``. Before the library is written,
-each group's ``when`` is evaluated over the side inputs and must allow
-exactly the levels that its deck held, its ``sdf_cond`` must name the same
-levels, and the state must let the related pin move the output in the arc's
-sense. A library that breaks any of these is refused. The clock arc of a
-flip-flop has no side state. The report keys each group by related pin, output and state (for
-example ``B1->Y when !A1&A2``), and a group left out is listed as
+each group's ``when`` is evaluated over the side inputs and must allow exactly
+the levels that its deck held, its ``sdf_cond`` must name the same levels, and
+the state must let the related pin move the output in the arc's sense. A
+library that breaks any of these is refused. The clock arc of a flip-flop has
+no side state. The report keys each group by related pin, output and state
+(for example ``B1->Y when !A1&A2``), and a group left out is listed as
 ``vilscale:arc:CELL/B1-Y/!A1&A2``.
 
 The clear arc of a flip-flop (hd dfrtp_1, RESET_B to Q) has one timing group
 for each level of the clock while the reset falls, with ``when`` ``!CLK`` and
 ``CLK`` and ``sdf_cond`` ``CLK==1'b0`` and ``CLK==1'b1``. Neither level is the
-slower one everywhere. With the clock high, Q's ``fall_transition`` is 8.8
-percent longer at 1.5 ns and 35.09 fF but 6.9 percent shorter at 0.8 ns and
-5 fF, and ``cell_fall`` is slightly longer at slow ramps (run
-20261221-clear-states). Both decks start with the reset asserted, release it,
-and let a clock edge capture a one with D held high. For the ``!CLK`` group
-the clock falls again one tail later. For ``CLK`` it falls and rises once
-more, so that Q is already high at the clock's last edge, and then stays
+slower one everywhere. At 1.5 ns and 35.09 fF, Q's ``fall_transition`` is
+194.62 ps with the clock high and 174.70 ps with it low, and ``cell_fall``
+892.88 and 887.98 ps, but at 0.8 ns and 5 fF the clock-high
+``fall_transition`` (65.74 ps) is shorter than the clock-low table's 70.25 ps
+(run 20261221-clear-states). Both decks start with the reset asserted, release
+it, and let a clock edge capture a one with D held high. For the ``!CLK``
+group the clock falls again one tail later. For ``CLK`` it falls and rises
+once more, so that Q is already high at the clock's last edge, and then stays
 high. With the clock high, Q's fall depends on that history. At 1.075 ns and
 0.91 fF, ``fall_transition`` is 52.67 ps when Q rose at the clock's last edge
 and 54.43 ps when it was already high, which is the slower case, and 54.99 ps
 from an operating point with RESET_B never asserted (run
-20261221-clear-states). With the clock low the same histories move the
-figures by at most 0.4 percent. RESET_B then falls with the point's ramp,
-three tails after the clock's last rising edge. Since the tail is at least
-1.2 times clock-to-Q plus Q's full edge, the reset falls more than three
-clock-to-Q delays after that edge, and the deck checks that at every point. D low gives the same figures within 0.01 ps in both levels,
-so D is not part of the ``when``. RESET_B is the related pin and its ramp
-the slew index. Each group holds ``cell_fall`` and ``fall_transition`` only,
-starts on the kit's clear grid (one group with no ``when``) and is refined
-on its own. Q's rise after the clock edge is measured too, because its delay
-and edge set the tail and the step like any other edge, but the step proof
-and the refinement judge the two fall tables alone.
+20261221-clear-states). With the clock low the same histories move the figures
+by at most 0.4 percent. RESET_B then falls with the point's ramp, three tails
+after the clock's last rising edge. Since the tail is at least 1.2 times
+clock-to-Q plus Q's full edge, the reset falls more than three clock-to-Q
+delays after that edge, and the deck checks that at every point. D low gives
+the same figures within 0.01 ps in both levels (run 20261221-clear-states), so
+D is not part of the ``when``. RESET_B is the related pin and its ramp the
+slew index. Each group holds ``cell_fall`` and ``fall_transition`` only,
+starts on the kit's clear grid (one group with no ``when``) and is refined on
+its own. Q's rise after the clock edge is measured too, because its delay and
+edge set the tail and the step like any other edge, but the step proof and the
+refinement judge the two fall tables alone.
 
 With no case analysis on CLK, OpenSTA takes each table from whichever group
 is worse for ``-max`` and better for ``-min``, and it times reset-to-Q arcs

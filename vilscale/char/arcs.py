@@ -90,7 +90,7 @@ class Schedule:
                     "first_end": clock_fall, "second_end": f"{second}+ramp+tail"}
         if self.arc.sequence == "clear":
             # The final tail is at least 1.2 times clock-to-Q plus Q's edge, so three tails
-            # keep the reset's fall more than three clock-to-Q delays after the capturing edge.
+            # keep the reset's fall more than three clock-to-Q delays after the last rising clock edge.
             # With the clock high, Q's fall depends on whether Q rose at the clock's last edge
             # (2.3 ps faster at 1.075 ns and 0.91 fF), so Q is held high through a second edge.
             prepare = f"{self.prepare:.4e}"

@@ -62,7 +62,7 @@ The first row with signoff's solver options (gear, reltol 1e-3) or with the kit'
 
 ## The reviewer's runs
 
-The plan of the repair was given with the requirement to one reviewer, whose findings are in the design review (R38 to R44). Its decks were written in a scratch folder and are not in the repository. They use the same netlist and model copy, ngspice in batch mode with one thread, and a 1 ps step.
+The plan of the repair was given with the requirement to one reviewer, whose findings are in the design review (R38 to R44). Its decks were written in a scratch folder and are not in the repository. They use the same netlist and model copy, ngspice in batch mode with one thread, and a 1 ps step. They set Q on the clock's last edge, the history that the CLK deck had before commit 088bc9f, so the D-level and clock-edge figures below are for that history; the rows of the tables above with D low hold the current one.
 
 | case | figure |
 |---|---|
