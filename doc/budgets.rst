@@ -10,43 +10,45 @@ fresh clone with an empty HOME, pinned with ``taskset`` to 2 cores of an
 CI stages
 ---------
 
-Run 20261221-repair ran commit eb25425.
+Run 20261221-clearci ran commit 0f48299.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - wall time (s), run 20261221-repair
+     - wall time (s), run 20261221-clearci
    * - virtual environment and package
-     - 23
+     - 13
    * - pytest
-     - 918
-   * - extraction of the three netlists
-     - 3
-   * - the cut-down model copy
-     - 0
-   * - characterisation of hd inv_8, hd dfrtp_1 and hdll inv_8
-     - 974
-   * - merge of the hd and hdll libraries
+     - 652
+   * - extraction of the six netlists
      - 1
-   * - ``signoff run signoff/sample.toml`` with its two planted faults
-     - 219
+   * - the cut-down model copy
+     - 1
+   * - characterisation of the sample (hd inv_8, a21oi_2, nand2_1, buf_1 and dfrtp_1, hdll inv_8)
+     - 1211
+   * - merge of the hd and hdll libraries
+     - 0
+   * - mapping of designs/counter.v (``vilscale map``)
+     - 0
+   * - the short timed path (``vilscale path``)
+     - 80
+   * - ``signoff run signoff/sample.toml`` with its three planted faults
+     - 146
    * - ``signoff run signoff/sample_hd.toml``
-     - 5
+     - 7
    * - ``signoff run signoff/sample_hdll.toml``
-     - 4
+     - 3
    * - sum of the stages
-     - 2147
+     - 2114
    * - CI total
-     - 2147
+     - 2114
 
 The stages are timed in whole seconds. The time-unit fault's build
 characterises hd inv_8 again inside ``signoff run``, so the sign-off stage of
-the merge holds a second characterisation of that cell. The earlier run
-20261221-liberty took 1736 s, with 672 s of pytest and 822 s of
-characterisation. The tests grew by the hostile Liberty cases, the condition
-checks, the command inputs and the prior-state tests, and the constraint job
-by one more search a hold table.
+the merge holds a second characterisation of that cell. The flop's six
+constraint tables come from the committed file, and CI bisects ten of their
+points again (the job ``committed0`` below).
 
 Characterisation jobs
 ---------------------
@@ -58,42 +60,98 @@ The CPU and wall time of every job come from the run's report.
 
    * - cell
      - job
-     - CPU (s), run 20261221-repair
-     - wall (s), run 20261221-repair
+     - CPU (s), run 20261221-clearci
+     - wall (s), run 20261221-clearci
    * - hd inv_8
-     - delay and transition, step proof and 11 x 15 after three rounds per axis
-     - 224.6
-     - 775.5
+     - delay and transition, A->Y
+     - 125.2
+     - 197.9
    * - hd inv_8
      - input capacitance
+     - 0.2
+     - 0.2
+   * - hd a21oi_2
+     - delay and transition, A1->Y when A2&!B1
+     - 66.2
+     - 76.4
+   * - hd a21oi_2
+     - delay and transition, A2->Y when A1&!B1
+     - 50.3
+     - 52.0
+   * - hd a21oi_2
+     - delay and transition, B1->Y when !A1&!A2
+     - 92.6
+     - 93.0
+   * - hd a21oi_2
+     - delay and transition, B1->Y when !A1&A2
+     - 90.9
+     - 91.3
+   * - hd a21oi_2
+     - delay and transition, B1->Y when A1&!A2
+     - 92.9
+     - 93.2
+   * - hd a21oi_2
+     - input capacitance
      - 0.3
      - 0.3
+   * - hd nand2_1
+     - delay and transition, A->Y when B
+     - 34.5
+     - 34.8
+   * - hd nand2_1
+     - delay and transition, B->Y when A
+     - 33.3
+     - 33.6
+   * - hd nand2_1
+     - input capacitance
+     - 0.2
+     - 0.2
+   * - hd buf_1
+     - delay and transition, A->X
+     - 22.5
+     - 22.7
+   * - hd buf_1
+     - input capacitance
+     - 0.1
+     - 0.1
    * - hd dfrtp_1
-     - CLK to Q, step proof and 7 x 7, no midpoint kept
-     - 241.6
-     - 241.9
+     - delay and transition, CLK->Q
+     - 148.7
+     - 148.9
    * - hd dfrtp_1
-     - setup and hold, four 3 x 3 tables and the prior-state search of both
-       hold tables, two ngspice processes at a time
-     - 1161.2
-     - 613.6
+     - delay and transition, RESET_B->Q when !CLK
+     - 272.7
+     - 272.9
+   * - hd dfrtp_1
+     - delay and transition, RESET_B->Q when CLK
+     - 302.5
+     - 302.7
    * - hd dfrtp_1
      - input capacitance
-     - 0.7
-     - 0.7
+     - 0.6
+     - 0.6
+   * - hd dfrtp_1
+     - committed constraint tables, ten points bisected again
+     - 321.8
+     - 222.4
+   * - hd dfrtp_1
+     - minimum pulse width, four kinds refined
+     - 582.5
+     - 599.3
    * - hdll inv_8
-     - delay and transition, step proof and 11 x 13 after two slew and three load rounds
-     - 194.9
-     - 195.5
+     - delay and transition, A->Y
+     - 127.3
+     - 127.7
    * - hdll inv_8
      - input capacitance
-     - 0.3
-     - 0.3
+     - 0.2
+     - 0.2
 
-``--jobs 2`` bounds the ngspice processes at two, the constraint job's two
-included. The cells of both kit libraries share one pool, and the pool starts
-the constraint job first, so the delay jobs wait for free slots and their wall
-times are long. The largest peak memory of a job was 59.1 MB.
+``--jobs 2`` bounds the ngspice processes at two, those of the committed
+tables' job included. The cells of both kit libraries share one pool, which
+starts the long jobs first, so the short ones fill the slots at the end. The
+largest peak memory of a job was 124.1 MB, the clock-high clear group of hd
+dfrtp_1.
 
 Setup and hold
 --------------
@@ -101,7 +159,8 @@ Setup and hold
 Q's edge sets the step at the slow slews, which would multiply the cost of
 those points if the whole search ran at that step. The two-stage search
 (Characterisation method, Setup and hold) pays for it, because only its second
-stage runs at the point's own step. Each table:
+stage runs at the point's own step. Run 20261221-repair, in which CI still
+searched each table afresh on a 3 x 3 start grid, measured each table:
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +213,7 @@ run 20261221-clear, on 6 cores, the two clear groups of hd dfrtp_1 took
 Tests
 -----
 
-pytest took 918 s in run 20261221-repair. The long tests are those that run
+pytest took 652 s in run 20261221-clearci. The long tests are those that run
 ngspice, most of them on hd dfrtp_1: the comparison of the bisection with the second
 simulation at three points (three sweeps at a 1 ps maximum step and three
 bisections, three processes at a time, each sweep loading the kit's full model

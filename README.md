@@ -63,7 +63,7 @@ Leakage and internal power are not characterised in this release. The flip-flops
 
 ## Measured time
 
-On 2 cores, `.ci/run` took 2147 s in run 20261221-repair. Its stages took 23 s to make the virtual environment, 918 s for the tests, 3 s for the extraction and under a second for the model copy, 974 s for characterisation, 1 s for the merge, 219 s for `signoff run signoff/sample.toml` with its two planted faults, and 5 s and 4 s for the hd and hdll configurations. They add up to the total. The figures per stage and per job are in Budgets, with the side-by-side measurements of the cost repair, of the model copy and of the Liberty reader against OpenSTA. The run's report is runs/20261221-repair.md, and the libraries it wrote are in examples/.
+On 2 cores, `.ci/run` took 2114 s in run 20261221-clearci. Its stages took 13 s to make the virtual environment, 652 s for the tests, 1 s for the extraction and 1 s for the model copy, 1211 s for characterisation, under a second each for the merge and the mapping, 80 s for the short timed path, 146 s for `signoff run signoff/sample.toml` with its three planted faults, and 7 s and 3 s for the hd and hdll configurations. They add up to the total. The figures per stage and per job are in Budgets, with the side-by-side measurements of the cost repair, of the model copy and of the Liberty reader against OpenSTA. The run's report is runs/20261221-clearci.md. The libraries in examples/ come from run 20261221-clear, and CI holds its own to them.
 
 ## Layout
 
