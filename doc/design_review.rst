@@ -608,8 +608,8 @@ worked cases through it with ngspice and OpenSTA. Its figures are in run
        once.
      - medium
      - Not taken. That limit was a rule of the reviewer's brief for sharing
-       the machine, not the project's. The examples run used 4 cores, beside
-       pytest on the other 4.
+       the machine, not the project's. The examples run used 6 cores, beside
+       pytest on the other 2.
      - Run 20261221-clear
    * - R40
      - At 0.8 ns and 5 fF the old table is 6.9 percent pessimistic with the
@@ -637,13 +637,15 @@ worked cases through it with ngspice and OpenSTA. Its figures are in run
    * - R43
      - The clock-high group costs about 210 s of CPU, not the plan's 410 s.
      - low
-     - The figure of the sample run is the one documented.
+     - The figure of the sample run is the one documented (314.9 s, with the
+       second clock edge that the deck gained after the review).
      - Run 20261221-clear
    * - R44
      - A clock edge during the reset's fall lengthens ``fall_transition`` by
        up to 2.58 percent over the slower level, which neither group holds.
      - low
      - Within the bound, so it is not characterised, and the method says so
-       with the figure.
+       with the figure. It was measured with Q rising at the clock's last
+       edge, before the deck gained its second edge, and not again since.
      - Run 20261221-clear-states
 
