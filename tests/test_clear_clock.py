@@ -3,7 +3,9 @@
 Each row of tests/cases/clear_clock/cases.csv is simulated with the test's own
 deck (fixed edge times, a 1 ps step) and compared with the clear group of the
 committed hd library whose `when` allows the row's levels. signoff's
-`[[rebuilt]]` holds that library to the one CI has just built.
+`[[rebuilt]]` holds that library to the one CI has just built. The deck shares
+with the characterisation only the extracted netlist, the model copy, ngspice
+and its runner, and the thresholds read from the library's header.
 """
 
 import csv
