@@ -190,7 +190,10 @@ Each input in turn makes a pulse away from its idle level and back, with
 straight ramps at the middle slew of the kit's grid, while the other inputs
 hold levels that keep the cell quiet and every output carries the middle load
 of its table. The charge through the driving source over each edge, divided
-by the swing, is the rise or the fall capacitance. A flip-flop's clock stays
+by the swing, is the rise or the fall capacitance. For hd a21oi_2 A1 and A2
+and hd nand2_1 A and B those levels block the output, so these pins read low;
+that stands in ``signoff/pending`` as
+``vilscale:method:capacitance-side-state``. A flip-flop's clock stays
 low while its data pin moves. As a second method, the test bench drives the
 pin through 20 kOhm from a 1 ps step and takes the capacitance that gives the
 same 50 percent delay, C = t / (R ln 2).
@@ -227,6 +230,12 @@ test, a reset and an earlier clock edge bring Q to the opposite value, so
 every passing case shows a transition, and Q must be within 10 percent of
 that prepared rail when the clock ramp starts.
 
+Q carries 9.35 fF, the middle load of the kit's clock-to-Q index, in every
+constraint search, so the tables hold for that load. Push-out allows a tenth
+of a clock-to-Q that is shorter with a lighter load, so a lighter load needs
+more setup with D rising, more hold with D falling and more recovery; at
+0.5 fF these fail the 2 ps bound.
+
 Each point begins with a scout transient at a relaxed skew, which measures
 the clock-to-Q delay d and Q's full edge e (its 20 to 80 percent time over
 0.6). These set the rest of the point:
@@ -251,7 +260,7 @@ the clock-to-Q delay d and Q's full edge e (its 20 to 80 percent time over
 If Q does not make its move in the scout, the scout's gap and window double,
 at most three times, and then the point is an error. This is how the window
 and the step scale with the corner's delay. In run 20261221-liberty (hd
-dfrtp_1 at tt_025C_1v80, Q loaded with 9.35 fF) each table's step ran from
+dfrtp_1 at tt_025C_1v80) each table's step ran from
 0.33 ps at the 0.01 ns slews, where the ramps set it, up to 2.3 ps or 4.0 ps,
 where Q's edge set it, and clock-to-Q ranged from 377 to 618 ps.
 
@@ -351,14 +360,18 @@ Recovery and removal
 --------------------
 
 Recovery and removal of RESET_B against CLK use the same deck and search. D is
-held high and RESET_B holds Q low until its rising edge, which is the
-constrained edge, at a signed skew against CLK's rising edge. Recovery passes
-at very negative skew (the reset is released long before the clock, so Q
-rises at the clock and push-out judges that edge). Removal passes at very
-positive skew (the reset is released long after the clock, so Q stays low
-through the edge and the whole-window rule judges it). Only RESET_B's rising
-edge is constrained, so both groups hold a ``rise_constraint`` alone. The
-second simulation (decks/second_recovery.sp) agrees with recovery within
+low while the clock pulses under reset and rises as the clock falls, 3 d
+before the edge under test, and RESET_B holds Q low until its rising edge,
+which is the constrained edge, at a signed skew against CLK's rising edge.
+Recovery passes at very negative skew (the reset is released long before the
+clock, so Q rises at the clock and push-out judges that edge). Removal passes
+at very positive skew (the reset is released long after the clock, so Q stays
+low through the edge and the whole-window rule judges it). Only RESET_B's
+rising edge is constrained, so both groups hold a ``rise_constraint`` alone.
+Recovery depends on D's level through that clock pulse: with D held high
+there, recovery at the fastest RESET_B slews needs an earlier release than
+the table gives and fails the 2 ps bound. The second simulation
+(decks/second_recovery.sp), which holds D high, agrees with recovery within
 0.56 ps at (1.5, 1.5) ns, but its removal lies 10.7 ps from ours with one
 clock pulse under reset and 125 ps with the clock low from the start (run
 20261221-second-recovery), so removal depends on the clock's history before

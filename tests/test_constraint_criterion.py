@@ -61,7 +61,7 @@ def test_recovery_and_removal_levels():
     removal = Levels("removal_rising", "rise", CORNER, THRESHOLDS, "push_out", 0.1)
     for levels in (recovery, removal):
         assert levels.on_reset and levels.prepared == 0 and levels.scout_target == 1 and levels.scout_sign == -1
-        assert (levels.data_prepared, levels.data_before, levels.data_after) == (1, 1, 1)
+        assert (levels.data_prepared, levels.data_before, levels.data_after) == (0, 1, 1)
         assert levels.q_values()[3] == "rise"
     assert (recovery.direction, recovery.target, recovery.whole) == (1, 1, False)
     assert (removal.direction, removal.target, removal.whole) == (-1, 0, True)
@@ -101,7 +101,7 @@ def test_deck_values_carry_the_criterion(tmp_path):
     removal = values("removal_rising", "push_out")
     assert (removal["rule"], removal["on_reset"], removal["scout_target"], removal["constrained"]) == (1, 1, 1,
                                                                                                          "RESET_B")
-    assert (removal["dprep"], removal["dbefore"], removal["dafter"]) == (1, 1, 1)
+    assert (removal["dprep"], removal["dbefore"], removal["dafter"]) == (0, 1, 1)
     setup = values("setup_rising", "push_out")
     assert (setup["rule"], setup["on_reset"], setup["constrained"]) == (0, 0, "D")
 

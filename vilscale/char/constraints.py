@@ -191,11 +191,12 @@ class Levels:
         else:
             self.data_fraction = 1.0 - thresholds.input_fall / 100.0
 
-        # levels in units of vdd; the scout's Q moves from prepared to its target
+        # levels in units of vdd; the scout's Q moves from prepared to its target,
+        # and the control script sets D's prepared level to Q's before every transient
         self.on_reset = kind in RESET_KINDS
         if self.on_reset:
-            self.data_prepared = self.data_before = self.data_after = 1
-            self.prepared = 0
+            self.data_before = self.data_after = 1
+            self.prepared = self.data_prepared = 0
             self.target = 1 if kind == "recovery_rising" else 0
             self.scout_target = 1
         else:

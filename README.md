@@ -49,10 +49,10 @@ Every cell is simulated on the netlist that `signoff extract` writes from the ki
 | figure | how |
 |---|---|
 | delay, transition | straight input ramps on the kit's index values, 7 x 7 to start, refined by axis midpoints, each tested first by a trial run and run in full where it comes near the bound; a step of a fiftieth of the fastest edge, proven at one point per table against half of it |
-| input capacitance | charge over swing during a full-swing ramp, rise and fall apart |
+| input capacitance | charge over swing during a full-swing ramp, rise and fall apart, with the other inputs at levels that keep the output quiet, so a pin whose output those levels block reads low (`vilscale:method:capacitance-side-state` in `signoff/pending`) |
 | delay of side states | one timing group per sensitising state of the side inputs, with `when` and `sdf_cond`, checked against the state the deck held before the library is written |
 | clear arc | RESET_B to Q of the flop, `cell_fall` and `fall_transition`, one timing group with the clock low and one with it high while the reset falls (`when` `!CLK` and `CLK`), Q set high by a clock edge and, with the clock high, held through one more edge, at least three clock-to-Q delays before the reset falls |
-| setup, hold, recovery, removal | bisection on signed skew inside the deck's control script, push-out criterion (clock-to-Q at most 1.1 times its relaxed value; pass-fail is kept for diagnosis); a step of a fiftieth of the fastest edge, Q's included, and a preparation three clock-to-Q delays before the edge under test, both proven at one point per table; hold searched at that point with Q already at the value it must keep too; each table refined by axis midpoints with a 1 ps rule and checked off the grid against a direct bisection within 2 ps |
+| setup, hold, recovery, removal | bisection on signed skew inside the deck's control script, push-out criterion (clock-to-Q at most 1.1 times its relaxed value; pass-fail is kept for diagnosis); a step of a fiftieth of the fastest edge, Q's included, and a preparation three clock-to-Q delays before the edge under test, both proven at one point per table; hold searched at that point with Q already at the value it must keep too; Q loaded with 9.35 fF, the middle load of the kit's clock-to-Q index, so the tables hold for that load (a lighter load needs more setup with D rising, more hold with D falling and more recovery, and at 0.5 fF these fail the 2 ps bound); each table refined by axis midpoints with a 1 ps rule and checked off the grid against a direct bisection within 2 ps, recovery's with D low through the clock pulse under reset, as the deck prepares it (with D held high there, recovery at the fastest RESET_B slews fails that bound) |
 | minimum pulse width | CLK high, CLK low and RESET_B low bisected on the width; a pulse that still works at the shortest full-swing pulse is written as that width and marked ramp-limited |
 
 The delay and transition step does not yet meet its rule at every point. The delay deck reruns a full run once at a finer step when its output edges turn out faster than the edge its step was set from, and it does not check the rerun's edges again, so the last rerun can leave the step slightly above a fiftieth of that run's own fastest edge. Over the kit's grids of the three sample arcs the step ended at most 0.63% above that (hd dfrtp_1 CLK to Q at 1.5 ns and 1.327 fF, run 20261221-arc-rerun-step), and the row `vilscale:method:arc-rerun-step` of `signoff/pending` stands for it.
