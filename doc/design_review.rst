@@ -628,12 +628,12 @@ worked cases through it with ngspice and OpenSTA. Its figures are in run
      - Characterisation method, Delay and transition
    * - R42
      - Q does not always fall later with the clock low, as the schedule's
-       comment and a test said (998.55 against 990.10 ps at 1.5 ns and
-       66.8 fF).
+       comment and a test said (``cell_fall`` 892.88 ps with the clock high
+       against 887.98 ps with it low at 1.5 ns and 35.09 fF).
      - low
      - The comment and that test are gone, and the method says that neither
        level is slower everywhere.
-     - ``tests/test_clear_arc.py``
+     - ``tests/test_clear_arc.py``; run 20261221-clear-states
    * - R43
      - The clock-high group costs about 210 s of CPU, not the plan's 410 s.
      - low

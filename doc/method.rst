@@ -122,10 +122,10 @@ refinement judge the two fall tables alone.
 With no case analysis on CLK, OpenSTA takes each table from whichever group
 is worse for ``-max`` and better for ``-min``, and it times reset-to-Q arcs
 only with ``sta_preset_clear_arcs_enabled`` set. A clock edge during the
-reset's fall is not characterised. Within 0.5 ns of the reset's midpoint it
-lengthened ``fall_transition`` by at most 2.58 percent over the slower level
-(run 20261221-clear-states, with Q rising at the clock's last edge), which is
-inside the 5 percent bound but adds to the error of interpolation.
+reset's fall is not characterised. Swept through the reset's fall, a clock
+edge lengthened ``fall_transition`` by at most 2.58 percent over the slower
+level (run 20261221-clear-states, with Q rising at the clock's last edge),
+which is inside the 5 percent bound but adds to the error of interpolation.
 
 Each point is simulated twice. A scout run with a step of a tenth of the ramp
 and a 4 ns tail finds the delays and output edges. If the output has not
